@@ -1,0 +1,40 @@
+# cicada-lift build
+SCH      := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
+XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+
+.PHONY: all netlists rtl clean
+
+all: netlists rtl
+
+-include rtl/rtl.mk
+
+netlists: $(NETLISTS)
+
+# xschem with an empty HOME may exit 1 without a netlist, so its folder is made first
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem $<
+	@test -s $@
+
+clean:
+	rm -rf build
+
+.PHONY: test closedloop deps
+
+# Python packages of the measurements
+deps: build/deps.stamp
+build/deps.stamp: requirements.txt
+	@mkdir -p build
+	python3 -m pip install -q -r requirements.txt
+	@touch $@
+
+test: deps netlists rtl
+	python3 -m pytest -q tests
+	$(MAKE) ctrl-test
+
+# main job: closed loop at the typical corner, with its plot
+closedloop: deps netlists rtl
+	signoff sim signoff/cicada_lift.toml closedloop --corner tt
+	cp build/signoff/cicada_lift.sim.closedloop/spec/closedloop/tt/closedloop.png build/closedloop_tt.png
+	@echo "plot: build/closedloop_tt.png"

@@ -1,0 +1,314 @@
+`timescale 1ns/1ps
+
+// Self-checking testbench of cicada_ctrl
+module tb_cicada_ctrl;
+
+    logic       clk = 1'b0;
+    logic       en = 1'b0;
+    logic       low = 1'b1;
+    logic       pump;
+    logic [2:0] gear;
+    logic       ready;
+
+    cicada_ctrl dut (.clk, .en, .low, .pump, .gear, .ready);
+
+    always #25 clk = ~clk;
+
+    int k_dn, k_up;
+    int passed = 0, failed = 0, unknown_outputs = 0;
+    bit reset_seen = 1'b0;
+    string scenario_name;
+    int mismatches;
+    int seed = 20240611;
+
+    // reference model
+    int m_age = 0;
+    bit m_pump = 1'b0, m_ready = 1'b0;
+    int m_gear = 7, m_highs = 0, m_lows = 0;
+
+    always @(negedge en) begin
+        m_age = 0;
+        m_pump = 1'b0;
+        m_gear = 7;
+        m_ready = 1'b0;
+        m_highs = 0;
+        m_lows = 0;
+    end
+
+    // two synchroniser edges and four parked edges come before the first decision
+    always @(posedge clk) begin
+        if (en) begin
+            if (m_age >= 6) begin
+                m_pump = low;
+                if (m_ready && low) begin
+                    m_highs = 0;
+                    m_lows++;
+                    if (m_lows == k_up) begin
+                        m_lows = 0;
+                        if (m_gear < 7) m_gear++;
+                    end
+                end else if (m_ready) begin
+                    m_lows = 0;
+                    m_highs++;
+                    if (m_highs == k_dn) begin
+                        m_highs = 0;
+                        if (m_gear > 1) m_gear--;
+                    end
+                end
+                if (!low) m_ready = 1'b1;
+            end
+            if (m_age < 1000) m_age++;
+        end
+    end
+
+    // bookkeeping
+    task automatic check(input bit ok, input string what);
+        if (ok) begin
+            passed++;
+            $display("PASS  %s", what);
+        end else begin
+            failed++;
+            $display("FAIL  %s (t = %0t, pump %b gear %0d ready %b)", what, $time, pump, gear, ready);
+        end
+    endtask
+
+    task automatic begin_scenario(input string name);
+        scenario_name = name;
+        mismatches = 0;
+        $display("----  %s", name);
+    endtask
+
+    task automatic end_scenario();
+        check(mismatches == 0, $sformatf("%s: outputs follow the reference model every cycle", scenario_name));
+    endtask
+
+    task automatic compare();
+        if (reset_seen && (^{pump, gear, ready}) === 1'bx) begin
+            unknown_outputs++;
+            $display("FAIL  unknown output at t = %0t: pump %b gear %b ready %b", $time, pump, gear, ready);
+        end
+        if (pump !== m_pump || gear !== 3'(m_gear) || ready !== m_ready) begin
+            mismatches++;
+            if (mismatches <= 5)
+                $display("      mismatch at t = %0t: dut %b/%0d/%b, model %b/%0d/%b",
+                         $time, pump, gear, ready, m_pump, m_gear, m_ready);
+        end
+    endtask
+
+    // One comparator decision: LOW changes at the falling edge and is taken at the next rising edge.
+    task automatic step(input bit decision);
+        @(negedge clk) low = decision;
+        @(posedge clk) #1;
+        compare();
+    endtask
+
+    task automatic steps(input bit decision, input int count);
+        repeat (count) step(decision);
+    endtask
+
+    // EN changes 10 ns after the rising edge, away from any clock edge
+    task automatic set_en(input bit value);
+        @(posedge clk) #10 en = value;
+        #1;
+        compare();
+    endtask
+
+    task automatic restart(input bit first_decision);
+        set_en(1'b0);
+        steps(first_decision, 2);
+        set_en(1'b1);
+    endtask
+
+    // Wait for READY with highs after the window, then the start-up is over.
+    task automatic start_and_settle();
+        restart(1'b1);
+        steps(1'b1, 8);
+        step(1'b0);
+    endtask
+
+    int first_pump, rises, count, low_gear, high_gear, gear_before, step_size;
+    bit pump_seen, ready_seen, ready_dropped;
+
+    initial begin
+        k_dn = dut.K_DN;
+        k_up = dut.K_UP;
+        $display("K_DN = %0d, K_UP = %0d", k_dn, k_up);
+
+        // reset
+        begin_scenario("reset with EN low");
+        repeat (3) @(posedge clk);
+        #1;
+        reset_seen = 1'b1;
+        check((^{pump, gear, ready}) !== 1'bx, "no unknown output after three clocks with EN low");
+        check(pump === 1'b0 && gear === 3'd7 && ready === 1'b0, "EN low gives pump 0, gear 7, READY 0");
+        steps(1'b1, 4);
+        check(pump === 1'b0, "decisions are ignored while EN is low");
+        end_scenario();
+
+        // enable from a discharged output
+        begin_scenario("enable, output discharged");
+        set_en(1'b1);
+        first_pump = 0;
+        pump_seen = 1'b0;
+        ready_seen = 1'b0;
+        for (int edge_index = 1; edge_index <= 12; edge_index++) begin
+            // a "high" decision inside the window must not raise READY
+            step(edge_index == 4 ? 1'b0 : 1'b1);
+            if (pump === 1'b1 && !pump_seen) begin
+                pump_seen = 1'b1;
+                first_pump = edge_index;
+            end
+            if (ready === 1'b1) ready_seen = 1'b1;
+        end
+        check(first_pump == 7, $sformatf("first packet at the 7th edge after EN (seen at %0d)", first_pump));
+        check(!ready_seen, "READY stays low while every decision is low");
+        check(gear === 3'd7, "pumping starts at gear 7");
+        steps(1'b1, 10);
+        check(gear === 3'd7 && pump === 1'b1, "long run of lows before READY keeps gear 7");
+        step(1'b0);
+        check(ready === 1'b1 && pump === 1'b0, "READY rises with the first high decision, no packet");
+        check(gear === 3'd7, "the decision that raises READY does not count toward a gear step");
+        ready_dropped = 1'b0;
+        for (int i = 0; i < 40; i++) begin
+            step(($random(seed) & 3) != 0);
+            if (ready !== 1'b1) ready_dropped = 1'b1;
+        end
+        check(!ready_dropped, "READY stays high over mixed decisions");
+        end_scenario();
+
+        // gear down and up
+        begin_scenario("gear steps");
+        start_and_settle();
+        check(gear === 3'd7 && ready === 1'b1, "settled at gear 7 with READY");
+        steps(1'b0, k_dn - 1);
+        check(gear === 3'd7, "K_DN - 1 highs keep the gear");
+        step(1'b0);
+        check(gear === 3'd6, "K_DN highs step the gear down to 6");
+        steps(1'b0, k_dn - 1);
+        step(1'b1);
+        steps(1'b0, k_dn - 1);
+        check(gear === 3'd6, "a low inside a run of highs restarts the count");
+        step(1'b0);
+        check(gear === 3'd5, "a full run of highs after it steps again");
+        steps(1'b1, k_up - 1);
+        check(gear === 3'd5, "K_UP - 1 lows keep the gear");
+        step(1'b1);
+        check(gear === 3'd6, "K_UP lows step the gear up");
+        steps(1'b1, k_up - 1);
+        step(1'b0);
+        steps(1'b1, k_up - 1);
+        check(gear === 3'd6, "a high inside a run of lows restarts the count");
+        end_scenario();
+
+        // saturation
+        begin_scenario("saturation at 1 and 7");
+        low_gear = 7;
+        high_gear = 1;
+        step_size = 0;
+        gear_before = gear;
+        for (int i = 0; i < 12 * k_dn; i++) begin
+            step(1'b0);
+            if (gear < low_gear) low_gear = gear;
+            if (gear - gear_before > step_size || gear_before - gear > step_size)
+                step_size = gear > gear_before ? gear - gear_before : gear_before - gear;
+            gear_before = gear;
+        end
+        check(gear === 3'd1 && low_gear == 1, $sformatf("a long run of highs ends at gear 1, never 0 (lowest %0d)", low_gear));
+        for (int i = 0; i < 12 * k_up; i++) begin
+            step(1'b1);
+            if (gear > high_gear) high_gear = gear;
+            if (gear - gear_before > step_size || gear_before - gear > step_size)
+                step_size = gear > gear_before ? gear - gear_before : gear_before - gear;
+            gear_before = gear;
+        end
+        check(gear === 3'd7 && high_gear == 7, "a long run of lows ends at gear 7 and does not wrap");
+        check(step_size == 1, "the gear moves by one step at a time");
+        end_scenario();
+
+        // first trip at ff_hot, then a discharged electrode
+        begin_scenario("first trip and electrode recovery");
+        restart(1'b1);
+        steps(1'b1, 6 + 5);
+        steps(1'b0, 24);
+        check(gear <= 3'd2 && gear >= 3'd1, $sformatf("a 24-cycle skip run after the first trip leaves gear 1 or 2 (gear %0d)", gear));
+        steps(1'b0, 10);
+        check(gear === 3'd1, "a 34-cycle skip run ends at gear 1");
+        count = 0;
+        while (gear !== 3'd7 && count < 100) begin
+            step(1'b1);
+            count++;
+        end
+        check(count == 6 * k_up, $sformatf("gear climbs from 1 to 7 in %0d lows (took %0d)", 6 * k_up, count));
+        end_scenario();
+
+        // re-enable while charged
+        begin_scenario("re-enable while charged");
+        set_en(1'b0);
+        steps(1'b0, 3);
+        set_en(1'b1);
+        pump_seen = 1'b0;
+        for (int i = 0; i < 10; i++) begin
+            step(1'b0);
+            if (pump === 1'b1) pump_seen = 1'b1;
+        end
+        check(!pump_seen, "first decision high: no packet after re-enable");
+        check(ready === 1'b1 && gear === 3'd7, "READY rises at the first decision after the window, gear 7");
+        end_scenario();
+
+        // EN dropping mid-run
+        begin_scenario("EN drops mid-run");
+        start_and_settle();
+        steps(1'b0, 2 * k_dn);
+        steps(1'b1, 1);
+        check(gear === 3'd5 && pump === 1'b1 && ready === 1'b1, "running at gear 5 with a packet before EN drops");
+        @(negedge clk) #5 en = 1'b0;
+        #1;
+        check(pump === 1'b0 && gear === 3'd7 && ready === 1'b0, "EN low parks at once, without waiting for a clock edge");
+        steps(1'b1, 3);
+        check(pump === 1'b0 && ready === 1'b0, "stays parked while EN is low");
+        set_en(1'b1);
+        rises = 0;
+        for (int i = 0; i < 6; i++) begin
+            step(1'b1);
+            if (pump === 1'b1) rises++;
+        end
+        check(rises == 0, "after EN returns the pump is parked for the whole window again");
+        step(1'b1);
+        check(pump === 1'b1 && gear === 3'd7, "then starts at gear 7");
+
+        // short EN glitch between two edges
+        @(posedge clk) #5 en = 1'b0;
+        #10 en = 1'b1;
+        #1;
+        check(pump === 1'b0 && gear === 3'd7 && ready === 1'b0, "a 10 ns EN glitch resets the controller");
+        rises = 0;
+        for (int i = 0; i < 6; i++) begin
+            step(1'b1);
+            if (pump === 1'b1) rises++;
+        end
+        check(rises == 0, "after the glitch the window is run again");
+        end_scenario();
+
+        // random decisions and enables against the model
+        begin_scenario("random decisions, fixed seed");
+        for (int i = 0; i < 3000; i++) begin
+            if (($random(seed) & 255) == 0)
+                set_en(1'b0);
+            else if (!en && ($random(seed) & 7) == 0)
+                set_en(1'b1);
+            // bursts of equal decisions reach both ends of the gear range
+            if ((i / 64) % 2 == 0)
+                step(($random(seed) & 7) != 0);
+            else
+                step(($random(seed) & 7) == 0);
+        end
+        end_scenario();
+
+        check(unknown_outputs == 0, "no output is unknown after reset");
+        $display("failures = %0d", failed);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish_and_return((failed != 0 || unknown_outputs != 0) ? 1 : 0);
+    end
+
+endmodule

@@ -1,0 +1,1 @@
+"""Measurements and command benches of the cicada-lift charge pump."""

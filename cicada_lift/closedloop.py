@@ -1,0 +1,158 @@
+"""Closed-loop bench of the whole circuit: start-up, regulation, electrode, load steps and re-enable."""
+
+import re
+import sys
+
+from . import bench, measure, netlist, raw, stress
+
+PERIOD = 50e-9
+ENABLE = 0.2e-6
+WINDOW = (8.0e-6, 10.0e-6)
+ELECTRODE = 10.0e-6
+STEPS = (13.0e-6, 15.0e-6, 17.0e-6)
+DISABLE = 19.0e-6
+REENABLE = 19.5e-6
+END = 21.0e-6
+BAND = 0.02
+INSTANCE = "xdut vdd 0 clk en vref trim0 trim1 trim2 vout vd ready cicada_lift"
+TRIM_FILE = bench.ROOT / "spice" / "trim_code.spice"
+
+
+def held_code():
+    match = re.search(r"(?im)^\.param\s+trim_code\s*=\s*(\d+)\s*$", TRIM_FILE.read_text())
+    if not match or not 0 <= int(match[1]) <= 7:
+        raise bench.BenchError(f"{TRIM_FILE} holds no .param trim_code from 0 to 7")
+    return int(match[1])
+
+
+def trim_levels(code, vdd):
+    return [f"dc {vdd * ((code >> bit) & 1)}" for bit in range(3)]
+
+
+def sources(vdd, enable, load, trim, electrode):
+    """Supply, clock, reference, enable and trim behind real impedances, and the output's load."""
+    lines = [
+        "* supply, clock, reference, enable, trim",
+        f"vsupply supply 0 pwl(0 0 50n {vdd})",
+        "rsupply supply vdd 0.5",
+        f"vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {PERIOD / 2 - 1e-9} {PERIOD})",
+        "rclock clock_source clk 200",
+        "vreference reference_source 0 dc 1.2",
+        "rreference reference_source vref 1k",
+        f"venable enable_source 0 {enable}",
+        "renable enable_source en 1k",
+    ]
+    for bit, wave in enumerate(trim):
+        lines += [f"vtrim{bit} trim_source{bit} 0 {wave}", f"rtrim{bit} trim_source{bit} trim{bit} 10k"]
+    lines += ["", "* output capacitor and load", "cout vout 0 20p", f"iload vout 0 {load}"]
+    if electrode:
+        lines += [
+            "celectrode electrode 0 2p",
+            f"vconnect connect 0 pwl(0 0 {electrode} 0 {electrode + 1e-9} 1)",
+            "sconnect vout electrode connect 0 electrode_switch",
+            f"vdischarge discharge 0 pwl(0 1 {electrode - 5e-9} 1 {electrode - 4e-9} 0)",
+            "sdischarge electrode 0 discharge 0 electrode_switch",
+            ".model electrode_switch sw(vt=0.5 vh=0.1 ron=50 roff=1e12)",
+        ]
+    return "\n".join(lines)
+
+
+def deck(context, title, stimulus, end, saved):
+    return "\n".join([
+        f"* cicada-lift {title} at {context.corner}",
+        f".include {context.header}",
+        f".include {context.netlist}",
+        bench.top_text(),
+        stimulus,
+        "",
+        INSTANCE,
+        "",
+        "* The operating point of the pump with its floating wells does not converge, so the run starts",
+        "* from zero with the supply ramped. A 2 ns step limit keeps the edges resolved. A looser reltol",
+        "* (2e-3) let the comparator's latch ring numerically and decide wrongly, so the default stays.",
+        f".tran 0.2n {end} 0 2n uic",
+        ".control",
+        "save time v(vout) v(en) v(ready) i(vsupply) " + " ".join(f"v({node})" for node in saved),
+        "* d_cosim would cut trtol to 1 and triple the time points",
+        "set xtrtol=7",
+        "run",
+        "rusage time",
+        f"write {title}.raw",
+        ".endc",
+        ".end",
+    ])
+
+
+def attempt(figures, name, function, *arguments, scale=1.0):
+    """Measure one figure. A circuit that never does what is measured gives 'failed', and the reason."""
+    try:
+        figures[name] = function(*arguments) * scale
+    except measure.MeasurementError as error:
+        print(f"{name}: {error}")
+        figures[name] = None
+
+
+def regulation(vectors, vdd, iload):
+    time, vout = vectors["time"], raw.voltage(vectors, "vout")
+    final = measure.cycle_average(time, vout, *WINDOW, PERIOD)
+    power = vdd * measure.cycle_average(time, -vectors["i(vsupply)"], *WINDOW, PERIOD)
+    figures = {"vout_avg_v": final}
+    attempt(figures, "settle_us", measure.settling_time, time, vout, ENABLE, WINDOW[1], final, BAND, scale=1e6)
+    figures["ripple_mv"] = measure.peak_to_peak(time, vout, *WINDOW) * 1e3
+    figures["power_mw"] = power * 1e3
+    figures["efficiency_pct"] = 100 * final * iload / power
+    return figures
+
+
+def devices(context):
+    return netlist.devices([context.netlist.read_text(), bench.top_text(), INSTANCE + "\n"], "xdut")
+
+
+def main():
+    context = bench.Context()
+    code = held_code()
+    bench.cosim_link(context.folder)
+    enable = f"pwl(0 0 {ENABLE} 0 {ENABLE + 1e-9} {context.vdd})"
+    trim = trim_levels(code, context.vdd)
+    print(f"trim code held: {code}")
+
+    # efficiency point: regulation alone at the row's load
+    if "SIGNOFF_ILOAD" in context.environ:
+        iload = bench.number(context.environ["SIGNOFF_ILOAD"])
+        stimulus = sources(context.vdd, enable, f"dc {iload}", trim, None)
+        bench.run(deck(context, "closedloop", stimulus, WINDOW[1], []), context.folder, "closedloop")
+        bench.report(regulation(raw.read(context.folder / "closedloop.raw"), context.vdd, iload))
+        return
+
+    iload = 5e-6
+    enable = (f"pwl(0 0 {ENABLE} 0 {ENABLE + 1e-9} {context.vdd} {DISABLE} {context.vdd} {DISABLE + 1e-9} 0 "
+              f"{REENABLE} 0 {REENABLE + 1e-9} {context.vdd})")
+    load = (f"pwl(0 {iload} {STEPS[0]} {iload} {STEPS[0] + 10e-9} 0 {STEPS[1]} 0 {STEPS[1] + 10e-9} {2 * iload} "
+            f"{STEPS[2]} {2 * iload} {STEPS[2] + 10e-9} {iload})")
+    judged = devices(context)
+    stimulus = sources(context.vdd, enable, load, trim, ELECTRODE)
+    bench.run(deck(context, "closedloop", stimulus, END, stress.nodes(judged)), context.folder, "closedloop")
+    vectors = raw.read(context.folder / "closedloop.raw")
+    time, vout = vectors["time"], raw.voltage(vectors, "vout")
+    figures = regulation(vectors, context.vdd, iload)
+    final = figures["vout_avg_v"]
+    attempt(figures, "recover_us", measure.recovery_time, time, vout, ELECTRODE, STEPS[0], final, BAND, scale=1e6)
+    figures["reenable_rise_mv"] = (measure.highest(time, vout, REENABLE, END) - final) * 1e3
+    worst = stress.stress(vectors, judged)
+    print(f"devices judged for stress: {len(judged)}")
+    for name, (value, path) in worst.items():
+        print(f"worst {name.removesuffix('_v')}: {value:.3f} V at {path}")
+        figures[name] = value
+    bench.report(figures)
+
+    from . import plot
+
+    plot.closedloop(vectors, context.folder / "closedloop.png", WINDOW, context.corner)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, measure.MeasurementError, raw.RawError, netlist.NetlistError) as error:
+        print(f"closedloop failed: {error}", file=sys.stderr)
+        sys.exit(1)

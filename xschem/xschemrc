@@ -1,0 +1,4 @@
+# project library on top of the kit's set-up
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
+set netlist_dir [file dirname [info script]]/../build/xschem

@@ -1,0 +1,67 @@
+# cicada-lift
+
+cicada-lift is a regulated 10.0 V bias generator for the electrostatic MEMS micro-mirror of a display chip. It runs from a 3.0 to 3.6 V rail on SKY130 and uses only 5 V devices (`g5v0d10v5` MOS, `cap_mim_m3_1` capacitors and `res_high_po` resistors). The pump is a hybrid of a Dickson chain and one stacking stage, after "Design of a CMOS on-chip high voltage generator" (Zhang, Llaser, Esclafer de la Rode), sections 2 to 4. A clocked comparator skips whole pumping cycles to regulate, and a small controller chooses how much of the pump runs.
+
+```
+  CLK 20 MHz  EN                                      VREF 1.2 V
+      |        |                                          |
+      v        v                                          v
+  +------+  PUMP, GEAR[2:0]  +--------+ P1,P2 x3   +-------------+   VDRV   +--------+
+  | ctrl |------------------>| clkgen |----------->| pump        |<---------| drvreg |<-- VDD
+  +------+                   +--------+            | drivers,    |          +--------+
+   ^   |READY                     | CMPCLK         | slices 1,2,4|---+---------------------> VOUT
+   |LOW                           v                +-------------+   |          20 pF, 5 uA
+  +------------+    VFB    +------------------+                      |
+  | comparator |<----------| divider          |<---------------------+
+  +------------+<-- VREF   | taps by TRIM[2:0]|
+                           +------------------+
+```
+
+The pump is seven identical unit slices grouped by weight 1, 2 and 4, each with its own pair of drivers. A slice is a Dickson chain of five three-PMOS macro-diodes into an unclocked output capacitor C_D returned to VDD, and one stacking stage (Ce, Cr, D_S1 to D_S3, T1 to T3) that adds up to a few volts on top of the Dickson output. The drivers run from VDRV = min(VDD, 2.6 x VREF), so no macro-diode gate sees more than about 4.6 V at 3.6 V. The controller runs the RTL in `rtl/cicada_ctrl.sv`: two flip-flops synchronise EN, four cycles stay parked while the bias settles, then every "low" decision of the comparator fires one pumping cycle and runs of equal decisions step the gear between 1 and 7.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V rail and ground |
+| CLK | in | 20 MHz clock, 50% duty |
+| EN | in | enable, asynchronous; low parks the pump and turns the bias off |
+| VREF | in | 1.2 V reference |
+| TRIM0 to TRIM2 | in | trim code of the divider, reset code 4; the held code is in `spice/trim_code.spice` |
+| VOUT | out | regulated 10.0 V, for 20 pF and a 5 uA DC load |
+| VD | out | Dickson output of the weight-4 slices, for the open-loop bench |
+| READY | out | high from the first decision that the output is above target |
+
+## Results
+
+See the table below. Every figure is from the schematic: transistors with junction areas and the estimated wire loads of `spice/wireload.spice`, run by `signoff run signoff/cicada_lift.toml` as CI runs it. Nothing is drawn or extracted yet.
+
+RESULTS_TABLE
+
+The rows that are not met yet, with their best figures and reasons, are listed in `signoff/pending`, which CI prints at its end.
+
+## Set-up and use
+
+The project needs the tools of this machine on PATH: ngspice, xschem, Icarus Verilog (`iverilog`, `vvp`), the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with pip, and `signoff`, the sign-off command that judges every figure against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that what fails is still on the pending list.
+
+Two commands do all of the set-up on a fresh machine:
+
+| command | what it does |
+|---|---|
+| `make closedloop` | installs the Python packages, netlists the schematics, builds the controller for `d_cosim`, runs the closed-loop bench at the typical corner and writes `build/closedloop_tt.png` (start-up and ripple) |
+| `make test` | installs the Python packages, builds, and runs the unit tests of the measurements and the controller testbench |
+
+CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration in `signoff/`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf cells as xschem schematics and symbols |
+| `spice/` | hand-written levels above them: `cicada_lift.spice` (top), `pump.spice`, `slice.spice`, `ctrl_cosim.spice`, wire-load estimates |
+| `rtl/` | controller RTL |
+| `benches/` | plain ngspice decks (`openloop.sp`, `drvreg.sp`) and the controller testbench |
+| `cicada_lift/` | Python measurements and the command benches (`closedloop`, `accuracy`, `trim`) |
+| `tests/` | unit tests, with their inputs in `tests/cases/` |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | datasheet, design review, stage count, failures, run times |
