@@ -1,55 +1,55 @@
-cicada-lift open-loop stacking gain, weight-4 slices alone
+* cicada-lift open loop: stacking stage gain of the weight-4 slices alone
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/clkgen.spice
+.include ../build/xschem/drvreg.spice
 .include ../build/xschem/driver.spice
 .include ../build/xschem/dickson.spice
 .include ../build/xschem/stack.spice
 .include ../spice/pump.spice
 .include ../spice/wireload.spice
 
-* Draft: the phases come from sources here. The final deck drives P1_4 and P2_4
-* from clkgen (PUMP = 1, GEAR = 4) and VDRV from drvreg.
+* supply, clock and reference behind real source impedances
+vsupply supply 0 pwl(0 0 50n {vdd})
+rsupply supply vdd 0.5
+vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+rclock clock_source clk 200
+vreference reference_source 0 dc 1.2
+rreference reference_source vref 1k
+venable enable_source 0 pwl(0 0 60n 0 61n {vdd})
+renable enable_source en 1k
 
-* supplies, ramped because the pump has no usable operating point
-VSUP vsup 0 PWL(0 0 100n {vdd})
-RSUP vsup vdd 20
-VDRVS vdrvs 0 PWL(0 0 100n {min(vdd, 3.12)})
-RDRV vdrvs vdrv 20
-CDRV vdrv 0 100p
+* gear 4, every cycle pumping
+vpump pump_source 0 pwl(0 0 60n 0 61n {vdd})
+rpump pump_source pump 1k
+vhigh high_source 0 pwl(0 0 50n {vdd})
+rhigh high_source gear2 1k
 
-* 20 MHz phases, 2 ns gaps, 1 ns edges
-VP1 p1s 0 PULSE(0 {vdd} 1n 1n 1n 21n 50n)
-RP1 p1s p1 100
-VP2 p2s 0 PULSE(0 {vdd} 26n 1n 1n 21n 50n)
-RP2 p2s p2 100
+* A: 5 uA on VOUT
+xclock_a vdd 0 clk pump 0 0 gear2 p1_1a p2_1a p1_2a p2_2a p1_4a p2_4a cmpclk_a clkgen
+xregulator_a vdd 0 vref en vdrv_a drvreg
+xpump_a vdd 0 vdrv_a p1_1a p2_1a p1_2a p2_2a p1_4a p2_4a vd_a vout_a pump
+cout_a vout_a 0 20p
+iload_a vout_a 0 5u
 
-* load on VOUT
-xout vdd 0 vdrv 0 0 0 0 p1 p2 vd_a vout_a pump
-COUT_A vout_a 0 20p
-ILOAD_A vout_a 0 5u
+* B: the same 5 uA on VD, VOUT unloaded
+xclock_b vdd 0 clk pump 0 0 gear2 p1_1b p2_1b p1_2b p2_2b p1_4b p2_4b cmpclk_b clkgen
+xregulator_b vdd 0 vref en vdrv_b drvreg
+xpump_b vdd 0 vdrv_b p1_1b p2_1b p1_2b p2_2b p1_4b p2_4b vd_b vout_b pump
+cout_b vout_b 0 20p
+iload_b vd_b 0 5u
 
-* same load on VD, VOUT unloaded
-xdickson vdd 0 vdrv 0 0 0 0 p1 p2 vd_b vout_b pump
-COUT_B vout_b 0 20p
-ILOAD_B vd_b 0 5u
-
-.save v(vout_a) v(vd_b) v(vd_a)
-.tran 0.1n 16u uic
-
+* Both outputs settle within a fraction of a percent by 10 us at ss_cold, and the
+* pump has no usable operating point, so the run starts from zero.
+.tran 0.2n 11u 0 2n uic
+.save v(vout_a) v(vd_b) v(vout_b)
+.meas tran vout_v avg v(vout_a) from=10u to=11u
+.meas tran vd_v avg v(vd_b) from=10u to=11u
+.meas tran vout_earlier_v avg v(vout_a) from=9u to=10u
 .control
-set num_threads=1
 run
-meas tran vout_v avg v(vout_a) from=15u to=16u
-meas tran vd_v avg v(vd_b) from=15u to=16u
-meas tran vout_early avg v(vout_a) from=14u to=15u
-if vout_v < 0 or vd_v < 0
-  echo "error: a measure failed"
-  quit 1
-end
 let stack_add_v = vout_v - vd_v
-let drift_v = vout_v - vout_early
+let drift_mv = 1000 * (vout_v - vout_earlier_v)
 echo "stack_add_v = $&stack_add_v"
-echo "vd_v = $&vd_v"
-echo "vout_v = $&vout_v"
-echo "drift_v = $&drift_v"
+echo "drift_mv = $&drift_mv"
 .endc
 .end

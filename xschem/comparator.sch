@@ -813,3 +813,11 @@ C {devices/lab_pin.sym} 1620 670 0 1 {name=l180 lab=LOW}
 C {devices/lab_pin.sym} 1580 700 0 0 {name=l181 lab=QB}
 C {devices/lab_pin.sym} 1620 700 0 1 {name=l182 lab=VSS}
 C {devices/lab_pin.sym} 1620 730 0 1 {name=l183 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 900 0 0 {name=CLA model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 870 0 0 {name=l184 lab=OA}
+C {devices/lab_pin.sym} 1000 930 0 0 {name=l185 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 900 0 0 {name=CLB model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 870 0 0 {name=l186 lab=OB}
+C {devices/lab_pin.sym} 1100 930 0 0 {name=l187 lab=VSS}
+T {CLA, CLB 5 x 5 um (about 55 fF): slow the latch's regeneration to about 0.5 ns,
+so it cannot flip within one 2 ns simulator step and still decides within 3 ns} 960 960 0 0 0.2 0.2 {}

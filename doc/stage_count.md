@@ -52,4 +52,4 @@ With seven nodes the slow corner gains about 1.4 V, but at ff_hot the chain has 
 | VOUT after 12 us (still rising, about 12.26 V by extrapolation) | 12.10 V | ss_cold |
 | V_D at the same time | 11.26 V | ss_cold |
 
-V_D comes out above the estimate, but VOUT falls short of the 12.5 V target by about 0.25 V because the stacking stage adds less than 1 V at this load. The stacking stage, not the stage count, is the part to improve.
+The figures above come from hand runs of the seven slices alone on the schematic, with ideal 20 MHz phase sources behind 100 Ohm and VDRV from 3.0 V behind 20 Ohm (scratch decks, not kept). V_D comes out above the estimate, but VOUT falls short of the 12.5 V target by about 0.25 V because the stacking stage adds less than 1 V at this load. The weight-4 open-loop bench at ss_cold gives a stacking gain of only 0.77 V (VOUT 12.08 V with 5 uA on VOUT, V_D 11.31 V with 5 uA on VD), so the stacking stage, not the stage count, is the part to improve.
