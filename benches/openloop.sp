@@ -38,15 +38,15 @@ xpump_b vdd 0 vdrv_b p1_1b p2_1b p1_2b p2_2b p1_4b p2_4b vd_b vout_b pump
 cout_b vout_b 0 20p
 iload_b vd_b 0 5u
 
-* Both outputs settle within a fraction of a percent by 10 us at ss_cold, and the
-* pump has no usable operating point, so the run starts from zero.
+* The pump has no usable operating point, so the run starts from zero. At ss_cold the
+* outputs still drift by about 0.2 V/us at 11 us, and drift_mv prints it.
 .tran 0.2n 11u 0 2n uic
 .save v(vout_a) v(vd_b) v(vout_b)
-.meas tran vout_v avg v(vout_a) from=10u to=11u
-.meas tran vd_v avg v(vd_b) from=10u to=11u
-.meas tran vout_earlier_v avg v(vout_a) from=9u to=10u
 .control
 run
+meas tran vout_v avg v(vout_a) from=10u to=11u
+meas tran vd_v avg v(vd_b) from=10u to=11u
+meas tran vout_earlier_v avg v(vout_a) from=9u to=10u
 let stack_add_v = vout_v - vd_v
 let drift_mv = 1000 * (vout_v - vout_earlier_v)
 echo "stack_add_v = $&stack_add_v"
