@@ -14,7 +14,7 @@ module cicada_ctrl (
     output logic       ready
 );
 
-    localparam int K_DN = 4;  // the 24 to 34 skips after the first trip at ff_hot end at gear 1 or 2
+    localparam int K_DN = 6;  // a shorter run walked the gear to 1 after every overshoot, and the loop hunted
     localparam int K_UP = 3;  // the loop delay gives every dip two lows, so a third means the pump is short
     localparam int PARK = 4;
 

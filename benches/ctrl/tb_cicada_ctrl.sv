@@ -15,6 +15,7 @@ module tb_cicada_ctrl;
     always #25 clk = ~clk;
 
     int k_dn, k_up;
+    int expected;
     int passed = 0, failed = 0, unknown_outputs = 0;
     bit reset_seen = 1'b0;
     string scenario_name;
@@ -229,16 +230,19 @@ module tb_cicada_ctrl;
         begin_scenario("first trip and electrode recovery");
         restart(1'b1);
         steps(1'b1, 6 + 5);
+        // the first high raises READY and is not counted, so n highs count n - 1
         steps(1'b0, 24);
-        check(gear <= 3'd2 && gear >= 3'd1, $sformatf("a 24-cycle skip run after the first trip leaves gear 1 or 2 (gear %0d)", gear));
+        expected = 7 - 23 / k_dn < 1 ? 1 : 7 - 23 / k_dn;
+        check(gear === expected, $sformatf("a 24-cycle skip run after the first trip steps down to gear %0d (gear %0d)", expected, gear));
         steps(1'b0, 10);
-        check(gear === 3'd1, "a 34-cycle skip run ends at gear 1");
+        expected = 7 - 33 / k_dn < 1 ? 1 : 7 - 33 / k_dn;
+        check(gear === expected, $sformatf("a 34-cycle skip run ends at gear %0d (gear %0d)", expected, gear));
         count = 0;
         while (gear !== 3'd7 && count < 100) begin
             step(1'b1);
             count++;
         end
-        check(count == 6 * k_up, $sformatf("gear climbs from 1 to 7 in %0d lows (took %0d)", 6 * k_up, count));
+        check(count == (7 - expected) * k_up, $sformatf("gear climbs from %0d to 7 in %0d lows (took %0d)", expected, (7 - expected) * k_up, count));
         end_scenario();
 
         // re-enable while charged

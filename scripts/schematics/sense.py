@@ -116,21 +116,15 @@ def comparator():
     s.mos("pfet", "MBP", 450, 600, 2, 0.5, "RN", "OB", "VDD", "VDD")
     s.mos("nfet", "MBN", 450, 700, 1, 0.5, "RN", "OB", "VSS", "VSS")
 
-    # SR latch, LOW forced to 0 while EN is low
-    # Q = NAND(SN, QB)
-    for j, gate in enumerate(["SN", "QB"]):
-        s.mos("pfet", f"MQP{j}", 650 + 150 * j, 600, 2, 0.5, "Q", gate, "VDD", "VDD",
-              note="NAND2" if j == 0 else None)
-    chain = ["Q", "QN1", "VSS"]
-    for j, gate in enumerate(["SN", "QB"]):
-        s.mos("nfet", f"MQN{j}", 650, 700 + 100 * j, 2, 0.5, chain[j], gate, chain[j + 1], "VSS")
-    # QB = NAND(RN, Q, EN)
-    for j, gate in enumerate(["RN", "Q", "EN"]):
-        s.mos("pfet", f"MBQP{j}", 1050 + 150 * j, 600, 2, 0.5, "QB", gate, "VDD", "VDD")
-    chain = ["QB", "QBN1", "QBN2", "VSS"]
-    for j, gate in enumerate(["RN", "Q", "EN"]):
-        s.mos("nfet", f"MBQN{j}", 1050, 700 + 100 * j, 3, 0.5, chain[j], gate, chain[j + 1], "VSS",
-              note="NAND3, NMOS in series" if j == 0 else None)
+    # set-reset latch without series stacks, so no inner node can float
+    s.mos("pfet", "MSET", 650, 600, 2, 0.5, "Q", "SN", "VDD", "VDD",
+          note="set: pulls Q up while SN is low, 10x the keeper")
+    s.mos("pfet", "MRST", 800, 600, 2, 0.5, "QB", "RN", "VDD", "VDD", note="reset: pulls QB up while RN is low")
+    s.mos("pfet", "MENQ", 950, 600, 2, 0.5, "QB", "EN", "VDD", "VDD", note="holds QB high, so LOW = 0, while EN is low")
+    s.mos("pfet", "MKP0", 1100, 600, 0.42, 2, "QB", "Q", "VDD", "VDD", note="weak keeper pair, L = 2")
+    s.mos("nfet", "MKN0", 1100, 700, 0.42, 2, "QB", "Q", "VSS", "VSS")
+    s.mos("pfet", "MKP1", 1250, 600, 0.42, 2, "Q", "QB", "VDD", "VDD")
+    s.mos("nfet", "MKN1", 1250, 700, 0.42, 2, "Q", "QB", "VSS", "VSS")
 
     # output buffer
     s.mos("pfet", "MOP", 1600, 600, 4, 0.5, "LOW", "QB", "VDD", "VDD", note="drives the controller input")
