@@ -46,7 +46,7 @@ run on the schematic (transistors with estimated wire loads) at the corner named
      - Two-cycle loop delay: two 0.3 V packets at the first trip at ff_hot, a skip run of 24 to 34
        cycles, and a plain 3-bit gear that walks to 0 or wraps to 7.
      - risk to ripple, stuck state
-     - Gear saturates at 1 and 7, steps down after 4 skipped cycles and up after 3 "low" decisions.
+     - Gear saturates at 1 and 7, steps down after 6 skipped cycles and up after 3 "low" decisions.
      - ``make ctrl-test`` gear sequences; closed loop ``ripple_mv`` at ff_hot
    * - R6
      - Asynchronous EN and a cold preamplifier: first decisions follow the latch offset, and a
@@ -88,8 +88,9 @@ run on the schematic (transistors with estimated wire loads) at the corner named
        towards VDD, so D_S3 sees 6.4 to 7 V from gate to anode, and a later electrode step starts on an
        empty slice. A 21 us bench never shows it.
      - blocks stress_gate over seconds
-     - See ``signoff/pending`` (``refresh``).
-     - not covered yet
+     - Still open: a refresh of parked slices on "low" decisions within the ripple limit is not built.
+       The row ``refresh`` of ``signoff/pending`` keeps it.
+     - not covered yet; the pump alone showed 6.6 V on D_S3 of a slice left idle from cold
    * - S2
      - No configuration judges the added voltage and the start-up on the extracted pump, though the
        specification sets them there.

@@ -29,6 +29,36 @@ The first replica OTA of drvreg (60 kOhm, 1/40 replica) had too little swing. It
 ## Regulator start-up (open)
 The OTA tail current into the pass gate capacitance sets the slew rate, and start-up overshot to 3.29 V at tt and 3.52 V at ff_hot. An RC soft start on VREF removed the overshoot (3.19 V worst) but lengthened the rise to 325 to 378 ns against the 200 ns of the four parked cycles. The pump then starts on a low VDRV for its first few cycles.
 
+## No operating point for the pump
+Seven slices give a chain of nodes held only by leakage, and gmin stepping, source stepping and rshunt all failed. ngspice then fell back to a transient start that had not finished 1 us after 10 minutes. Every pump deck now starts from zero with `uic` and ramped supplies, which also splits each MIM pair equally.
+
+## Split T2 in the stacking stage
+Tapping the stacking reference one node lower needed T2 as two NMOS in series, the lower one gated from N2. Its gate drive was only 0.8 V at ff_hot, so Ce's bottom plate never reached the reference and the stage stopped working. T2 is one NMOS gated from N4 again, with the reference tapped at N4.
+
+## D_S1 against T3
+With D_S1 fed from N3, it shorted N3 to N4 through the reference node and held the reference about 1.7 V above the tap. D_S1's anode moved to N2.
+
+## Seven Dickson stages
+With seven clocked nodes and VOUT held at 10.3 V at ff_hot, each half of the top node's MIM pair reached 5.12 V, above the 5.0 V rating. The chain went back to six nodes (4.71 V).
+
+## Weak stacking gain (open)
+Cr absorbs Ce's charge every cycle, so the reference sits 1 to 2.5 V above the tap node's low level and Ce holds only 1 to 2.5 V. The open-loop bench at ss_cold measures well under the 2.2 V that the specification asks for. A lower tap with another T2 gate, a larger Ce or Cr, or a stronger T3 are the candidates, none tried yet.
+
+## xschem exit code 10
+The symbol pin directions did not match the schematic pin types, and xschem exited with code 10. Making them match fixed it.
+
+## Comparator decisions flipped by the simulator
+In the whole circuit the StrongARM decided wrongly in about 40% of the cycles, even with 60 mV between its inputs. CMPCLK comes from gates, so ngspice puts no breakpoint on its edge, and with a 2 ns step limit one time step spanned both the edge and the latch's regeneration, which trapezoidal integration then ran in the wrong direction. A 5 x 5 um MIM (about 55 fF) on each latch output slows the regeneration to about 0.5 ns. A comparator bench with clkgen and the divider (VFB stepped through eight levels) then gave no wrong decision above 3 mV at tt and ff_hot, and one at 3.2 mV at ss_cold. The decision at 2 mV takes 6.2 ns at tt and 8.4 ns at ss_cold, inside the 10 ns budget.
+
+## Floating node in the comparator's set-reset latch
+The NAND3 of the output latch had an inner stack node between two NMOS that were both off for long stretches. In the closed loop it drifted numerically to 5.6 V at tt and 12.8 V at ff_hot, which the stress measurement reported as gate and drain overstress of a 3.3 V device. The latch is now two PMOS set and reset switches with a weak keeper pair (W = 0.42 um, L = 2 um), and a PMOS that holds QB high while EN is low, so no series stack is left.
+
+## Gear hunting
+With the gear stepping down after four skipped cycles, every overshoot at ff_hot walked the gear from 5 to 1, and the output sagged for 16 cycles before the gear climbed back, a limit cycle of 190 mV. The gear now steps down after six skipped cycles.
+
+## Open-loop measures before the run
+The first open-loop deck computed stack_add_v with `let` from the results of `.meas` cards, and under the sign-off tool those `let` lines failed (the log reports them ahead of the analysis), so a 15-minute run gave no figure. The measures now sit in the `.control` block after `run`.
+
 ## Regulator stability bench at the low supply
 At 3.0 V the regulator is in dropout and its loop gain never reaches 1, so no phase margin could be read. The stability bench lowers VREF at low supply to measure the loop while it regulates.
 
