@@ -34,9 +34,36 @@ The pump is seven identical unit slices grouped by weight 1, 2 and 4, each with 
 
 ## Results
 
-See the table below. Every figure is from the schematic: transistors with junction areas and the estimated wire loads of `spice/wireload.spice`, run by `signoff run signoff/cicada_lift.toml` as CI runs it. Nothing is drawn or extracted yet.
+The table is the `spec/table.md` that `signoff run signoff/cicada_lift.toml` wrote for this version, as CI runs it. Every figure is from the schematic: transistors with junction areas and the estimated wire loads of `spice/wireload.spice`, with the controller's RTL in ngspice through `d_cosim`. Nothing is drawn or extracted yet. The closed loop regulates at every corner and meets start-up, electrode recovery, power and gate stress. Ripple, the stacking stage's added voltage and the top MIM at ff_hot are still missed, and the model, the controller's own benches and flow, and the layout are not built yet. The datasheet (`doc/datasheet.md`) has the design and the changes from the published one.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 10.024 | V | tt | 10.024 | 10.024 | met on the schematic |
+| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 10.047 | V | ff_hot | 10.019 | 10.047 | met on the schematic |
+| cycle-averaged output with the held trim code, every mismatch sample | at least 9.7, at most 10.3 | 10.109 | V | ff_hot sample 6 | 9.9817 | 10.109 | met on the schematic |
+| output error at the reset trim code, printed and not bound | no limit | 0.67363 | % | tt | 0.67363 | 0.67363 | measured on the schematic (stretch) |
+| peak-to-peak output ripple in regulation | at most 150 | 185.62 | mV | ff_hot | 164.24 | 185.62 | missed on the schematic |
+| supply power while regulating | at most 1.3 | 0.8794 | mW | tt | 0.8794 | 0.8794 | met on the schematic |
+| load power over supply power at a 10 uA load | at least 25 | 7.3912 | % | tt iload=10u | 7.3912 | 7.3912 | missed on the schematic (stretch) |
+| from enable to within 2% of the final output | at most 6 | 5.0293 | us | ss_cold | 2.3801 | 5.0293 | met on the schematic |
+| from enable to within 2% of the final output | at most 4 | 5.0293 | us | ss_cold | 2.3801 | 5.0293 | missed on the schematic (stretch) |
+| back within 2% after a discharged 2 pF electrode is switched onto the output | at most 2 | 1.3278 | us | ff_hot | 0.67958 | 1.3278 | met on the schematic |
+| stacking stage output above the Dickson output at the same load, open loop | at least 2.2 | 0.3922 | V | ss_cold | 0.3922 | 0.3922 | missed on the schematic |
+| largest \|Vgs\|, \|Vgd\| or \|Vgb\| of any MOS | at most 5.5 | 4.5415 | V | ff_hot | 4.3231 | 4.5415 | met on the schematic |
+| largest \|Vds\| of any MOS | at most 10.5 | 4.5415 | V | ff_hot | 4.3231 | 4.5415 | met on the schematic |
+| largest \|Vbs\| or \|Vbd\| of any MOS | at most 10.5 | 4.5413 | V | ff_hot | 4.323 | 4.5413 | met on the schematic |
+| largest voltage across any MIM capacitor | at most 5 | 5.0367 | V | ff_hot | 4.7875 | 5.0367 | missed on the schematic |
+| phase margin of the driver-rail regulator loop, worst load | at least 45 | 55.891 | deg | ff_hot | 55.891 | 65.587 | met on the schematic |
+| start-up time of the real-number model against the transistors | at most 15 |  | % |  |  |  | not measured |
+| failed checks of the controller bench | at most 0 |  |  |  |  |  | not measured |
+| controller outputs still unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| routing and design-rule violations of the hardened controller | at most 0 |  |  |  |  |  | not measured |
+| setup slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
+| hold slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
+| setup slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
+| hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
+| trim code that the search at tt finds | no limit | 4 |  | tt | 4 | 4 | measured on the schematic (stretch) |
+| trim code that every bench holds | no limit | 4 |  | tt | 4 | 4 | measured on the schematic (stretch) |
 
 The rows that are not met yet, with their best figures and reasons, are listed in `signoff/pending`, which CI prints at its end.
 
