@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
 cases through it by hand and reported only faults that they could show. A second reading of the plan
 against the specification added two cases (S1 and S2). This table keeps each finding with its fix and
 the run that covers it. "Closed loop" means the ``closedloop`` bench of ``signoff/cicada_lift.toml``,
-run on the schematic (transistors with estimated wire loads) at the corner named.
+run on the schematic (transistors with estimated wire loads) at the corner named. The figures are from
+the ``signoff run`` of this version, whose table is in the README.
 
 .. list-table::
    :header-rows: 1
@@ -22,19 +23,19 @@ run on the schematic (transistors with estimated wire loads) at the corner named
      - blocks startup, electrode
      - Stage capacitance from the charge multipliers of every stage, about 9 pF a stage over all
        slices (1.3 pF a unit slice, seven unit slices).
-     - closed loop ``settle_us`` and ``recover_us`` at ss_cold
+     - closed loop ``settle_us`` and ``recover_us`` at ss_cold: 5.03 us and 0.68 us, met
    * - R2
      - A reverse-biased macro-diode sees 2S - Vd - x from gate to source, 5.3 to 5.8 V at 3.6 V with
        the drivers on VDD.
      - blocks stress_gate
      - Drivers run from VDRV = min(VDD, 2.6 x VREF), made by ``drvreg``.
-     - closed loop ``mos_gate_v`` at ff_hot; ``drvreg`` phase margin at every corner
+     - closed loop ``mos_gate_v`` at ff_hot: 4.54 V, met; ``drvreg`` phase margin 55.9 degrees at worst (ff_hot), met
    * - R3
      - With C_D clocked, Ce is starved or D_S2 sees 6.2 to 6.6 V, and no Dickson node can gate T2
        within 5.5 V.
      - blocks stack_add or stress_gate
      - C_D unclocked and returned to VDD, Vref tap and Ce chosen at ss_cold (``doc/stage_count.md``).
-     - closed loop ``mos_gate_v`` at every corner; ``openloop`` ``stack_add_v`` at ss_cold
+     - closed loop ``mos_gate_v`` at every corner, met; ``openloop`` ``stack_add_v`` at ss_cold: 0.39 V, missed and pending
    * - R4
      - Taking the added voltage against the low level of a clocked C_D prints about 3.3 V for a real
        1.8 V.
@@ -47,19 +48,19 @@ run on the schematic (transistors with estimated wire loads) at the corner named
        cycles, and a plain 3-bit gear that walks to 0 or wraps to 7.
      - risk to ripple, stuck state
      - Gear saturates at 1 and 7, steps down after 6 skipped cycles and up after 3 "low" decisions.
-     - ``make ctrl-test`` gear sequences; closed loop ``ripple_mv`` at ff_hot
+     - ``make ctrl-test`` gear sequences, passed; closed loop ``ripple_mv`` at ff_hot: 186 mV, missed and pending
    * - R6
      - Asynchronous EN and a cold preamplifier: first decisions follow the latch offset, and a
        re-enabled charged output receives full packets.
      - risk to startup, ripple
      - Two-flip-flop synchroniser, four parked cycles, gear 7 only from the first "low" decision.
-     - ``make ctrl-test`` enable sequences; closed loop re-enable segment (``reenable_peak_mv``)
+     - ``make ctrl-test`` enable sequences, passed; closed loop re-enable segment, printed as ``reenable_rise_mv`` and not bound
    * - R7
      - A comparator clocked at the end of phase 2 decides while each slice's stack node falls by
        about 6 V.
      - costs accuracy, ripple
      - CMPCLK rises about 10 ns into phase 1 (``clkgen``).
-     - ``accuracy`` samples; closed loop ``ripple_mv``
+     - ``accuracy`` samples: 9.98 to 10.11 V over 24 samples, met; closed loop ``ripple_mv``, missed
    * - R8
      - A controller of 5 V gates makes the whole circuit about 850 devices and CI about 290
        CPU-minutes.
@@ -71,18 +72,18 @@ run on the schematic (transistors with estimated wire loads) at the corner named
      - At ff_hot V_D is near 9.5 V in regulation, so a C_D pair to VSS holds 4.75 V each.
      - costs margin
      - C_D and Cr return to VDD, pairs wherever a capacitor can see more than 4.5 V.
-     - closed loop ``mim_v`` at ff_hot
+     - closed loop ``mim_v`` at ff_hot: 5.04 V on the top Dickson pair, missed and pending
    * - R10
      - A speed-up pair across the divider holds 4.67 V each at the first-trip overshoot.
      - costs margin
      - The divider's upper speed-up pair has its midpoint on the three-quarter tap and its lower end
        on the half-output tap, so the worst capacitor holds 4.0 V at 10.6 V.
-     - closed loop ``mim_v``
+     - closed loop, the divider's capacitors read from the same records: 3.93 V at worst (C3, ff_hot)
    * - R11
      - The 25% efficiency stretch needs all overhead under 0.044 mW.
      - stretch only
      - None in this architecture; the row is printed as unmet.
-     - closed loop ``efficiency_pct`` at 10 uA, tt
+     - closed loop ``efficiency_pct`` at 10 uA, tt: 7.4%, printed as unmet
    * - S1
      - In long regulation at gear 3 or below the weight-4 slice is parked. Leakage takes its nodes
        towards VDD, so D_S3 sees 6.4 to 7 V from gate to anode, and a later electrode step starts on an

@@ -17,7 +17,7 @@ cicada-lift is a regulated 10.0 V bias generator for the electrostatic MEMS micr
                            +------------------+
 ```
 
-The pump is seven identical unit slices grouped by weight 1, 2 and 4, each with its own pair of drivers. A slice is a Dickson chain of five three-PMOS macro-diodes into an unclocked output capacitor C_D returned to VDD, and one stacking stage (Ce, Cr, D_S1 to D_S3, T1 to T3) that adds up to a few volts on top of the Dickson output. The drivers run from VDRV = min(VDD, 2.6 x VREF), so no macro-diode gate sees more than about 4.6 V at 3.6 V. The controller runs the RTL in `rtl/cicada_ctrl.sv`: two flip-flops synchronise EN, four cycles stay parked while the bias settles, then every "low" decision of the comparator fires one pumping cycle and runs of equal decisions step the gear between 1 and 7.
+The pump is seven identical unit slices grouped by weight 1, 2 and 4, each with its own pair of drivers. A slice is a Dickson chain of six clocked nodes and seven three-PMOS macro-diodes into an unclocked output capacitor C_D returned to VDD, and one stacking stage (Ce, Cr, D_S1 to D_S3, T1 to T3) that adds up to a few volts on top of the Dickson output. The drivers run from VDRV = min(VDD, 2.6 x VREF), so no macro-diode gate sees more than about 4.6 V at 3.6 V. The controller runs the RTL in `rtl/cicada_ctrl.sv`: two flip-flops synchronise EN, four cycles stay parked while the bias settles, then every "low" decision of the comparator fires one pumping cycle and runs of equal decisions step the gear between 1 and 7.
 
 ## Pins
 
