@@ -12,3 +12,5 @@ The CPU time of each bench comes from ngspice's own "Total analysis time" in the
 | drvreg | tt, ss_cold, ff_hot | seconds | AC |
 
 The closed-loop runs are over their budget of 8 minutes, and the accuracy runs far over theirs of 1.5 minutes. The accuracy bench still starts from zero and runs through the whole start-up, because a state near regulation cannot be preset without a result from another run. On a 2-core machine the same run would take about 90 minutes, inside CI's limit but far from its 30-minute aim.
+
+A whole CI run (`.ci/run` on a fresh clone of this version with an empty HOME: installs, build, unit tests, controller testbench and `signoff run`) took 25.4 minutes of wall time and 159 CPU-minutes on the same 8-core machine, and ended with SIGNOFF OPEN and exit code 0.
