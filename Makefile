@@ -3,7 +3,7 @@ SCH      := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists rtl clean schematics
+.PHONY: all netlists rtl clean
 
 all: netlists rtl
 
@@ -16,12 +16,6 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem $<
 	@test -s $@
-
-# rewrite the committed schematics and symbols from their generators
-schematics:
-	python3 scripts/schematics/gates_clock.py
-	python3 scripts/schematics/pump.py
-	python3 scripts/schematics/sense.py
 
 clean:
 	rm -rf build
