@@ -50,8 +50,8 @@ C1 A VSS 26f
 .ends plate_small
 
 .subckt plate_ce A VSS
-* Ce of 0.97 pF, its bottom plate on Vp
-C1 A VSS 19f
+* Ce of 1.35 pF, its bottom plate on Vp
+C1 A VSS 27f
 .ends plate_ce
 
 .subckt plate_stack A VSS
