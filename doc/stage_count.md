@@ -52,4 +52,44 @@ With seven nodes the slow corner gains about 1.4 V, but at ff_hot the chain has 
 | VOUT after 12 us (still rising, about 12.26 V by extrapolation) | 12.10 V | ss_cold |
 | V_D at the same time | 11.26 V | ss_cold |
 
-The figures above come from hand runs of the seven slices alone on the schematic, with ideal 20 MHz phase sources behind 100 Ohm and VDRV from 3.0 V behind 20 Ohm (scratch decks, not kept). V_D comes out above the estimate, but VOUT falls short of the 12.5 V target by about 0.25 V because the stacking stage adds less than 1 V at this load. The weight-4 open-loop bench at ss_cold gives a stacking gain of only 0.77 V (VOUT 12.08 V with 5 uA on VOUT, V_D 11.31 V with 5 uA on VD), so the stacking stage, not the stage count, is the part to improve.
+The figures above come from hand runs of the seven slices alone on the schematic, with ideal 20 MHz phase sources behind 100 Ohm and VDRV from 3.0 V behind 20 Ohm (scratch decks, not kept). V_D comes out above the estimate, but VOUT falls short of the 12.5 V target by about 0.25 V because the stacking stage adds less than 1 V at this load. The weight-4 open-loop bench at ss_cold then gave a stacking gain of only 0.77 V (VOUT 12.08 V with 5 uA on VOUT, V_D 11.31 V with 5 uA on VD), so the stacking stage, not the stage count, was the part to improve. The next section gives the stage as it is now.
+
+## Stacking stage levels
+
+The stage adds the voltage that Ce holds, less the drop of D_S3. In the charging phase (PH1 high) T2A, T2B and T3 are on, so Ce's bottom plate VP sits on Vref and Vref sits on N3's low level. D_S2 charges the top plate VS to V_D less one diode drop. In the stacking phase (PH1 low) T2B and T3 are off, T1A and T1B lift VP to V_D, and D_S3 passes VS to the output. With Vd the drop of a conducting macro-diode:
+
+| quantity | charging phase | stacking phase |
+|---|---|---|
+| VP | N3_low | V_D |
+| VS | V_D - Vd | 2 V_D - Vd - N3_low |
+| Ce | V_D - Vd - N3_low | the same, less the packet |
+
+So VOUT = 2 V_D - 2 Vd - N3_low, and the added voltage is V_D - N3_low - 2 Vd.
+
+The Dickson levels follow from the chain. Node k has the low level VDD + (k - 1) S - k Vd and the high level S above it, so N3's low level is VDD + 2 S - 3 Vd and N2's high level is N3's low level plus one diode drop. At ss_cold with S = 2.71 V, Vd = 1.2 V and V_D = 10.3 V under load:
+
+| level | by hand | scratch run |
+|---|---|---|
+| N3 low (Vref) | 4.8 V | 4.99 V (Vref 5.42 V) |
+| Ce, largest | 4.3 V | 4.12 V |
+| added voltage | 3.1 V | 2.93 V |
+
+The gate drives set the switches. T3 and T2B take their gates from N2, whose high level is one diode drop (1.0 to 1.2 V) above N3's low level and whose low level is S - Vd (about 1.5 V) below it. They are therefore on in the charging phase and firmly off in the stacking phase, whatever the corner. T2A takes its gate from N4 and only shields T2B from the stacked voltage. The largest gate stresses of the stage are:
+
+| device | worst case | level |
+|---|---|---|
+| T3 | drain N3 high against gate N2 low, stacking phase | 2 S - Vd, 4.2 V at ss_cold and 4.8 V at ff_hot |
+| T2A | drain VP = V_D against gate N4 low, stacking phase | V_D - N4_low, 4.0 V at ss_cold open loop |
+| Ce | charging phase | V_D - Vd - N3_low, 4.1 V at ss_cold open loop |
+
+The first stage took T3 as a macro-diode into N4 and gated T2 from N4 alone. Vref then sat a diode drop above N4's low level, and in the stacking phase N4's low level left T2 about 1 V of gate drive, so T2 fought T1 and VP reached only 8.2 V for a moment before falling back to Vref. Splitting T2 and gating its lower half from N2 removed the fight (0.46 V added before, 2.93 V after, scratch runs below).
+
+| scratch run, ss_cold, one slice pair, 25 to 40 us | added voltage | drift over the last us |
+|---|---|---|
+| first stage (T3 a macro-diode into N4) | 0.46 V at 12 us | 71 mV |
+| T3 an NMOS switch into N3, T2 whole | 2.32 V | 1.4 mV |
+| the same with Ce 26 x 26 um | 2.38 V | 3.4 mV |
+| the same with D_S2 and D_S3 twice as wide | 2.30 V | 6.5 mV |
+| T2 split, lower half gated from N2 (kept) | 2.93 V at 40 us | -4.8 mV |
+
+The scratch runs simulate one weight-1 slice pair, driven through the project's driver cell from ideal phases behind 200 Ohm, with VDRV from 2.95 V behind 2 Ohm and 300 pF, and a quarter of the bench's load and capacitor. They are hand runs for design, not kept. The figure that counts is the openloop bench's.
