@@ -142,7 +142,48 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 -730 0 1 {name=l39 lab=NREF}
 C {devices/lab_pin.sym} 1180 -700 0 0 {name=l40 lab=NLOW}
-C {devices/lab_pin.sym} 1220 -700 0 1 {name=l41 lab=VREF}
+C {devices/lab_pin.sym} 1220 -700 0 1 {name=l41 lab=PW3}
 C {devices/lab_pin.sym} 1220 -670 0 1 {name=l42 lab=VREF}
 T {T3: W = 10, switch from Vref to N3 while N3 is low, no diode drop above the tap} 1260 -680 0 0 0.2 0.2 {}
-T {T2A, T2B and T3 share one isolated p-well on Vref} 1200 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -900 0 0 {name=MB1
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -930 0 1 {name=l50 lab=PW3}
+C {devices/lab_pin.sym} 1180 -900 0 0 {name=l51 lab=VREF}
+C {devices/lab_pin.sym} 1220 -900 0 1 {name=l52 lab=PW3}
+C {devices/lab_pin.sym} 1220 -870 0 1 {name=l53 lab=NREF}
+T {MB1, MB2: W = 2, hold T3's p-well at the lower of N3 and Vref, so that neither junction of T3 is forward-biased in the non-overlap gap} 1260 -900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -1050 0 0 {name=MB2
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -1080 0 1 {name=l54 lab=PW3}
+C {devices/lab_pin.sym} 1180 -1050 0 0 {name=l55 lab=NREF}
+C {devices/lab_pin.sym} 1220 -1050 0 1 {name=l56 lab=PW3}
+C {devices/lab_pin.sym} 1220 -1020 0 1 {name=l57 lab=VREF}
+T {T3 sits in its own isolated p-well PW3, T2A and T2B share one on Vref} 1200 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -250 0 0 {name=CM model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -280 0 1 {name=l58 lab=VM}
+C {devices/lab_pin.sym} 1000 -220 0 1 {name=l59 lab=VREF}
+T {Cm: 10 x 10, 0.2 pF, holds VM within 0.25 V of Vref when the gates of T2A and T2B fall together} 1040 -230 0 0 0.2 0.2 {}

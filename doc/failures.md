@@ -33,16 +33,19 @@ The OTA tail current into the pass gate capacitance sets the slew rate, and star
 Seven slices give a chain of nodes held only by leakage, and gmin stepping, source stepping and rshunt all failed. ngspice then fell back to a transient start that had not finished 1 us after 10 minutes. Every pump deck now starts from zero with `uic` and ramped supplies, which also splits each MIM pair equally.
 
 ## Split T2 in the stacking stage
-Tapping the stacking reference one node lower needed T2 as two NMOS in series, the lower one gated from N2. Its gate drive was only 0.8 V at ff_hot, so Ce's bottom plate never reached the reference and the stage stopped working. T2 is one NMOS gated from N4 again, with the reference tapped at N4.
+Tapping the stacking reference one node lower needed T2 as two NMOS in series, the lower one gated from N2. Its gate drive was only 0.8 V at ff_hot, so Ce's bottom plate never reached the reference and the stage stopped working. T2 went back to one NMOS gated from N4, with the reference tapped at N4. That was with T3 a macro-diode into N4, which held the reference 1.3 V above the tap. With T3 a switch into N3 (below), the reference sits near N3's low level and the same split gets 1.2 to 1.4 V of gate drive from N2 in the closed loop at every corner, so the stage now uses it.
 
 ## D_S1 against T3
-With D_S1 fed from N3, it shorted N3 to N4 through the reference node and held the reference about 1.7 V above the tap. D_S1's anode moved to N2.
+With D_S1 fed from N3, it shorted N3 to N4 through the reference node and held the reference about 1.7 V above the tap. D_S1's anode moved to N2, and the stage that followed has no D_S1 at all: T3 now sets the reference in both directions.
 
 ## Seven Dickson stages
 With seven clocked nodes and VOUT held at 10.3 V at ff_hot, each half of the top node's MIM pair reached 5.12 V, above the 5.0 V rating. The chain went back to six nodes (4.71 V).
 
-## Weak stacking gain (open)
-Cr absorbs Ce's charge every cycle, so the reference sits 1 to 2.5 V above the tap node's low level and Ce holds only 1 to 2.5 V. The open-loop bench at ss_cold measures well under the 2.2 V that the specification asks for. A lower tap with another T2 gate, a larger Ce or Cr, or a stronger T3 are the candidates, none tried yet.
+## Weak stacking gain
+The first stacking stage added 0.39 V at ss_cold against 2.2 V. T3 was a macro-diode into N4, so the reference sat a diode drop above N4's low level, and T2, gated from N4 alone, kept about 1 V of gate drive in the stacking phase and fought T1, so VP reached only 8.2 V for a moment. Ce held about 2 V, and D_S2 and D_S3 took most of it. The stage now has T3 as an NMOS switch from the reference into N3, gated from N2, and T2 as two NMOS in series, the upper gated from N4 and the lower from N2, so both are off in the stacking phase and VP follows VD. The open-loop bench at ss_cold measures 2.80 V, settled to 8 mV/us (`signoff sim signoff/cicada_lift.toml openloop --corner ss_cold`, schematic). The hand levels are in `doc/stage_count.md`.
+
+## Forward-biased junctions in the stacking stage
+A reading review of the new stage found that T3, in the shared p-well on Vref, had its junction on N3 forward-biased in each non-overlap gap, and the closed loop confirmed 0.93 V at ff_hot and 1.01 V at ss_cold. The node between T2A and T2B was kicked 0.5 V below Vref when both gates fell. In silicon both junctions are emitters of the vertical NPN that the deep n-well on V_D forms. T3 moved to its own p-well with a body switch, and a 0.2 pF capacitor holds VM, which brought the worst forward bias of the stage to 0.69 V at ss_cold for about 0.25 ns a cycle (closed loop, schematic, `--corner ff_hot,ss_cold`).
 
 ## xschem exit code 10
 The symbol pin directions did not match the schematic pin types, and xschem exited with code 10. Making them match fixed it.

@@ -74,7 +74,7 @@ The Dickson levels follow from the chain. Node k has the low level VDD + (k - 1)
 | Ce, largest | 4.3 V | 4.12 V |
 | added voltage | 3.1 V | 2.93 V |
 
-The gate drives set the switches. T3 and T2B take their gates from N2, whose high level is one diode drop (1.0 to 1.2 V) above N3's low level and whose low level is S - Vd (about 1.5 V) below it. They are therefore on in the charging phase and firmly off in the stacking phase, whatever the corner. T2A takes its gate from N4 and only shields T2B from the stacked voltage. The largest gate stresses of the stage are:
+The gate drives set the switches. T3 and T2B take their gates from N2, whose high level is one diode drop (1.0 to 1.2 V) above N3's low level and whose low level is S - Vd (about 1.5 V) below it. They are therefore on in the charging phase and firmly off in the stacking phase. The closed loop on the schematic measures N2's high level 1.21 to 1.44 V above Vref while T2B conducts, at ss_cold, tt and ff_hot. T2A takes its gate from N4 and only shields T2B from the stacked voltage. The largest gate stresses of the stage are:
 
 | device | worst case | level |
 |---|---|---|
@@ -93,3 +93,7 @@ The first stage took T3 as a macro-diode into N4 and gated T2 from N4 alone. Vre
 | T2 split, lower half gated from N2 (kept) | 2.93 V at 40 us | -4.8 mV |
 
 The scratch runs simulate one weight-1 slice pair, driven through the project's driver cell from ideal phases behind 200 Ohm, with VDRV from 2.95 V behind 2 Ohm and 300 pF, and a quarter of the bench's load and capacitor. They are hand runs for design, not kept. The figure that counts is the openloop bench's.
+
+## Wells of the NMOS switches
+
+T2A and T2B sit in one isolated p-well on Vref, the low terminal of both in every phase. T3 cannot share it. N3 falls at the start of the non-overlap gap while N2 is still low, so for about 2 ns N3 sits up to 1 V below Vref and T3's junction on N3 would be forward-biased. Inside a p-well over a deep n-well on V_D that junction is the emitter of a vertical NPN (the kit's own npn_05v5 is this structure, with a beta near 40), which would pull charge from V_D into N3 every cycle. With T3's body on Vref the closed loop at ff_hot measures 0.93 V of forward bias on that junction. T3 therefore has a p-well of its own, held at the lower of N3 and Vref by two small cross-gated NMOS (MB1, MB2), the NMOS counterpart of the macro-diode's well switches. The worst forward bias is then 0.69 V at ss_cold, for about 0.25 ns a cycle, where MB1's threshold is highest, and it no longer shows at ff_hot. A 0.2 pF MIM capacitor (Cm) from VM to Vref holds the node between T2A and T2B when both gates fall together, which would otherwise kick VM 0.5 V below Vref and forward-bias T2's well in the same way.
