@@ -99,3 +99,107 @@ the ``signoff run`` of this version, whose table is in the README.
      - A configuration of kind analog for the drawn pump with ``stack_add`` and ``startup`` on its
        extraction, the comparator and divider as schematic. The pump is not drawn yet.
      - see ``signoff/pending`` (``layout``)
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was reviewed on its schematic runs. Each finding is kept here with its fix
+and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 10 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The stacking stage adds 0.39 V at ss_cold against 2.2 V, and the open-loop bench printed a
+       figure that was still drifting. T3, a macro-diode into N4, held Vref 1.3 V above the tap, and
+       T2 kept about 1 V of gate drive in the stacking phase and fought T1.
+     - blocks stack_add
+     - T3 an NMOS switch into N3 gated from N2, T2 split with its lower half gated from N2
+       (``doc/stage_count.md``). The open-loop bench runs to 30 us and prints no figure while the
+       added voltage drifts by more than 20 mV/us.
+     - ``openloop`` at ss_cold on the schematic: STACK_ADD_FIGURE
+   * - C2
+     - The gear climbs inside each burst, so packets grow from 15 to 55 mV and the ripple is 164 to
+       186 mV.
+     - blocks ripple
+     - GEAR_FIX
+     - GEAR_RUN
+   * - C3
+     - A Python schematic writer produced the ``.sch`` files, which the project's style does not
+       allow.
+     - style
+     - The committed xschem files are the sources, with each size's reason beside its device. The
+       writer, its Makefile target and the notes that pointed to it are gone.
+     - ``make netlists`` from the committed schematics, in CI
+   * - C4
+     - CI took 25.4 minutes and 159 CPU-minutes, most of it 24 cold-start accuracy runs, too slow
+       for a 2-core machine.
+     - blocks CI
+     - CI_FIX
+     - CI_RUN
+   * - C5
+     - drvreg rises in 325 to 378 ns, against four parked cycles (200 ns), so the first packets run
+       on a low VDRV.
+     - risk to startup
+     - No change. The closed loop starts pumping at 0.5 us with VDRV at 1.12 V (tt), 2.12 V
+       (ss_cold) and 0.73 V (ff_hot), and VDRV is above 2.97 V by 1 us. Start-up and every stress
+       row still hold, so the low first packets cost no row.
+     - closed loop at tt, ss_cold and ff_hot: ``settle_us`` STARTUP_FIGURES, met
+   * - C6
+     - The comparator's 55 fF latch-output capacitors were added for the simulator, not the
+       circuit.
+     - costs power, speed
+     - LATCH_FIX
+     - LATCH_RUN
+
+Reading review of the new stacking stage
+----------------------------------------
+
+Before the new stacking stage was run at every corner, a reviewer who had no part in it read the
+specification, the worked levels and the schematic, ran nothing, and reported four faults. The
+scratch runs at ss_cold and ff_hot that chose the stage came before this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 10 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - T2B takes its gate from N2, whose high level is only a diode drop above N3's low level. If
+       Vref sits above N3 by its ripple, T2B turns itself off when VP must come down, as the split
+       did once at ff_hot with the tap at N4.
+     - risk to stack_add
+     - No change. With the tap at N3 the closed loop measures N2's high level 1.21 to 1.44 V above
+       Vref while T2B conducts, at every corner.
+     - closed loop at tt, ss_cold and ff_hot, and ``openloop`` at ss_cold: STACK_ADD_FIGURE
+   * - D2
+     - T3 shared the p-well on Vref, so its junction on N3 was forward-biased in each non-overlap
+       gap (0.93 V at ff_hot, 1.01 V at ss_cold), the emitter of a vertical NPN into the deep
+       n-well on V_D.
+     - silicon hazard
+     - T3 in its own p-well, held at the lower of N3 and Vref by two cross-gated NMOS, and a 0.2 pF
+       capacitor on the node between T2A and T2B. The worst forward bias in the stage is now
+       0.69 V at ss_cold for about 0.25 ns a cycle.
+     - closed loop at ss_cold and ff_hot, forward bias read from the records
+   * - D3
+     - The open-loop bench's second pump (5 uA on VD, VOUT unloaded) may hold Ce near 5.5 V and T2A
+       near 5 V from gate to drain.
+     - bench state
+     - No change. The half with VOUT unloaded is a measuring state, not a product state, and the
+       stress rows are judged on the closed loop. Ce's voltage in that half was not recorded.
+     - not measured
+   * - D4
+     - Parked slices hold VS, VD and Ce only by leakage while VOUT sits at 10 V (the case S1).
+     - blocks stress_gate over seconds
+     - REFRESH_FIX
+     - REFRESH_RUN

@@ -183,7 +183,3 @@ C {devices/lab_pin.sym} 1180 -1050 0 0 {name=l55 lab=NREF}
 C {devices/lab_pin.sym} 1220 -1050 0 1 {name=l56 lab=PW3}
 C {devices/lab_pin.sym} 1220 -1020 0 1 {name=l57 lab=VREF}
 T {T3 sits in its own isolated p-well PW3, T2A and T2B share one on Vref} 1200 -600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -250 0 0 {name=CM model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -280 0 1 {name=l58 lab=VM}
-C {devices/lab_pin.sym} 1000 -220 0 1 {name=l59 lab=VREF}
-T {Cm: 10 x 10, 0.2 pF, holds VM within 0.25 V of Vref when the gates of T2A and T2B fall together} 1040 -230 0 0 0.2 0.2 {}

@@ -96,4 +96,4 @@ The scratch runs simulate one weight-1 slice pair, driven through the project's 
 
 ## Wells of the NMOS switches
 
-T2A and T2B sit in one isolated p-well on Vref, the low terminal of both in every phase. T3 cannot share it. N3 falls at the start of the non-overlap gap while N2 is still low, so for about 2 ns N3 sits up to 1 V below Vref and T3's junction on N3 would be forward-biased. Inside a p-well over a deep n-well on V_D that junction is the emitter of a vertical NPN (the kit's own npn_05v5 is this structure, with a beta near 40), which would pull charge from V_D into N3 every cycle. With T3's body on Vref the closed loop at ff_hot measures 0.93 V of forward bias on that junction. T3 therefore has a p-well of its own, held at the lower of N3 and Vref by two small cross-gated NMOS (MB1, MB2), the NMOS counterpart of the macro-diode's well switches. The worst forward bias is then 0.69 V at ss_cold, for about 0.25 ns a cycle, where MB1's threshold is highest, and it no longer shows at ff_hot. A 0.2 pF MIM capacitor (Cm) from VM to Vref holds the node between T2A and T2B when both gates fall together, which would otherwise kick VM 0.5 V below Vref and forward-bias T2's well in the same way.
+T2A and T2B sit in one isolated p-well on Vref, the low terminal of both in every phase. T3 cannot share it. N3 falls at the start of the non-overlap gap while N2 is still low, so for about 2 ns N3 sits up to 1 V below Vref and T3's junction on N3 would be forward-biased. Inside a p-well over a deep n-well on V_D that junction is the emitter of a vertical NPN (the kit's own npn_05v5 is this structure, with a beta near 40), which would pull charge from V_D into N3 every cycle. With T3's body on Vref the closed loop at ff_hot measures 0.93 V of forward bias on that junction. T3 therefore has a p-well of its own, held at the lower of N3 and Vref by two small cross-gated NMOS (MB1, MB2), the NMOS counterpart of the macro-diode's well switches. The worst forward bias is then 0.69 V at ss_cold, for about 0.25 ns a cycle, where MB1's threshold is highest, and it no longer shows at ff_hot. The node VM between T2A and T2B is still kicked 0.5 V (ff_hot) to 0.7 V (ss_cold) below Vref when both gates fall together, and then floats in the stacking phase. A 0.2 pF capacitor from VM to Vref held it, but VM swings about 2 V each cycle, so the capacitor took its charge from V_D and the added voltage fell from 2.79 to 2.24 V at ss_cold. It was taken out again.
