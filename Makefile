@@ -8,6 +8,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type mem
 all: netlists rtl
 
 -include rtl/rtl.mk
+-include layout/layout.mk
 
 netlists: $(NETLISTS)
 
