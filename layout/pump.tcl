@@ -38,6 +38,17 @@ proc place {cell name x y} {
     select clear
 }
 
+# via1 on a source or drain strip centred at (x, y), widening the strip where the cut lands
+proc via1 {x y} {
+    rect metal1 [expr {$x - 26}] [expr {$y - 42}] [expr {$x + 26}] [expr {$y + 42}]
+    rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+    rect metal2 [expr {$x - 42}] [expr {$y - 30}] [expr {$x + 42}] [expr {$y + 30}]
+}
+
+proc mcon {x y} {
+    rect viali [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
+}
+
 # ring of MV substrate tap with contacts and local interconnect, drawn outside the box x1 y1 x2 y2
 proc subring {x1 y1 x2 y2} {
     set w 58
@@ -88,4 +99,79 @@ pin A metal1 -827 -620 725 -564
 pin K metal1 -725 505 827 551
 save macrodiode
 gds write macrodiode.gds
-quit -noprompt
+
+# driver
+# Both inverters have their gates joined between the rows, so the PMOS have their gate contacts below and the NMOS above.
+# Strip k of a device with nf fingers sits at x + (k - nf/2) 158.
+load driver -silent
+set x1 0
+set x2 1500
+set yp 1600
+device mp1 pfet_g5v0d10v5 $x1 $yp w 4 l 0.5 nf 2 guard 1 topc 0 botc 1
+device mn1 nfet_g5v0d10v5 $x1 0 w 4 l 0.5 nf 1 guard 1 topc 1 botc 0
+device mp2 pfet_g5v0d10v5 $x2 $yp w 5 l 0.5 nf 12 guard 1 topc 0 botc 1
+device mn2 nfet_g5v0d10v5 $x2 0 w 5 l 0.5 nf 6 guard 1 topc 1 botc 0
+rect nwell -387 838 2677 2362
+
+# VDRV: PMOS sources and their tap rings
+rect metal1 -400 2240 2700 2340
+rect metal1 -400 2130 400 2340
+foreach x {-158 158} {
+    rect metal1 [expr {$x - 23}] 2036 [expr {$x + 23}] 2240
+}
+foreach k {0 2 4 6 8 10 12} {
+    set x [expr {$x2 + ($k - 6) * 158}]
+    rect metal1 [expr {$x - 23}] 2136 [expr {$x + 23}] 2240
+}
+mcon -217 2167
+mcon 217 2167
+foreach x {-900 -600 -300 0 300 600 900} {
+    mcon [expr {$x2 + $x}] 2267
+}
+
+# VSS: NMOS sources and their tap rings
+rect metal1 -400 -700 2700 -565
+rect metal1 -190 -700 -56 -530
+rect metal1 -102 -530 -56 -431
+mcon -153 -562
+foreach k {0 2 4 6} {
+    set x [expr {$x2 + ($k - 3) * 158}]
+    rect metal1 [expr {$x - 23}] -565 [expr {$x + 23}] -531
+}
+foreach x {-400 -100 100 400} {
+    mcon [expr {$x2 + $x}] -662
+}
+
+# IN: first inverter gates
+rect metal1 -125 1149 125 1195
+rect metal1 -46 447 46 1149
+
+# INB: first inverter drains onto the second inverter gates
+via1 79 -31
+via1 0 1636
+rect metal2 53 -61 310 -1
+rect metal2 -26 1606 310 1666
+rect metal2 250 -61 310 1666
+rect metal2 250 770 1160 830
+rect metal1 [expr {$x2 - 441}] 501 [expr {$x2 + 441}] 547
+rect metal1 [expr {$x2 - 915}] 1049 [expr {$x2 + 915}] 1095
+rect metal1 [expr {$x2 - 441}] 547 [expr {$x2 + 441}] 1049
+rect via1 1074 774 1126 826
+
+# OUT: second inverter drains
+foreach k {1 3 5 7 9 11} {
+    via1 [expr {$x2 + ($k - 6) * 158}] 1636
+}
+foreach k {1 3 5} {
+    via1 [expr {$x2 + ($k - 3) * 158}] -31
+}
+rect metal2 [expr {$x2 - 832}] 1606 [expr {$x2 + 1060}] 1666
+rect metal2 [expr {$x2 - 358}] -61 [expr {$x2 + 1060}] -1
+rect metal2 [expr {$x2 + 1000}] -61 [expr {$x2 + 1060}] 1666
+
+pin VDRV metal1 -400 2240 2700 2340
+pin VSS metal1 -400 -700 2700 -565
+pin IN metal1 -46 447 46 1149
+pin OUT metal2 [expr {$x2 + 1000}] -61 [expr {$x2 + 1060}] 1666
+save driver
+gds write driver.gds
