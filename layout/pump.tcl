@@ -33,7 +33,6 @@ proc device {name gen x y args} {
 proc place {cell name x y} {
     box values $x $y $x $y
     getcell $cell child 0 0
-    select cell [lindex [select list] 0]
     identify $name
     select clear
 }
@@ -43,6 +42,18 @@ proc via1 {x y} {
     rect metal1 [expr {$x - 26}] [expr {$y - 42}] [expr {$x + 26}] [expr {$y + 42}]
     rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
     rect metal2 [expr {$x - 42}] [expr {$y - 30}] [expr {$x + 42}] [expr {$y + 30}]
+}
+
+# via stack from metal lo up to metal hi, one via every 300 units upwards from (x, y)
+proc stack {x y lo hi} {
+    set via {_ via1 via2 via3 via4}
+    for {set m $lo} {$m < $hi} {incr m} {
+        set yy [expr {$y + 300 * ($m - $lo)}]
+        rect metal$m [expr {$x - 120}] [expr {$yy - 120}] [expr {$x + 120}] [expr {$yy + 120}]
+        set top [expr {$m + 1 < $hi ? $yy + 420 : $yy + 120}]
+        rect metal[expr {$m + 1}] [expr {$x - 120}] [expr {$yy - 120}] [expr {$x + 120}] $top
+        rect [lindex $via $m] [expr {$x - 80}] [expr {$yy - 80}] [expr {$x + 80}] [expr {$yy + 80}]
+    }
 }
 
 proc mcon {x y} {
@@ -93,6 +104,14 @@ rect metal1 -1023 -414 -837 -314
 rect viali -1011 -381 -977 -347
 rect locali 433 300 585 334
 rect locali -585 -300 -433 -266
+
+# A and K are also brought up on met2 to the top edge
+rect metal1 -1000 -620 -827 -564
+via1 -970 -592
+rect metal2 -1000 -622 -940 920
+rect metal1 827 505 1000 551
+via1 970 528
+rect metal2 940 498 1000 920
 
 subring -1189 -926 1189 862
 pin A metal1 -827 -620 725 -564
@@ -175,3 +194,114 @@ pin IN metal1 -46 447 46 1149
 pin OUT metal2 [expr {$x2 + 1000}] -61 [expr {$x2 + 1060}] 1666
 save driver
 gds write driver.gds
+
+# dickson
+# Column k holds node k: its pump capacitor pair, the lower member on Nk and the upper on the phase, with the two
+# midpoint diodes between them. Macro-diode k sits below, between columns k-1 and k.
+load dickson -silent
+set pitch 9000
+set right 69000
+
+foreach k {1 2 3 4 5 6 7} {
+    place macrodiode d$k [expr {($k - 0.5) * $pitch}] 0
+}
+
+# capacitors: the lower row starts at y 2100, a 13 um gap for the midpoint diodes, then the upper row
+proc capacitor {name side x y} {
+    device $name cap_mim_m3_1 $x $y w $side l $side lmax 50 wmax 50
+}
+set phase {_ _ PH1 PH2 PH1 PH2 PH1 _}
+capacitor c1 25.5 $pitch 4650
+foreach k {2 3 4 5 6 7} {
+    set side [expr {$k == 7 ? 40 : 36}]
+    set half [expr {$side * 100}]
+    set cx [expr {$k * $pitch}]
+    set name [expr {$k == 7 ? "cd" : "c$k"}]
+    set lower [expr {2100 + $half}]
+    set upper [expr {$lower + 2 * $half + 2680}]
+    capacitor ${name}a $side $cx $lower
+    capacitor ${name}b $side $cx $upper
+    set topa [expr {$lower + $half + 40}]
+    set botb [expr {$upper - $half - 40}]
+    set gm [expr {($topa + $botb) / 2 - 300}]
+
+    # midpoint diodes, node on the left, midpoint in the middle, phase or VDD on the right
+    device ${name}da diode_pd2nw_05v5 [expr {$cx - 2000}] $gm w 1 l 1
+    device ${name}db diode_pd2nw_05v5 [expr {$cx + 2000}] $gm w 1 l 1
+    stack [expr {$cx - 3200}] $gm 1 3
+    rect metal3 [expr {$cx - 3400}] [expr {$topa - 40}] [expr {$cx - 3000}] [expr {$gm + 420}]
+    stack [expr {$cx + 3200}] $gm 1 3
+    rect metal3 [expr {$cx + 3000}] [expr {$gm + 180}] [expr {$cx + 3400}] [expr {$botb + 40}]
+    stack $cx $gm 1 4
+    rect metal4 [expr {$cx - 300}] [expr {$topa - 340}] [expr {$cx + 300}] [expr {$botb + 360}]
+    rect metal1 [expr {$cx - 3200}] [expr {$gm - 45}] [expr {$cx - 2155}] [expr {$gm + 45}]
+    rect metal1 [expr {$cx - 1900}] [expr {$gm - 45}] [expr {$cx + 1845}] [expr {$gm + 45}]
+    rect metal1 [expr {$cx + 2100}] [expr {$gm - 45}] [expr {$cx + 3200}] [expr {$gm + 45}]
+    mcon [expr {$cx - 2185}] $gm
+    mcon [expr {$cx + 1815}] $gm
+
+    # phase buses above the upper row, PH1 on met3 and PH2 on met2
+    if {$k < 7} {
+        set top [expr {$botb + 2 * $half + 80}]
+        if {[lindex $phase $k] eq "PH1"} {
+            rect metal3 [expr {$cx - 400}] [expr {$top - 40}] [expr {$cx + 400}] 20800
+        } else {
+            rect metal3 [expr {$cx - 400}] [expr {$top - 40}] [expr {$cx + 400}] 19900
+            stack $cx 19750 2 3
+        }
+    }
+}
+rect metal2 0 19600 57000 19900
+rect metal3 0 20400 57000 20800
+
+# C1: top plate on N1 from below, bottom plate up to PH2
+stack $pitch 1300 2 4
+rect metal4 [expr {$pitch - 300}] 1180 [expr {$pitch + 300}] 2300
+rect metal3 [expr {$pitch - 400}] 7200 [expr {$pitch + 400}] 19900
+stack $pitch 19750 2 3
+
+# node routes above the macro-diodes, with the even nodes and VD dropped to lines below them
+foreach k {1 2 3 4 5 6 7} {
+    set cx [expr {$k * $pitch}]
+    set kx [expr {$cx - $pitch / 2 + 970}]
+    rect metal2 [expr {$kx - 30}] 900 [expr {$kx + 30}] 1400
+    if {$k < 7} {
+        set ax [expr {$cx + $pitch / 2 - 970}]
+        rect metal2 [expr {$ax - 30}] 900 [expr {$ax + 30}] 1400
+        rect metal2 [expr {$kx - 30}] 1200 [expr {$ax + 30}] 1400
+    } else {
+        rect metal2 [expr {$kx - 30}] 1200 [expr {$cx + 200}] 1400
+    }
+}
+foreach k {3 5} {
+    set cx [expr {$k * $pitch}]
+    rect metal3 [expr {$cx - 200}] 1100 [expr {$cx + 200}] 2100
+    stack $cx 1300 2 3
+}
+foreach {k y} {2 -1300 4 -1700 6 -2100 7 -2500} {
+    set cx [expr {$k * $pitch}]
+    rect metal3 [expr {$cx - 200}] [expr {$y - 120}] [expr {$cx + 200}] 2100
+    stack $cx 1300 2 3
+    stack $cx $y 2 3
+    rect metal2 [expr {$cx - 120}] [expr {$y - 100}] $right [expr {$y + 100}]
+}
+
+# VDD: first macro-diode, bus below the node lines, up the right side to the upper C_D member
+rect metal2 3500 -3200 3560 -600
+rect metal2 3500 -3200 68000 -2900
+stack 67850 -3050 2 3
+rect metal3 67700 -3200 68000 16600
+rect metal3 67100 15000 67800 16000
+
+pin VDD metal2 3500 -3200 68000 -2900
+pin PH1 metal3 0 20400 57000 20800
+pin PH2 metal2 0 19600 57000 19900
+pin N1 metal2 [expr {$pitch - 3560}] 1200 [expr {$pitch + 3560}] 1400
+pin N2 metal2 [expr {2 * $pitch}] -1400 $right -1200
+pin N3 metal2 [expr {3 * $pitch - 3560}] 1200 [expr {3 * $pitch + 3560}] 1400
+pin N4 metal2 [expr {4 * $pitch}] -1800 $right -1600
+pin N5 metal2 [expr {5 * $pitch - 3560}] 1200 [expr {5 * $pitch + 3560}] 1400
+pin N6 metal2 [expr {6 * $pitch}] -2200 $right -2000
+pin VD metal2 [expr {7 * $pitch}] -2600 $right -2400
+save dickson
+gds write dickson.gds
