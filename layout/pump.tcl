@@ -113,7 +113,12 @@ rect metal1 827 505 1000 551
 via1 970 528
 rect metal2 940 498 1000 920
 
+# substrate ring, strapped on met1 along its lower side for the level above to tie to VSS
 subring -1189 -926 1189 862
+rect metal1 -1150 -990 1150 -920
+foreach x {-1000 -700 -400 -100 200 500 800} {
+    mcon $x -955
+}
 pin A metal1 -827 -620 725 -564
 pin K metal1 -725 505 827 551
 save macrodiode

@@ -28,20 +28,4 @@ xs_4c VDD VSS PH1_4C PH2_4C VD VOUT slice
 xd1_4d VDRV VSS P1_4 PH1_4D driver
 xd2_4d VDRV VSS P2_4 PH2_4D driver
 xs_4d VDD VSS PH1_4D PH2_4D VD VOUT slice
-
-* phase lines
-xw_ph1_1 PH1_1 VSS wire_phase
-xw_ph2_1 PH2_1 VSS wire_phase
-xw_ph1_2a PH1_2A VSS wire_phase
-xw_ph2_2a PH2_2A VSS wire_phase
-xw_ph1_2b PH1_2B VSS wire_phase
-xw_ph2_2b PH2_2B VSS wire_phase
-xw_ph1_4a PH1_4A VSS wire_phase
-xw_ph2_4a PH2_4A VSS wire_phase
-xw_ph1_4b PH1_4B VSS wire_phase
-xw_ph2_4b PH2_4B VSS wire_phase
-xw_ph1_4c PH1_4C VSS wire_phase
-xw_ph2_4c PH2_4C VSS wire_phase
-xw_ph1_4d PH1_4D VSS wire_phase
-xw_ph2_4d PH2_4D VSS wire_phase
 .ends pump
