@@ -166,9 +166,12 @@ foreach x {-400 -100 100 400} {
     mcon [expr {$x2 + $x}] -662
 }
 
-# IN: first inverter gates
+# IN: first inverter gates, brought out to the left on met2
 rect metal1 -125 1149 125 1195
 rect metal1 -46 447 46 1149
+rect metal1 -800 760 -46 840
+stack -700 800 1 2
+rect metal2 -1000 680 -700 920
 
 # INB: first inverter drains onto the second inverter gates
 via1 79 -31
@@ -195,7 +198,7 @@ rect metal2 [expr {$x2 + 1000}] -61 [expr {$x2 + 1060}] 1666
 
 pin VDRV metal1 -400 2240 2700 2340
 pin VSS metal1 -400 -700 2700 -565
-pin IN metal1 -46 447 46 1149
+pin IN metal2 -1000 680 -580 920
 pin OUT metal2 [expr {$x2 + 1000}] -61 [expr {$x2 + 1060}] 1666
 save driver
 gds write driver.gds
@@ -310,3 +313,83 @@ pin N6 metal2 [expr {6 * $pitch}] -2200 $right -2000
 pin VD metal2 [expr {7 * $pitch}] -2600 $right -2400
 save dickson
 gds write dickson.gds
+
+# slice
+load slice -silent
+place dickson chain 0 0
+
+# VSS bus below the Dickson chain, tied to every macro-diode ring
+rect metal2 0 -3800 69000 -3500
+foreach k {1 2 3 4 5 6 7} {
+    set x [expr {($k - 0.5) * $pitch}]
+    stack $x -3650 2 3
+    rect metal3 [expr {$x - 120}] -3770 [expr {$x + 120}] -535
+    stack $x -955 1 3
+}
+
+pin VDD metal2 3500 -3200 68000 -2900
+pin VSS metal2 0 -3800 69000 -3500
+pin PH1 metal3 0 20400 57000 20800
+pin PH2 metal2 0 19600 57000 19900
+save slice
+gds write slice.gds
+
+# pump
+# Slices are stacked in a common-centroid column of weights 4 2 4 1 4 2 4, each with its two drivers on the left.
+# The phase inputs and the supplies run as vertical met3 buses on the far left.
+load pump -silent
+set rowpitch 26000
+set rows {4a 2a 4b 1 4c 2b 4d}
+set driverx -6000
+set top [expr {[llength $rows] * $rowpitch}]
+set bus {P1_1 -19000 P2_1 -18100 P1_2 -17200 P2_2 -16300 P1_4 -15400 P2_4 -14500}
+foreach {name x} $bus {
+    rect metal3 [expr {$x - 150}] -4000 [expr {$x + 150}] $top
+}
+rect metal3 -12500 -4000 -11500 $top
+rect metal3 -11000 -4000 -10000 $top
+rect metal3 -9500 -4000 -8500 $top
+
+foreach row $rows {
+    set y [expr {[lsearch $rows $row] * $rowpitch}]
+    set weight [string index $row 0]
+    place slice s_$row 0 $y
+
+    # drivers: PH2 below, PH1 above
+    set y2 [expr {$y + 13500}]
+    set y1 [expr {$y + 17500}]
+    place driver d2_$row $driverx $y2
+    place driver d1_$row $driverx $y1
+    foreach yd [list $y1 $y2] phase {P1 P2} {
+        set x [dict get $bus ${phase}_$weight]
+        stack $x [expr {$yd + 800}] 2 3
+        rect metal2 $x [expr {$yd + 680}] [expr {$driverx - 1000}] [expr {$yd + 920}]
+        rect metal1 -9000 [expr {$yd + 2240}] [expr {$driverx - 400}] [expr {$yd + 2340}]
+        stack -9000 [expr {$yd + 2290}] 1 3
+        rect metal1 -10500 [expr {$yd - 700}] [expr {$driverx - 400}] [expr {$yd - 565}]
+        stack -10500 [expr {$yd - 632}] 1 3
+    }
+    set out [expr {$driverx + 2500}]
+    rect metal2 $out [expr {$y2 + 650}] -200 [expr {$y2 + 950}]
+    rect metal2 -500 [expr {$y2 + 650}] -200 [expr {$y + 19900}]
+    rect metal2 -500 [expr {$y + 19600}] 0 [expr {$y + 19900}]
+    rect metal2 $out [expr {$y1 + 1000}] -900 [expr {$y1 + 1300}]
+    stack -1050 [expr {$y1 + 1150}] 2 3
+    rect metal3 -1200 [expr {$y1 + 1030}] -900 [expr {$y + 20800}]
+    rect metal3 -1200 [expr {$y + 20400}] 0 [expr {$y + 20800}]
+
+    # slice supplies
+    rect metal2 -10500 [expr {$y - 3800}] 0 [expr {$y - 3500}]
+    stack -10500 [expr {$y - 3650}] 2 3
+    rect metal2 -12000 [expr {$y - 3200}] 3500 [expr {$y - 2900}]
+    stack -12000 [expr {$y - 3050}] 2 3
+}
+
+foreach {name x} $bus {
+    pin $name metal3 [expr {$x - 150}] -4000 [expr {$x + 150}] $top
+}
+pin VDD metal3 -12500 -4000 -11500 $top
+pin VSS metal3 -11000 -4000 -10000 $top
+pin VDRV metal3 -9500 -4000 -8500 $top
+save pump
+gds write pump.gds
