@@ -60,21 +60,55 @@ proc mcon {x y} {
     rect viali [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
 }
 
-# ring of MV substrate tap with contacts and local interconnect, drawn outside the box x1 y1 x2 y2
-proc subring {x1 y1 x2 y2} {
+# ring of MV tap with contacts and local interconnect, drawn outside the box x1 y1 x2 y2
+proc tapring {diff contact x1 y1 x2 y2} {
     set w 58
-    rect mvpsubdiff [expr {$x1 - $w}] [expr {$y1 - $w}] [expr {$x2 + $w}] $y1
-    rect mvpsubdiff [expr {$x1 - $w}] $y2 [expr {$x2 + $w}] [expr {$y2 + $w}]
-    rect mvpsubdiff [expr {$x1 - $w}] $y1 $x1 $y2
-    rect mvpsubdiff $x2 $y1 [expr {$x2 + $w}] $y2
+    rect $diff [expr {$x1 - $w}] [expr {$y1 - $w}] [expr {$x2 + $w}] $y1
+    rect $diff [expr {$x1 - $w}] $y2 [expr {$x2 + $w}] [expr {$y2 + $w}]
+    rect $diff [expr {$x1 - $w}] $y1 $x1 $y2
+    rect $diff $x2 $y1 [expr {$x2 + $w}] $y2
     rect locali [expr {$x1 - 46}] [expr {$y1 - 46}] [expr {$x2 + 46}] [expr {$y1 - 12}]
     rect locali [expr {$x1 - 46}] [expr {$y2 + 12}] [expr {$x2 + 46}] [expr {$y2 + 46}]
     rect locali [expr {$x1 - 46}] [expr {$y1 - 46}] [expr {$x1 - 12}] [expr {$y2 + 46}]
     rect locali [expr {$x2 + 12}] [expr {$y1 - 46}] [expr {$x2 + 46}] [expr {$y2 + 46}]
-    rect mvpsubdiffcont [expr {$x1 + 40}] [expr {$y1 - 46}] [expr {$x2 - 40}] [expr {$y1 - 12}]
-    rect mvpsubdiffcont [expr {$x1 + 40}] [expr {$y2 + 12}] [expr {$x2 - 40}] [expr {$y2 + 46}]
-    rect mvpsubdiffcont [expr {$x1 - 46}] [expr {$y1 + 40}] [expr {$x1 - 12}] [expr {$y2 - 40}]
-    rect mvpsubdiffcont [expr {$x2 + 12}] [expr {$y1 + 40}] [expr {$x2 + 46}] [expr {$y2 - 40}]
+    rect $contact [expr {$x1 + 40}] [expr {$y1 - 46}] [expr {$x2 - 40}] [expr {$y1 - 12}]
+    rect $contact [expr {$x1 + 40}] [expr {$y2 + 12}] [expr {$x2 - 40}] [expr {$y2 + 46}]
+    rect $contact [expr {$x1 - 46}] [expr {$y1 + 40}] [expr {$x1 - 12}] [expr {$y2 - 40}]
+    rect $contact [expr {$x2 + 12}] [expr {$y1 + 40}] [expr {$x2 + 46}] [expr {$y2 - 40}]
+}
+
+proc subring {x1 y1 x2 y2} {
+    tapring mvpsubdiff mvpsubdiffcont $x1 $y1 $x2 $y2
+}
+
+# met3 drop from a via stack on met1 at (x, y) down to a met2 line at height line
+proc drop {x y line} {
+    stack $x $y 1 3
+    rect metal3 [expr {$x - 120}] [expr {$line - 120}] [expr {$x + 120}] [expr {$y + 420}]
+    stack $x $line 2 3
+}
+
+# MIM pair midpoint in the gap of a column: diodes, the node or phase plates tabbed in from both sides,
+# and the two top plates joined on met4. lower and upper are the plate edges that face the gap.
+proc midpoint {name cx lower upper} {
+    set gm [expr {($lower + $upper) / 2 - 300}]
+    device ${name}da diode_pd2nw_05v5 [expr {$cx - 2000}] $gm w 1 l 1
+    device ${name}db diode_pd2nw_05v5 [expr {$cx + 2000}] $gm w 1 l 1
+    stack [expr {$cx - 3200}] $gm 1 3
+    rect metal3 [expr {$cx - 3400}] [expr {$lower - 40}] [expr {$cx - 3000}] [expr {$gm + 420}]
+    stack [expr {$cx + 3200}] $gm 1 3
+    rect metal3 [expr {$cx + 3000}] [expr {$gm + 180}] [expr {$cx + 3400}] [expr {$upper + 40}]
+    stack $cx $gm 1 4
+    rect metal4 [expr {$cx - 300}] [expr {$lower - 340}] [expr {$cx + 300}] [expr {$upper + 360}]
+    rect metal1 [expr {$cx - 3200}] [expr {$gm - 45}] [expr {$cx - 2155}] [expr {$gm + 45}]
+    rect metal1 [expr {$cx - 1900}] [expr {$gm - 45}] [expr {$cx + 1845}] [expr {$gm + 45}]
+    rect metal1 [expr {$cx + 2100}] [expr {$gm - 45}] [expr {$cx + 3200}] [expr {$gm + 45}]
+    mcon [expr {$cx - 2185}] $gm
+    mcon [expr {$cx + 1815}] $gm
+}
+
+proc capacitor {name side x y} {
+    device $name cap_mim_m3_1 $x $y w $side l $side lmax 50 wmax 50
 }
 
 # macrodiode
@@ -215,9 +249,6 @@ foreach k {1 2 3 4 5 6 7} {
 }
 
 # capacitors: the lower row starts at y 2100, a 13 um gap for the midpoint diodes, then the upper row
-proc capacitor {name side x y} {
-    device $name cap_mim_m3_1 $x $y w $side l $side lmax 50 wmax 50
-}
 set phase {_ _ PH1 PH2 PH1 PH2 PH1 _}
 capacitor c1 25.5 $pitch 4650
 foreach k {2 3 4 5 6 7} {
@@ -231,22 +262,7 @@ foreach k {2 3 4 5 6 7} {
     capacitor ${name}b $side $cx $upper
     set topa [expr {$lower + $half + 40}]
     set botb [expr {$upper - $half - 40}]
-    set gm [expr {($topa + $botb) / 2 - 300}]
-
-    # midpoint diodes, node on the left, midpoint in the middle, phase or VDD on the right
-    device ${name}da diode_pd2nw_05v5 [expr {$cx - 2000}] $gm w 1 l 1
-    device ${name}db diode_pd2nw_05v5 [expr {$cx + 2000}] $gm w 1 l 1
-    stack [expr {$cx - 3200}] $gm 1 3
-    rect metal3 [expr {$cx - 3400}] [expr {$topa - 40}] [expr {$cx - 3000}] [expr {$gm + 420}]
-    stack [expr {$cx + 3200}] $gm 1 3
-    rect metal3 [expr {$cx + 3000}] [expr {$gm + 180}] [expr {$cx + 3400}] [expr {$botb + 40}]
-    stack $cx $gm 1 4
-    rect metal4 [expr {$cx - 300}] [expr {$topa - 340}] [expr {$cx + 300}] [expr {$botb + 360}]
-    rect metal1 [expr {$cx - 3200}] [expr {$gm - 45}] [expr {$cx - 2155}] [expr {$gm + 45}]
-    rect metal1 [expr {$cx - 1900}] [expr {$gm - 45}] [expr {$cx + 1845}] [expr {$gm + 45}]
-    rect metal1 [expr {$cx + 2100}] [expr {$gm - 45}] [expr {$cx + 3200}] [expr {$gm + 45}]
-    mcon [expr {$cx - 2185}] $gm
-    mcon [expr {$cx + 1815}] $gm
+    midpoint $name $cx $topa $botb
 
     # phase buses above the upper row, PH1 on met3 and PH2 on met2
     if {$k < 7} {
@@ -268,7 +284,7 @@ rect metal4 [expr {$pitch - 300}] 1180 [expr {$pitch + 300}] 2300
 rect metal3 [expr {$pitch - 400}] 7200 [expr {$pitch + 400}] 19900
 stack $pitch 19750 2 3
 
-# node routes above the macro-diodes, with the even nodes and VD dropped to lines below them
+# node routes above the macro-diodes, with the nodes that the stacking stage uses dropped to lines below them
 foreach k {1 2 3 4 5 6 7} {
     set cx [expr {$k * $pitch}]
     set kx [expr {$cx - $pitch / 2 + 970}]
@@ -281,12 +297,12 @@ foreach k {1 2 3 4 5 6 7} {
         rect metal2 [expr {$kx - 30}] 1200 [expr {$cx + 200}] 1400
     }
 }
-foreach k {3 5} {
+foreach k {5} {
     set cx [expr {$k * $pitch}]
     rect metal3 [expr {$cx - 200}] 1100 [expr {$cx + 200}] 2100
     stack $cx 1300 2 3
 }
-foreach {k y} {2 -1300 4 -1700 6 -2100 7 -2500} {
+foreach {k y} {2 -1300 3 -1700 4 -2100 6 -2500 7 -2900} {
     set cx [expr {$k * $pitch}]
     rect metal3 [expr {$cx - 200}] [expr {$y - 120}] [expr {$cx + 200}] 2100
     stack $cx 1300 2 3
@@ -295,42 +311,182 @@ foreach {k y} {2 -1300 4 -1700 6 -2100 7 -2500} {
 }
 
 # VDD: first macro-diode, bus below the node lines, up the right side to the upper C_D member
-rect metal2 3500 -3200 3560 -600
-rect metal2 3500 -3200 68000 -2900
-stack 67850 -3050 2 3
-rect metal3 67700 -3200 68000 16600
+rect metal2 3500 -3500 3560 -600
+rect metal2 3500 -3500 68000 -3200
+stack 67850 -3350 2 3
+rect metal3 67700 -3500 68000 16600
 rect metal3 67100 15000 67800 16000
 
-pin VDD metal2 3500 -3200 68000 -2900
+pin VDD metal2 3500 -3500 68000 -3200
 pin PH1 metal3 0 20400 57000 20800
 pin PH2 metal2 0 19600 57000 19900
 pin N1 metal2 [expr {$pitch - 3560}] 1200 [expr {$pitch + 3560}] 1400
 pin N2 metal2 [expr {2 * $pitch}] -1400 $right -1200
-pin N3 metal2 [expr {3 * $pitch - 3560}] 1200 [expr {3 * $pitch + 3560}] 1400
-pin N4 metal2 [expr {4 * $pitch}] -1800 $right -1600
+pin N3 metal2 [expr {3 * $pitch}] -1800 $right -1600
+pin N4 metal2 [expr {4 * $pitch}] -2200 $right -2000
 pin N5 metal2 [expr {5 * $pitch - 3560}] 1200 [expr {5 * $pitch + 3560}] 1400
-pin N6 metal2 [expr {6 * $pitch}] -2200 $right -2000
-pin VD metal2 [expr {7 * $pitch}] -2600 $right -2400
+pin N6 metal2 [expr {6 * $pitch}] -2600 $right -2400
+pin VD metal2 [expr {7 * $pitch}] -3000 $right -2800
 save dickson
 gds write dickson.gds
+
+# stack
+# Drawn in the slice's coordinates to the right of the Dickson chain, whose node lines it continues. From left to
+# right: T1A and T1B in their own n-wells, D_S2 and D_S3, a free corridor for the pump's vertical VOUT and VD buses,
+# the three NMOS in one isolated p-well, and the Cr pair. Ce sits above T1B and D_S2.
+load stack -silent
+set yr 1000
+
+# node lines, each as far as its last tap
+foreach {y end} {-1300 87980 -1700 88840 -2100 87120 -2500 71620 -2900 86519} {
+    rect metal2 68800 [expr {$y - 100}] $end [expr {$y + 100}]
+}
+rect metal2 67800 -3500 101200 -3200
+
+# T1A: gate on N6, source and n-well on VD, drain on VS1
+set x 71500
+device t1a pfet_g5v0d10v5 $x $yr w 5 l 0.5 nf 4 guard 1 topc 0 botc 1
+subring [expr {$x - 645}] [expr {$yr - 862}] [expr {$x + 645}] [expr {$yr + 862}]
+rect metal1 [expr {$x - 283}] [expr {$yr - 551}] [expr {$x + 283}] [expr {$yr - 505}]
+rect metal1 [expr {$x - 46}] -300 [expr {$x + 46}] [expr {$yr - 505}]
+drop $x -300 -2500
+rect metal1 [expr {$x - 339}] [expr {$yr + 564}] [expr {$x + 620}] [expr {$yr + 700}]
+foreach k {-316 0 316} {
+    rect metal1 [expr {$x + $k - 23}] [expr {$yr + 536}] [expr {$x + $k + 23}] [expr {$yr + 564}]
+}
+mcon [expr {$x - 200}] [expr {$yr + 667}]
+mcon [expr {$x + 200}] [expr {$yr + 667}]
+drop [expr {$x + 500}] [expr {$yr + 632}] -2900
+foreach k {-158 158} {
+    via1 [expr {$x + $k}] [expr {$yr + 36}]
+}
+rect metal2 71300 [expr {$yr + 6}] 73500 [expr {$yr + 66}]
+
+# T1B: gate on N4, source and n-well on VS1, drain on VP
+set x 74000
+device t1b pfet_g5v0d10v5 $x $yr w 5 l 0.5 nf 2 guard 1 topc 0 botc 1
+subring [expr {$x - 487}] [expr {$yr - 862}] [expr {$x + 487}] [expr {$yr + 862}]
+rect metal1 [expr {$x - 125}] [expr {$yr - 551}] [expr {$x + 125}] [expr {$yr - 505}]
+rect metal1 [expr {$x - 46}] -300 [expr {$x + 46}] [expr {$yr - 505}]
+drop $x -300 -2100
+rect metal1 73400 [expr {$yr + 564}] [expr {$x + 300}] [expr {$yr + 700}]
+foreach k {-158 158} {
+    rect metal1 [expr {$x + $k - 23}] [expr {$yr + 536}] [expr {$x + $k + 23}] [expr {$yr + 564}]
+}
+mcon [expr {$x - 250}] [expr {$yr + 667}]
+mcon [expr {$x + 250}] [expr {$yr + 667}]
+rect metal2 73440 [expr {$yr + 6}] 73500 [expr {$yr + 632}]
+via1 73470 [expr {$yr + 632}]
+via1 $x [expr {$yr + 36}]
+rect metal2 [expr {$x - 42}] [expr {$yr + 6}] [expr {$x + 42}] [expr {$yr + 216}]
+stack $x [expr {$yr + 336}] 2 3
+rect metal3 [expr {$x - 120}] [expr {$yr + 216}] [expr {$x + 120}] 3400
+stack $x 2600 2 3
+
+# D_S2 from VD to VS, D_S3 from VS to VOUT
+place macrodiode ds2 77500 $yr
+place macrodiode ds3 81000 $yr
+stack 76530 1800 2 3
+rect metal3 76410 -3020 76650 1920
+stack 76530 -2900 2 3
+rect metal2 78440 1900 78500 2400
+rect metal2 80000 1900 80060 2400
+rect metal2 78440 2200 80060 2400
+rect metal2 81940 1900 82000 2400
+rect metal2 81940 2200 82800 2400
+stack 82800 2300 2 3
+
+# Ce: top plate on VS, bottom plate on VP
+capacitor ce 26 76500 6000
+stack 79250 2300 2 4
+rect metal4 78600 2480 79370 2720
+rect metal4 78600 2480 78900 3700
+
+# isolated p-well over deep n-well, the n-well ring on VD
+rect pwell 86559 189 89161 1811
+rect nwell 86239 -131 89481 189
+rect nwell 86239 1811 89481 2131
+rect nwell 86239 189 86559 1811
+rect nwell 89161 189 89481 1811
+rect dnwell 86339 -31 89381 2031
+tapring mvnsubdiff mvnsubdiffcont 86428 58 89292 1942
+subring 86039 -331 89681 2331
+mcon 86399 $yr
+drop 86399 $yr -2900
+
+# T2A from VP to VM, gate on N4; T2B from VM to VREF and T3 from N3 to VREF, gates on N2; bodies on VREF
+device t2a nfet_g5v0d10v5 87000 $yr w 5 l 0.5 nf 2 guard 1 topc 0 botc 1
+device t2b nfet_g5v0d10v5 87860 $yr w 5 l 0.5 nf 4 guard 1 topc 0 botc 1
+device t3 nfet_g5v0d10v5 88720 $yr w 5 l 0.5 nf 2 guard 1 topc 0 botc 1
+rect metal1 86875 [expr {$yr - 547}] 87125 [expr {$yr - 501}]
+rect metal1 86954 -800 87046 [expr {$yr - 501}]
+drop 87000 -800 -2100
+rect metal1 87577 [expr {$yr - 547}] 88845 [expr {$yr - 501}]
+rect metal1 87814 -800 87906 [expr {$yr - 501}]
+drop 87860 -800 -1300
+rect metal1 86700 [expr {$yr + 564}] 89300 [expr {$yr + 700}]
+foreach x {87544 87860 88176 88562 88878} {
+    rect metal1 [expr {$x - 23}] [expr {$yr + 531}] [expr {$x + 23}] [expr {$yr + 564}]
+}
+foreach x {86800 87200 87500 88200 88500 88950} {
+    mcon $x [expr {$yr + 662}]
+}
+foreach x {86842 87158 87702 88018} {
+    via1 $x [expr {$yr - 200}]
+}
+rect metal2 86800 [expr {$yr - 230}] 88060 [expr {$yr - 170}]
+via1 87000 [expr {$yr + 36}]
+rect metal2 86970 [expr {$yr + 6}] 87030 2700
+rect metal2 74000 2500 87030 2700
+via1 88720 [expr {$yr + 36}]
+rect metal2 88690 [expr {$yr + 36}] 88750 [expr {$yr + 336}]
+stack 88720 [expr {$yr + 336}] 2 3
+rect metal3 88600 -1820 88840 [expr {$yr + 456}]
+stack 88720 -1700 2 3
+
+# Cr pair: lower member on VREF, upper on VDD
+stack 89200 [expr {$yr + 632}] 1 3
+rect metal3 89080 [expr {$yr + 812}] 91100 [expr {$yr + 1052}]
+capacitor cra 45 95700 1540
+capacitor crb 45 95700 13220
+midpoint cr 95700 6080 8680
+stack 101050 -3350 2 3
+rect metal3 100900 -3500 101200 13800
+rect metal3 100300 12800 101000 13800
+
+pin VDD metal2 67800 -3500 101200 -3200
+pin VD metal2 68800 -3000 86519 -2800
+pin NTOP metal2 68800 -2600 71620 -2400
+pin NTAP metal2 68800 -2200 87120 -2000
+pin NREF metal2 68800 -1800 88840 -1600
+pin NLOW metal2 68800 -1400 87980 -1200
+pin VOUT metal3 82680 2180 82920 2420
+pin VS metal2 78440 2200 80060 2400
+pin VP metal2 74000 2500 87030 2700
+pin VREF metal3 89080 [expr {$yr + 812}] 91100 [expr {$yr + 1052}]
+save stack
+gds write stack.gds
 
 # slice
 load slice -silent
 place dickson chain 0 0
+place stack stage 0 0
 
 # VSS bus below the Dickson chain, tied to every macro-diode ring
-rect metal2 0 -3800 69000 -3500
+rect metal2 0 -4300 69000 -4000
 foreach k {1 2 3 4 5 6 7} {
     set x [expr {($k - 0.5) * $pitch}]
-    stack $x -3650 2 3
-    rect metal3 [expr {$x - 120}] -3770 [expr {$x + 120}] -535
+    stack $x -4150 2 3
+    rect metal3 [expr {$x - 120}] -4270 [expr {$x + 120}] -535
     stack $x -955 1 3
 }
 
-pin VDD metal2 3500 -3200 68000 -2900
-pin VSS metal2 0 -3800 69000 -3500
+pin VDD metal2 3500 -3500 68000 -3200
+pin VSS metal2 0 -4300 69000 -4000
 pin PH1 metal3 0 20400 57000 20800
 pin PH2 metal2 0 19600 57000 19900
+pin VD metal2 68800 -3000 86519 -2800
+pin VOUT metal3 82680 2180 82920 2420
 save slice
 gds write slice.gds
 
@@ -344,11 +500,11 @@ set driverx -6000
 set top [expr {[llength $rows] * $rowpitch}]
 set bus {P1_1 -19000 P2_1 -18100 P1_2 -17200 P2_2 -16300 P1_4 -15400 P2_4 -14500}
 foreach {name x} $bus {
-    rect metal3 [expr {$x - 150}] -4000 [expr {$x + 150}] $top
+    rect metal3 [expr {$x - 150}] -4500 [expr {$x + 150}] $top
 }
-rect metal3 -12500 -4000 -11500 $top
-rect metal3 -11000 -4000 -10000 $top
-rect metal3 -9500 -4000 -8500 $top
+rect metal3 -12500 -4500 -11500 $top
+rect metal3 -11000 -4500 -10000 $top
+rect metal3 -9500 -4500 -8500 $top
 
 foreach row $rows {
     set y [expr {[lsearch $rows $row] * $rowpitch}]
@@ -379,17 +535,17 @@ foreach row $rows {
     rect metal3 -1200 [expr {$y + 20400}] 0 [expr {$y + 20800}]
 
     # slice supplies
-    rect metal2 -10500 [expr {$y - 3800}] 0 [expr {$y - 3500}]
-    stack -10500 [expr {$y - 3650}] 2 3
-    rect metal2 -12000 [expr {$y - 3200}] 3500 [expr {$y - 2900}]
-    stack -12000 [expr {$y - 3050}] 2 3
+    rect metal2 -10500 [expr {$y - 4300}] 0 [expr {$y - 4000}]
+    stack -10500 [expr {$y - 4150}] 2 3
+    rect metal2 -12000 [expr {$y - 3500}] 3500 [expr {$y - 3200}]
+    stack -12000 [expr {$y - 3350}] 2 3
 }
 
 foreach {name x} $bus {
-    pin $name metal3 [expr {$x - 150}] -4000 [expr {$x + 150}] $top
+    pin $name metal3 [expr {$x - 150}] -4500 [expr {$x + 150}] $top
 }
-pin VDD metal3 -12500 -4000 -11500 $top
-pin VSS metal3 -11000 -4000 -10000 $top
-pin VDRV metal3 -9500 -4000 -8500 $top
+pin VDD metal3 -12500 -4500 -11500 $top
+pin VSS metal3 -11000 -4500 -10000 $top
+pin VDRV metal3 -9500 -4500 -8500 $top
 save pump
 gds write pump.gds
