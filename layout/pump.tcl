@@ -492,7 +492,8 @@ gds write slice.gds
 
 # pump
 # Slices are stacked in a common-centroid column of weights 4 2 4 1 4 2 4, each with its two drivers on the left.
-# The phase inputs and the supplies run as vertical met3 buses on the far left.
+# The phase inputs and the supplies run as vertical met3 buses on the far left, VOUT and the two VD nets through the
+# free corridor of every stacking stage.
 load pump -silent
 set rowpitch 26000
 set rows {4a 2a 4b 1 4c 2b 4d}
@@ -505,6 +506,9 @@ foreach {name x} $bus {
 rect metal3 -12500 -4500 -11500 $top
 rect metal3 -11000 -4500 -10000 $top
 rect metal3 -9500 -4500 -8500 $top
+rect metal3 82400 -4500 83200 $top
+rect metal3 83800 -4500 84400 $top
+rect metal3 85000 [expr {$rowpitch - 3200}] 85600 [expr {5 * $rowpitch - 2600}]
 
 foreach row $rows {
     set y [expr {[lsearch $rows $row] * $rowpitch}]
@@ -539,6 +543,13 @@ foreach row $rows {
     stack -10500 [expr {$y - 4150}] 2 3
     rect metal2 -12000 [expr {$y - 3500}] 3500 [expr {$y - 3200}]
     stack -12000 [expr {$y - 3350}] 2 3
+
+    # VD of the weight-4 slices is the pump's, and the two weight-2 slices share theirs
+    if {$weight == 4} {
+        stack 84100 [expr {$y - 2900}] 2 3
+    } elseif {$weight == 2} {
+        stack 85300 [expr {$y - 2900}] 2 3
+    }
 }
 
 foreach {name x} $bus {
@@ -547,5 +558,7 @@ foreach {name x} $bus {
 pin VDD metal3 -12500 -4500 -11500 $top
 pin VSS metal3 -11000 -4500 -10000 $top
 pin VDRV metal3 -9500 -4500 -8500 $top
+pin VD metal3 83800 -4500 84400 $top
+pin VOUT metal3 82400 -4500 83200 $top
 save pump
 gds write pump.gds
