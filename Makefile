@@ -5,7 +5,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type mem
 
 .PHONY: all netlists rtl clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 -include rtl/rtl.mk
 -include layout/layout.mk

@@ -33,20 +33,30 @@ xpump_b vdd 0 vdrv_b low_b low_b low_b low_b p1_4b p2_4b vd_b vout_b pump
 cout_b vout_b 0 20p
 iload_b vd_b 0 5u
 
-* The pump has no usable operating point, so the run starts from zero.
-.tran 0.2n 11u 0 2n uic
+* The pump has no usable operating point, so the run starts from zero. The added voltage settles
+* with a time constant of about 4 us at ss_cold, so the run goes to 30 us and the last microsecond
+* is averaged.
+.tran 0.2n 30u 0 2n uic
 .save v(vout_a) v(vd_b) v(vout_b)
 .control
 set num_threads=1
 run
-meas tran vout_v avg v(vout_a) from=10u to=11u
-meas tran vd_v avg v(vd_b) from=10u to=11u
-meas tran vout_earlier_v avg v(vout_a) from=9u to=10u
-let stack_add_v = vout_v - vd_v
-let drift_mv = 1000 * (vout_v - vout_earlier_v)
-echo "stack_add_v = $&stack_add_v"
-echo "vd_v = $&vd_v"
+meas tran vout_v avg v(vout_a) from=29u to=30u
+meas tran vd_v avg v(vd_b) from=29u to=30u
+meas tran vout_earlier_v avg v(vout_a) from=28u to=29u
+meas tran vd_earlier_v avg v(vd_b) from=28u to=29u
+let added_v = vout_v - vd_v
+let drift_mv = 1000 * (added_v - (vout_earlier_v - vd_earlier_v))
 echo "vout_v = $&vout_v"
+echo "vd_v = $&vd_v"
 echo "drift_mv = $&drift_mv"
+
+* Not settled, no figure. With a 4 us time constant, 20 mV of drift in the last microsecond
+* leaves about 80 mV still to come, under 4% of the added voltage that the row asks for.
+if abs(drift_mv) > 20
+  echo "stack_add_v not printed: the added voltage still drifts by $&drift_mv mV/us"
+else
+  echo "stack_add_v = $&added_v"
+end
 .endc
 .end

@@ -59,11 +59,39 @@ def cosim_link(folder):
     return link
 
 
-def top_text():
-    """The hand-written levels with $ROOT resolved, for inlining in a deck."""
+def subcircuit_names(text):
+    return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+
+
+def without_subcircuits(text, names):
+    """The text less the definitions of the named subcircuits."""
+    kept, skipping = [], False
+    for line in text.splitlines(keepends=True):
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if first == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            skipping = True
+        elif skipping and first == ".ends":
+            skipping = False
+            continue
+        if not skipping:
+            kept.append(line)
+    if skipping:
+        raise BenchError("a .subckt with no .ends in the hand-written levels")
+    return "".join(kept)
+
+
+def top_text(netlist=None):
+    """The hand-written levels with $ROOT resolved, for inlining in a deck.
+
+    A level that the sign-off netlist already holds (the pump once it is drawn) is left out, so the
+    extraction is the one that is simulated.
+    """
+    supplied = subcircuit_names(Path(netlist).read_text()) if netlist else set()
     text = []
     for path in project_files(TOP):
         body = re.sub(r"(?im)^\.include\s.*$", "", path.read_text())
+        body = without_subcircuits(body, supplied)
         text.append(f"* {path.relative_to(ROOT)}\n" + re.sub(r"\$ROOT/build/ctrl\.vvp", "./ctrl.vvp", body))
     return "\n".join(text)
 

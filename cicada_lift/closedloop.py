@@ -62,7 +62,7 @@ def deck(context, title, stimulus, end, saved):
         f"* cicada-lift {title} at {context.corner}",
         f".include {context.header}",
         f".include {context.netlist}",
-        bench.top_text(),
+        bench.top_text(context.netlist),
         stimulus,
         "",
         INSTANCE,
@@ -105,7 +105,7 @@ def regulation(vectors, vdd, iload):
 
 
 def devices(context):
-    return netlist.devices([context.netlist.read_text(), bench.top_text(), INSTANCE + "\n"], "xdut")
+    return netlist.devices([context.netlist.read_text(), bench.top_text(context.netlist), INSTANCE + "\n"], "xdut")
 
 
 def main():

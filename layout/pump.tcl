@@ -397,6 +397,8 @@ rect metal2 81940 2200 82800 2400
 stack 82800 2300 2 3
 
 # Ce: top plate on VS, bottom plate on VP
+# The met3 bottom plate carries the MIM's parasitic to the substrate. On VP, which T1 and T2 drive hard,
+# it only costs drive charge. On VS it would load the stacked node and divide the step by Ce / (Ce + Cp).
 capacitor ce 26 76500 6000
 stack 79250 2300 2 4
 rect metal4 78600 2480 79370 2720
