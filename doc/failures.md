@@ -67,3 +67,9 @@ The operating point of the whole circuit failed in gmin and source stepping (flo
 
 ## Simulator settings that made the comparator decide wrongly
 ngspice's `interp` option wrote garbage (clock swings of 1500 V) with the controller's event-driven devices in the circuit, and reltol = 2e-3 let the comparator's latch ring numerically. In a comparator bench with clkgen, VFB 40 mV above VREF gave LOW = 1 in 6 of 17 cycles at reltol = 2e-3 and a 2 ns step limit, and none at the default reltol. The benches use the default reltol, a 2 ns step limit and no `interp`. `set xtrtol=7` keeps ngspice from cutting trtol to 1 for the controller's event-driven devices, which had tripled the time points.
+
+## Drawn pump: open-loop run past its time-out
+The open-loop deck of the drawn pump (`benches/pump_openloop.sp`, two whole pumps, 30 us from cold) had not finished after 60 minutes at ss_cold on the extraction, with the machine running about seven other ngspice jobs, so `signoff sim signoff/pump.toml openloop --corner ss_cold` gave no figure. The extraction splits every multi-finger MOS into one device a finger (980 devices) and adds 1165 capacitors, and the closed loop at tt ran 1.8 times slower on it than on the schematic. The stack_add row on the extraction is still unmeasured. Candidates are one pump a deck (the two runs split into two benches), or driving only the weight-4 slices' part of the pump.
+
+## Ce with its plates swapped passes DRC
+Routing VP to Ce's met4 and VS to the bottom plate's met4 strip is DRC clean, and would put the bottom plate's parasitic on the stacked node. LVS catches it, because the MIM's top plate is compared as its first terminal. The slip is kept as the planted layout fault (`tests/faults/ce_plates_swapped.patch`).
