@@ -10,11 +10,15 @@ ENABLE = 0.2e-6
 WINDOW = (8.0e-6, 10.0e-6)
 ELECTRODE = 10.0e-6
 STEPS = (13.0e-6, 15.0e-6, 17.0e-6)
+# ripple at no load and at 10 uA, after half a microsecond for the gear to settle
+LIGHT = (13.5e-6, 15.0e-6)
+HEAVY = (15.5e-6, 17.0e-6)
 DISABLE = 19.0e-6
 REENABLE = 19.5e-6
 END = 21.0e-6
 BAND = 0.02
 INSTANCE = "xdut vdd 0 clk en vref trim0 trim1 trim2 vout vd ready cicada_lift"
+CONTROL = ["xdut.pump", "xdut.gear0", "xdut.gear1", "xdut.gear2", "xdut.low"]
 TRIM_FILE = bench.ROOT / "spice" / "trim_code.spice"
 
 
@@ -72,7 +76,7 @@ def deck(context, title, stimulus, end, saved):
         "* (2e-3) let the comparator's latch ring numerically and decide wrongly, so the default stays.",
         f".tran 0.2n {end} 0 2n uic",
         ".control",
-        "save time v(vout) v(en) v(ready) i(vsupply) " + " ".join(f"v({node})" for node in saved),
+        "save time v(vout) v(en) v(ready) i(vsupply) " + " ".join(f"v({node})" for node in CONTROL + saved),
         "* d_cosim would cut trtol to 1 and triple the time points",
         "set xtrtol=7",
         "run",
@@ -137,6 +141,8 @@ def main():
     figures = regulation(vectors, context.vdd, iload)
     final = figures["vout_avg_v"]
     attempt(figures, "recover_us", measure.recovery_time, time, vout, ELECTRODE, STEPS[0], final, BAND, scale=1e6)
+    figures["ripple_0ua_mv"] = measure.peak_to_peak(time, vout, *LIGHT) * 1e3
+    figures["ripple_10ua_mv"] = measure.peak_to_peak(time, vout, *HEAVY) * 1e3
     figures["reenable_rise_mv"] = (measure.highest(time, vout, REENABLE, END) - final) * 1e3
     worst = stress.stress(vectors, judged)
     print(f"devices judged for stress: {len(judged)}")

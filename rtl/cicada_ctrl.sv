@@ -4,7 +4,8 @@
 // flip-flops, then the pump stays parked for four cycles while the comparator
 // bias settles, and after that PUMP follows each comparator decision (LOW = 1
 // asks for a packet). Once READY is up, runs of equal decisions step a 3-bit
-// gear that chooses how much of the pump runs, between 1 and 7.
+// gear that chooses how much of the pump runs, between 1 and 7: down after
+// K_DN highs in a row, up on the K_UP-th low in a row and on every low after it.
 module cicada_ctrl (
     input  logic       clk,
     input  logic       en,
@@ -14,14 +15,17 @@ module cicada_ctrl (
     output logic       ready
 );
 
-    localparam int K_DN = 6;  // a shorter run walked the gear to 1 after every overshoot, and the loop hunted
-    localparam int K_UP = 3;  // the loop delay gives every dip two lows, so a third means the pump is short
+    // Every burst holds at least three lows before its first packet is seen, and a gear that
+    // just carries the load needs about ten, so a run of K_UP lows means the gear is short.
+    // Past K_UP the gear climbs on every low, which gets a discharged electrode to gear 7 fast.
+    localparam int K_UP = 12;
+    localparam int K_DN = 8;  // a skip run after a burst at the right gear stays under 8 at tt
     localparam int PARK = 4;
 
     logic       en_meta, en_sync;
     logic [2:0] park_count;
     logic [$clog2(K_DN)-1:0] high_run;
-    logic [$clog2(K_UP)-1:0] low_run;
+    logic [$clog2(K_UP+1)-1:0] low_run;
 
     wire parked = park_count != PARK;
 
@@ -62,13 +66,10 @@ module cicada_ctrl (
             if (ready) begin
                 if (low) begin
                     high_run <= '0;
-                    if (low_run == K_UP - 1) begin
-                        low_run <= '0;
-                        if (gear != 3'd7)
-                            gear <= gear + 3'd1;
-                    end else begin
+                    if (low_run != K_UP)
                         low_run <= low_run + 1'b1;
-                    end
+                    if (low_run >= K_UP - 1 && gear != 3'd7)
+                        gear <= gear + 3'd1;
                 end else begin
                     low_run <= '0;
                     if (high_run == K_DN - 1) begin

@@ -43,11 +43,8 @@ module tb_cicada_ctrl;
                 m_pump = low;
                 if (m_ready && low) begin
                     m_highs = 0;
-                    m_lows++;
-                    if (m_lows == k_up) begin
-                        m_lows = 0;
-                        if (m_gear < 7) m_gear++;
-                    end
+                    if (m_lows < k_up) m_lows++;
+                    if (m_lows == k_up && m_gear < 7) m_gear++;
                 end else if (m_ready) begin
                     m_lows = 0;
                     m_highs++;
@@ -127,6 +124,69 @@ module tb_cicada_ctrl;
         step(1'b0);
     endtask
 
+    // Cycle-level plant of the loop, as in cicada_lift/gearloop.py: VOUT in mV above the
+    // comparator's threshold, a packet of unit mV per unit slice that lands two cycles after its
+    // decision is registered, half of it in the first cycle of a burst, and a bonus per unit slice
+    // in the cycle in which the slice parks.
+    int plant_mv, plant_low_mv, plant_high_mv;
+    int ran [3];
+    int used [8];
+
+    function automatic int units(input int code);
+        return code & 7;
+    endfunction
+
+    function automatic int landed(input int previous, input int next, input int earlier, input int unit, input int bonus);
+        int size;
+        if (previous == 0) return 0;
+        size = earlier == 0 ? unit * units(previous) / 2 : unit * units(previous);
+        return size + bonus * units(previous & ~next);
+    endfunction
+
+    task automatic plant(input int cycles, input int unit, input int bonus, input int droop, input int drop_at, input int drop_mv);
+        bit decision;
+        for (int cycle = 0; cycle < cycles; cycle++) begin
+            if (cycle == drop_at) plant_mv -= drop_mv;
+            decision = plant_mv < 0;
+            step(decision);
+            plant_mv += landed(ran[1], ran[2], ran[0], unit, bonus) - droop;
+            ran[0] = ran[1];
+            ran[1] = ran[2];
+            ran[2] = pump ? int'(gear) : 0;
+            if (pump) used[gear]++;
+            if (plant_mv < plant_low_mv) plant_low_mv = plant_mv;
+            if (plant_mv > plant_high_mv) plant_high_mv = plant_mv;
+        end
+    endtask
+
+    task automatic plant_clear();
+        foreach (used[i]) used[i] = 0;
+        plant_low_mv = 1 << 20;
+        plant_high_mv = -(1 << 20);
+    endtask
+
+    function automatic int gears_in_use();
+        int n = 0;
+        foreach (used[i]) if (used[i] != 0) n++;
+        return n;
+    endfunction
+
+    // Settle from a start at gear 7, then check that one gear carries the load.
+    task automatic settles(input string corner, input int unit, input int bonus, input int droop, input int gear_expected, input int ripple_mv);
+        start_and_settle();
+        plant_mv = 0;
+        ran = '{0, 0, 0};
+        plant_clear();
+        plant(600, unit, bonus, droop, -1, 0);
+        plant_clear();
+        plant(600, unit, bonus, droop, -1, 0);
+        check(gears_in_use() == 1 && used[gear_expected] != 0,
+              $sformatf("%s: settles to gear %0d alone (packets at gears 1 to 7: %0d %0d %0d %0d %0d %0d %0d)", corner,
+                        gear_expected, used[1], used[2], used[3], used[4], used[5], used[6], used[7]));
+        check(plant_high_mv - plant_low_mv <= ripple_mv,
+              $sformatf("%s: plant ripple %0d mV, at most %0d", corner, plant_high_mv - plant_low_mv, ripple_mv));
+    endtask
+
     int first_pump, rises, count, low_gear, high_gear, gear_before, step_size;
     bit pump_seen, ready_seen, ready_dropped;
 
@@ -195,10 +255,29 @@ module tb_cicada_ctrl;
         check(gear === 3'd5, "K_UP - 1 lows keep the gear");
         step(1'b1);
         check(gear === 3'd6, "K_UP lows step the gear up");
+        step(1'b1);
+        check(gear === 3'd7, "every further low of the same run steps again");
+        steps(1'b0, 2 * k_dn);
+        check(gear === 3'd5, "two runs of K_DN highs step down twice");
         steps(1'b1, k_up - 1);
         step(1'b0);
         steps(1'b1, k_up - 1);
-        check(gear === 3'd6, "a high inside a run of lows restarts the count");
+        check(gear === 3'd5, "a high inside a run of lows restarts the count");
+        end_scenario();
+
+        // bursts and skip runs just under both limits
+        begin_scenario("bursts shorter than K_UP hold the gear");
+        steps(1'b0, 2 * k_dn);
+        check(gear === 3'd3, "down to gear 3 before the bursts");
+        gear_before = gear;
+        step_size = 0;
+        for (int burst = 0; burst < 20; burst++) begin
+            for (int i = 0; i < k_up - 1 + k_dn - 1; i++) begin
+                step(i < k_up - 1);
+                if (gear !== 3'(gear_before)) step_size++;
+            end
+        end
+        check(step_size == 0, $sformatf("20 bursts of K_UP - 1 lows and K_DN - 1 highs never move gear 3 (%0d moves)", step_size));
         end_scenario();
 
         // saturation
@@ -242,7 +321,7 @@ module tb_cicada_ctrl;
             step(1'b1);
             count++;
         end
-        check(count == (7 - expected) * k_up, $sformatf("gear climbs from %0d to 7 in %0d lows (took %0d)", expected, (7 - expected) * k_up, count));
+        check(count == k_up + 6 - expected, $sformatf("gear climbs from %0d to 7 in %0d lows (took %0d)", expected, k_up + 6 - expected, count));
         end_scenario();
 
         // re-enable while charged
@@ -291,6 +370,29 @@ module tb_cicada_ctrl;
             if (pump === 1'b1) rises++;
         end
         check(rises == 0, "after the glitch the window is run again");
+        end_scenario();
+
+        // the loop around a cycle-level plant with packets read from closed-loop records
+        begin_scenario("one gear per load in the loop");
+        settles("tt, 5 uA", 15, 20, 18, 2, 150);
+        settles("ff_hot, 5 uA", 24, 28, 17, 1, 150);
+        settles("ff_hot, no load", 24, 28, 6, 1, 150);
+        settles("weak pump, 5 uA", 10, 12, 17, 3, 150);
+        end_scenario();
+
+        begin_scenario("electrode step in the loop");
+        settles("tt, 5 uA", 15, 20, 18, 2, 150);
+        plant_clear();
+        count = 0;
+        for (int cycle = 0; cycle < 60 && gear !== 3'd7; cycle++) begin
+            plant(1, 15, 20, 18, cycle == 0 ? 0 : -1, 900);
+            count++;
+        end
+        check(gear === 3'd7 && count <= k_up + 6, $sformatf("a 0.9 V drop reaches gear 7 in %0d cycles, at most K_UP + 6", count));
+        plant(400, 15, 20, 18, -1, 0);
+        plant_clear();
+        plant(400, 15, 20, 18, -1, 0);
+        check(gears_in_use() == 1 && used[2] != 0, "after the electrode the loop settles back to gear 2 alone");
         end_scenario();
 
         // random decisions and enables against the model
