@@ -5,7 +5,10 @@
 // bias settles, and after that PUMP follows each comparator decision (LOW = 1
 // asks for a packet). Once READY is up, runs of equal decisions step a 3-bit
 // gear that chooses how much of the pump runs, between 1 and 7: down after
-// K_DN highs in a row, up on the K_UP-th low in a row and on every low after it.
+// K_DN highs in a row and every K_DN_NEXT highs after, and to 7 for the rest of a run of K_UP lows, after
+// which the first high leaves it one above where the run started.
+// Every REFRESH cycles the next "low" decision also runs one parked slice group,
+// taking the groups of weight 1, 2 and 4 in turn, so none stays parked for long.
 module cicada_ctrl (
     input  logic       clk,
     input  logic       en,
@@ -16,16 +19,32 @@ module cicada_ctrl (
 );
 
     // Every burst holds at least three lows before its first packet is seen, and a gear that
-    // just carries the load needs about ten, so a run of K_UP lows means the gear is short.
-    // Past K_UP the gear climbs on every low, which gets a discharged electrode to gear 7 fast.
-    localparam int K_UP = 12;
+    // just carries the load at tt needs about 13. A run of K_UP lows means the gear is short:
+    // the rest of the run goes at gear 7 and the first high returns to one above the short gear,
+    // so a discharged electrode recovers at full gear without the gear staying there.
+    localparam int K_UP = 16;
     localparam int K_DN = 8;  // a skip run after a burst at the right gear stays under 8 at tt
+    // Further steps down come every K_DN_NEXT highs of the same run, so the gear leaves 7 soon
+    // after start-up: with K_DN alone ss_cold was still at gear 4 at 8 us.
+    localparam int K_DN_NEXT = 4;
     localparam int PARK = 4;
+
+    // A parked group of slices drifts by about 45 mV/us at ff_hot, so each group is refreshed
+    // at least every 3 x REFRESH cycles (19.2 us) and drifts by under 1 V between refreshes.
+    localparam int REFRESH = 128;
 
     logic       en_meta, en_sync;
     logic [2:0] park_count;
     logic [$clog2(K_DN)-1:0] high_run;
     logic [$clog2(K_UP+1)-1:0] low_run;
+    logic [2:0] gear_held;
+    logic [$clog2(REFRESH)-1:0] refresh_timer;
+    logic       refresh_due;
+    logic [2:0] refresh_group;
+    logic [1:0] refresh_hold;
+    logic [2:0] gear_next;
+    logic       boosted;
+    logic [2:0] boost_from;
 
     wire parked = park_count != PARK;
 
@@ -40,21 +59,48 @@ module cicada_ctrl (
         end
     end
 
+    // gear law
+    always_comb begin
+        gear_next = gear_held;
+        if (low) begin
+            if (low_run == K_UP - 1)
+                gear_next = 3'd7;
+        end else if (boosted) begin
+            gear_next = boost_from == 3'd7 ? 3'd7 : boost_from + 3'd1;
+        end else if (high_run == K_DN - 1 && gear_held != 3'd1) begin
+            gear_next = gear_held - 3'd1;
+        end
+    end
+
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
-            park_count <= '0;
-            pump       <= 1'b0;
-            gear       <= 3'd7;
-            ready      <= 1'b0;
-            high_run   <= '0;
-            low_run    <= '0;
+            park_count    <= '0;
+            pump          <= 1'b0;
+            gear          <= 3'd7;
+            gear_held     <= 3'd7;
+            ready         <= 1'b0;
+            high_run      <= '0;
+            low_run       <= '0;
+            refresh_timer <= '0;
+            refresh_due   <= 1'b0;
+            refresh_group <= 3'b001;
+            refresh_hold  <= '0;
+            boosted       <= 1'b0;
+            boost_from    <= 3'd7;
         end else if (!en_sync) begin
-            park_count <= '0;
-            pump       <= 1'b0;
-            gear       <= 3'd7;
-            ready      <= 1'b0;
-            high_run   <= '0;
-            low_run    <= '0;
+            park_count    <= '0;
+            pump          <= 1'b0;
+            gear          <= 3'd7;
+            gear_held     <= 3'd7;
+            ready         <= 1'b0;
+            high_run      <= '0;
+            low_run       <= '0;
+            refresh_timer <= '0;
+            refresh_due   <= 1'b0;
+            refresh_group <= 3'b001;
+            refresh_hold  <= '0;
+            boosted       <= 1'b0;
+            boost_from    <= 3'd7;
         end else if (parked) begin
             park_count <= park_count + 3'd1;
         end else begin
@@ -62,23 +108,42 @@ module cicada_ctrl (
             if (!low)
                 ready <= 1'b1;
 
-            // gear steps count only decisions taken with READY up
+            // gear steps and refreshes count only decisions taken with READY up
             if (ready) begin
+                gear_held <= gear_next;
+                gear      <= gear_next;
                 if (low) begin
                     high_run <= '0;
                     if (low_run != K_UP)
                         low_run <= low_run + 1'b1;
-                    if (low_run >= K_UP - 1 && gear != 3'd7)
-                        gear <= gear + 3'd1;
-                end else begin
-                    low_run <= '0;
-                    if (high_run == K_DN - 1) begin
-                        high_run <= '0;
-                        if (gear != 3'd1)
-                            gear <= gear - 3'd1;
-                    end else begin
-                        high_run <= high_run + 1'b1;
+                    if (low_run == K_UP - 1) begin
+                        boosted    <= 1'b1;
+                        boost_from <= gear_held;
                     end
+                end else begin
+                    boosted  <= 1'b0;
+                    low_run  <= '0;
+                    high_run <= high_run == K_DN - 1 ? K_DN - K_DN_NEXT : high_run + 1'b1;
+                end
+
+                // refresh of parked groups
+                refresh_timer <= refresh_timer == REFRESH - 1 ? '0 : refresh_timer + 1'b1;
+                if (refresh_timer == REFRESH - 1)
+                    refresh_due <= 1'b1;
+                // A parked group takes the first low of a burst alone. The two lows after it are
+                // taken before its packet lands and pump nothing, so a full refresh packet ends
+                // the burst by itself instead of adding to it. A running group needs no refresh.
+                if (refresh_due && low && !pump) begin
+                    refresh_due   <= refresh_timer == REFRESH - 1;
+                    refresh_group <= {refresh_group[1:0], refresh_group[2]};
+                    if ((refresh_group & gear_next) == 3'd0) begin
+                        gear         <= refresh_group;
+                        refresh_hold <= 2'd2;
+                    end
+                end
+                if (refresh_hold != 2'd0) begin
+                    pump         <= 1'b0;
+                    refresh_hold <= refresh_hold - 2'd1;
                 end
             end
         end
