@@ -1,0 +1,54 @@
+# Pulse-skipping loop and gear law
+
+The comparator decides about 10 ns into phase 1 of every cycle whether VOUT is below its threshold ("low"). The controller registers that decision at the next rising edge of CLK together with the gear, and the chosen slice groups then pump. Their packet reaches VOUT in phase 2 of the cycle after the one in which it was registered. The first decision that can see a packet is therefore three decisions after the one that asked for it, so every burst holds at least three "low" decisions, even when the first packet would be enough.
+
+The gear picks the groups of weight 1, 2 and 4 that run (gear 5 runs groups 1 and 4). Ripple is set by the smallest packets that still carry the load, so the law must settle on the lowest gear that carries the load and stay there, with one gear per load.
+
+## Packets measured in the closed loop
+
+The table comes from the closed-loop bench (`signoff sim signoff/cicada_lift.toml closedloop`) on the schematic, with the new stacking stage. Packets were read cycle by cycle from `v(vout)` and the controller's outputs, which the bench now saves, with the droop of the skipped cycles added back (`python3 -m cicada_lift.packets RAW START STOP VDD` gives medians per gear). The runs are `base_*` (the old law, K_UP = 3 and K_DN = 6) and `law2_*` (the law below without its faster step down), window 7 to 10 us at 5 uA.
+
+| corner | droop a cycle | gear | first packet of a burst | steady packet | last packet of a burst | burst length at that gear |
+|---|---|---|---|---|---|---|
+| tt | 17 to 18 mV | 1 | 13 to 15 mV | 20 to 25 mV | 49 mV | 13 to 15 lows |
+| tt | | 2 | 25 mV | 34 to 43 mV | 69 to 84 mV | 6 |
+| tt | | 3 | 41 mV | 45 to 54 mV | 113 mV | |
+| ss_cold | 18 to 19 mV | 3 | 14 to 18 mV | 28 to 32 mV | 82 to 85 mV | 8 to 9 |
+| ss_cold | | 4 | 24 mV | 34 to 41 mV | 104 mV | 6 |
+| ss_cold | | 6 | 43 mV | 49 to 57 mV | 112 to 126 mV | |
+| ff_hot | 17 mV | 1 | 21 to 24 mV | 31 to 37 mV | 65 to 67 mV | 6 to 7 |
+| ff_hot | | 2 | 41 to 50 mV | 50 to 57 mV | 103 to 108 mV | 5 |
+
+Two things in this table drive the law. The first packets of a burst are small because the slices warm up after a skip run, so a gear that only just carries the load (gear 1 at tt) needs 13 to 15 lows to lift VOUT back over the threshold. The last packet of every burst is about twice a steady one, because a slice that parks after phase 1 leaves T1 of its stacking stage fully on (its gate, N6, drops to its low level) and Ce's bottom plate then rises to VD, which it does not reach in a normal phase 2. That extra half packet lands after the decisions have gone high, so it adds straight to the ripple.
+
+## Cycle-level loop
+
+With the old law (up after 3 lows, down after 6 highs) every burst stepped the gear up, because a burst always holds three lows. At tt the gear climbed from 1 to 3 inside each burst, so the burst ended on gear-3 packets with a 113 mV last packet, the output rose about 150 mV above the threshold and the skip run after it stepped the gear down again. That is the limit cycle of 214 mV measured at tt and ff_hot, and 215 mV at ss_cold, on the merged tree.
+
+At one fixed gear the swing is the dip during the three lows before the first packet lands (about 2.5 droops below the threshold) plus the packets still in flight after the first high decision, including the larger last packet. For gear 1 at ff_hot that is about -55 mV to +90 mV, and for gear 1 at tt about -60 mV to +20 mV. So the law must never step up on a burst that the gear can finish by itself, and it must step down after a long skip run, which only a gear that is too large produces.
+
+The controller testbench (`make ctrl-test`) closes the loop around a cycle-level plant with the same timing: a packet per unit slice that lands two cycles after it is registered, half of it in the first cycle of a burst, and a bonus per slice in the cycle it parks. Its cases check that the RTL settles to one gear alone for packet sets fitted to the table (tt and ff_hot at 5 uA, ff_hot at no load, and a weak pump like ss_cold), and that a 0.9 V drop reaches gear 7 and settles back. The plant is too coarse to judge ripple, which the closed-loop bench does.
+
+## Gear law
+
+| rule | value | reason |
+|---|---|---|
+| step down | after K_DN = 8 highs in a row | a skip run after a burst at the right gear stays under 8 at tt |
+| further steps down | every K_DN_NEXT = 4 highs of the same run | the long skip run after start-up leaves gear 7 quickly; with K_DN alone ss_cold was still at gear 4 at 8 us |
+| boost | the K_UP = 16th low in a row sets gear 7 for the rest of the run | longer than any burst of a gear that carries 5 uA (15 lows at tt) |
+| after a boost | the first high sets one gear above the gear the run started from | the gear that was short is not used again |
+| refresh | every REFRESH = 128 cycles the next first low of a burst runs one parked group alone, groups 1, 2 and 4 in turn, and the two lows after it pump nothing | see below |
+
+Stepping up by one on every low after K_UP (the first try) climbed to gear 7 on any mild deficit. At 10 uA at tt, where gear 1 is just short, it climbed to gear 7 and overshot by 300 mV, and at 5 uA the end of a long gear-1 burst climbed to gear 3 (ripple 172 mV at tt). The boost keeps the full gear for a discharged electrode, where the run of lows is long, and returns to a gear that is only one step larger.
+
+## Refresh of parked groups
+
+At a low gear the parked groups drift: a parked weight-4 slice's VS falls by 44 mV/us at ff_hot and about 25 mV/us at tt (read from `xs_4a` in the `base_ff_hot` and `law2_tt` records). Left alone for long, VS approaches VDD and D_S3 sees 6.4 to 7 V from gate to anode. Every 128 cycles (6.4 us) the controller arms a refresh, and the next burst starts with one parked group running alone. Each group is then refreshed at least every 19.2 us plus one skip run, in which VS falls by under 0.9 V at ff_hot. The two lows taken before that packet lands pump nothing, so a full refresh packet ends the burst by itself instead of adding to it. A refresh of group 2 at tt was seen in `law2_tt` at 17.05 us and moved VOUT by 19 mV.
+
+The bench that starts from parked slices at their lowest level (set by `.ic`) with stress and electrode recovery is not built yet.
+
+## Results
+
+Closed-loop bench on the schematic, 5 uA, figures as the bench prints them. Ripple is peak to peak from 8 to 10 us, `ripple_0ua_mv` from 13.5 to 15 us at no load and `ripple_10ua_mv` from 15.5 to 17 us at 10 uA (the project's own figures, not limits).
+
+RESULTS_TABLE
