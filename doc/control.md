@@ -23,7 +23,7 @@ Two things in this table drive the law. The first packets of a burst are small b
 
 ## Cycle-level loop
 
-With the old law (up after 3 lows, down after 6 highs) every burst stepped the gear up, because a burst always holds three lows. At tt the gear climbed from 1 to 3 inside each burst, so the burst ended on gear-3 packets with a 113 mV last packet, the output rose about 150 mV above the threshold and the skip run after it stepped the gear down again. That is the limit cycle of 214 mV measured at tt and ff_hot, and 215 mV at ss_cold, on the merged tree.
+With the old law (up after 3 lows, down after 6 highs) every burst stepped the gear up, because a burst always holds three lows. At tt the gear climbed from 1 to 3 inside each burst, so the burst ended on gear-3 packets with a 113 mV last packet, the output rose about 150 mV above the threshold and the skip run after it stepped the gear down again. That is the limit cycle of 214 mV measured at tt, 215 mV at ss_cold and 200 mV at ff_hot on the merged tree.
 
 At one fixed gear the swing is the dip during the three lows before the first packet lands (about 2.5 droops below the threshold) plus the packets still in flight after the first high decision, including the larger last packet. For gear 1 at ff_hot that is about -55 mV to +90 mV, and for gear 1 at tt about -60 mV to +20 mV. So the law must never step up on a burst that the gear can finish by itself, and it must step down after a long skip run, which only a gear that is too large produces.
 
@@ -51,4 +51,29 @@ The bench that starts from parked slices at their lowest level (set by `.ic`) wi
 
 Closed-loop bench on the schematic, 5 uA, figures as the bench prints them. Ripple is peak to peak from 8 to 10 us, `ripple_0ua_mv` from 13.5 to 15 us at no load and `ripple_10ua_mv` from 15.5 to 17 us at 10 uA (the project's own figures, not limits).
 
-RESULTS_TABLE
+The law in `rtl/cicada_ctrl.sv` (runs `law3_tt`, `law3_ss_cold`, `law3_ff_hot`):
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| ripple_mv | 106.4 | 165.3 | 135.5 | at most 150 |
+| ripple_0ua_mv | 70.4 | 218.7 | 116.7 | none |
+| ripple_10ua_mv | 482.4 | 454.4 | 384.5 | none |
+| vout_avg_v | 9.981 | 9.988 | 10.011 | 9.7 to 10.3 |
+| settle_us | 3.75 | 4.95 | 2.62 | at most 6 |
+| recover_us | 1.50 | 1.47 | 1.95 | at most 2 |
+| power_mw | 0.867 | 1.004 | 0.865 | at most 1.3 at tt |
+| mos_gate_v | 4.39 | 4.18 | 4.45 | at most 5.5 |
+| mim_v | 4.40 | 4.24 | 4.63 | at most 5.0 |
+
+Earlier runs on the same tree, for comparison:
+
+| run | law | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| base | up after 3 lows, down after 6 highs | 214.2 mV, recovery 1.31 us | 214.8 mV, 0.78 us | 200.2 mV, 1.44 us |
+| law1 | up on the 12th low and every low after it, down after 8 highs | 171.7 mV, 1.46 us | not run | not run |
+| law2 | boost after 16 lows, down after 8 highs, refresh | 107.0 mV, 2.03 us | 167.7 mV, 1.58 us | 150.7 mV, 1.98 us |
+| law4 | law3 with K_DN = 10 | not run | 183.8 mV, 1.41 us | not run |
+
+At tt and ff_hot the loop now settles on gear 1 alone, with bursts of 13 to 15 and 6 to 7 packets. At ss_cold it settles on gear 3 alone from 7.3 us, but a skip run occasionally reaches 8 highs, the gear drops to 2, which cannot carry 5 uA there, and the output sags to 81 mV below 10 V before the next boost. That event fell inside the window at 9.8 us and sets the 165 mV. A longer K_DN (law4) kept ss_cold at gear 4, whose larger packets gave 184 mV, so the ss_cold row is still missed. A step-down rule that looks at the burst as well as the skip run, so that a gear is only left when the gear below it carried the load last time, is the next thing to try.
+
+Ripple at 10 uA is large at every corner. Gear 1 is just short at 10 uA, so the loop boosts to gear 7 and then works its way down, and one load step does not settle in the 1.5 us window.

@@ -69,16 +69,19 @@ The operating point of the whole circuit failed in gmin and source stepping (flo
 ngspice's `interp` option wrote garbage (clock swings of 1500 V) with the controller's event-driven devices in the circuit, and reltol = 2e-3 let the comparator's latch ring numerically. In a comparator bench with clkgen, VFB 40 mV above VREF gave LOW = 1 in 6 of 17 cycles at reltol = 2e-3 and a 2 ns step limit, and none at the default reltol. The benches use the default reltol, a 2 ns step limit and no `interp`. `set xtrtol=7` keeps ngspice from cutting trtol to 1 for the controller's event-driven devices, which had tripled the time points.
 
 ## Gear climbing inside every burst
-With K_UP = 3 the gear stepped up in every burst, because the first packet is seen only by the third decision after the one that asked for it, so every burst holds three lows. At tt on the new stacking stage the gear climbed from 1 to 3 in each burst, the last gear-3 packet (113 mV) overshot, and the skip run stepped it down again: 214 mV of ripple at tt and ff_hot, 215 mV at ss_cold. The first fix (K_UP = 12, then a step on every further low) still climbed at the end of normal gear-1 bursts at tt, which take 13 to 15 lows because the first packets after a skip run are small, and any mild deficit ran the gear up to 7 (172 mV at tt, 467 mV at 10 uA). The law now boosts to gear 7 after 16 lows and returns to one gear above the start on the first high.
+With K_UP = 3 the gear stepped up in every burst, because the first packet is seen only by the third decision after the one that asked for it, so every burst holds three lows. At tt on the new stacking stage the gear climbed from 1 to 3 in each burst, the last gear-3 packet (113 mV) overshot, and the skip run stepped it down again: 214 mV of ripple at tt, 215 mV at ss_cold and 200 mV at ff_hot. The first fix (K_UP = 12, then a step on every further low) still climbed at the end of normal gear-1 bursts at tt, which take 13 to 15 lows because the first packets after a skip run are small, and any mild deficit ran the gear up to 7 (172 mV at tt, 467 mV at 10 uA). The law now boosts to gear 7 after 16 lows and returns to one gear above the start on the first high.
 
 ## Last packet of a burst twice the others
 When a slice parks after phase 1, N6 falls to its low level and T1 of the stacking stage turns fully on, so Ce's bottom plate rises to VD, which it does not reach in a normal phase 2 (T1 has about 0.6 V of gate drive there at tt). The last packet of each burst is therefore about twice a steady one (65 against 35 mV at gear 1 at ff_hot), and it lands after the decisions have gone high. This is a stacking stage matter and is not fixed here. It sets the ripple floor at gear 1 at ff_hot.
 
-## Electrode recovery after the boost (open)
-With K_UP = 16 the gear stays at 1 for the first 16 lows after the electrode at tt, then gear 7 lifts VOUT at about 110 mV a cycle and its last packets overshoot to 370 mV above the threshold. Recovery took 2.03 us at tt in the run with K_DN_NEXT not yet added. K_UP cannot be shorter because normal gear-1 bursts at tt take up to 15 lows.
+## Electrode recovery after the boost
+With K_UP = 16 the gear stays at 1 for the first 16 lows after the electrode at tt, then gear 7 lifts VOUT at about 110 mV a cycle and its last packets overshoot to 370 mV above the threshold. Recovery took 2.03 us at tt with one step down per 8 highs. With further steps every 4 highs the run at tt recovered in 1.50 us and ff_hot in 1.95 us, which is close to the 2 us limit. K_UP cannot be shorter because normal gear-1 bursts at tt take up to 15 lows.
 
 ## Slow step down after start-up
 With one step down per 8 highs the gear was still at 4 at 8 us at ss_cold, and the ripple window caught the last gear-4 burst (168 mV). Further steps now come every 4 highs of the same skip run.
+
+## Gear 2 at ss_cold (open)
+At ss_cold the loop settles on gear 3, but a skip run sometimes reaches 8 highs and the gear drops to 2, which cannot carry 5 uA there. The output sagged 81 mV below 10 V inside the ripple window (165 mV). K_DN = 10 kept the gear at 4 instead, with 184 mV. Not fixed.
 
 ## Controller plant too coarse for ripple
 The testbench's cycle-level plant, fitted to the measured packets, gave 140 to 190 mV of ripple where the circuit gave 107 to 151 mV, because it has no warm-up of the packets inside a burst. Its cases check the gear that the loop settles to, and ripple is left to the closed-loop bench.
