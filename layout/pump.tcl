@@ -81,6 +81,18 @@ proc subring {x1 y1 x2 y2} {
     tapring mvpsubdiff mvpsubdiffcont $x1 $y1 $x2 $y2
 }
 
+# isolated p-well x1 y1 x2 y2 over deep n-well, with its n-well ring and a substrate ring outside
+proc isowell {x1 y1 x2 y2} {
+    rect pwell $x1 $y1 $x2 $y2
+    rect nwell [expr {$x1 - 320}] [expr {$y1 - 320}] [expr {$x2 + 320}] $y1
+    rect nwell [expr {$x1 - 320}] $y2 [expr {$x2 + 320}] [expr {$y2 + 320}]
+    rect nwell [expr {$x1 - 320}] $y1 $x1 $y2
+    rect nwell $x2 $y1 [expr {$x2 + 320}] $y2
+    rect dnwell [expr {$x1 - 220}] [expr {$y1 - 220}] [expr {$x2 + 220}] [expr {$y2 + 220}]
+    tapring mvnsubdiff mvnsubdiffcont [expr {$x1 - 131}] [expr {$y1 - 131}] [expr {$x2 + 131}] [expr {$y2 + 131}]
+    subring [expr {$x1 - 520}] [expr {$y1 - 520}] [expr {$x2 + 520}] [expr {$y2 + 520}]
+}
+
 # met3 drop from a via stack on met1 at (x, y) down to a met2 line at height line
 proc drop {x y line} {
     stack $x $y 1 3
@@ -333,7 +345,8 @@ gds write dickson.gds
 # stack
 # Drawn in the slice's coordinates to the right of the Dickson chain, whose node lines it continues. From left to
 # right: T1A and T1B in their own n-wells, D_S2 and D_S3, a free corridor for the pump's vertical VOUT and VD buses,
-# the three NMOS in one isolated p-well, and the Cr pair. Ce sits above T1B and D_S2.
+# T2A and T2B in an isolated p-well, and the Cr pair. Ce sits above T1B and D_S2, and T3 with its body switch sits
+# in a second isolated p-well above T2.
 load stack -silent
 set yr 1000
 
@@ -404,33 +417,25 @@ stack 79250 2300 2 4
 rect metal4 78600 2480 79370 2720
 rect metal4 78600 2480 78900 3700
 
-# isolated p-well over deep n-well, the n-well ring on VD
-rect pwell 86559 189 89161 1811
-rect nwell 86239 -131 89481 189
-rect nwell 86239 1811 89481 2131
-rect nwell 86239 189 86559 1811
-rect nwell 89161 189 89481 1811
-rect dnwell 86339 -31 89381 2031
-tapring mvnsubdiff mvnsubdiffcont 86428 58 89292 1942
-subring 86039 -331 89681 2331
+# T2A and T2B in an isolated p-well on VREF, its deep n-well and n-well ring on VD
+isowell 86559 189 88459 1811
 mcon 86399 $yr
 drop 86399 $yr -2900
 
-# T2A from VP to VM, gate on N4; T2B from VM to VREF and T3 from N3 to VREF, gates on N2; bodies on VREF
+# T2A from VP to VM, gate on N4; T2B from VM to VREF, gate on N2
 device t2a nfet_g5v0d10v5 87000 $yr w 5 l 0.5 nf 2 guard 1 topc 0 botc 1
 device t2b nfet_g5v0d10v5 87860 $yr w 5 l 0.5 nf 4 guard 1 topc 0 botc 1
-device t3 nfet_g5v0d10v5 88720 $yr w 5 l 0.5 nf 2 guard 1 topc 0 botc 1
 rect metal1 86875 [expr {$yr - 547}] 87125 [expr {$yr - 501}]
 rect metal1 86954 -800 87046 [expr {$yr - 501}]
 drop 87000 -800 -2100
-rect metal1 87577 [expr {$yr - 547}] 88845 [expr {$yr - 501}]
+rect metal1 87577 [expr {$yr - 547}] 88143 [expr {$yr - 501}]
 rect metal1 87814 -800 87906 [expr {$yr - 501}]
 drop 87860 -800 -1300
 rect metal1 86700 [expr {$yr + 564}] 89300 [expr {$yr + 700}]
-foreach x {87544 87860 88176 88562 88878} {
+foreach x {87544 87860 88176} {
     rect metal1 [expr {$x - 23}] [expr {$yr + 531}] [expr {$x + 23}] [expr {$yr + 564}]
 }
-foreach x {86800 87200 87500 88200 88500 88950} {
+foreach x {86800 87200 87500 88200} {
     mcon $x [expr {$yr + 662}]
 }
 foreach x {86842 87158 87702 88018} {
@@ -440,11 +445,58 @@ rect metal2 86800 [expr {$yr - 230}] 88060 [expr {$yr - 170}]
 via1 87000 [expr {$yr + 36}]
 rect metal2 86970 [expr {$yr + 6}] 87030 2700
 rect metal2 74000 2500 87030 2700
-via1 88720 [expr {$yr + 36}]
-rect metal2 88690 [expr {$yr + 36}] 88750 [expr {$yr + 336}]
-stack 88720 [expr {$yr + 336}] 2 3
-rect metal3 88600 -1820 88840 [expr {$yr + 456}]
+
+# T3 and its body switch in a second isolated p-well on PW3, above the first
+# T3 in the VREF well had its junction on N3 forward-biased in every non-overlap gap.
+set yt 4400
+isowell 86559 [expr {$yt - 811}] 88529 [expr {$yt + 811}]
+mcon 86399 $yt
+stack 86399 $yt 1 3
+rect metal3 86279 $yr 86519 $yt
+
+# T3 from N3 to VREF, gate on N2; MB1 from PW3 to N3, gate on VREF; MB2 from PW3 to VREF, gate on N3
+set xa 86921
+set xt 87544
+set xb 88167
+device mb1 nfet_g5v0d10v5 $xa $yt w 2 l 0.5 nf 1 guard 1 topc 0 botc 1
+device t3 nfet_g5v0d10v5 $xt $yt w 5 l 0.5 nf 2 guard 1 topc 0 botc 1
+device mb2 nfet_g5v0d10v5 $xb $yt w 2 l 0.5 nf 1 guard 1 topc 1 botc 0
+
+# PW3: the guard rings and both switch drains, on a met1 bar along the top
+rect metal1 [expr {$xa - 102}] [expr {$yt + 564}] [expr {$xb + 203}] [expr {$yt + 700}]
+rect metal1 [expr {$xa - 102}] [expr {$yt + 231}] [expr {$xa - 56}] [expr {$yt + 564}]
+mcon [expr {$xa - 79}] [expr {$yt + 362}]
+foreach x {-200 0 200} {
+    mcon [expr {$xt + $x}] [expr {$yt + 662}]
+}
+rect metal1 [expr {$xb + 157}] [expr {$yt + 345}] [expr {$xb + 203}] [expr {$yt + 564}]
+mcon [expr {$xb + 180}] [expr {$yt + 362}]
+rect metal1 [expr {$xb + 56}] [expr {$yt - 391}] [expr {$xb + 102}] [expr {$yt - 231}]
+mcon [expr {$xb + 79}] [expr {$yt - 362}]
+
+# N3: T3 drain, MB1 source and MB2 gate on met2, down to the N3 line on met3
+foreach x [list [expr {$xa + 79}] $xt] {
+    via1 $x [expr {$yt + 100}]
+}
+via1 $xb [expr {$yt + 224}]
+rect metal2 [expr {$xa + 37}] [expr {$yt + 70}] 88840 [expr {$yt + 130}]
+rect metal2 [expr {$xb - 30}] [expr {$yt + 70}] [expr {$xb + 30}] [expr {$yt + 254}]
+stack 88720 [expr {$yt + 100}] 2 3
+rect metal3 88600 -1820 88840 [expr {$yt + 220}]
 stack 88720 -1700 2 3
+
+# VREF: T3 sources, MB2 source and MB1 gate on met2, down to the Cr tap on met3
+foreach x [list $xa [expr {$xt - 158}] [expr {$xt + 158}] [expr {$xb - 79}]] {
+    via1 $x [expr {$yt - 224}]
+}
+rect metal2 [expr {$xa - 42}] [expr {$yt - 254}] 89320 [expr {$yt - 194}]
+stack 89200 [expr {$yt - 224}] 2 3
+rect metal3 89080 [expr {$yr + 812}] 89320 [expr {$yt - 104}]
+
+# N2: T3 gate, down through both wells
+rect metal1 [expr {$xt - 125}] [expr {$yt - 547}] [expr {$xt + 125}] [expr {$yt - 501}]
+rect metal1 [expr {$xt - 46}] [expr {$yt - 1500}] [expr {$xt + 46}] [expr {$yt - 501}]
+drop $xt [expr {$yt - 1500}] -1300
 
 # Cr pair: lower member on VREF, upper on VDD
 stack 89200 [expr {$yr + 632}] 1 3
