@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PUMP_NETLISTS := $(addprefix build/xschem/,macrodiode.spice driver.spice dickson.spice stack.spice) spice/slice.spice spice/pump.spice
 
-.PHONY: layout
+.PHONY: layout layout-plot
 
 layout: build/pump.spice
 	$(MAGIC) layout/pump.tcl </dev/null
@@ -15,3 +15,7 @@ build/pump.spice: $(PUMP_NETLISTS)
 	     tolower($$1) == ".subckt" { skip = seen[$$2]++ } \
 	     !skip { print } \
 	     tolower($$1) == ".ends" { skip = 0 }' $(PUMP_NETLISTS) > $@
+
+# picture for the docs, committed
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/pump.gds doc/plots/pump_layout.png

@@ -469,7 +469,7 @@ mcon [expr {$xa - 79}] [expr {$yt + 362}]
 foreach x {-200 0 200} {
     mcon [expr {$xt + $x}] [expr {$yt + 662}]
 }
-rect metal1 [expr {$xb + 157}] [expr {$yt + 345}] [expr {$xb + 203}] [expr {$yt + 564}]
+rect metal1 [expr {$xb + 157}] [expr {$yt + 330}] [expr {$xb + 203}] [expr {$yt + 564}]
 mcon [expr {$xb + 180}] [expr {$yt + 362}]
 rect metal1 [expr {$xb + 56}] [expr {$yt - 391}] [expr {$xb + 102}] [expr {$yt - 231}]
 mcon [expr {$xb + 79}] [expr {$yt - 362}]

@@ -76,3 +76,6 @@ The open-loop deck of the drawn pump (`benches/pump_openloop.sp`, two whole pump
 
 ## Ce with its plates swapped passes DRC
 Routing VP to Ce's met4 and VS to the bottom plate's met4 strip is DRC clean, and would put the bottom plate's parasitic on the stacked node. LVS catches it, because the MIM's top plate is compared as its first terminal. The slip is kept as the planted layout fault (`tests/faults/ce_plates_swapped.patch`).
+
+## Body-switch well: mcon on the edge of its met1
+The first drawing of T3's own p-well failed DRC at seven places, one per slice (met1.4 and met1.5 in Magic, m1.4 and m1.5 in KLayout). The met1 strap from MB2's guard ring up to the PW3 bar started exactly at the bottom edge of its mcon. The strap now starts 0.075 um lower, and `signoff run signoff/pump.toml --only drawn,faults` passes.
