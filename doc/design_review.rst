@@ -35,7 +35,7 @@ the ``signoff run`` of this version, whose table is in the README.
        within 5.5 V.
      - blocks stack_add or stress_gate
      - C_D unclocked and returned to VDD, Vref tap and Ce chosen at ss_cold (``doc/stage_count.md``).
-     - closed loop ``mos_gate_v`` at every corner, met; ``openloop`` ``stack_add_v`` at ss_cold: 0.39 V, missed and pending
+     - closed loop ``mos_gate_v`` at every corner, met; ``openloop`` ``stack_add_v`` at ss_cold: 2.79 V on the schematic with the new stage (case C1), met
    * - R4
      - Taking the added voltage against the low level of a clocked C_D prints about 3.3 V for a real
        1.8 V.
@@ -48,7 +48,7 @@ the ``signoff run`` of this version, whose table is in the README.
        cycles, and a plain 3-bit gear that walks to 0 or wraps to 7.
      - risk to ripple, stuck state
      - Gear saturates at 1 and 7, steps down after 6 skipped cycles and up after 3 "low" decisions.
-     - ``make ctrl-test`` gear sequences, passed; closed loop ``ripple_mv`` at ff_hot: 186 mV, missed and pending
+     - ``make ctrl-test`` gear sequences, passed; the law was replaced (case C2)
    * - R6
      - Asynchronous EN and a cold preamplifier: first decisions follow the latch offset, and a
        re-enabled charged output receives full packets.
@@ -72,7 +72,7 @@ the ``signoff run`` of this version, whose table is in the README.
      - At ff_hot V_D is near 9.5 V in regulation, so a C_D pair to VSS holds 4.75 V each.
      - costs margin
      - C_D and Cr return to VDD, pairs wherever a capacitor can see more than 4.5 V.
-     - closed loop ``mim_v`` at ff_hot: 5.04 V on the top Dickson pair, missed and pending
+     - closed loop ``mim_v`` at ff_hot: 5.04 V with the first stacking stage; 4.54 to 4.64 V in every run of the new one, which lowers V_D (schematic, ff_hot), met
    * - R10
      - A speed-up pair across the divider holds 4.67 V each at the first-trip overshoot.
      - costs margin
@@ -89,16 +89,17 @@ the ``signoff run`` of this version, whose table is in the README.
        towards VDD, so D_S3 sees 6.4 to 7 V from gate to anode, and a later electrode step starts on an
        empty slice. A 21 us bench never shows it.
      - blocks stress_gate over seconds
-     - Still open: a refresh of parked slices on "low" decisions within the ripple limit is not built.
-       The row ``refresh`` of ``signoff/pending`` keeps it.
+     - Parked groups are refreshed every 128 cycles (case D4). The run that starts from parked
+       slices is not built, and the row ``refresh`` of ``signoff/pending`` keeps it.
      - not covered yet; the pump alone showed 6.6 V on D_S3 of a slice left idle from cold
    * - S2
      - No configuration judges the added voltage and the start-up on the extracted pump, though the
        specification sets them there.
      - false pass of stack_add
      - A configuration of kind analog for the drawn pump with ``stack_add`` and ``startup`` on its
-       extraction, the comparator and divider as schematic. The pump is not drawn yet.
-     - see ``signoff/pending`` (``layout``)
+       extraction, the comparator and divider as schematic. The pump is now drawn (``layout/pump.tcl``) and
+       ``signoff/pump.toml`` judges it.
+     - ``signoff run signoff/pump.toml`` in CI: DRC, LVS and ``stack_add`` on the extraction
 
 Review of the first whole circuit
 ---------------------------------
@@ -123,13 +124,13 @@ and the run that covers it.
      - T3 an NMOS switch into N3 gated from N2, T2 split with its lower half gated from N2
        (``doc/stage_count.md``). The open-loop bench runs to 30 us and prints no figure while the
        added voltage drifts by more than 20 mV/us.
-     - ``openloop`` at ss_cold on the schematic: STACK_ADD_FIGURE
+     - ``openloop`` at ss_cold on the schematic: 2.79 V settled to 10 mV/us on the schematic, met; on the extraction see the README
    * - C2
      - The gear climbs inside each burst, so packets grow from 15 to 55 mV and the ripple is 164 to
        186 mV.
      - blocks ripple
-     - GEAR_FIX
-     - GEAR_RUN
+     - A gear law that steps down after 8 highs and then every 4 of the same skip run, and boosts to gear 7 only on the 16th low in a row, longer than any burst of a gear that carries the load (``doc/control.md``). Parked groups are refreshed every 128 cycles.
+     - ``make ctrl-test`` gear and plant cases, passed; closed loop ``ripple_mv`` on the schematic: 106 mV (tt), 136 mV (ff_hot), 165 mV (ss_cold), missed at ss_cold and pending
    * - C3
      - A Python schematic writer produced the ``.sch`` files, which the project's style does not
        allow.
@@ -150,7 +151,7 @@ and the run that covers it.
      - No change. The closed loop starts pumping at 0.5 us with VDRV at 1.12 V (tt), 2.12 V
        (ss_cold) and 0.73 V (ff_hot), and VDRV is above 2.97 V by 1 us. Start-up and every stress
        row still hold, so the low first packets cost no row.
-     - closed loop at tt, ss_cold and ff_hot: ``settle_us`` STARTUP_FIGURES, met
+     - closed loop at tt, ss_cold and ff_hot: ``settle_us`` 3.57, 4.63 and 2.38 us (schematic, before the gear law changed), met
    * - C6
      - The comparator's 55 fF latch-output capacitors were added for the simulator, not the
        circuit.
@@ -181,7 +182,7 @@ scratch runs at ss_cold and ff_hot that chose the stage came before this review.
      - risk to stack_add
      - No change. With the tap at N3 the closed loop measures N2's high level 1.21 to 1.44 V above
        Vref while T2B conducts, at every corner.
-     - closed loop at tt, ss_cold and ff_hot, and ``openloop`` at ss_cold: STACK_ADD_FIGURE
+     - closed loop at tt, ss_cold and ff_hot, and ``openloop`` at ss_cold: 2.79 V settled to 10 mV/us on the schematic, met; on the extraction see the README
    * - D2
      - T3 shared the p-well on Vref, so its junction on N3 was forward-biased in each non-overlap
        gap (0.93 V at ff_hot, 1.01 V at ss_cold), the emitter of a vertical NPN into the deep
@@ -201,5 +202,5 @@ scratch runs at ss_cold and ff_hot that chose the stage came before this review.
    * - D4
      - Parked slices hold VS, VD and Ce only by leakage while VOUT sits at 10 V (the case S1).
      - blocks stress_gate over seconds
-     - REFRESH_FIX
-     - REFRESH_RUN
+     - Parked groups are refreshed every 128 cycles, one group alone at the start of a burst (``doc/control.md``). A parked weight-4 slice's VS falls by 44 mV/us at ff_hot, so each group is refreshed before it falls by 0.9 V. The run that starts from parked slices at their lowest level is not built.
+     - ``make ctrl-test`` refresh cases, passed; the parked-start run is pending (``refresh``)

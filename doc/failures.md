@@ -94,3 +94,6 @@ At ss_cold the loop settles on gear 3, but a skip run sometimes reaches 8 highs 
 
 ## Controller plant too coarse for ripple
 The testbench's cycle-level plant, fitted to the measured packets, gave 140 to 190 mV of ripple where the circuit gave 107 to 151 mV, because it has no warm-up of the packets inside a burst. Its cases check the gear that the loop settles to, and ripple is left to the closed-loop bench.
+
+## Body-switch well: mcon on the edge of its met1
+The first drawing of T3's own p-well failed DRC at seven places, one per slice (met1.4 and met1.5 in Magic, m1.4 and m1.5 in KLayout). The met1 strap from MB2's guard ring up to the PW3 bar started exactly at the bottom edge of its mcon. The strap now starts 0.075 um lower, and `signoff run signoff/pump.toml --only drawn,faults` passes.
