@@ -38,3 +38,9 @@ closedloop: deps netlists rtl
 	signoff sim signoff/cicada_lift.toml closedloop --corner tt
 	cp build/signoff/cicada_lift.sim.closedloop/spec/closedloop/tt/closedloop.png build/closedloop_tt.png
 	@echo "plot: build/closedloop_tt.png"
+
+# Each block's shortest bench once at the crossing corners, outside CI
+.PHONY: crossings
+crossings: netlists rtl
+	signoff sim benches/crossings.toml drvreg comparator openloop accuracy -j 2 --samples 2 \
+		--corner ss_high_supply_cold,ff_low_supply_hot,ss_cold_rc_high,ff_hot_rc_low --out build/crossings

@@ -87,8 +87,8 @@ CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration in
 | `xschem/` | leaf cells as xschem schematics and symbols, the sources of every cell |
 | `spice/` | hand-written levels above them: `cicada_lift.spice` (top), `pump.spice`, `slice.spice`, `ctrl_cosim.spice`, wire-load estimates |
 | `rtl/` | controller RTL |
-| `benches/` | plain ngspice decks (`openloop.sp`, `drvreg.sp`) and the controller testbench |
-| `cicada_lift/` | Python measurements and the command benches (`closedloop`, `accuracy`, `trim`) |
+| `benches/` | plain ngspice decks (`openloop.sp`, `drvreg.sp`, `accuracy.sp`, `comparator.sp`), the crossing corners (`crossings.toml`) and the controller testbench |
+| `cicada_lift/` | Python measurements and the command benches (`closedloop`, `trim`) |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, stage count, failures, run times |
