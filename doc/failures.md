@@ -70,3 +70,9 @@ The operating point of the whole circuit failed in gmin and source stepping (flo
 
 ## Simulator settings that made the comparator decide wrongly
 ngspice's `interp` option wrote garbage (clock swings of 1500 V) with the controller's event-driven devices in the circuit, and reltol = 2e-3 let the comparator's latch ring numerically. In a comparator bench with clkgen, VFB 40 mV above VREF gave LOW = 1 in 6 of 17 cycles at reltol = 2e-3 and a 2 ns step limit, and none at the default reltol. The benches use the default reltol, a 2 ns step limit and no `interp`. `set xtrtol=7` keeps ngspice from cutting trtol to 1 for the controller's event-driven devices, which had tripled the time points.
+
+## Accuracy bench started at the target
+The first near-regulation start put every node at its level for 10.0 V and let the loop run. The controller leaves reset in gear 7 and steps down only after six "high" decisions, so the loop went into 0.9 us bursts of 450 mV peak to peak and the gear fell by one a burst (tt, two samples, 3 us). The deck now holds the output at 10.1 V through 1 kOhm until 1.8 us, which lets the gear walk down before the loop takes over. With VD computed from a 1.15 V diode drop it also started 0.4 V low, and at ss_cold the first packets recharged C_D, which pulled the output to 9.77 V and the gear back to 7 inside the window. The stage's diodes carry packets of about 100 uA with their wells trailing, so the deck now takes the 1.43 V drop at that current and 0.5 V of body bias (doc/stage_count.md), which gives VD within about 0.1 V of its regulating level at tt.
+
+## Ripple across mismatch samples
+The accuracy samples also print the ripple over their window. On the schematic it is 181 to 289 mV at tt and 234 to 289 mV at ss_cold, against the 150 mV ripple row, which is judged only on the nominal closed-loop runs. The slow cycle of the gear (about 0.9 us) is the cause: each climb of the gear overshoots. This is not mended here.

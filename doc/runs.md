@@ -1,16 +1,55 @@
 # Run times
 
-The CPU time of each bench comes from ngspice's own "Total analysis time" in the logs of one `signoff run signoff/cicada_lift.toml` on an 8-core machine, with eight runs at a time (`-j 8`), on the schematic. That whole run took 28 minutes of wall time and 178 CPU-minutes. The open-loop and drvreg decks print no analysis time in their logs; their times are the wall time of the same deck run alone by `signoff sim`.
+Every figure here is on the schematic (no extraction), from runs made on the 8-core machine while the other branches were also simulating, with two ngspice jobs at a time and one thread each. CPU time is ngspice's own "Total analysis time" from each run's log.
 
-| bench | runs in CI | CPU time a run | simulated time |
-|---|---|---|---|
-| closedloop | tt, ss_cold, ff_hot | 8.8, 9.2, 10.3 min | 21 us |
-| closedloop, 10 uA load for the efficiency row | tt | 4.2 min | 10 us |
-| accuracy | 8 mismatch samples at each of tt, ss_cold, ff_hot | 4.3 to 8.2 min (ff_hot the slowest) | 10 us |
-| trim | tt | 7.3 min | 18.5 us |
-| openloop | ss_cold | about 8 min | 11 us, two pumps |
-| drvreg | tt, ss_cold, ff_hot | seconds | AC |
+## Accuracy bench
 
-The closed-loop runs are over their budget of 8 minutes, and the accuracy runs far over theirs of 1.5 minutes. The accuracy bench still starts from zero and runs through the whole start-up, because a state near regulation cannot be preset without a result from another run. On a 2-core machine the same run would take about 90 minutes, inside CI's limit but far from its 30-minute aim.
+`benches/accuracy.sp` starts each sample near regulation. Its `.ic` values come from the level equations of `doc/stage_count.md`, the output is held at 10.1 V through 1 kOhm until 1.8 us while the controller walks its gear down from 7, and the cycle average is taken by `.meas` over 40 clock periods, from 3 to 5 us. The runs below were `signoff sim signoff/cicada_lift.toml accuracy --corner tt -j 2` and the same at ss_cold, with the row's 8 mismatch samples. They were made with a version of the deck that also saved ten nodes and wrote a raw file for inspection, which the committed deck no longer does. The circuit and the measure are the same.
 
-A whole CI run (`.ci/run` on a fresh clone of this version with an empty HOME: installs, build, unit tests, controller testbench and `signoff run`) took 25.4 minutes of wall time and 159 CPU-minutes on the same 8-core machine, and ended with SIGNOFF OPEN and exit code 0.
+| sample | tt, V | tt ripple, mV | ss_cold, V | ss_cold ripple, mV |
+|---|---|---|---|---|
+| 1 | 9.993 | 188 | 10.002 | 280 |
+| 2 | 10.030 | 190 | 10.043 | 239 |
+| 3 | 9.993 | 195 | 10.017 | 289 |
+| 4 | 10.109 | 281 | 10.113 | 252 |
+| 5 | 10.024 | 181 | 10.035 | 241 |
+| 6 | 10.007 | 205 | 10.032 | 252 |
+| 7 | 10.083 | 289 | 10.074 | 234 |
+| 8 | 10.018 | 188 | 10.026 | 241 |
+
+Every sample meets the accuracy row (9.7 to 10.3 V). ff_hot was not run.
+
+The old command bench (`cicada_lift/accuracy.py`, now deleted) starts from zero and averages from 8 to 10 us. It was run once more for comparison from a copy of the previous commit, `signoff sim signoff/cicada_lift.toml accuracy --corner tt --samples 2 -j 2`, so with the same seeds as samples 1 and 2 above:
+
+| sample | old command, V | new deck, V | old CPU time | new CPU time |
+|---|---|---|---|---|
+| 1 | 9.998 | 9.993 | 187 s | 93 s |
+| 2 | 10.025 | 10.030 | 191 s | 88 s |
+
+The two agree within 5 mV. The old command was not run at ss_cold.
+
+## CPU time of each bench
+
+| bench | corner | runs in CI | CPU time a run | source |
+|---|---|---|---|---|
+| accuracy | tt | 8 samples | 88 to 96 s, 12.4 min in all | `acc_tt` above |
+| accuracy | ss_cold | 8 samples | 91 to 101 s, 12.9 min in all | `acc_ss` above |
+| accuracy | ff_hot | 8 samples | not run | |
+| drvreg (planted fault, no output capacitor) | tt, ss_cold, ff_hot | only under the faults check | seconds | the faults run below |
+
+The closed-loop, trim and open-loop benches were not run on this branch, so their times are not given here. The earlier table on main gave 8.8 to 10.3 min a closed-loop run, 7.3 min for trim and about 8 min for open loop at ss_cold. With those, and about 37 CPU-minutes for the 24 accuracy runs in place of about 150, the sign-off comes to roughly 90 CPU-minutes on the schematic. That estimate was not run. The accuracy deck is still the largest single item. Most of its 5 us goes to the gear walk-down (1.8 us, fixed by the controller's six-decision step) and a 2 us window that spans two to three of the loop's slow cycles.
+
+## Planted fault
+
+`signoff run signoff/cicada_lift.toml --only faults -j 2` applied `tests/faults/drvreg_no_compensation.patch` in a copy, rebuilt the netlists, and ran the drvreg_stability row alone. The row failed at all three corners, from -112.2 to -81.3 degrees of phase margin against at least 45, so the fault is caught. The check then started the whole specification on a clean copy as its baseline, all closed-loop benches included. That part was stopped after 40 minutes to free the cores, so the faults check has no verdict from this branch.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench once at four corners outside CI, through `benches/crossings.toml`, which includes `signoff/cicada_lift.toml` and adds the corners. drvreg covers the regulator, `benches/comparator.sp` the comparator with the clock generator, openloop the clock generator, drivers, Dickson chains and stacking stages, and accuracy (two mismatch samples) the divider and the controller in the closed loop.
+
+| corner | process | VDD | temp | R and C |
+|---|---|---|---|---|
+| ss_high_supply_cold | ss | 3.6 V | 0 C | typical |
+| ff_low_supply_hot | ff | 3.0 V | 85 C | typical |
+| ss_cold_rc_high | ss | 3.0 V | 0 C | high |
+| ff_hot_rc_low | ff | 3.6 V | 85 C | low |
