@@ -30,12 +30,12 @@ cload low 0 20f
 
 .control
 set num_threads=1
-save clk cmpclk inn low
+save vdd clk cmpclk inn low
 run
 
 * Eight decisions after the bias has settled. A decision is right when LOW is high 20 ns after
 * the edge exactly when VFB was below the reference at the edge.
-let half = vdd / 2
+let half = v(vdd)[0] / 2
 let wrong = 0
 let slowest = 0
 let edge = 16
@@ -49,9 +49,8 @@ while edge < 24
   let sample_time = edge_time + 20n
   meas tran feedback find v(inn) at=$&edge_time
   meas tran output find v(low) at=$&sample_time
-  let below = feedback < 1.2
-  let asked = output > half
-  if below <> asked
+  let agreement = (1.2 - feedback) * (output - half)
+  if agreement < 0
     let wrong = wrong + 1
   else
     let decision = -1

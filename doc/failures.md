@@ -76,3 +76,15 @@ The first near-regulation start put every node at its level for 10.0 V and let t
 
 ## Ripple across mismatch samples
 The accuracy samples also print the ripple over their window. On the schematic it is 181 to 289 mV at tt and 234 to 289 mV at ss_cold, against the 150 mV ripple row, which is judged only on the nominal closed-loop runs. The slow cycle of the gear (about 0.9 us) is the cause: each climb of the gear overshoots. This is not mended here.
+
+## Latch capacitors against simulator settings
+We tried to drop the 55 fF latch capacitors and fix the simulator instead. `benches/comparator.sp` drives the comparator from clkgen's CMPCLK, alternates VFB 2 mV either side of VREF, and checks eight decisions (`signoff sim benches/crossings.toml comparator --corner tt,ss_cold,ff_hot`, schematic, scratch copies without the capacitors).
+
+| variant | wrong of 8, tt / ss_cold / ff_hot | decision time at 2 mV, tt / ss_cold / ff_hot |
+|---|---|---|
+| capacitors, trapezoidal, 2 ns step limit (as committed) | 0 / 0 / 0 | 5.59 / 8.25 / 5.35 ns |
+| no capacitors, trapezoidal, 2 ns | 3 / 8 / 7 | not valid |
+| no capacitors, `.options method=gear`, 2 ns | 0 / 5 / 0 | 2.01 / wrong / 1.70 ns |
+| no capacitors, trapezoidal, 0.1 ns | 0 / 0 / 0 | 2.31 / 3.21 / 2.09 ns |
+
+Gear integration alone is not sound at ss_cold. A 0.1 ns step everywhere is sound but would multiply the closed-loop time points many times over, and a step limited only around the CMPCLK edge was not tried. The capacitors stay.
