@@ -58,10 +58,10 @@ The closed-loop, trim and open-loop benches were not run on this branch, so thei
 
 | bench | figure | ss_high_supply_cold | ff_low_supply_hot | ss_cold_rc_high | ff_hot_rc_low |
 |---|---|---|---|---|---|
-| accuracy, sample 1 | vout_avg_v, V | 9.998 | 9.988 | 10.014 | not finished |
-| accuracy, sample 2 | vout_avg_v, V | 10.017 | 10.023 | 10.048 | not finished |
-| accuracy, samples 1 and 2 | ripple_mv | 221, 165 | 188, 200 | 225, 227 | not finished |
-| accuracy | CPU time a run | 95 s | 88 to 89 s | 84 to 87 s | |
+| accuracy, sample 1 | vout_avg_v, V | 9.998 | 9.988 | 10.014 | 9.989 |
+| accuracy, sample 2 | vout_avg_v, V | 10.017 | 10.023 | 10.048 | 10.045 |
+| accuracy, samples 1 and 2 | ripple_mv | 221, 165 | 188, 200 | 225, 227 | 228, 221 |
+| accuracy | CPU time a run | 95 s | 88 to 89 s | 84 to 87 s | 94 to 99 s |
 | drvreg | phase_margin_deg | 53.0 | 63.3 | 58.2 | 62.7 |
 | comparator | wrong decisions of 8 | 0 | 0 | 0 | 0 |
 | comparator | decision_ns at 2 mV | 4.94 | 6.84 | 8.26 | 4.58 |
