@@ -97,3 +97,21 @@ The testbench's cycle-level plant, fitted to the measured packets, gave 140 to 1
 
 ## Body-switch well: mcon on the edge of its met1
 The first drawing of T3's own p-well failed DRC at seven places, one per slice (met1.4 and met1.5 in Magic, m1.4 and m1.5 in KLayout). The met1 strap from MB2's guard ring up to the PW3 bar started exactly at the bottom edge of its mcon. The strap now starts 0.075 um lower, and `signoff run signoff/pump.toml --only drawn,faults` passes.
+
+## Accuracy bench started at the target
+The first near-regulation start put every node at its level for 10.0 V and let the loop run. The controller leaves reset in gear 7 and steps down only after six "high" decisions, so the loop went into 0.9 us bursts of 450 mV peak to peak and the gear fell by one a burst (tt, two samples, 3 us). The deck now holds the output at 10.1 V through 1 kOhm until 1.8 us, which lets the gear walk down before the loop takes over. With VD computed from a 1.15 V diode drop it also started 0.4 V low, and at ss_cold the first packets recharged C_D, which pulled the output to 9.77 V and the gear back to 7 inside the window. The stage's diodes carry packets of about 100 uA with their wells trailing, so the deck now takes the 1.43 V drop at that current and 0.5 V of body bias (doc/stage_count.md), which gives VD within about 0.1 V of its regulating level at tt.
+
+## Ripple across mismatch samples
+The accuracy samples also print the ripple over their window. On the schematic it is 181 to 289 mV at tt and 234 to 289 mV at ss_cold, against the 150 mV ripple row, which is judged only on the nominal closed-loop runs. The slow cycle of the gear (about 0.9 us) is the cause: each climb of the gear overshoots. This is not mended here.
+
+## Latch capacitors against simulator settings
+We tried to drop the 55 fF latch capacitors and fix the simulator instead. `benches/comparator.sp` drives the comparator from clkgen's CMPCLK, alternates VFB 2 mV either side of VREF, and checks eight decisions (`signoff sim benches/crossings.toml comparator --corner tt,ss_cold,ff_hot`, schematic, scratch copies without the capacitors).
+
+| variant | wrong of 8, tt / ss_cold / ff_hot | decision time at 2 mV, tt / ss_cold / ff_hot |
+|---|---|---|
+| capacitors, trapezoidal, 2 ns step limit (as committed) | 0 / 0 / 0 | 5.59 / 8.25 / 5.35 ns |
+| no capacitors, trapezoidal, 2 ns | 3 / 8 / 7 | not valid |
+| no capacitors, `.options method=gear`, 2 ns | 0 / 5 / 0 | 2.01 / wrong / 1.70 ns |
+| no capacitors, trapezoidal, 0.1 ns | 0 / 0 / 0 | 2.31 / 3.21 / 2.09 ns |
+
+Gear integration alone is not sound at ss_cold. A 0.1 ns step everywhere is sound but would multiply the closed-loop time points many times over, and a step limited only around the CMPCLK edge was not tried. The capacitors stay.
