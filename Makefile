@@ -35,13 +35,13 @@ test: deps netlists rtl
 	$(MAKE) ctrl-test
 
 # main job: closed loop at the typical corner, with its plot
-closedloop: deps netlists rtl
+closedloop: deps netlists rtl layout
 	signoff sim signoff/cicada_lift.toml closedloop --corner tt
 	cp build/signoff/cicada_lift.sim.closedloop/spec/closedloop/tt/closedloop.png build/closedloop_tt.png
 	@echo "plot: build/closedloop_tt.png"
 
 # Each block's shortest bench once at the crossing corners, outside CI
 .PHONY: crossings
-crossings: netlists rtl
+crossings: netlists rtl layout
 	signoff sim benches/crossings.toml drvreg comparator openloop accuracy -j 2 --samples 2 \
 		--corner ss_high_supply_cold,ff_low_supply_hot,ss_cold_rc_high,ff_hot_rc_low --out build/crossings

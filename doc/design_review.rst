@@ -142,8 +142,8 @@ and the run that covers it.
      - CI took 25.4 minutes and 159 CPU-minutes, most of it 24 cold-start accuracy runs, too slow
        for a 2-core machine.
      - blocks CI
-     - CI_FIX
-     - CI_RUN
+     - ``accuracy`` is now a plain deck, ``benches/accuracy.sp``, whose samples start near regulation from ``.ic`` levels worked from the stage equations and average 3 to 5 us, about half the CPU time of a cold start. The two configurations run side by side in CI. With the pump extracted every closed-loop run takes about twice as long, and the open-loop decks of both configurations run 30 us on the extracted pump, so CI is still above its aim (``doc/runs.md``).
+     - ``doc/runs.md``: accuracy 88 to 101 s a sample on the schematic against 187 to 191 s for the old cold start, within 5 mV of its figures at tt; the CI time of this version is recorded there
    * - C5
      - drvreg rises in 325 to 378 ns, against four parked cycles (200 ns), so the first packets run
        on a low VDRV.
@@ -156,8 +156,8 @@ and the run that covers it.
      - The comparator's 55 fF latch-output capacitors were added for the simulator, not the
        circuit.
      - costs power, speed
-     - LATCH_FIX
-     - LATCH_RUN
+     - Kept. With the capacitors removed the comparator bench decided wrongly in 3 to 8 of 8 cases at ±2 mV, and in 5 of 8 at ss_cold with gear integration. A 0.1 ns step everywhere was sound but far too slow for the closed loop, and a step tightened only around the decision was not tried.
+     - ``benches/comparator.sp`` at tt, ss_cold and ff_hot, schematic: no wrong decision, 5.59, 8.25 and 5.35 ns at 2 mV with the capacitors (``doc/failures.md``)
 
 Reading review of the new stacking stage
 ----------------------------------------
@@ -188,10 +188,14 @@ scratch runs at ss_cold and ff_hot that chose the stage came before this review.
        gap (0.93 V at ff_hot, 1.01 V at ss_cold), the emitter of a vertical NPN into the deep
        n-well on V_D.
      - silicon hazard
-     - T3 in its own p-well, held at the lower of N3 and Vref by two cross-gated NMOS, and a 0.2 pF
-       capacitor on the node between T2A and T2B. The worst forward bias in the stage is now
-       0.69 V at ss_cold for about 0.25 ns a cycle.
-     - closed loop at ss_cold and ff_hot, forward bias read from the records
+     - T3 in its own p-well, held at the lower of N3 and Vref by two cross-gated NMOS. T3's worst
+       forward bias is now 0.69 V at ss_cold for about 0.25 ns a cycle, and none above 0.5 V at
+       ff_hot. The node VM between T2A and T2B is still kicked 0.58 V (ff_hot) to 0.71 V (ss_cold)
+       below Vref when both gates fall. A 0.2 pF capacitor to Vref cost 0.55 V of added voltage and
+       a 20 kOhm resistor 0.34 V, so neither was kept, and the row ``stack_vm_junction`` of
+       ``signoff/pending`` keeps it.
+     - closed loop at ss_cold and ff_hot and ``openloop`` at ss_cold, schematic, forward bias read
+       from the records
    * - D3
      - The open-loop bench's second pump (5 uA on VD, VOUT unloaded) may hold Ce near 5.5 V and T2A
        near 5 V from gate to drain.

@@ -17,7 +17,7 @@ cicada-lift is a regulated 10.0 V bias generator for the electrostatic MEMS micr
                            +------------------+
 ```
 
-The pump is seven identical unit slices grouped by weight 1, 2 and 4, each with its own pair of drivers. A slice is a Dickson chain of six clocked nodes and seven three-PMOS macro-diodes into an unclocked output capacitor C_D returned to VDD, and one stacking stage (Ce, Cr, D_S1 to D_S3, T1 to T3) that adds up to a few volts on top of the Dickson output. The drivers run from VDRV = min(VDD, 2.6 x VREF), so no macro-diode gate sees more than about 4.6 V at 3.6 V. The controller runs the RTL in `rtl/cicada_ctrl.sv`: two flip-flops synchronise EN, four cycles stay parked while the bias settles, then every "low" decision of the comparator fires one pumping cycle and runs of equal decisions step the gear between 1 and 7.
+The pump is seven identical unit slices grouped by weight 1, 2 and 4, each with its own pair of drivers. A slice is a Dickson chain of six clocked nodes and seven three-PMOS macro-diodes into an unclocked output capacitor C_D returned to VDD, and one stacking stage (Ce, Cr, D_S2, D_S3, the PMOS pair T1, the NMOS pair T2 and the switch T3 with its body switch) that adds about 2.8 V on top of the Dickson output at ss_cold. The drivers run from VDRV = min(VDD, 2.6 x VREF), so no macro-diode gate sees more than about 4.6 V at 3.6 V. The controller runs the RTL in `rtl/cicada_ctrl.sv`: two flip-flops synchronise EN, four cycles stay parked while the bias settles, then every "low" decision of the comparator fires one pumping cycle. The gear (1 to 7) steps down after a run of 8 skipped cycles and boosts to 7 only after 16 "low" decisions in a row, and every 128 cycles a parked group runs one refresh packet (`doc/control.md`).
 
 ## Pins
 
@@ -67,15 +67,21 @@ The table is the `spec/table.md` that `signoff run signoff/cicada_lift.toml` wro
 
 The rows that are not met yet, with their best figures and reasons, are listed in `signoff/pending`, which CI prints at its end.
 
+## Layout
+
+The pump is drawn by one Magic script, `layout/pump.tcl`, which `make layout` runs. It draws the 14 drivers and one slice cell placed seven times, with guard rings around every high-voltage n-well and each NMOS whose body is not VSS in an isolated p-well over a deep n-well. Ce's bottom plate is on VP, which T1 and T2 drive hard, so its parasitic costs drive charge and not stacked voltage. The pump is 601.75 x 932.5 um (561,132 um2), of which 150,754 um2 is MIM capacitor in 112 capacitors. `signoff/pump.toml` checks its DRC and LVS and judges the added voltage on its extraction, and every bench of `signoff/cicada_lift.toml` simulates the extracted pump with the other blocks as schematic.
+
+![pump layout](doc/plots/pump_layout.png)
+
 ## Set-up and use
 
-The project needs the tools of this machine on PATH: ngspice, xschem, Icarus Verilog (`iverilog`, `vvp`), the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with pip, and `signoff`, the sign-off command that judges every figure against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that what fails is still on the pending list.
+The project needs the tools of this machine on PATH: ngspice, xschem, Magic, Icarus Verilog (`iverilog`, `vvp`), the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with pip, and `signoff`, the sign-off command that judges every figure against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that what fails is still on the pending list.
 
 Two commands do all of the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make closedloop` | installs the Python packages, netlists the schematics, builds the controller for `d_cosim`, runs the closed-loop bench at the typical corner and writes `build/closedloop_tt.png` (start-up and ripple) |
+| `make closedloop` | installs the Python packages, netlists the schematics, draws the pump, builds the controller for `d_cosim`, runs the closed-loop bench at the typical corner and writes `build/closedloop_tt.png` (start-up and ripple) |
 | `make test` | installs the Python packages, builds, and runs the unit tests of the measurements and the controller testbench |
 
 CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration in `signoff/`.
@@ -87,8 +93,9 @@ CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration in
 | `xschem/` | leaf cells as xschem schematics and symbols, the sources of every cell |
 | `spice/` | hand-written levels above them: `cicada_lift.spice` (top), `pump.spice`, `slice.spice`, `ctrl_cosim.spice`, wire-load estimates |
 | `rtl/` | controller RTL |
+| `layout/` | the Magic script that draws the pump (`pump.tcl`) and the plot of its layout |
 | `benches/` | plain ngspice decks (`openloop.sp`, `drvreg.sp`, `accuracy.sp`, `comparator.sp`), the crossing corners (`crossings.toml`) and the controller testbench |
 | `cicada_lift/` | Python measurements and the command benches (`closedloop`, `trim`) |
-| `tests/` | unit tests, with their inputs in `tests/cases/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations of the whole circuit (`cicada_lift.toml`) and of the drawn pump (`pump.toml`), their locked limits and the pending list |
 | `doc/` | datasheet, design review, stage count, failures, run times |

@@ -45,7 +45,7 @@ With seven clocked nodes and VOUT held at 10.3 V at ff_hot, each half of the top
 The first stacking stage added 0.39 V at ss_cold against 2.2 V. T3 was a macro-diode into N4, so the reference sat a diode drop above N4's low level, and T2, gated from N4 alone, kept about 1 V of gate drive in the stacking phase and fought T1, so VP reached only 8.2 V for a moment. Ce held about 2 V, and D_S2 and D_S3 took most of it. The stage now has T3 as an NMOS switch from the reference into N3, gated from N2, and T2 as two NMOS in series, the upper gated from N4 and the lower from N2, so both are off in the stacking phase and VP follows VD. The open-loop bench at ss_cold measures 2.80 V, settled to 8 mV/us (`signoff sim signoff/cicada_lift.toml openloop --corner ss_cold`, schematic). The hand levels are in `doc/stage_count.md`.
 
 ## Forward-biased junctions in the stacking stage
-A reading review of the new stage found that T3, in the shared p-well on Vref, had its junction on N3 forward-biased in each non-overlap gap, and the closed loop confirmed 0.93 V at ff_hot and 1.01 V at ss_cold. The node between T2A and T2B was kicked 0.5 V below Vref when both gates fell. In silicon both junctions are emitters of the vertical NPN that the deep n-well on V_D forms. T3 moved to its own p-well with a body switch, which brought T3's worst forward bias to 0.69 V at ss_cold for about 0.25 ns a cycle (closed loop, schematic, `--corner ff_hot,ss_cold`). A 0.2 pF capacitor from VM to Vref removed the kick too, but it cost 0.55 V of added voltage at ss_cold (2.24 against 2.79 V on the open-loop bench), because VM swings each cycle and the capacitor's charge came from V_D. It was taken out.
+A reading review of the new stage found that T3, in the shared p-well on Vref, had its junction on N3 forward-biased in each non-overlap gap, and the closed loop confirmed 0.93 V at ff_hot and 1.01 V at ss_cold. The node between T2A and T2B was kicked 0.5 V below Vref when both gates fell. In silicon both junctions are emitters of the vertical NPN that the deep n-well on V_D forms. T3 moved to its own p-well with a body switch, which brought T3's worst forward bias to 0.69 V at ss_cold for about 0.25 ns a cycle (closed loop, schematic, `--corner ff_hot,ss_cold`). A 0.2 pF capacitor from VM to Vref removed the kick too, but it cost 0.55 V of added voltage at ss_cold (2.24 against 2.79 V on the open-loop bench), because VM swings each cycle and the capacitor's charge came from V_D. It was taken out. A 20 kOhm resistor from VM to Vref in its place shortened the kick to about 1 ns but cost 0.34 V (2.45 V added), so it was not kept either, and the kick of 0.58 to 0.71 V stays open.
 
 ## xschem exit code 10
 The symbol pin directions did not match the schematic pin types, and xschem exited with code 10. Making them match fixed it.
