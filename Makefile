@@ -43,5 +43,5 @@ closedloop: deps netlists rtl layout
 # Each block's shortest bench once at the crossing corners, outside CI
 .PHONY: crossings
 crossings: netlists rtl layout
-	signoff sim benches/crossings.toml drvreg comparator openloop accuracy -j 2 --samples 2 \
+	signoff sim benches/crossings.toml drvreg comparator openloop accuracy -j 2 --samples 2 --schematic \
 		--corner ss_high_supply_cold,ff_low_supply_hot,ss_cold_rc_high,ff_hot_rc_low --out build/crossings

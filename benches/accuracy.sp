@@ -53,6 +53,9 @@ shold vout hold release 0 hold_switch
 xdut vdd 0 clk en vref trim0 trim1 trim2 vout vd ready cicada_lift
 
 * Start near regulation
+* These .ic lines name the pump's inner nets by their schematic paths, so the deck runs on the
+* schematic only (signoff sim ... --schematic). In the extracted pump only the one weight-1 slice
+* keeps those names, and the symmetric slices' nets have names made from their positions.
 * The pump starts parked with its output at the hold level. The levels follow doc/stage_count.md.
 * Node k of a chain has the low level VDD + (k - 1) S - k Vd, and the stage gives
 * VOUT = 2 VD - 2 Vd - N3_low. With the chain's end fixed every stage passes the same charge and
