@@ -6,8 +6,7 @@
 // asks for a packet). Once READY is up, runs of equal decisions step a 3-bit
 // gear that chooses how much of the pump runs, between 1 and 7: down after
 // K_DN highs in a row and every K_DN_NEXT highs after, and to 7 for the rest of a run of K_UP lows, after
-// which the first high leaves it one above where the run started. A skip run that follows a burst of
-// K_HOLD lows or more at the same gear does not step down, since that gear was needed.
+// which the first high leaves it one above where the run started.
 // Every REFRESH cycles the next "low" decision also runs one parked slice group,
 // taking the groups of weight 1, 2 and 4 in turn, so none stays parked for long.
 module cicada_ctrl (
@@ -28,10 +27,6 @@ module cicada_ctrl (
     // Further steps down come every K_DN_NEXT highs of the same run, so the gear leaves 7 soon
     // after start-up: with K_DN alone ss_cold was still at gear 4 at 8 us.
     localparam int K_DN_NEXT = 4;
-    // Bursts at the gear that just carries 5 uA take 8 to 9 lows at ss_cold, and bursts at a gear
-    // one too large take about 6. After a burst of K_HOLD lows the next skip run keeps the gear,
-    // because one long skip run at ss_cold otherwise dropped gear 3 to gear 2, which sagged.
-    localparam int K_HOLD = 8;
     localparam int PARK = 4;
 
     // A parked group of slices drifts by about 45 mV/us at ff_hot, so each group is refreshed
@@ -50,7 +45,6 @@ module cicada_ctrl (
     logic [2:0] gear_next;
     logic       boosted;
     logic [2:0] boost_from;
-    logic       burst_long;
 
     wire parked = park_count != PARK;
 
@@ -73,7 +67,7 @@ module cicada_ctrl (
                 gear_next = 3'd7;
         end else if (boosted) begin
             gear_next = boost_from == 3'd7 ? 3'd7 : boost_from + 3'd1;
-        end else if (high_run == K_DN - 1 && gear_held != 3'd1 && !burst_long) begin
+        end else if (high_run == K_DN - 1 && gear_held != 3'd1) begin
             gear_next = gear_held - 3'd1;
         end
     end
@@ -93,7 +87,6 @@ module cicada_ctrl (
             refresh_hold  <= '0;
             boosted       <= 1'b0;
             boost_from    <= 3'd7;
-            burst_long    <= 1'b0;
         end else if (!en_sync) begin
             park_count    <= '0;
             pump          <= 1'b0;
@@ -108,7 +101,6 @@ module cicada_ctrl (
             refresh_hold  <= '0;
             boosted       <= 1'b0;
             boost_from    <= 3'd7;
-            burst_long    <= 1'b0;
         end else if (parked) begin
             park_count <= park_count + 3'd1;
         end else begin
@@ -129,9 +121,6 @@ module cicada_ctrl (
                         boost_from <= gear_held;
                     end
                 end else begin
-                    // a boosted run says nothing about the gear it ended on
-                    if (low_run != '0)
-                        burst_long <= low_run >= K_HOLD && !boosted;
                     boosted  <= 1'b0;
                     low_run  <= '0;
                     high_run <= high_run == K_DN - 1 ? K_DN - K_DN_NEXT : high_run + 1'b1;

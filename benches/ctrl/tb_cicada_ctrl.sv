@@ -14,7 +14,7 @@ module tb_cicada_ctrl;
 
     always #25 clk = ~clk;
 
-    int k_dn, k_dn_next, k_up, k_hold, refresh;
+    int k_dn, k_dn_next, k_up, refresh;
     wire [2:0] held = dut.gear_held;
     int expected;
     int passed = 0, failed = 0, unknown_outputs = 0;
@@ -31,7 +31,6 @@ module tb_cicada_ctrl;
     bit m_due = 1'b0, m_pump_was;
     int m_hold = 0, m_boost_from = 7;
     bit m_boosted = 1'b0;
-    bit m_long = 1'b0;
 
     always @(negedge en) begin
         m_age = 0;
@@ -47,7 +46,6 @@ module tb_cicada_ctrl;
         m_hold = 0;
         m_boosted = 1'b0;
         m_boost_from = 7;
-        m_long = 1'b0;
     end
 
     // two synchroniser edges and four parked edges come before the first decision
@@ -67,7 +65,6 @@ module tb_cicada_ctrl;
                         end
                         if (m_lows < k_up) m_lows++;
                     end else begin
-                        if (m_lows != 0) m_long = m_lows >= k_hold && !m_boosted;
                         m_lows = 0;
                         m_highs++;
                         if (m_boosted) begin
@@ -75,7 +72,7 @@ module tb_cicada_ctrl;
                             if (m_highs == k_dn) m_highs = k_dn - k_dn_next;
                         end else if (m_highs == k_dn) begin
                             m_highs = k_dn - k_dn_next;
-                            if (m_next > 1 && !m_long) m_next--;
+                            if (m_next > 1) m_next--;
                         end
                         m_boosted = 1'b0;
                     end
@@ -169,7 +166,7 @@ module tb_cicada_ctrl;
         step(1'b0);
     endtask
 
-    // Cycle-level plant of the loop: VOUT in mV above the
+    // Cycle-level plant of the loop, as in cicada_lift/gearloop.py: VOUT in mV above the
     // comparator's threshold, a packet of unit mV per unit slice that lands two cycles after its
     // decision is registered, half of it in the first cycle of a burst, and a bonus per unit slice
     // in the cycle in which the slice parks.
@@ -243,7 +240,6 @@ module tb_cicada_ctrl;
         k_dn = dut.K_DN;
         k_up = dut.K_UP;
         k_dn_next = dut.K_DN_NEXT;
-        k_hold = dut.K_HOLD;
         refresh = dut.REFRESH;
         $display("K_DN = %0d, K_UP = %0d, REFRESH = %0d", k_dn, k_up, refresh);
 
@@ -324,11 +320,8 @@ module tb_cicada_ctrl;
 
         // bursts and skip runs just under both limits
         begin_scenario("bursts shorter than K_UP hold the gear");
-        steps(1'b0, 3 * k_dn);
-        check(gear === 3'd4, "a skip run after a burst of K_UP - 1 lows keeps the gear");
-        step(1'b1);
         steps(1'b0, k_dn);
-        check(gear === 3'd3, "a skip run after a single low steps down to gear 3 before the bursts");
+        check(gear === 3'd3, "down to gear 3 before the bursts");
         gear_before = gear;
         step_size = 0;
         for (int burst = 0; burst < 20; burst++) begin
@@ -340,38 +333,11 @@ module tb_cicada_ctrl;
         check(step_size == 0, $sformatf("20 bursts of K_UP - 1 lows and K_DN - 1 highs never move gear 3 (%0d moves)", step_size));
         end_scenario();
 
-        // the gear that the last burst needed
-        begin_scenario("a long burst holds its gear");
-        start_and_settle();
-        steps(1'b0, k_dn + 3 * k_dn_next);
-        steps(1'b1, 1);
-        check(held === 3'd3, "down to gear 3 after a long skip run");
-        steps(1'b1, k_hold - 1);
-        steps(1'b0, 3 * k_dn);
-        check(held === 3'd3, "after a burst of K_HOLD lows a skip run of 3 K_DN highs keeps gear 3");
-        steps(1'b1, k_hold - 1);
-        steps(1'b0, k_dn - 1);
-        check(held === 3'd3, "a burst of K_HOLD - 1 lows and K_DN - 1 highs keep the gear");
-        step(1'b0);
-        check(held === 3'd2, "after a burst of K_HOLD - 1 lows the K_DN-th high steps down");
-        steps(1'b1, k_hold);
-        steps(1'b0, 3 * k_dn);
-        check(held === 3'd2, "after a burst of K_HOLD lows a skip run of 3 K_DN highs keeps gear 2");
-        steps(1'b1, 3);
-        steps(1'b0, k_dn);
-        check(held === 3'd1, "the next short burst lets the gear step down again");
-        steps(1'b1, k_up);
-        check(held === 3'd7, "boost to 7 on the K_UP-th low");
-        steps(1'b0, k_dn);
-        check(held === 3'd1, "a skip run after a boosted run steps down from the gear it returned to");
-        end_scenario();
-
         // saturation
         begin_scenario("saturation at 1 and 7");
         low_gear = 7;
         high_gear = 1;
         step_size = 0;
-        step(1'b1);
         gear_before = held;
         for (int i = 0; i < 12 * k_dn; i++) begin
             step(1'b0);
