@@ -166,7 +166,7 @@ module tb_cicada_ctrl;
         step(1'b0);
     endtask
 
-    // Cycle-level plant of the loop, as in cicada_lift/gearloop.py: VOUT in mV above the
+    // Cycle-level plant of the loop: VOUT in mV above the
     // comparator's threshold, a packet of unit mV per unit slice that lands two cycles after its
     // decision is registered, half of it in the first cycle of a burst, and a bonus per unit slice
     // in the cycle in which the slice parks.

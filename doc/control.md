@@ -74,6 +74,37 @@ Earlier runs on the same tree, for comparison:
 | law2 | boost after 16 lows, down after 8 highs, refresh | 107.0 mV, 2.03 us | 167.7 mV, 1.58 us | 150.7 mV, 1.98 us |
 | law4 | law3 with K_DN = 10 | not run | 183.8 mV, 1.41 us | not run |
 
-At tt and ff_hot the loop now settles on gear 1 alone, with bursts of 13 to 15 and 6 to 7 packets. At ss_cold it settles on gear 3 alone from 7.3 us, but a skip run occasionally reaches 8 highs, the gear drops to 2, which cannot carry 5 uA there, and the output sags to 81 mV below 10 V before the next boost. That event fell inside the window at 9.8 us and sets the 165 mV. A longer K_DN (law4) kept ss_cold at gear 4, whose larger packets gave 184 mV, so the ss_cold row is still missed. A step-down rule that looks at the burst as well as the skip run, so that a gear is only left when the gear below it carried the load last time, is the next thing to try.
+At tt and ff_hot the loop now settles on gear 1 alone, with bursts of 13 to 15 and 6 to 7 packets. At ss_cold it settles on gear 3 alone from 7.3 us, but a skip run occasionally reaches 8 highs, the gear drops to 2, which cannot carry 5 uA there, and the output sags to 81 mV below 10 V before the next boost. That event fell inside the window at 9.8 us and sets the 165 mV. A longer K_DN (law4) kept ss_cold at gear 4, whose larger packets gave 184 mV, so the ss_cold row is still missed. A step-down rule that looks at the burst as well as the skip run, so that a gear is only left when the gear below it carried the load last time, was tried next (below).
+
+### After the stacking stage change
+
+Main's stacking stage (T3 in its own p-well, no capacitor on VM) and the netlist changes that came with the drawn pump (no wire-load estimates) changed the packets, so the law was run again on the merged tree, schematic, 5 uA (runs `base_a` for tt and ss_cold and `base_b` for ff_hot, in `/work/runs/ctrl2`):
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| ripple_mv | 122.5 | 140.7 | 159.1 | at most 150 |
+| ripple_0ua_mv | 90.4 | 233.7 | 101.8 | none |
+| ripple_10ua_mv | 512.0 | 464.8 | 150.6 | none |
+| vout_avg_v | 9.992 | 9.998 | 10.018 | 9.7 to 10.3 |
+| settle_us | 3.23 | 4.03 | 2.86 | at most 6 |
+| recover_us | 1.49 | 1.44 | 1.90 | at most 2 |
+| power_mw | 0.722 | 0.696 | 0.760 | at most 1.3 at tt |
+| mos_gate_v | 4.36 | 4.21 | 4.64 | at most 5.5 |
+| mim_v | 4.36 | 4.18 | 4.70 | at most 5.0 |
+
+The gear now settles lower. Read cycle by cycle from 5 to 10 us, tt runs gear 1 alone with bursts of 7 to 9 lows and skip runs of 5 to 6, ss_cold reaches gear 2 at 6.2 us and stays there with bursts of 5 to 7 lows and skip runs of 5 to 6, and ff_hot runs gear 1 alone with bursts of 5 to 6 lows and skip runs of 7 to 8. Gear 2 now carries 5 uA at ss_cold, so the sag that set 165 mV there is gone and ss_cold meets its row. The corner that misses is ff_hot, at gear 1 alone, where the median packet is 39 mV and the last packet of a burst up to 68 mV against a droop of 17.5 mV a cycle (`python3 -m cicada_lift.packets`, 7 to 10 us). No gear law can go below gear 1, so that figure has to come from the packet itself (the last packet of a burst) or from the loop's delay.
+
+### Hold after a long burst (tried, not kept)
+
+To keep the gear from stepping below the gear that the last burst needed, a skip run that followed a burst of K_HOLD = 8 lows or more at the same gear (not a boosted run) was not allowed to step down. The threshold sat between the 6 lows of a gear-4 burst and the 8 to 9 lows of a gear-3 burst at ss_cold in the packet table at the top, which was measured before the merge. The testbench had a case for it with the reference model extended, and `make ctrl-test` passed all 74 checks. Closed loop with the rule (runs `hold_ss`, `hold_b`):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ripple_mv | 122.5 | 140.7 | 159.1 |
+| settle_us | 3.23 | 4.03 | 2.86 |
+| recover_us | 1.49 | 1.44 | 1.90 |
+| vout_avg_v | 9.992 | 9.998 | 10.018 |
+
+On the merged tree no burst in regulation reaches 8 lows at a gear that can step down, so the rule never acted and every figure matched the run without it. It did not improve ss_cold, so the RTL and its testbench case were taken back out (commit aaf040f and its revert).
 
 Ripple at 10 uA is large at every corner. Gear 1 is just short at 10 uA, so the loop boosts to gear 7 and then works its way down, and one load step does not settle in the 1.5 us window.

@@ -89,8 +89,11 @@ With K_UP = 16 the gear stays at 1 for the first 16 lows after the electrode at 
 ## Slow step down after start-up
 With one step down per 8 highs the gear was still at 4 at 8 us at ss_cold, and the ripple window caught the last gear-4 burst (168 mV). Further steps now come every 4 highs of the same skip run.
 
-## Gear 2 at ss_cold (open)
-At ss_cold the loop settles on gear 3, but a skip run sometimes reaches 8 highs and the gear drops to 2, which cannot carry 5 uA there. The output sagged 81 mV below 10 V inside the ripple window (165 mV). K_DN = 10 kept the gear at 4 instead, with 184 mV. Not fixed.
+## Gear 2 at ss_cold
+At ss_cold the loop settled on gear 3, but a skip run sometimes reached 8 highs and the gear dropped to 2, which could not carry 5 uA there. The output sagged 81 mV below 10 V inside the ripple window (165 mV). K_DN = 10 kept the gear at 4 instead, with 184 mV. After main's stacking stage change gear 2 carries 5 uA at ss_cold, the loop settles there, and the ripple is 140.7 mV (run `base_a`, schematic). A rule that kept the gear through a skip run after a burst of 8 lows or more was tried and never acted on the merged tree (all figures unchanged), so it was taken out.
+
+## Gear-1 ripple at ff_hot (open)
+On the merged tree ff_hot regulates at gear 1 alone and its ripple is 159.1 mV against 150 (run `base_b`, schematic). Bursts are 5 to 6 lows, the median packet 39 mV and the last packet of a burst up to 68 mV, with 17.5 mV of droop a cycle. The gear law has nothing below gear 1, so the fix lies in the last packet of a burst (see below) or in the delay from decision to packet.
 
 ## Controller plant too coarse for ripple
 The testbench's cycle-level plant, fitted to the measured packets, gave 140 to 190 mV of ripple where the circuit gave 107 to 151 mV, because it has no warm-up of the packets inside a burst. Its cases check the gear that the loop settles to, and ripple is left to the closed-loop bench.
