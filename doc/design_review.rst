@@ -130,7 +130,7 @@ and the run that covers it.
        186 mV.
      - blocks ripple
      - A gear law that steps down after 8 highs and then every 4 of the same skip run, and boosts to gear 7 only on the 16th low in a row, longer than any burst of a gear that carries the load (``doc/control.md``). Parked groups are refreshed every 128 cycles.
-     - ``make ctrl-test`` gear and plant cases, passed; closed loop ``ripple_mv`` on the schematic: 106 mV (tt), 136 mV (ff_hot), 165 mV (ss_cold), missed at ss_cold and pending
+     - ``make ctrl-test`` gear and plant cases, passed; closed loop ``ripple_mv``: 122, 141 and 159 mV at tt, ss_cold and ff_hot on the schematic, and 103, 147 and 132 mV on the extracted pump, which CI judges (README)
    * - C3
      - A Python schematic writer produced the ``.sch`` files, which the project's style does not
        allow.
