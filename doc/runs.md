@@ -68,3 +68,17 @@ The closed-loop, trim and open-loop benches were not run on this branch, so thei
 | openloop | stack_add_v | stopped | stopped | not run | not run |
 
 Every block that finished works at every crossing corner and meets its rows (accuracy 9.7 to 10.3 V, phase margin at least 45 degrees). The ripple printed by the accuracy deck is above 150 mV here too, as at tt and ss_cold.
+
+## Benches on the extracted pump
+
+Since the pump is drawn, every bench of `signoff/cicada_lift.toml` simulates the extracted pump (980 MOS and 1165 capacitors, C only) with the other blocks as schematic, and `signoff/pump.toml` runs the open-loop deck on the pump alone. The runs below were made with `signoff sim` on a copy of this version before CI, while other simulations shared the machine, so they are upper bounds.
+
+| bench | corner | CPU time a run | source |
+|---|---|---|---|
+| closedloop | tt, ss_cold, ff_hot | 24.5, 25.7, 29.5 min | `signoff sim signoff/cicada_lift.toml closedloop --corner tt,ss_cold,ff_hot -j 3` |
+| closedloop, 10 uA load for the efficiency row | tt, ss_cold, ff_hot | 10.6, 11.1, 13.5 min | the same run |
+| accuracy, cold start | tt, one sample | 10.3 min | `signoff sim ... accuracy --corner tt --samples 0` |
+| trim | tt | 17.6 min | `signoff sim ... trim --corner tt` |
+| openloop | ss_cold | over 50 min, stopped before it finished | `signoff sim ... openloop --corner ss_cold` |
+
+The pump simulates about twice as slowly extracted as on the schematic. With 24 accuracy samples from a cold start, the sign-off needs about 500 CPU-minutes, far above the 150 that a 2-core machine could finish inside CI's 120 minutes. The accuracy deck that starts near regulation (about 1.5 minutes a sample on the schematic) cannot be used on the extraction yet, because its `.ic` lines name the pump's inner nets by their schematic paths and the extracted netlist keeps those names only for the one weight-1 slice. Both are listed in `signoff/pending` (`accuracy_deck`, `ci_time`).
