@@ -72,7 +72,7 @@ the ``signoff run`` of this version, whose table is in the README.
      - At ff_hot V_D is near 9.5 V in regulation, so a C_D pair to VSS holds 4.75 V each.
      - costs margin
      - C_D and Cr return to VDD, pairs wherever a capacitor can see more than 4.5 V.
-     - closed loop ``mim_v`` at ff_hot: 5.04 V with the first stacking stage; 4.54 to 4.64 V in every run of the new one, which lowers V_D (schematic, ff_hot), met
+     - closed loop ``mim_v`` at ff_hot: 5.04 V with the first stacking stage; 4.54 to 4.64 V in every run of the new one, which lowers V_D (schematic, ff_hot); on the extracted pump 5.43 V on slice 1's upper top capacitor, missed and pending
    * - R10
      - A speed-up pair across the divider holds 4.67 V each at the first-trip overshoot.
      - costs margin

@@ -34,7 +34,22 @@ The pump is seven identical unit slices grouped by weight 1, 2 and 4, each with 
 
 ## Results
 
-The table is the `spec/table.md` that `signoff run signoff/cicada_lift.toml` wrote for this version, as CI runs it. Every figure is from the schematic: transistors with junction areas and the estimated wire loads of `spice/wireload.spice`, with the controller's RTL in ngspice through `d_cosim`. Nothing is drawn or extracted yet. The closed loop regulates at every corner and meets start-up, electrode recovery, power and gate stress. Ripple, the stacking stage's added voltage and the top MIM at ff_hot are still missed, and the model, the controller's own benches and flow, and the layout are not built yet. The datasheet (`doc/datasheet.md`) has the design and the changes from the published one.
+This version simulates the extracted pump in every bench, with the comparator, divider, clock generator and regulator as schematic. Its CI run (`.ci/run` on a clean clone) had not finished when this was written: the open-loop decks on the extracted pump were still running after an hour. The figures that its benches had printed by then are:
+
+| figure | tt | ss_cold | ff_hot | limit | status |
+|---|---|---|---|---|---|
+| cycle-averaged output, nominal (V) | 9.992 | 9.995 | 10.002 | 9.7 to 10.3 | met |
+| cycle-averaged output, 8 mismatch samples a corner (V) | 9.945 to 10.019 | 9.946 to 10.017 | 9.967 to 10.032 | 9.7 to 10.3 | met |
+| ripple (mV) | 154 | 151 | 112 | at most 150 | missed at tt and ss_cold |
+| start-up to 2% (us) | 6.50 | 4.73 | 2.79 | at most 6 | missed at tt |
+| electrode recovery (us) | 1.23 | 1.18 | 2.31 | at most 2 | missed at ff_hot |
+| supply power (mW) | 0.93 | 1.06 | 0.91 | at most 1.3 | met |
+| largest gate voltage of any MOS (V) | 4.32 | 4.14 | 4.50 | at most 5.5 | met |
+| largest voltage across any MIM (V) | 4.65 | 4.57 | 5.43 | at most 5.0 | missed at ff_hot |
+| drvreg phase margin, worst load (deg) | 55.9 at worst | | | at least 45 | met |
+| trim code found at tt | 4, equal to the held code | | | | met |
+
+`signoff/pump.toml` passed DRC, LVS and extraction in the same run; its open-loop figure on the extraction was not printed yet. On the schematic the stacking stage adds 2.79 V at ss_cold (open-loop bench, settled to 10 mV/us). Every row that is not met is in `signoff/pending` with its best figure. The table below is the `spec/table.md` of the previous version's `signoff run`, on the schematic with the first stacking stage, kept for comparison.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
