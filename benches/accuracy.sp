@@ -5,14 +5,12 @@
 .include ../build/xschem/nor2.spice
 .include ../build/xschem/dffr.spice
 .include ../build/xschem/clkgen.spice
-.include ../build/xschem/driver.spice
-.include ../build/xschem/macrodiode.spice
-.include ../build/xschem/dickson.spice
-.include ../build/xschem/stack.spice
+.include ../build/pump.spice
 .include ../build/xschem/drvreg.spice
 .include ../build/xschem/divider.spice
 .include ../build/xschem/comparator.spice
-.include ../spice/cicada_lift.spice
+.include ../spice/ctrl_cosim.spice
+.include ../spice/wireload.spice
 .include ../spice/trim_code.spice
 
 * trim bits of the held code
@@ -50,12 +48,23 @@ vrelease release 0 pwl(0 1 {release} 1 {release + 1n} 0)
 shold vout hold release 0 hold_switch
 .model hold_switch sw(vt=0.5 vh=0.1 ron=1k roff=1e12)
 
-xdut vdd 0 clk en vref trim0 trim1 trim2 vout vd ready cicada_lift
+* The top level of spice/cicada_lift.spice, written out here so that the sign-off sees the pump
+* instance and resolves its inner nets on the extraction too
+xctrl vdd 0 clk en low pump gear0 gear1 gear2 ready ctrl
+xclock vdd 0 clk pump gear0 gear1 gear2 p1_1 p2_1 p1_2 p2_2 p1_4 p2_4 cmpclk clkgen
+xregulator vdd 0 vref en vdrv drvreg
+xpump vdd 0 vdrv p1_1 p2_1 p1_2 p2_2 p1_4 p2_4 vd vout pump
+xdivider vdd 0 vout trim0 trim1 trim2 vfb divider
+xcomparator vdd 0 cmpclk en vref vfb low comparator
+xwire_vfb vfb 0 wire_sense
+xwire_low low 0 wire_logic
+xwire_cmpclk cmpclk 0 wire_logic
+xwire_vdrv vdrv 0 wire_supply
+xwire_vout vout 0 wire_output
 
 * Start near regulation
-* These .ic lines name the pump's inner nets by their schematic paths, so the deck runs on the
-* schematic only (signoff sim ... --schematic). In the extracted pump only the one weight-1 slice
-* keeps those names, and the symmetric slices' nets have names made from their positions.
+* These .ic lines name the pump's inner nets by their schematic paths. In the extracted pump the
+* weight-1 slice keeps those names, and the other slices' nets carry probe labels of the same names.
 * The pump starts parked with its output at the hold level. The levels follow doc/stage_count.md.
 * Node k of a chain has the low level VDD + (k - 1) S - k Vd, and the stage gives
 * VOUT = 2 VD - 2 Vd - N3_low. With the chain's end fixed every stage passes the same charge and
@@ -81,43 +90,43 @@ xdut vdd 0 clk en vref trim0 trim1 trim2 vout vd ready cicada_lift
 * these values, so the driven inputs are given theirs too.
 .ic v(vdd)={vdd} v(vref)=1.2 v(en)=0 v(clk)=0
 + v(trim0)={trim0_level} v(trim1)={trim1_level} v(trim2)={trim2_level}
-.ic v(vout)={vout_start} v(xdut.vdrv)={vdrv_start} v(xdut.xregulator.vreff)=1.2
-.ic v(vd)={vd_start} v(xdut.xpump.vd_2)={vd_start} v(xdut.xpump.vd_1)={vd_start}
-.ic v(xdut.xpump.xs_1.n1)={n1_start} v(xdut.xpump.xs_1.n2)={n2_start} v(xdut.xpump.xs_1.n3)={n3_start}
-+ v(xdut.xpump.xs_1.n4)={n4_start} v(xdut.xpump.xs_1.n5)={n5_start} v(xdut.xpump.xs_1.n6)={n6_start}
-+ v(xdut.xpump.xs_1.xchain.m2)={n2_start / 2} v(xdut.xpump.xs_1.xchain.m3)={n3_start / 2}
-+ v(xdut.xpump.xs_1.xchain.m4)={n4_start / 2} v(xdut.xpump.xs_1.xchain.m5)={n5_start / 2}
-+ v(xdut.xpump.xs_1.xchain.m6)={n6_start / 2} v(xdut.xpump.xs_1.xchain.md)={md_start}
-.ic v(xdut.xpump.xs_2a.n1)={n1_start} v(xdut.xpump.xs_2a.n2)={n2_start} v(xdut.xpump.xs_2a.n3)={n3_start}
-+ v(xdut.xpump.xs_2a.n4)={n4_start} v(xdut.xpump.xs_2a.n5)={n5_start} v(xdut.xpump.xs_2a.n6)={n6_start}
-+ v(xdut.xpump.xs_2a.xchain.m2)={n2_start / 2} v(xdut.xpump.xs_2a.xchain.m3)={n3_start / 2}
-+ v(xdut.xpump.xs_2a.xchain.m4)={n4_start / 2} v(xdut.xpump.xs_2a.xchain.m5)={n5_start / 2}
-+ v(xdut.xpump.xs_2a.xchain.m6)={n6_start / 2} v(xdut.xpump.xs_2a.xchain.md)={md_start}
-.ic v(xdut.xpump.xs_2b.n1)={n1_start} v(xdut.xpump.xs_2b.n2)={n2_start} v(xdut.xpump.xs_2b.n3)={n3_start}
-+ v(xdut.xpump.xs_2b.n4)={n4_start} v(xdut.xpump.xs_2b.n5)={n5_start} v(xdut.xpump.xs_2b.n6)={n6_start}
-+ v(xdut.xpump.xs_2b.xchain.m2)={n2_start / 2} v(xdut.xpump.xs_2b.xchain.m3)={n3_start / 2}
-+ v(xdut.xpump.xs_2b.xchain.m4)={n4_start / 2} v(xdut.xpump.xs_2b.xchain.m5)={n5_start / 2}
-+ v(xdut.xpump.xs_2b.xchain.m6)={n6_start / 2} v(xdut.xpump.xs_2b.xchain.md)={md_start}
-.ic v(xdut.xpump.xs_4a.n1)={n1_start} v(xdut.xpump.xs_4a.n2)={n2_start} v(xdut.xpump.xs_4a.n3)={n3_start}
-+ v(xdut.xpump.xs_4a.n4)={n4_start} v(xdut.xpump.xs_4a.n5)={n5_start} v(xdut.xpump.xs_4a.n6)={n6_start}
-+ v(xdut.xpump.xs_4a.xchain.m2)={n2_start / 2} v(xdut.xpump.xs_4a.xchain.m3)={n3_start / 2}
-+ v(xdut.xpump.xs_4a.xchain.m4)={n4_start / 2} v(xdut.xpump.xs_4a.xchain.m5)={n5_start / 2}
-+ v(xdut.xpump.xs_4a.xchain.m6)={n6_start / 2} v(xdut.xpump.xs_4a.xchain.md)={md_start}
-.ic v(xdut.xpump.xs_4b.n1)={n1_start} v(xdut.xpump.xs_4b.n2)={n2_start} v(xdut.xpump.xs_4b.n3)={n3_start}
-+ v(xdut.xpump.xs_4b.n4)={n4_start} v(xdut.xpump.xs_4b.n5)={n5_start} v(xdut.xpump.xs_4b.n6)={n6_start}
-+ v(xdut.xpump.xs_4b.xchain.m2)={n2_start / 2} v(xdut.xpump.xs_4b.xchain.m3)={n3_start / 2}
-+ v(xdut.xpump.xs_4b.xchain.m4)={n4_start / 2} v(xdut.xpump.xs_4b.xchain.m5)={n5_start / 2}
-+ v(xdut.xpump.xs_4b.xchain.m6)={n6_start / 2} v(xdut.xpump.xs_4b.xchain.md)={md_start}
-.ic v(xdut.xpump.xs_4c.n1)={n1_start} v(xdut.xpump.xs_4c.n2)={n2_start} v(xdut.xpump.xs_4c.n3)={n3_start}
-+ v(xdut.xpump.xs_4c.n4)={n4_start} v(xdut.xpump.xs_4c.n5)={n5_start} v(xdut.xpump.xs_4c.n6)={n6_start}
-+ v(xdut.xpump.xs_4c.xchain.m2)={n2_start / 2} v(xdut.xpump.xs_4c.xchain.m3)={n3_start / 2}
-+ v(xdut.xpump.xs_4c.xchain.m4)={n4_start / 2} v(xdut.xpump.xs_4c.xchain.m5)={n5_start / 2}
-+ v(xdut.xpump.xs_4c.xchain.m6)={n6_start / 2} v(xdut.xpump.xs_4c.xchain.md)={md_start}
-.ic v(xdut.xpump.xs_4d.n1)={n1_start} v(xdut.xpump.xs_4d.n2)={n2_start} v(xdut.xpump.xs_4d.n3)={n3_start}
-+ v(xdut.xpump.xs_4d.n4)={n4_start} v(xdut.xpump.xs_4d.n5)={n5_start} v(xdut.xpump.xs_4d.n6)={n6_start}
-+ v(xdut.xpump.xs_4d.xchain.m2)={n2_start / 2} v(xdut.xpump.xs_4d.xchain.m3)={n3_start / 2}
-+ v(xdut.xpump.xs_4d.xchain.m4)={n4_start / 2} v(xdut.xpump.xs_4d.xchain.m5)={n5_start / 2}
-+ v(xdut.xpump.xs_4d.xchain.m6)={n6_start / 2} v(xdut.xpump.xs_4d.xchain.md)={md_start}
+.ic v(vout)={vout_start} v(vdrv)={vdrv_start} v(xregulator.vreff)=1.2
+.ic v(vd)={vd_start} v(xpump.vd_2)={vd_start} v(xpump.vd_1)={vd_start}
+.ic v(xpump.xs_1.n1)={n1_start} v(xpump.xs_1.n2)={n2_start} v(xpump.xs_1.n3)={n3_start}
++ v(xpump.xs_1.n4)={n4_start} v(xpump.xs_1.n5)={n5_start} v(xpump.xs_1.n6)={n6_start}
++ v(xpump.xs_1.xchain.m2)={n2_start / 2} v(xpump.xs_1.xchain.m3)={n3_start / 2}
++ v(xpump.xs_1.xchain.m4)={n4_start / 2} v(xpump.xs_1.xchain.m5)={n5_start / 2}
++ v(xpump.xs_1.xchain.m6)={n6_start / 2} v(xpump.xs_1.xchain.md)={md_start}
+.ic v(xpump.xs_2a.n1)={n1_start} v(xpump.xs_2a.n2)={n2_start} v(xpump.xs_2a.n3)={n3_start}
++ v(xpump.xs_2a.n4)={n4_start} v(xpump.xs_2a.n5)={n5_start} v(xpump.xs_2a.n6)={n6_start}
++ v(xpump.xs_2a.xchain.m2)={n2_start / 2} v(xpump.xs_2a.xchain.m3)={n3_start / 2}
++ v(xpump.xs_2a.xchain.m4)={n4_start / 2} v(xpump.xs_2a.xchain.m5)={n5_start / 2}
++ v(xpump.xs_2a.xchain.m6)={n6_start / 2} v(xpump.xs_2a.xchain.md)={md_start}
+.ic v(xpump.xs_2b.n1)={n1_start} v(xpump.xs_2b.n2)={n2_start} v(xpump.xs_2b.n3)={n3_start}
++ v(xpump.xs_2b.n4)={n4_start} v(xpump.xs_2b.n5)={n5_start} v(xpump.xs_2b.n6)={n6_start}
++ v(xpump.xs_2b.xchain.m2)={n2_start / 2} v(xpump.xs_2b.xchain.m3)={n3_start / 2}
++ v(xpump.xs_2b.xchain.m4)={n4_start / 2} v(xpump.xs_2b.xchain.m5)={n5_start / 2}
++ v(xpump.xs_2b.xchain.m6)={n6_start / 2} v(xpump.xs_2b.xchain.md)={md_start}
+.ic v(xpump.xs_4a.n1)={n1_start} v(xpump.xs_4a.n2)={n2_start} v(xpump.xs_4a.n3)={n3_start}
++ v(xpump.xs_4a.n4)={n4_start} v(xpump.xs_4a.n5)={n5_start} v(xpump.xs_4a.n6)={n6_start}
++ v(xpump.xs_4a.xchain.m2)={n2_start / 2} v(xpump.xs_4a.xchain.m3)={n3_start / 2}
++ v(xpump.xs_4a.xchain.m4)={n4_start / 2} v(xpump.xs_4a.xchain.m5)={n5_start / 2}
++ v(xpump.xs_4a.xchain.m6)={n6_start / 2} v(xpump.xs_4a.xchain.md)={md_start}
+.ic v(xpump.xs_4b.n1)={n1_start} v(xpump.xs_4b.n2)={n2_start} v(xpump.xs_4b.n3)={n3_start}
++ v(xpump.xs_4b.n4)={n4_start} v(xpump.xs_4b.n5)={n5_start} v(xpump.xs_4b.n6)={n6_start}
++ v(xpump.xs_4b.xchain.m2)={n2_start / 2} v(xpump.xs_4b.xchain.m3)={n3_start / 2}
++ v(xpump.xs_4b.xchain.m4)={n4_start / 2} v(xpump.xs_4b.xchain.m5)={n5_start / 2}
++ v(xpump.xs_4b.xchain.m6)={n6_start / 2} v(xpump.xs_4b.xchain.md)={md_start}
+.ic v(xpump.xs_4c.n1)={n1_start} v(xpump.xs_4c.n2)={n2_start} v(xpump.xs_4c.n3)={n3_start}
++ v(xpump.xs_4c.n4)={n4_start} v(xpump.xs_4c.n5)={n5_start} v(xpump.xs_4c.n6)={n6_start}
++ v(xpump.xs_4c.xchain.m2)={n2_start / 2} v(xpump.xs_4c.xchain.m3)={n3_start / 2}
++ v(xpump.xs_4c.xchain.m4)={n4_start / 2} v(xpump.xs_4c.xchain.m5)={n5_start / 2}
++ v(xpump.xs_4c.xchain.m6)={n6_start / 2} v(xpump.xs_4c.xchain.md)={md_start}
+.ic v(xpump.xs_4d.n1)={n1_start} v(xpump.xs_4d.n2)={n2_start} v(xpump.xs_4d.n3)={n3_start}
++ v(xpump.xs_4d.n4)={n4_start} v(xpump.xs_4d.n5)={n5_start} v(xpump.xs_4d.n6)={n6_start}
++ v(xpump.xs_4d.xchain.m2)={n2_start / 2} v(xpump.xs_4d.xchain.m3)={n3_start / 2}
++ v(xpump.xs_4d.xchain.m4)={n4_start / 2} v(xpump.xs_4d.xchain.m5)={n5_start / 2}
++ v(xpump.xs_4d.xchain.m6)={n6_start / 2} v(xpump.xs_4d.xchain.md)={md_start}
 
 * Stacking stage, parked in its stacking phase (PH1 low): T1 holds Ce's bottom plate on VD, Ce
 * has passed its packet to the output, and the reference holds N3's low level.
@@ -125,36 +134,36 @@ xdut vdd 0 clk en vref trim0 trim1 trim2 vout vd ready cicada_lift
 .param vs_start = {vout_start}
 .param vp_start = {vd_start}
 .param mr_start = {(vref_start + vdd) / 2}
-.ic v(xdut.xpump.xs_1.vs)={vs_start} v(xdut.xpump.xs_1.vp)={vp_start} v(xdut.xpump.xs_1.vref)={vref_start} v(xdut.xpump.xs_1.xstack.mr)={mr_start}
-.ic v(xdut.xpump.xs_2a.vs)={vs_start} v(xdut.xpump.xs_2a.vp)={vp_start} v(xdut.xpump.xs_2a.vref)={vref_start} v(xdut.xpump.xs_2a.xstack.mr)={mr_start}
-.ic v(xdut.xpump.xs_2b.vs)={vs_start} v(xdut.xpump.xs_2b.vp)={vp_start} v(xdut.xpump.xs_2b.vref)={vref_start} v(xdut.xpump.xs_2b.xstack.mr)={mr_start}
-.ic v(xdut.xpump.xs_4a.vs)={vs_start} v(xdut.xpump.xs_4a.vp)={vp_start} v(xdut.xpump.xs_4a.vref)={vref_start} v(xdut.xpump.xs_4a.xstack.mr)={mr_start}
-.ic v(xdut.xpump.xs_4b.vs)={vs_start} v(xdut.xpump.xs_4b.vp)={vp_start} v(xdut.xpump.xs_4b.vref)={vref_start} v(xdut.xpump.xs_4b.xstack.mr)={mr_start}
-.ic v(xdut.xpump.xs_4c.vs)={vs_start} v(xdut.xpump.xs_4c.vp)={vp_start} v(xdut.xpump.xs_4c.vref)={vref_start} v(xdut.xpump.xs_4c.xstack.mr)={mr_start}
-.ic v(xdut.xpump.xs_4d.vs)={vs_start} v(xdut.xpump.xs_4d.vp)={vp_start} v(xdut.xpump.xs_4d.vref)={vref_start} v(xdut.xpump.xs_4d.xstack.mr)={mr_start}
+.ic v(xpump.xs_1.vs)={vs_start} v(xpump.xs_1.vp)={vp_start} v(xpump.xs_1.vref)={vref_start} v(xpump.xs_1.xstack.mr)={mr_start}
+.ic v(xpump.xs_2a.vs)={vs_start} v(xpump.xs_2a.vp)={vp_start} v(xpump.xs_2a.vref)={vref_start} v(xpump.xs_2a.xstack.mr)={mr_start}
+.ic v(xpump.xs_2b.vs)={vs_start} v(xpump.xs_2b.vp)={vp_start} v(xpump.xs_2b.vref)={vref_start} v(xpump.xs_2b.xstack.mr)={mr_start}
+.ic v(xpump.xs_4a.vs)={vs_start} v(xpump.xs_4a.vp)={vp_start} v(xpump.xs_4a.vref)={vref_start} v(xpump.xs_4a.xstack.mr)={mr_start}
+.ic v(xpump.xs_4b.vs)={vs_start} v(xpump.xs_4b.vp)={vp_start} v(xpump.xs_4b.vref)={vref_start} v(xpump.xs_4b.xstack.mr)={mr_start}
+.ic v(xpump.xs_4c.vs)={vs_start} v(xpump.xs_4c.vp)={vp_start} v(xpump.xs_4c.vref)={vref_start} v(xpump.xs_4c.xstack.mr)={mr_start}
+.ic v(xpump.xs_4d.vs)={vs_start} v(xpump.xs_4d.vp)={vp_start} v(xpump.xs_4d.vref)={vref_start} v(xpump.xs_4d.xstack.mr)={mr_start}
 
 * wells and inner nodes of the stage
-.ic v(xdut.xpump.xs_1.xchain.xd1.nw)={n1_start} v(xdut.xpump.xs_1.xchain.xd2.nw)={n2_start} v(xdut.xpump.xs_1.xchain.xd3.nw)={n3_start} v(xdut.xpump.xs_1.xchain.xd4.nw)={n4_start}
-+ v(xdut.xpump.xs_1.xchain.xd5.nw)={n5_start} v(xdut.xpump.xs_1.xchain.xd6.nw)={n6_start} v(xdut.xpump.xs_1.xchain.xd7.nw)={vd_start} v(xdut.xpump.xs_1.xstack.xds2.nw)={vs_start}
-+ v(xdut.xpump.xs_1.xstack.xds3.nw)={vs_start} v(xdut.xpump.xs_1.xstack.vs1)={vd_start} v(xdut.xpump.xs_1.xstack.vm)={vref_start} v(xdut.xpump.xs_1.xstack.pw3)={vref_start}
-.ic v(xdut.xpump.xs_2a.xchain.xd1.nw)={n1_start} v(xdut.xpump.xs_2a.xchain.xd2.nw)={n2_start} v(xdut.xpump.xs_2a.xchain.xd3.nw)={n3_start} v(xdut.xpump.xs_2a.xchain.xd4.nw)={n4_start}
-+ v(xdut.xpump.xs_2a.xchain.xd5.nw)={n5_start} v(xdut.xpump.xs_2a.xchain.xd6.nw)={n6_start} v(xdut.xpump.xs_2a.xchain.xd7.nw)={vd_start} v(xdut.xpump.xs_2a.xstack.xds2.nw)={vs_start}
-+ v(xdut.xpump.xs_2a.xstack.xds3.nw)={vs_start} v(xdut.xpump.xs_2a.xstack.vs1)={vd_start} v(xdut.xpump.xs_2a.xstack.vm)={vref_start} v(xdut.xpump.xs_2a.xstack.pw3)={vref_start}
-.ic v(xdut.xpump.xs_2b.xchain.xd1.nw)={n1_start} v(xdut.xpump.xs_2b.xchain.xd2.nw)={n2_start} v(xdut.xpump.xs_2b.xchain.xd3.nw)={n3_start} v(xdut.xpump.xs_2b.xchain.xd4.nw)={n4_start}
-+ v(xdut.xpump.xs_2b.xchain.xd5.nw)={n5_start} v(xdut.xpump.xs_2b.xchain.xd6.nw)={n6_start} v(xdut.xpump.xs_2b.xchain.xd7.nw)={vd_start} v(xdut.xpump.xs_2b.xstack.xds2.nw)={vs_start}
-+ v(xdut.xpump.xs_2b.xstack.xds3.nw)={vs_start} v(xdut.xpump.xs_2b.xstack.vs1)={vd_start} v(xdut.xpump.xs_2b.xstack.vm)={vref_start} v(xdut.xpump.xs_2b.xstack.pw3)={vref_start}
-.ic v(xdut.xpump.xs_4a.xchain.xd1.nw)={n1_start} v(xdut.xpump.xs_4a.xchain.xd2.nw)={n2_start} v(xdut.xpump.xs_4a.xchain.xd3.nw)={n3_start} v(xdut.xpump.xs_4a.xchain.xd4.nw)={n4_start}
-+ v(xdut.xpump.xs_4a.xchain.xd5.nw)={n5_start} v(xdut.xpump.xs_4a.xchain.xd6.nw)={n6_start} v(xdut.xpump.xs_4a.xchain.xd7.nw)={vd_start} v(xdut.xpump.xs_4a.xstack.xds2.nw)={vs_start}
-+ v(xdut.xpump.xs_4a.xstack.xds3.nw)={vs_start} v(xdut.xpump.xs_4a.xstack.vs1)={vd_start} v(xdut.xpump.xs_4a.xstack.vm)={vref_start} v(xdut.xpump.xs_4a.xstack.pw3)={vref_start}
-.ic v(xdut.xpump.xs_4b.xchain.xd1.nw)={n1_start} v(xdut.xpump.xs_4b.xchain.xd2.nw)={n2_start} v(xdut.xpump.xs_4b.xchain.xd3.nw)={n3_start} v(xdut.xpump.xs_4b.xchain.xd4.nw)={n4_start}
-+ v(xdut.xpump.xs_4b.xchain.xd5.nw)={n5_start} v(xdut.xpump.xs_4b.xchain.xd6.nw)={n6_start} v(xdut.xpump.xs_4b.xchain.xd7.nw)={vd_start} v(xdut.xpump.xs_4b.xstack.xds2.nw)={vs_start}
-+ v(xdut.xpump.xs_4b.xstack.xds3.nw)={vs_start} v(xdut.xpump.xs_4b.xstack.vs1)={vd_start} v(xdut.xpump.xs_4b.xstack.vm)={vref_start} v(xdut.xpump.xs_4b.xstack.pw3)={vref_start}
-.ic v(xdut.xpump.xs_4c.xchain.xd1.nw)={n1_start} v(xdut.xpump.xs_4c.xchain.xd2.nw)={n2_start} v(xdut.xpump.xs_4c.xchain.xd3.nw)={n3_start} v(xdut.xpump.xs_4c.xchain.xd4.nw)={n4_start}
-+ v(xdut.xpump.xs_4c.xchain.xd5.nw)={n5_start} v(xdut.xpump.xs_4c.xchain.xd6.nw)={n6_start} v(xdut.xpump.xs_4c.xchain.xd7.nw)={vd_start} v(xdut.xpump.xs_4c.xstack.xds2.nw)={vs_start}
-+ v(xdut.xpump.xs_4c.xstack.xds3.nw)={vs_start} v(xdut.xpump.xs_4c.xstack.vs1)={vd_start} v(xdut.xpump.xs_4c.xstack.vm)={vref_start} v(xdut.xpump.xs_4c.xstack.pw3)={vref_start}
-.ic v(xdut.xpump.xs_4d.xchain.xd1.nw)={n1_start} v(xdut.xpump.xs_4d.xchain.xd2.nw)={n2_start} v(xdut.xpump.xs_4d.xchain.xd3.nw)={n3_start} v(xdut.xpump.xs_4d.xchain.xd4.nw)={n4_start}
-+ v(xdut.xpump.xs_4d.xchain.xd5.nw)={n5_start} v(xdut.xpump.xs_4d.xchain.xd6.nw)={n6_start} v(xdut.xpump.xs_4d.xchain.xd7.nw)={vd_start} v(xdut.xpump.xs_4d.xstack.xds2.nw)={vs_start}
-+ v(xdut.xpump.xs_4d.xstack.xds3.nw)={vs_start} v(xdut.xpump.xs_4d.xstack.vs1)={vd_start} v(xdut.xpump.xs_4d.xstack.vm)={vref_start} v(xdut.xpump.xs_4d.xstack.pw3)={vref_start}
+.ic v(xpump.xs_1.xchain.xd1.nw)={n1_start} v(xpump.xs_1.xchain.xd2.nw)={n2_start} v(xpump.xs_1.xchain.xd3.nw)={n3_start} v(xpump.xs_1.xchain.xd4.nw)={n4_start}
++ v(xpump.xs_1.xchain.xd5.nw)={n5_start} v(xpump.xs_1.xchain.xd6.nw)={n6_start} v(xpump.xs_1.xchain.xd7.nw)={vd_start} v(xpump.xs_1.xstack.xds2.nw)={vs_start}
++ v(xpump.xs_1.xstack.xds3.nw)={vs_start} v(xpump.xs_1.xstack.vs1)={vd_start} v(xpump.xs_1.xstack.vm)={vref_start} v(xpump.xs_1.xstack.pw3)={vref_start}
+.ic v(xpump.xs_2a.xchain.xd1.nw)={n1_start} v(xpump.xs_2a.xchain.xd2.nw)={n2_start} v(xpump.xs_2a.xchain.xd3.nw)={n3_start} v(xpump.xs_2a.xchain.xd4.nw)={n4_start}
++ v(xpump.xs_2a.xchain.xd5.nw)={n5_start} v(xpump.xs_2a.xchain.xd6.nw)={n6_start} v(xpump.xs_2a.xchain.xd7.nw)={vd_start} v(xpump.xs_2a.xstack.xds2.nw)={vs_start}
++ v(xpump.xs_2a.xstack.xds3.nw)={vs_start} v(xpump.xs_2a.xstack.vs1)={vd_start} v(xpump.xs_2a.xstack.vm)={vref_start} v(xpump.xs_2a.xstack.pw3)={vref_start}
+.ic v(xpump.xs_2b.xchain.xd1.nw)={n1_start} v(xpump.xs_2b.xchain.xd2.nw)={n2_start} v(xpump.xs_2b.xchain.xd3.nw)={n3_start} v(xpump.xs_2b.xchain.xd4.nw)={n4_start}
++ v(xpump.xs_2b.xchain.xd5.nw)={n5_start} v(xpump.xs_2b.xchain.xd6.nw)={n6_start} v(xpump.xs_2b.xchain.xd7.nw)={vd_start} v(xpump.xs_2b.xstack.xds2.nw)={vs_start}
++ v(xpump.xs_2b.xstack.xds3.nw)={vs_start} v(xpump.xs_2b.xstack.vs1)={vd_start} v(xpump.xs_2b.xstack.vm)={vref_start} v(xpump.xs_2b.xstack.pw3)={vref_start}
+.ic v(xpump.xs_4a.xchain.xd1.nw)={n1_start} v(xpump.xs_4a.xchain.xd2.nw)={n2_start} v(xpump.xs_4a.xchain.xd3.nw)={n3_start} v(xpump.xs_4a.xchain.xd4.nw)={n4_start}
++ v(xpump.xs_4a.xchain.xd5.nw)={n5_start} v(xpump.xs_4a.xchain.xd6.nw)={n6_start} v(xpump.xs_4a.xchain.xd7.nw)={vd_start} v(xpump.xs_4a.xstack.xds2.nw)={vs_start}
++ v(xpump.xs_4a.xstack.xds3.nw)={vs_start} v(xpump.xs_4a.xstack.vs1)={vd_start} v(xpump.xs_4a.xstack.vm)={vref_start} v(xpump.xs_4a.xstack.pw3)={vref_start}
+.ic v(xpump.xs_4b.xchain.xd1.nw)={n1_start} v(xpump.xs_4b.xchain.xd2.nw)={n2_start} v(xpump.xs_4b.xchain.xd3.nw)={n3_start} v(xpump.xs_4b.xchain.xd4.nw)={n4_start}
++ v(xpump.xs_4b.xchain.xd5.nw)={n5_start} v(xpump.xs_4b.xchain.xd6.nw)={n6_start} v(xpump.xs_4b.xchain.xd7.nw)={vd_start} v(xpump.xs_4b.xstack.xds2.nw)={vs_start}
++ v(xpump.xs_4b.xstack.xds3.nw)={vs_start} v(xpump.xs_4b.xstack.vs1)={vd_start} v(xpump.xs_4b.xstack.vm)={vref_start} v(xpump.xs_4b.xstack.pw3)={vref_start}
+.ic v(xpump.xs_4c.xchain.xd1.nw)={n1_start} v(xpump.xs_4c.xchain.xd2.nw)={n2_start} v(xpump.xs_4c.xchain.xd3.nw)={n3_start} v(xpump.xs_4c.xchain.xd4.nw)={n4_start}
++ v(xpump.xs_4c.xchain.xd5.nw)={n5_start} v(xpump.xs_4c.xchain.xd6.nw)={n6_start} v(xpump.xs_4c.xchain.xd7.nw)={vd_start} v(xpump.xs_4c.xstack.xds2.nw)={vs_start}
++ v(xpump.xs_4c.xstack.xds3.nw)={vs_start} v(xpump.xs_4c.xstack.vs1)={vd_start} v(xpump.xs_4c.xstack.vm)={vref_start} v(xpump.xs_4c.xstack.pw3)={vref_start}
+.ic v(xpump.xs_4d.xchain.xd1.nw)={n1_start} v(xpump.xs_4d.xchain.xd2.nw)={n2_start} v(xpump.xs_4d.xchain.xd3.nw)={n3_start} v(xpump.xs_4d.xchain.xd4.nw)={n4_start}
++ v(xpump.xs_4d.xchain.xd5.nw)={n5_start} v(xpump.xs_4d.xchain.xd6.nw)={n6_start} v(xpump.xs_4d.xchain.xd7.nw)={vd_start} v(xpump.xs_4d.xstack.xds2.nw)={vs_start}
++ v(xpump.xs_4d.xstack.xds3.nw)={vs_start} v(xpump.xs_4d.xstack.vs1)={vd_start} v(xpump.xs_4d.xstack.vm)={vref_start} v(xpump.xs_4d.xstack.pw3)={vref_start}
 
 * Divider, counted up from VSS by segment: bottom (L = 92.55 um), trim (3.69 um) and upper
 * (100 um). Each segment counts about 1 um more for its heads, which matters in the short trim
@@ -162,20 +171,20 @@ xdut vdd 0 clk en vref trim0 trim1 trim2 vout vd ready cicada_lift
 * at 0 V.
 .param ladder = {4 * 93.52 + 7 * 4.66 + 28 * 100.97}
 .func ladder_tap(bottom, trim, upper) {vout_start * (bottom * 93.52 + trim * 4.66 + upper * 100.97) / ladder}
-.ic v(xdut.xdivider.ld3)={ladder_tap(1, 0, 0)} v(xdut.xdivider.ld2)={ladder_tap(2, 0, 0)} v(xdut.xdivider.ld1)={ladder_tap(3, 0, 0)}
-+ v(xdut.xdivider.t7)={ladder_tap(4, 0, 0)} v(xdut.xdivider.t6)={ladder_tap(4, 1, 0)} v(xdut.xdivider.t5)={ladder_tap(4, 2, 0)}
-+ v(xdut.xdivider.t4)={ladder_tap(4, 3, 0)} v(xdut.xdivider.t3)={ladder_tap(4, 4, 0)} v(xdut.xdivider.t2)={ladder_tap(4, 5, 0)}
-+ v(xdut.xdivider.t1)={ladder_tap(4, 6, 0)} v(xdut.xdivider.t0)={ladder_tap(4, 7, 0)} v(xdut.xdivider.lc11)={ladder_tap(4, 7, 1)}
-+ v(xdut.xdivider.lc10)={ladder_tap(4, 7, 2)} v(xdut.xdivider.lc9)={ladder_tap(4, 7, 3)} v(xdut.xdivider.lc8)={ladder_tap(4, 7, 4)}
-+ v(xdut.xdivider.lc7)={ladder_tap(4, 7, 5)} v(xdut.xdivider.lc6)={ladder_tap(4, 7, 6)} v(xdut.xdivider.lc5)={ladder_tap(4, 7, 7)}
-+ v(xdut.xdivider.lc4)={ladder_tap(4, 7, 8)} v(xdut.xdivider.lc3)={ladder_tap(4, 7, 9)} v(xdut.xdivider.lc2)={ladder_tap(4, 7, 10)}
-+ v(xdut.xdivider.lc1)={ladder_tap(4, 7, 11)} v(xdut.xdivider.mid)={ladder_tap(4, 7, 12)} v(xdut.xdivider.lb7)={ladder_tap(4, 7, 13)}
-+ v(xdut.xdivider.lb6)={ladder_tap(4, 7, 14)} v(xdut.xdivider.lb5)={ladder_tap(4, 7, 15)} v(xdut.xdivider.lb4)={ladder_tap(4, 7, 16)}
-+ v(xdut.xdivider.lb3)={ladder_tap(4, 7, 17)} v(xdut.xdivider.lb2)={ladder_tap(4, 7, 18)} v(xdut.xdivider.lb1)={ladder_tap(4, 7, 19)}
-+ v(xdut.xdivider.n75)={ladder_tap(4, 7, 20)} v(xdut.xdivider.la7)={ladder_tap(4, 7, 21)} v(xdut.xdivider.la6)={ladder_tap(4, 7, 22)}
-+ v(xdut.xdivider.la5)={ladder_tap(4, 7, 23)} v(xdut.xdivider.la4)={ladder_tap(4, 7, 24)} v(xdut.xdivider.la3)={ladder_tap(4, 7, 25)}
-+ v(xdut.xdivider.la2)={ladder_tap(4, 7, 26)} v(xdut.xdivider.la1)={ladder_tap(4, 7, 27)}
-+ v(xdut.vfb)={ladder_tap(4, 7 - trim_code, 0)}
+.ic v(xdivider.ld3)={ladder_tap(1, 0, 0)} v(xdivider.ld2)={ladder_tap(2, 0, 0)} v(xdivider.ld1)={ladder_tap(3, 0, 0)}
++ v(xdivider.t7)={ladder_tap(4, 0, 0)} v(xdivider.t6)={ladder_tap(4, 1, 0)} v(xdivider.t5)={ladder_tap(4, 2, 0)}
++ v(xdivider.t4)={ladder_tap(4, 3, 0)} v(xdivider.t3)={ladder_tap(4, 4, 0)} v(xdivider.t2)={ladder_tap(4, 5, 0)}
++ v(xdivider.t1)={ladder_tap(4, 6, 0)} v(xdivider.t0)={ladder_tap(4, 7, 0)} v(xdivider.lc11)={ladder_tap(4, 7, 1)}
++ v(xdivider.lc10)={ladder_tap(4, 7, 2)} v(xdivider.lc9)={ladder_tap(4, 7, 3)} v(xdivider.lc8)={ladder_tap(4, 7, 4)}
++ v(xdivider.lc7)={ladder_tap(4, 7, 5)} v(xdivider.lc6)={ladder_tap(4, 7, 6)} v(xdivider.lc5)={ladder_tap(4, 7, 7)}
++ v(xdivider.lc4)={ladder_tap(4, 7, 8)} v(xdivider.lc3)={ladder_tap(4, 7, 9)} v(xdivider.lc2)={ladder_tap(4, 7, 10)}
++ v(xdivider.lc1)={ladder_tap(4, 7, 11)} v(xdivider.mid)={ladder_tap(4, 7, 12)} v(xdivider.lb7)={ladder_tap(4, 7, 13)}
++ v(xdivider.lb6)={ladder_tap(4, 7, 14)} v(xdivider.lb5)={ladder_tap(4, 7, 15)} v(xdivider.lb4)={ladder_tap(4, 7, 16)}
++ v(xdivider.lb3)={ladder_tap(4, 7, 17)} v(xdivider.lb2)={ladder_tap(4, 7, 18)} v(xdivider.lb1)={ladder_tap(4, 7, 19)}
++ v(xdivider.n75)={ladder_tap(4, 7, 20)} v(xdivider.la7)={ladder_tap(4, 7, 21)} v(xdivider.la6)={ladder_tap(4, 7, 22)}
++ v(xdivider.la5)={ladder_tap(4, 7, 23)} v(xdivider.la4)={ladder_tap(4, 7, 24)} v(xdivider.la3)={ladder_tap(4, 7, 25)}
++ v(xdivider.la2)={ladder_tap(4, 7, 26)} v(xdivider.la1)={ladder_tap(4, 7, 27)}
++ v(vfb)={ladder_tap(4, 7 - trim_code, 0)}
 
 .tran 0.2n 5u 0 2n uic
 .control

@@ -24,35 +24,36 @@ rlow low_source low 200
 * A: 5 uA on VOUT
 xdrive_a vdrv_a p1_4a p2_4a low_a drive
 xpump_a vdd 0 vdrv_a low_a low_a low_a low_a p1_4a p2_4a vd_a vout_a pump
-cout_a vout_a 0 20p
+cout_a vout_a 0 5p
 iload_a vout_a 0 5u
 
 * B: the same 5 uA on VD, VOUT unloaded
 xdrive_b vdrv_b p1_4b p2_4b low_b drive
 xpump_b vdd 0 vdrv_b low_b low_b low_b low_b p1_4b p2_4b vd_b vout_b pump
-cout_b vout_b 0 20p
+cout_b vout_b 0 1p
 iload_b vd_b 0 5u
 
-* The pump has no usable operating point, so the run starts from zero. The added voltage settles
-* with a time constant of about 4 us at ss_cold, so the run goes to 30 us and the last microsecond
-* is averaged.
-.tran 0.2n 30u 0 2n uic
+* The pump has no usable operating point, so the run starts from zero. The output capacitors only
+* filter the ripple of an open-loop level, so they are small: into 20 pF the added voltage settled
+* with a time constant of about 9 us at ss_cold and took 30 us, into 5 pF it settles in about 12 us.
+* The run goes to 16 us and the last two microseconds are averaged.
+.tran 0.2n 16u 0 2n uic
 .save v(vout_a) v(vd_b) v(vout_b)
 .control
 set num_threads=1
 run
-meas tran vout_v avg v(vout_a) from=29u to=30u
-meas tran vd_v avg v(vd_b) from=29u to=30u
-meas tran vout_earlier_v avg v(vout_a) from=28u to=29u
-meas tran vd_earlier_v avg v(vd_b) from=28u to=29u
+meas tran vout_v avg v(vout_a) from=14u to=16u
+meas tran vd_v avg v(vd_b) from=14u to=16u
+meas tran vout_earlier_v avg v(vout_a) from=12u to=14u
+meas tran vd_earlier_v avg v(vd_b) from=12u to=14u
 let added_v = vout_v - vd_v
-let drift_mv = 1000 * (added_v - (vout_earlier_v - vd_earlier_v))
+let drift_mv = 500 * (added_v - (vout_earlier_v - vd_earlier_v))
 echo "vout_v = $&vout_v"
 echo "vd_v = $&vd_v"
 echo "drift_mv = $&drift_mv"
 
-* Not settled, no figure. With a 4 us time constant, 20 mV of drift in the last microsecond
-* leaves about 80 mV still to come, under 4% of the added voltage that the row asks for.
+* Not settled, no figure. The drift is per microsecond between the last two windows. The added
+* voltage approaches with a time constant of about 2.5 us, so 20 mV/us leaves about 50 mV to come.
 if abs(drift_mv) > 20
   echo "stack_add_v not printed: the added voltage still drifts by $&drift_mv mV/us"
 else

@@ -606,6 +606,33 @@ foreach row $rows {
     }
 }
 
+# Probe labels on the inner nets of every slice but the weight-1 one, whose nets keep their schematic names
+# after extraction anyway. They let a bench start the extracted pump near its working levels by .ic on the
+# schematic's names. Each sits on a small patch inside the net's own metal, at a point in slice coordinates.
+set probes {
+    n1 metal2 9000 1300    n2 metal2 18000 1300    n3 metal2 27000 1300
+    n4 metal2 36000 1300   n5 metal2 45000 1300    n6 metal2 54000 1300
+    xchain_m2 metal4 18000 10640   xchain_m3 metal4 27000 10640   xchain_m4 metal4 36000 10640
+    xchain_m5 metal4 45000 10640   xchain_m6 metal4 54000 10640   xchain_md metal4 63000 11440
+    xchain_xd1_nw metal1 5430 300    xchain_xd2_nw metal1 14430 300   xchain_xd3_nw metal1 23430 300
+    xchain_xd4_nw metal1 32430 300   xchain_xd5_nw metal1 41430 300   xchain_xd6_nw metal1 50430 300
+    xchain_xd7_nw metal1 59430 300
+    vs metal2 79250 2300   vp metal2 80000 2600   vref metal3 90000 1932
+    xstack_mr metal4 95700 7380   xstack_vs1 metal2 72500 1036   xstack_vm metal2 87400 800
+    xstack_pw3 metal1 87500 5032  xstack_xds2_nw metal1 78430 1300  xstack_xds3_nw metal1 81930 1300
+}
+foreach row $rows {
+    if {$row eq "1"} continue
+    set y0 [expr {[lsearch $rows $row] * $rowpitch}]
+    foreach {net layer x y} $probes {
+        set half [expr {$layer in {metal3 metal4} ? 30 : 20}]
+        set y [expr {$y0 + $y}]
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        box values $x $y $x $y
+        label xs_${row}_$net c $layer
+    }
+}
+
 foreach {name x} $bus {
     pin $name metal3 [expr {$x - 150}] -4500 [expr {$x + 150}] $top
 }
