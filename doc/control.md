@@ -45,7 +45,41 @@ Stepping up by one on every low after K_UP (the first try) climbed to gear 7 on 
 
 At a low gear the parked groups drift: a parked weight-4 slice's VS falls by 44 mV/us at ff_hot and about 25 mV/us at tt (read from `xs_4a` in the `base_ff_hot` and `law2_tt` records). Left alone for long, VS approaches VDD and D_S3 sees 6.4 to 7 V from gate to anode. Every 128 cycles (6.4 us) the controller arms a refresh, and the next burst starts with one parked group running alone. Each group is then refreshed at least every 19.2 us plus one skip run, in which VS falls by under 0.9 V at ff_hot. The two lows taken before that packet lands pump nothing, so a full refresh packet ends the burst by itself instead of adding to it. A refresh of group 2 at tt was seen in `law2_tt` at 17.05 us and moved VOUT by 19 mV.
 
-The bench that starts from parked slices at their lowest level (set by `.ic`) with stress and electrode recovery is not built yet.
+### Lowest levels of a parked group
+
+A parked slice has both phases low, so every chain node rests at its low level, VP sits on VD through T1, and VS sits one Ce voltage above VP (Dickson stage count, section "Stacking stage levels"). Nothing drives these nodes while the group is parked, and leakage and the subthreshold currents of the macro-diodes and switches move them. A group is refreshed at least once every three refresh intervals, 3 x 128 cycles = 19.2 us, and the refresh waits for the first low of the next burst, so we take 19.6 us (19.2 us plus a skip run of 8 cycles) as the longest time that a group stays parked.
+
+We measured the levels with a scratch copy of the parked deck (below) that holds VOUT at 10.1 V through 1 kOhm for 19.6 us, so the comparator never asks for a packet and every slice stays parked. Every slice starts at the accuracy deck's levels for 10.1 V. The table gives slice `xs_4a` on the schematic 0.1 us after the start, once the `.ic` levels have settled, and after 19.6 us (scratch runs `d20_tt`, `d20_ss_cold` and `d20_ff_hot`, not kept). The weight-2 group drifts the same to within 10 mV.
+
+| node | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VD | 8.34 to 7.76 V | 8.30 to 7.09 V | 8.45 to 7.56 V |
+| VS | 10.05 to 9.47 V | 10.06 to 8.85 V | 10.06 to 9.28 V |
+| VP | 8.34 to 7.76 V | 8.30 to 7.09 V | 8.45 to 7.67 V |
+| VREF | 3.95 to 3.35 V | 3.82 to 3.53 V | 4.16 to 3.53 V |
+| N1 | 2.46 to 2.72 V | 2.06 to 2.30 V | 2.91 to 3.22 V |
+| N2 | 2.72 to 2.81 V | 2.59 to 1.99 V | 2.96 to 2.88 V |
+| N3 | 3.78 to 3.54 V | 3.69 to 3.42 V | 4.00 to 3.51 V |
+| N4 | 4.99 to 4.37 V | 4.89 to 4.04 V | 5.17 to 4.24 V |
+| N5 | 6.12 to 5.20 V | 6.04 to 5.21 V | 6.29 to 5.06 V |
+| N6 | 7.23 to 7.04 V | 7.18 to 6.17 V | 7.37 to 7.78 V |
+| M2 | 1.36 to 1.46 V | 1.29 to 0.68 V | 1.48 to 1.40 V |
+| M3 | 1.89 to 1.65 V | 1.85 to 1.58 V | 2.00 to 1.51 V |
+| M4 | 2.49 to 1.88 V | 2.44 to 1.59 V | 2.58 to 1.64 V |
+| M5 | 3.06 to 2.13 V | 3.02 to 2.19 V | 3.14 to 1.91 V |
+| M6 | 3.62 to 3.43 V | 3.59 to 2.58 V | 3.68 to 4.12 V |
+| MD | 5.82 to 5.24 V | 5.65 to 4.43 V | 6.02 to 5.12 V |
+| MR | 3.62 to 3.02 V | 3.41 to 3.12 V | 3.88 to 3.24 V |
+
+Most nodes fall steadily for the whole 19.6 us, so their level at the end is their lowest. VD of the group loses 0.6 to 1.2 V, and VP and VS follow it with Ce's voltage almost unchanged. VS falls by 30 mV/us at tt, 62 mV/us at ss_cold and 40 mV/us at ff_hot on average, against the 25 and 44 mV/us read from the closed-loop records above, where the group had just run. The middle of the chain falls furthest (N5 by 0.8 to 1.2 V). N1 rises towards VDD less a small diode drop at every corner, and at ff_hot N6 and its midpoint rise once VD has fallen below N6, so for those nodes the level at parking is the lowest. The slow corner drifts most, which junction leakage at 0 C does not explain, and we have not looked for the path. Its lowest VS, 8.85 V, still leaves D_S3 only 1.2 V from gate to anode against a 10.1 V output.
+
+The parked deck starts groups 2 and 4 at the levels that the same runs give 17.8 us after parking. They are the `park_*` parameters of each corner in the parked configuration, rounded to 10 mV. The deck's 1.8 us hold parks every slice, so at release groups 2 and 4 have been parked for 19.6 us. The deck also starts the phase gates of the clock generator and the drivers in their parked state. Left at 0 V, the drivers lift every phase by about 2 V for a fraction of a nanosecond at the start, which briefly turns on T2A and T2B of the parked stacking stages and pulls VP down by 3 V.
+
+### Electrode from parked groups
+
+`benches/parked.sp` runs the whole circuit on the schematic pump, with the slices of weight 2 and 4 parked at the levels above and the weight-1 slice at its running levels from the accuracy deck. The output is held at 10.1 V until 1.8 us, while the gear walks down to 1, and the loop then regulates on gear 1. At 3.4 us a discharged 2 pF electrode is switched onto VOUT through 50 Ohm, as in the closed-loop bench. The regulated level is the average over the 20 cycles before the electrode, and `recover_us` is the time from the electrode until VOUT is back within 2% of it for the rest of the run (to 6.4 us). The stress figures cover every MOS and MIM of the stacking stage and of the top two chain stages (D6, D7, C6A, C6B, CDA, CDB) of `xs_2a` and `xs_4a` over the whole run. The other slices of each group start from the same levels and run in step with these two.
+
+PARKED_RESULTS
 
 ## Results
 
