@@ -49,7 +49,7 @@ sdischarge electrode 0 discharge 0 electrode_switch
 
 * The controller leaves reset in gear 7 and needs 28 "high" decisions to step down to gear 1, so
 * we hold the output 100 mV above the target through 1 kOhm until then. Every slice is parked
-* during the hold, so the parked groups start 1.8 us lower than their .ic levels at release.
+* during the hold, which adds 1.8 us to the time that groups 2 and 4 have been parked.
 .param vout_hold = 10.1
 .param release = 1.8u
 vhold hold 0 dc {vout_hold}
@@ -90,19 +90,6 @@ xdut vdd 0 clk en vref trim0 trim1 trim2 vout vd ready cicada_lift
 .ic v(vdd)={vdd} v(vref)=1.2 v(en)=0 v(clk)=0
 + v(trim0)={trim0_level} v(trim1)={trim1_level} v(trim2)={trim2_level}
 .ic v(vout)={vout_start} v(xdut.vdrv)={vdrv_start} v(xdut.xregulator.vreff)=1.2
-
-* Phase gates and drivers start in their parked state. Left at 0 V, the drivers lift every phase
-* by about 2 V for a fraction of a nanosecond, which puts the parked stacking stages in their
-* charging phase and pulls VP down to VREF.
-.ic v(xdut.xclock.p1b_1)={vdd} v(xdut.xclock.p2b_1)={vdd} v(xdut.xclock.p1b_2)={vdd}
-+ v(xdut.xclock.p2b_2)={vdd} v(xdut.xclock.p1b_4)={vdd} v(xdut.xclock.p2b_4)={vdd}
-.ic v(xdut.xpump.xd1_1.inb)={vdrv_start} v(xdut.xpump.xd2_1.inb)={vdrv_start}
-.ic v(xdut.xpump.xd1_2a.inb)={vdrv_start} v(xdut.xpump.xd2_2a.inb)={vdrv_start}
-.ic v(xdut.xpump.xd1_2b.inb)={vdrv_start} v(xdut.xpump.xd2_2b.inb)={vdrv_start}
-.ic v(xdut.xpump.xd1_4a.inb)={vdrv_start} v(xdut.xpump.xd2_4a.inb)={vdrv_start}
-.ic v(xdut.xpump.xd1_4b.inb)={vdrv_start} v(xdut.xpump.xd2_4b.inb)={vdrv_start}
-.ic v(xdut.xpump.xd1_4c.inb)={vdrv_start} v(xdut.xpump.xd2_4c.inb)={vdrv_start}
-.ic v(xdut.xpump.xd1_4d.inb)={vdrv_start} v(xdut.xpump.xd2_4d.inb)={vdrv_start}
 
 * weight-1 slice, parked in its stacking phase (PH1 low)
 .ic v(xdut.xpump.vd_1)={vd_start}
@@ -204,7 +191,7 @@ xdut vdd 0 clk en vref trim0 trim1 trim2 vout vd ready cicada_lift
 .control
 set num_threads=1
 set xtrtol=7
-save v(vout) v(xdut.gear0) v(xdut.gear1) v(xdut.gear2) v(xdut.pump) v(vd) v(vdd) v(vout) v(xdut.xpump.ph1_2a)
+save v(vout) v(xdut.gear0) v(xdut.gear1) v(xdut.gear2) v(xdut.pump) v(vd) v(vdd) v(xdut.xpump.ph1_2a)
 save v(xdut.xpump.ph1_4a) v(xdut.xpump.vd_2) v(xdut.xpump.xs_2a.n2) v(xdut.xpump.xs_2a.n3)
 save v(xdut.xpump.xs_2a.n4) v(xdut.xpump.xs_2a.n5) v(xdut.xpump.xs_2a.n6) v(xdut.xpump.xs_2a.vp)
 save v(xdut.xpump.xs_2a.vref) v(xdut.xpump.xs_2a.vs) v(xdut.xpump.xs_2a.xchain.m6)
@@ -238,144 +225,146 @@ end
 let recover_us = (last_out - 3.4e-6) * 1e6
 
 * Terminal voltages of the devices of one slice of each parked group, the stacking stage and the
-* top of the chain.
+* top of the chain. The first 20 ns are left out: the drivers start from 0 V and lift every phase
+* for a fraction of a nanosecond.
 define larger(a, b) (a + b + abs(a - b)) / 2
+let late = time gt 20e-9
 * mos_gate_v
 let mos_gate_v = 0
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_2a.n5) - v(xdut.xpump.xs_2a.n6))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_2a.n6) - v(xdut.xpump.xs_2a.xchain.xd6.nw))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_2a.n5) - v(xdut.xpump.xs_2a.xchain.xd6.nw))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.vd_2) - v(xdut.xpump.xs_2a.n6))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.vd_2) - v(xdut.xpump.xs_2a.xchain.xd7.nw))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_2a.n6) - v(xdut.xpump.xs_2a.xchain.xd7.nw))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.vd_2) - v(xdut.xpump.xs_2a.vs))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_2a.vs) - v(xdut.xpump.xs_2a.xstack.xds2.nw))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.vd_2) - v(xdut.xpump.xs_2a.xstack.xds2.nw))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(vout) - v(xdut.xpump.xs_2a.vs))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(vout) - v(xdut.xpump.xs_2a.xstack.xds3.nw))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_2a.vs) - v(xdut.xpump.xs_2a.xstack.xds3.nw))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_2a.n6) - v(xdut.xpump.xs_2a.xstack.vs1))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_2a.n4) - v(xdut.xpump.xs_2a.xstack.vs1))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_2a.n4) - v(xdut.xpump.xs_2a.vp))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_2a.n4) - v(xdut.xpump.xs_2a.xstack.vm))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_2a.n4) - v(xdut.xpump.xs_2a.vref))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_2a.n2) - v(xdut.xpump.xs_2a.vref))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_2a.n2) - v(xdut.xpump.xs_2a.xstack.vm))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_2a.n2) - v(xdut.xpump.xs_2a.n3))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_2a.n2) - v(xdut.xpump.xs_2a.xstack.pw3))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_2a.n3) - v(xdut.xpump.xs_2a.vref))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_2a.vref) - v(xdut.xpump.xs_2a.xstack.pw3))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_2a.n3) - v(xdut.xpump.xs_2a.xstack.pw3))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_4a.n5) - v(xdut.xpump.xs_4a.n6))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_4a.n6) - v(xdut.xpump.xs_4a.xchain.xd6.nw))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_4a.n5) - v(xdut.xpump.xs_4a.xchain.xd6.nw))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(vd) - v(xdut.xpump.xs_4a.n6))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(vd) - v(xdut.xpump.xs_4a.xchain.xd7.nw))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_4a.n6) - v(xdut.xpump.xs_4a.xchain.xd7.nw))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(vd) - v(xdut.xpump.xs_4a.vs))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_4a.vs) - v(xdut.xpump.xs_4a.xstack.xds2.nw))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(vd) - v(xdut.xpump.xs_4a.xstack.xds2.nw))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(vout) - v(xdut.xpump.xs_4a.vs))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(vout) - v(xdut.xpump.xs_4a.xstack.xds3.nw))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_4a.vs) - v(xdut.xpump.xs_4a.xstack.xds3.nw))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_4a.n6) - v(xdut.xpump.xs_4a.xstack.vs1))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_4a.n4) - v(xdut.xpump.xs_4a.xstack.vs1))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_4a.n4) - v(xdut.xpump.xs_4a.vp))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_4a.n4) - v(xdut.xpump.xs_4a.xstack.vm))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_4a.n4) - v(xdut.xpump.xs_4a.vref))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_4a.n2) - v(xdut.xpump.xs_4a.vref))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_4a.n2) - v(xdut.xpump.xs_4a.xstack.vm))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_4a.n2) - v(xdut.xpump.xs_4a.n3))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_4a.n2) - v(xdut.xpump.xs_4a.xstack.pw3))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_4a.n3) - v(xdut.xpump.xs_4a.vref))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_4a.vref) - v(xdut.xpump.xs_4a.xstack.pw3))))
-let mos_gate_v = larger(mos_gate_v, vecmax(abs(v(xdut.xpump.xs_4a.n3) - v(xdut.xpump.xs_4a.xstack.pw3))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_2a.n5) - v(xdut.xpump.xs_2a.n6))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_2a.n6) - v(xdut.xpump.xs_2a.xchain.xd6.nw))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_2a.n5) - v(xdut.xpump.xs_2a.xchain.xd6.nw))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.vd_2) - v(xdut.xpump.xs_2a.n6))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.vd_2) - v(xdut.xpump.xs_2a.xchain.xd7.nw))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_2a.n6) - v(xdut.xpump.xs_2a.xchain.xd7.nw))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.vd_2) - v(xdut.xpump.xs_2a.vs))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_2a.vs) - v(xdut.xpump.xs_2a.xstack.xds2.nw))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.vd_2) - v(xdut.xpump.xs_2a.xstack.xds2.nw))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(vout) - v(xdut.xpump.xs_2a.vs))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(vout) - v(xdut.xpump.xs_2a.xstack.xds3.nw))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_2a.vs) - v(xdut.xpump.xs_2a.xstack.xds3.nw))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_2a.n6) - v(xdut.xpump.xs_2a.xstack.vs1))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_2a.n4) - v(xdut.xpump.xs_2a.xstack.vs1))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_2a.n4) - v(xdut.xpump.xs_2a.vp))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_2a.n4) - v(xdut.xpump.xs_2a.xstack.vm))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_2a.n4) - v(xdut.xpump.xs_2a.vref))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_2a.n2) - v(xdut.xpump.xs_2a.vref))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_2a.n2) - v(xdut.xpump.xs_2a.xstack.vm))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_2a.n2) - v(xdut.xpump.xs_2a.n3))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_2a.n2) - v(xdut.xpump.xs_2a.xstack.pw3))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_2a.n3) - v(xdut.xpump.xs_2a.vref))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_2a.vref) - v(xdut.xpump.xs_2a.xstack.pw3))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_2a.n3) - v(xdut.xpump.xs_2a.xstack.pw3))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_4a.n5) - v(xdut.xpump.xs_4a.n6))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_4a.n6) - v(xdut.xpump.xs_4a.xchain.xd6.nw))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_4a.n5) - v(xdut.xpump.xs_4a.xchain.xd6.nw))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(vd) - v(xdut.xpump.xs_4a.n6))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(vd) - v(xdut.xpump.xs_4a.xchain.xd7.nw))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_4a.n6) - v(xdut.xpump.xs_4a.xchain.xd7.nw))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(vd) - v(xdut.xpump.xs_4a.vs))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_4a.vs) - v(xdut.xpump.xs_4a.xstack.xds2.nw))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(vd) - v(xdut.xpump.xs_4a.xstack.xds2.nw))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(vout) - v(xdut.xpump.xs_4a.vs))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(vout) - v(xdut.xpump.xs_4a.xstack.xds3.nw))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_4a.vs) - v(xdut.xpump.xs_4a.xstack.xds3.nw))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_4a.n6) - v(xdut.xpump.xs_4a.xstack.vs1))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_4a.n4) - v(xdut.xpump.xs_4a.xstack.vs1))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_4a.n4) - v(xdut.xpump.xs_4a.vp))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_4a.n4) - v(xdut.xpump.xs_4a.xstack.vm))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_4a.n4) - v(xdut.xpump.xs_4a.vref))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_4a.n2) - v(xdut.xpump.xs_4a.vref))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_4a.n2) - v(xdut.xpump.xs_4a.xstack.vm))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_4a.n2) - v(xdut.xpump.xs_4a.n3))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_4a.n2) - v(xdut.xpump.xs_4a.xstack.pw3))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_4a.n3) - v(xdut.xpump.xs_4a.vref))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_4a.vref) - v(xdut.xpump.xs_4a.xstack.pw3))))
+let mos_gate_v = larger(mos_gate_v, vecmax(late * abs(v(xdut.xpump.xs_4a.n3) - v(xdut.xpump.xs_4a.xstack.pw3))))
 * mos_drain_v
 let mos_drain_v = 0
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.xs_2a.n5) - v(xdut.xpump.xs_2a.n6))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.xs_2a.n5) - v(xdut.xpump.xs_2a.xchain.xd6.nw))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.xs_2a.n6) - v(xdut.xpump.xs_2a.xchain.xd6.nw))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.vd_2) - v(xdut.xpump.xs_2a.n6))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.xs_2a.n6) - v(xdut.xpump.xs_2a.xchain.xd7.nw))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.vd_2) - v(xdut.xpump.xs_2a.xchain.xd7.nw))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.vd_2) - v(xdut.xpump.xs_2a.vs))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.vd_2) - v(xdut.xpump.xs_2a.xstack.xds2.nw))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.xs_2a.vs) - v(xdut.xpump.xs_2a.xstack.xds2.nw))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(vout) - v(xdut.xpump.xs_2a.vs))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.xs_2a.vs) - v(xdut.xpump.xs_2a.xstack.xds3.nw))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(vout) - v(xdut.xpump.xs_2a.xstack.xds3.nw))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.vd_2) - v(xdut.xpump.xs_2a.xstack.vs1))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.xs_2a.vp) - v(xdut.xpump.xs_2a.xstack.vs1))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.xs_2a.vp) - v(xdut.xpump.xs_2a.xstack.vm))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.xs_2a.vref) - v(xdut.xpump.xs_2a.xstack.vm))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.xs_2a.n3) - v(xdut.xpump.xs_2a.vref))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.xs_2a.n3) - v(xdut.xpump.xs_2a.xstack.pw3))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.xs_2a.vref) - v(xdut.xpump.xs_2a.xstack.pw3))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.xs_4a.n5) - v(xdut.xpump.xs_4a.n6))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.xs_4a.n5) - v(xdut.xpump.xs_4a.xchain.xd6.nw))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.xs_4a.n6) - v(xdut.xpump.xs_4a.xchain.xd6.nw))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(vd) - v(xdut.xpump.xs_4a.n6))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.xs_4a.n6) - v(xdut.xpump.xs_4a.xchain.xd7.nw))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(vd) - v(xdut.xpump.xs_4a.xchain.xd7.nw))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(vd) - v(xdut.xpump.xs_4a.vs))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(vd) - v(xdut.xpump.xs_4a.xstack.xds2.nw))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.xs_4a.vs) - v(xdut.xpump.xs_4a.xstack.xds2.nw))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(vout) - v(xdut.xpump.xs_4a.vs))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.xs_4a.vs) - v(xdut.xpump.xs_4a.xstack.xds3.nw))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(vout) - v(xdut.xpump.xs_4a.xstack.xds3.nw))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(vd) - v(xdut.xpump.xs_4a.xstack.vs1))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.xs_4a.vp) - v(xdut.xpump.xs_4a.xstack.vs1))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.xs_4a.vp) - v(xdut.xpump.xs_4a.xstack.vm))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.xs_4a.vref) - v(xdut.xpump.xs_4a.xstack.vm))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.xs_4a.n3) - v(xdut.xpump.xs_4a.vref))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.xs_4a.n3) - v(xdut.xpump.xs_4a.xstack.pw3))))
-let mos_drain_v = larger(mos_drain_v, vecmax(abs(v(xdut.xpump.xs_4a.vref) - v(xdut.xpump.xs_4a.xstack.pw3))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.xs_2a.n5) - v(xdut.xpump.xs_2a.n6))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.xs_2a.n5) - v(xdut.xpump.xs_2a.xchain.xd6.nw))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.xs_2a.n6) - v(xdut.xpump.xs_2a.xchain.xd6.nw))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.vd_2) - v(xdut.xpump.xs_2a.n6))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.xs_2a.n6) - v(xdut.xpump.xs_2a.xchain.xd7.nw))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.vd_2) - v(xdut.xpump.xs_2a.xchain.xd7.nw))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.vd_2) - v(xdut.xpump.xs_2a.vs))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.vd_2) - v(xdut.xpump.xs_2a.xstack.xds2.nw))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.xs_2a.vs) - v(xdut.xpump.xs_2a.xstack.xds2.nw))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(vout) - v(xdut.xpump.xs_2a.vs))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.xs_2a.vs) - v(xdut.xpump.xs_2a.xstack.xds3.nw))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(vout) - v(xdut.xpump.xs_2a.xstack.xds3.nw))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.vd_2) - v(xdut.xpump.xs_2a.xstack.vs1))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.xs_2a.vp) - v(xdut.xpump.xs_2a.xstack.vs1))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.xs_2a.vp) - v(xdut.xpump.xs_2a.xstack.vm))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.xs_2a.vref) - v(xdut.xpump.xs_2a.xstack.vm))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.xs_2a.n3) - v(xdut.xpump.xs_2a.vref))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.xs_2a.n3) - v(xdut.xpump.xs_2a.xstack.pw3))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.xs_2a.vref) - v(xdut.xpump.xs_2a.xstack.pw3))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.xs_4a.n5) - v(xdut.xpump.xs_4a.n6))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.xs_4a.n5) - v(xdut.xpump.xs_4a.xchain.xd6.nw))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.xs_4a.n6) - v(xdut.xpump.xs_4a.xchain.xd6.nw))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(vd) - v(xdut.xpump.xs_4a.n6))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.xs_4a.n6) - v(xdut.xpump.xs_4a.xchain.xd7.nw))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(vd) - v(xdut.xpump.xs_4a.xchain.xd7.nw))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(vd) - v(xdut.xpump.xs_4a.vs))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(vd) - v(xdut.xpump.xs_4a.xstack.xds2.nw))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.xs_4a.vs) - v(xdut.xpump.xs_4a.xstack.xds2.nw))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(vout) - v(xdut.xpump.xs_4a.vs))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.xs_4a.vs) - v(xdut.xpump.xs_4a.xstack.xds3.nw))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(vout) - v(xdut.xpump.xs_4a.xstack.xds3.nw))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(vd) - v(xdut.xpump.xs_4a.xstack.vs1))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.xs_4a.vp) - v(xdut.xpump.xs_4a.xstack.vs1))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.xs_4a.vp) - v(xdut.xpump.xs_4a.xstack.vm))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.xs_4a.vref) - v(xdut.xpump.xs_4a.xstack.vm))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.xs_4a.n3) - v(xdut.xpump.xs_4a.vref))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.xs_4a.n3) - v(xdut.xpump.xs_4a.xstack.pw3))))
+let mos_drain_v = larger(mos_drain_v, vecmax(late * abs(v(xdut.xpump.xs_4a.vref) - v(xdut.xpump.xs_4a.xstack.pw3))))
 * mos_junction_v
 let mos_junction_v = 0
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(xdut.xpump.xs_2a.n5) - v(xdut.xpump.xs_2a.xchain.xd6.nw))))
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(xdut.xpump.xs_2a.n6) - v(xdut.xpump.xs_2a.xchain.xd6.nw))))
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(xdut.xpump.xs_2a.n6) - v(xdut.xpump.xs_2a.xchain.xd7.nw))))
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(xdut.xpump.vd_2) - v(xdut.xpump.xs_2a.xchain.xd7.nw))))
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(xdut.xpump.vd_2) - v(xdut.xpump.xs_2a.xstack.xds2.nw))))
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(xdut.xpump.xs_2a.vs) - v(xdut.xpump.xs_2a.xstack.xds2.nw))))
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(xdut.xpump.xs_2a.vs) - v(xdut.xpump.xs_2a.xstack.xds3.nw))))
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(vout) - v(xdut.xpump.xs_2a.xstack.xds3.nw))))
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(xdut.xpump.vd_2) - v(xdut.xpump.xs_2a.xstack.vs1))))
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(xdut.xpump.xs_2a.vp) - v(xdut.xpump.xs_2a.xstack.vs1))))
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(xdut.xpump.xs_2a.vref) - v(xdut.xpump.xs_2a.xstack.vm))))
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(xdut.xpump.xs_2a.vp) - v(xdut.xpump.xs_2a.vref))))
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(xdut.xpump.xs_2a.vref) - v(xdut.xpump.xs_2a.xstack.pw3))))
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(xdut.xpump.xs_2a.n3) - v(xdut.xpump.xs_2a.xstack.pw3))))
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(xdut.xpump.xs_4a.n5) - v(xdut.xpump.xs_4a.xchain.xd6.nw))))
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(xdut.xpump.xs_4a.n6) - v(xdut.xpump.xs_4a.xchain.xd6.nw))))
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(xdut.xpump.xs_4a.n6) - v(xdut.xpump.xs_4a.xchain.xd7.nw))))
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(vd) - v(xdut.xpump.xs_4a.xchain.xd7.nw))))
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(vd) - v(xdut.xpump.xs_4a.xstack.xds2.nw))))
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(xdut.xpump.xs_4a.vs) - v(xdut.xpump.xs_4a.xstack.xds2.nw))))
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(xdut.xpump.xs_4a.vs) - v(xdut.xpump.xs_4a.xstack.xds3.nw))))
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(vout) - v(xdut.xpump.xs_4a.xstack.xds3.nw))))
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(vd) - v(xdut.xpump.xs_4a.xstack.vs1))))
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(xdut.xpump.xs_4a.vp) - v(xdut.xpump.xs_4a.xstack.vs1))))
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(xdut.xpump.xs_4a.vref) - v(xdut.xpump.xs_4a.xstack.vm))))
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(xdut.xpump.xs_4a.vp) - v(xdut.xpump.xs_4a.vref))))
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(xdut.xpump.xs_4a.vref) - v(xdut.xpump.xs_4a.xstack.pw3))))
-let mos_junction_v = larger(mos_junction_v, vecmax(abs(v(xdut.xpump.xs_4a.n3) - v(xdut.xpump.xs_4a.xstack.pw3))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(xdut.xpump.xs_2a.n5) - v(xdut.xpump.xs_2a.xchain.xd6.nw))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(xdut.xpump.xs_2a.n6) - v(xdut.xpump.xs_2a.xchain.xd6.nw))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(xdut.xpump.xs_2a.n6) - v(xdut.xpump.xs_2a.xchain.xd7.nw))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(xdut.xpump.vd_2) - v(xdut.xpump.xs_2a.xchain.xd7.nw))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(xdut.xpump.vd_2) - v(xdut.xpump.xs_2a.xstack.xds2.nw))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(xdut.xpump.xs_2a.vs) - v(xdut.xpump.xs_2a.xstack.xds2.nw))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(xdut.xpump.xs_2a.vs) - v(xdut.xpump.xs_2a.xstack.xds3.nw))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(vout) - v(xdut.xpump.xs_2a.xstack.xds3.nw))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(xdut.xpump.vd_2) - v(xdut.xpump.xs_2a.xstack.vs1))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(xdut.xpump.xs_2a.vp) - v(xdut.xpump.xs_2a.xstack.vs1))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(xdut.xpump.xs_2a.vref) - v(xdut.xpump.xs_2a.xstack.vm))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(xdut.xpump.xs_2a.vp) - v(xdut.xpump.xs_2a.vref))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(xdut.xpump.xs_2a.vref) - v(xdut.xpump.xs_2a.xstack.pw3))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(xdut.xpump.xs_2a.n3) - v(xdut.xpump.xs_2a.xstack.pw3))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(xdut.xpump.xs_4a.n5) - v(xdut.xpump.xs_4a.xchain.xd6.nw))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(xdut.xpump.xs_4a.n6) - v(xdut.xpump.xs_4a.xchain.xd6.nw))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(xdut.xpump.xs_4a.n6) - v(xdut.xpump.xs_4a.xchain.xd7.nw))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(vd) - v(xdut.xpump.xs_4a.xchain.xd7.nw))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(vd) - v(xdut.xpump.xs_4a.xstack.xds2.nw))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(xdut.xpump.xs_4a.vs) - v(xdut.xpump.xs_4a.xstack.xds2.nw))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(xdut.xpump.xs_4a.vs) - v(xdut.xpump.xs_4a.xstack.xds3.nw))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(vout) - v(xdut.xpump.xs_4a.xstack.xds3.nw))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(vd) - v(xdut.xpump.xs_4a.xstack.vs1))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(xdut.xpump.xs_4a.vp) - v(xdut.xpump.xs_4a.xstack.vs1))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(xdut.xpump.xs_4a.vref) - v(xdut.xpump.xs_4a.xstack.vm))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(xdut.xpump.xs_4a.vp) - v(xdut.xpump.xs_4a.vref))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(xdut.xpump.xs_4a.vref) - v(xdut.xpump.xs_4a.xstack.pw3))))
+let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(xdut.xpump.xs_4a.n3) - v(xdut.xpump.xs_4a.xstack.pw3))))
 * mim_v
 let mim_v = 0
-let mim_v = larger(mim_v, vecmax(abs(v(xdut.xpump.xs_2a.n6) - v(xdut.xpump.xs_2a.xchain.m6))))
-let mim_v = larger(mim_v, vecmax(abs(v(xdut.xpump.ph1_2a) - v(xdut.xpump.xs_2a.xchain.m6))))
-let mim_v = larger(mim_v, vecmax(abs(v(xdut.xpump.vd_2) - v(xdut.xpump.xs_2a.xchain.md))))
-let mim_v = larger(mim_v, vecmax(abs(v(vdd) - v(xdut.xpump.xs_2a.xchain.md))))
-let mim_v = larger(mim_v, vecmax(abs(v(xdut.xpump.xs_2a.vp) - v(xdut.xpump.xs_2a.vs))))
-let mim_v = larger(mim_v, vecmax(abs(v(xdut.xpump.xs_2a.vref) - v(xdut.xpump.xs_2a.xstack.mr))))
-let mim_v = larger(mim_v, vecmax(abs(v(vdd) - v(xdut.xpump.xs_2a.xstack.mr))))
-let mim_v = larger(mim_v, vecmax(abs(v(xdut.xpump.xs_4a.n6) - v(xdut.xpump.xs_4a.xchain.m6))))
-let mim_v = larger(mim_v, vecmax(abs(v(xdut.xpump.ph1_4a) - v(xdut.xpump.xs_4a.xchain.m6))))
-let mim_v = larger(mim_v, vecmax(abs(v(vd) - v(xdut.xpump.xs_4a.xchain.md))))
-let mim_v = larger(mim_v, vecmax(abs(v(vdd) - v(xdut.xpump.xs_4a.xchain.md))))
-let mim_v = larger(mim_v, vecmax(abs(v(xdut.xpump.xs_4a.vp) - v(xdut.xpump.xs_4a.vs))))
-let mim_v = larger(mim_v, vecmax(abs(v(xdut.xpump.xs_4a.vref) - v(xdut.xpump.xs_4a.xstack.mr))))
-let mim_v = larger(mim_v, vecmax(abs(v(vdd) - v(xdut.xpump.xs_4a.xstack.mr))))
+let mim_v = larger(mim_v, vecmax(late * abs(v(xdut.xpump.xs_2a.n6) - v(xdut.xpump.xs_2a.xchain.m6))))
+let mim_v = larger(mim_v, vecmax(late * abs(v(xdut.xpump.ph1_2a) - v(xdut.xpump.xs_2a.xchain.m6))))
+let mim_v = larger(mim_v, vecmax(late * abs(v(xdut.xpump.vd_2) - v(xdut.xpump.xs_2a.xchain.md))))
+let mim_v = larger(mim_v, vecmax(late * abs(v(vdd) - v(xdut.xpump.xs_2a.xchain.md))))
+let mim_v = larger(mim_v, vecmax(late * abs(v(xdut.xpump.xs_2a.vp) - v(xdut.xpump.xs_2a.vs))))
+let mim_v = larger(mim_v, vecmax(late * abs(v(xdut.xpump.xs_2a.vref) - v(xdut.xpump.xs_2a.xstack.mr))))
+let mim_v = larger(mim_v, vecmax(late * abs(v(vdd) - v(xdut.xpump.xs_2a.xstack.mr))))
+let mim_v = larger(mim_v, vecmax(late * abs(v(xdut.xpump.xs_4a.n6) - v(xdut.xpump.xs_4a.xchain.m6))))
+let mim_v = larger(mim_v, vecmax(late * abs(v(xdut.xpump.ph1_4a) - v(xdut.xpump.xs_4a.xchain.m6))))
+let mim_v = larger(mim_v, vecmax(late * abs(v(vd) - v(xdut.xpump.xs_4a.xchain.md))))
+let mim_v = larger(mim_v, vecmax(late * abs(v(vdd) - v(xdut.xpump.xs_4a.xchain.md))))
+let mim_v = larger(mim_v, vecmax(late * abs(v(xdut.xpump.xs_4a.vp) - v(xdut.xpump.xs_4a.vs))))
+let mim_v = larger(mim_v, vecmax(late * abs(v(xdut.xpump.xs_4a.vref) - v(xdut.xpump.xs_4a.xstack.mr))))
+let mim_v = larger(mim_v, vecmax(late * abs(v(vdd) - v(xdut.xpump.xs_4a.xstack.mr))))
 
 echo "vout_avg_v = $&vout_avg_v"
 echo "recover_us = $&recover_us"

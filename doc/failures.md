@@ -118,3 +118,6 @@ We tried to drop the 55 fF latch capacitors and fix the simulator instead. `benc
 | no capacitors, trapezoidal, 0.1 ns | 0 / 0 / 0 | 2.31 / 3.21 / 2.09 ns |
 
 Gear integration alone is not sound at ss_cold. A 0.1 ns step everywhere is sound but would multiply the closed-loop time points many times over, and a step limited only around the CMPCLK edge was not tried. The capacitors stay.
+
+## Parked-group bench: start glitch of the drivers
+The parked bench starts from `.ic` levels, and its drivers, which start at 0 V, lift every phase by about 2 V for a fraction of a nanosecond. In the parked stacking stages that briefly turns on T2A and T2B and pulls VP and VS down by 3 V, and T1 takes about 1 us to bring them back from VD. Setting the phase gates of the clock generator and the drivers' inner nodes to their parked levels removed the step in a 0.1 us scratch run, but the full run at tt had then not finished after 16 CPU minutes, against about 4 minutes without, and we stopped it without finding the cause. The deck keeps the step, leaves the first 20 ns out of the stress figures, and the groups are back within 0.1 V of their set levels at release.
