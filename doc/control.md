@@ -73,13 +73,28 @@ We measured the levels with a scratch copy of the parked deck (below) that holds
 
 Most nodes fall steadily for the whole 19.6 us, so their level at the end is their lowest. VD of the group loses 0.6 to 1.2 V, and VP and VS follow it with Ce's voltage almost unchanged. VS falls by 30 mV/us at tt, 62 mV/us at ss_cold and 40 mV/us at ff_hot on average, against the 25 and 44 mV/us read from the closed-loop records above, where the group had just run. The middle of the chain falls furthest (N5 by 0.8 to 1.2 V). N1 rises towards VDD less a small diode drop at every corner, and at ff_hot N6 and its midpoint rise once VD has fallen below N6, so for those nodes the level at parking is the lowest. The slow corner drifts most, which junction leakage at 0 C does not explain, and we have not looked for the path. Its lowest VS, 8.85 V, still leaves D_S3 only 1.2 V from gate to anode against a 10.1 V output.
 
-The parked deck starts groups 2 and 4 at the levels that the same runs give 17.8 us after parking. They are the `park_*` parameters of each corner in the parked configuration, rounded to 10 mV. The deck's 1.8 us hold parks every slice, so at release groups 2 and 4 have been parked for 19.6 us. The deck also starts the phase gates of the clock generator and the drivers in their parked state. Left at 0 V, the drivers lift every phase by about 2 V for a fraction of a nanosecond at the start, which briefly turns on T2A and T2B of the parked stacking stages and pulls VP down by 3 V.
+The parked deck starts groups 2 and 4 at the levels that the same runs give 17.8 us after parking. They are the `park_*` parameters of each corner in the parked configuration, rounded to 10 mV. The deck's 1.8 us hold parks every slice, so at release groups 2 and 4 have been parked for 19.6 us.
+
+At the start of the deck the drivers, which begin at 0 V, lift every phase by about 2 V for a fraction of a nanosecond. That briefly turns on T2A and T2B of the parked stacking stages and pulls VP and VS down by 3 V with Ce's voltage unchanged, and T1 brings them back from VD within about 1 us. At tt VS of `xs_4a` is 9.54 V at release, against 9.51 V set, so the groups still start the loop at their lowest levels to within 0.1 V. The stress figures leave out the first 20 ns.
 
 ### Electrode from parked groups
 
 `benches/parked.sp` runs the whole circuit on the schematic pump, with the slices of weight 2 and 4 parked at the levels above and the weight-1 slice at its running levels from the accuracy deck. The output is held at 10.1 V until 1.8 us, while the gear walks down to 1, and the loop then regulates on gear 1. At 3.4 us a discharged 2 pF electrode is switched onto VOUT through 50 Ohm, as in the closed-loop bench. The regulated level is the average over the 20 cycles before the electrode, and `recover_us` is the time from the electrode until VOUT is back within 2% of it for the rest of the run (to 6.4 us). The stress figures cover every MOS and MIM of the stacking stage and of the top two chain stages (D6, D7, C6A, C6B, CDA, CDB) of `xs_2a` and `xs_4a` over the whole run. The other slices of each group start from the same levels and run in step with these two.
 
-PARKED_RESULTS
+Figures as the bench prints them, on the schematic. The tt and ff_hot columns come from `signoff run signoff/parked.toml -j 2`, and the ss_cold column from the scratch run described under the table.
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| vout_avg_v | 9.971 | 9.910 | 10.004 | none |
+| recover_us | 1.85 | 1.69 | 1.91 | at most 2.0 |
+| mim_v | 4.04 | 4.57 | 4.22 | at most 5.0 |
+| mos_gate_v | 4.18 | 4.26 | 4.57 | at most 5.5 |
+| mos_drain_v | 4.19 | 4.44 | 4.57 | at most 10.5 |
+| mos_junction_v | 4.61 | 4.41 | 4.55 | at most 10.5 |
+
+At ss_cold the configuration gives no figure. Its run stopped at 1.94 us, just after release, with "Timestep too small" (trouble with node `vtrim2#branch`) after 657 s under the KLU solver, so every row errs there and the verdict of the configuration is SIGNOFF FAIL. The ss_cold column comes from the same deck and corner in a scratch copy of the configuration without `options = "klu"`, where the default solver finished in 177 s. The drift runs above used the default solver as well, because a KLU run of the same start stopped at ff_hot 28 ns in.
+
+At tt the electrode pulls VOUT down to 9.09 V. The gear stays at 1 for 16 lows, and the boost to gear 7 at 3.8 us starts groups 2 and 4 from their parked levels. VS of `xs_4a` then climbs from 9.57 V to 11.25 V within 0.6 us, and the output overshoots to 10.41 V at 4.4 us. The recovery ends when the output falls back into the band, so at tt it is set by the boost's overshoot, as in the closed-loop bench, more than by the parked start. Against the closed-loop bench on the schematic (1.49 us at tt, 1.90 us at ff_hot) the parked start costs 0.36 us at tt and almost nothing at ff_hot, where 0.09 us of margin is left. Every stress figure stays inside its rating, the closest being the MIM at ss_cold (4.57 V against 5.0 V). An ngspice run of the deck takes 177 to 215 s of analysis time on one thread.
 
 ## Results
 

@@ -121,3 +121,6 @@ Gear integration alone is not sound at ss_cold. A 0.1 ns step everywhere is soun
 
 ## Parked-group bench: start glitch of the drivers
 The parked bench starts from `.ic` levels, and its drivers, which start at 0 V, lift every phase by about 2 V for a fraction of a nanosecond. In the parked stacking stages that briefly turns on T2A and T2B and pulls VP and VS down by 3 V, and T1 takes about 1 us to bring them back from VD. Setting the phase gates of the clock generator and the drivers' inner nodes to their parked levels removed the step in a 0.1 us scratch run, but the full run at tt had then not finished after 16 CPU minutes, against about 4 minutes without, and we stopped it without finding the cause. The deck keeps the step, leaves the first 20 ns out of the stress figures, and the groups are back within 0.1 V of their set levels at release.
+
+## Parked-group bench: KLU stops at ss_cold
+Under the KLU solver that the parked configuration sets, the run at ss_cold stopped at 1.94 us, just after the output is released, with "Timestep too small" on node `vtrim2#branch` after 657 s. The same deck and corner with the default solver finished in 177 s (recovery 1.69 us, MIM 4.57 V). The first scratch run of the parked start stopped the same way at ff_hot 28 ns in under KLU, and ran with the default solver. Neither the solver nor the configuration was changed, so the configuration gives no figure at ss_cold and fails there.
