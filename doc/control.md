@@ -45,7 +45,56 @@ Stepping up by one on every low after K_UP (the first try) climbed to gear 7 on 
 
 At a low gear the parked groups drift: a parked weight-4 slice's VS falls by 44 mV/us at ff_hot and about 25 mV/us at tt (read from `xs_4a` in the `base_ff_hot` and `law2_tt` records). Left alone for long, VS approaches VDD and D_S3 sees 6.4 to 7 V from gate to anode. Every 128 cycles (6.4 us) the controller arms a refresh, and the next burst starts with one parked group running alone. Each group is then refreshed at least every 19.2 us plus one skip run, in which VS falls by under 0.9 V at ff_hot. The two lows taken before that packet lands pump nothing, so a full refresh packet ends the burst by itself instead of adding to it. A refresh of group 2 at tt was seen in `law2_tt` at 17.05 us and moved VOUT by 19 mV.
 
-The bench that starts from parked slices at their lowest level (set by `.ic`) with stress and electrode recovery is not built yet.
+### Lowest levels of a parked group
+
+A parked slice has both phases low, so every chain node rests at its low level, VP sits on VD through T1, and VS sits one Ce voltage above VP (Dickson stage count, section "Stacking stage levels"). Nothing drives these nodes while the group is parked, and leakage and the subthreshold currents of the macro-diodes and switches move them. A group is refreshed at least once every three refresh intervals, 3 x 128 cycles = 19.2 us, and the refresh waits for the first low of the next burst, so we take 19.6 us (19.2 us plus a skip run of 8 cycles) as the longest time that a group stays parked.
+
+We measured the levels with a scratch copy of the parked deck (below) that holds VOUT at 10.1 V through 1 kOhm for 19.6 us, so the comparator never asks for a packet and every slice stays parked. Every slice starts at the accuracy deck's levels for 10.1 V. The table gives slice `xs_4a` on the schematic 0.1 us after the start, once the `.ic` levels have settled, and after 19.6 us (scratch runs `d20_tt`, `d20_ss_cold` and `d20_ff_hot`, not kept). The weight-2 group drifts the same to within 10 mV.
+
+| node | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VD | 8.34 to 7.76 V | 8.30 to 7.09 V | 8.45 to 7.56 V |
+| VS | 10.05 to 9.47 V | 10.06 to 8.85 V | 10.06 to 9.28 V |
+| VP | 8.34 to 7.76 V | 8.30 to 7.09 V | 8.45 to 7.67 V |
+| VREF | 3.95 to 3.35 V | 3.82 to 3.53 V | 4.16 to 3.53 V |
+| N1 | 2.46 to 2.72 V | 2.06 to 2.30 V | 2.91 to 3.22 V |
+| N2 | 2.72 to 2.81 V | 2.59 to 1.99 V | 2.96 to 2.88 V |
+| N3 | 3.78 to 3.54 V | 3.69 to 3.42 V | 4.00 to 3.51 V |
+| N4 | 4.99 to 4.37 V | 4.89 to 4.04 V | 5.17 to 4.24 V |
+| N5 | 6.12 to 5.20 V | 6.04 to 5.21 V | 6.29 to 5.06 V |
+| N6 | 7.23 to 7.04 V | 7.18 to 6.17 V | 7.37 to 7.78 V |
+| M2 | 1.36 to 1.46 V | 1.29 to 0.68 V | 1.48 to 1.40 V |
+| M3 | 1.89 to 1.65 V | 1.85 to 1.58 V | 2.00 to 1.51 V |
+| M4 | 2.49 to 1.88 V | 2.44 to 1.59 V | 2.58 to 1.64 V |
+| M5 | 3.06 to 2.13 V | 3.02 to 2.19 V | 3.14 to 1.91 V |
+| M6 | 3.62 to 3.43 V | 3.59 to 2.58 V | 3.68 to 4.12 V |
+| MD | 5.82 to 5.24 V | 5.65 to 4.43 V | 6.02 to 5.12 V |
+| MR | 3.62 to 3.02 V | 3.41 to 3.12 V | 3.88 to 3.24 V |
+
+Most nodes fall steadily for the whole 19.6 us, so their level at the end is their lowest. VD of the group loses 0.6 to 1.2 V, and VP and VS follow it with Ce's voltage almost unchanged. VS falls by 30 mV/us at tt, 62 mV/us at ss_cold and 40 mV/us at ff_hot on average, against the 25 and 44 mV/us read from the closed-loop records above, where the group had just run. The middle of the chain falls furthest (N5 by 0.8 to 1.2 V). N1 rises towards VDD less a small diode drop at every corner, and at ff_hot N6 and its midpoint rise once VD has fallen below N6, so for those nodes the level at parking is the lowest. The slow corner drifts most, which junction leakage at 0 C does not explain, and we have not looked for the path. Its lowest VS, 8.85 V, still leaves D_S3 only 1.2 V from gate to anode against a 10.1 V output.
+
+The parked deck starts groups 2 and 4 at the levels that the same runs give 17.8 us after parking. They are the `park_*` parameters of each corner in the parked configuration, rounded to 10 mV. The deck's 1.8 us hold parks every slice, so at release groups 2 and 4 have been parked for 19.6 us.
+
+At the start of the deck the drivers, which begin at 0 V, lift every phase by about 2 V for a fraction of a nanosecond. That briefly turns on T2A and T2B of the parked stacking stages and pulls VP and VS down by 3 V with Ce's voltage unchanged, and T1 brings them back from VD within about 1 us. At tt VS of `xs_4a` is 9.54 V at release, against 9.51 V set, so the groups still start the loop at their lowest levels to within 0.1 V. The stress figures leave out the first 20 ns.
+
+### Electrode from parked groups
+
+`benches/parked.sp` runs the whole circuit on the schematic pump, with the slices of weight 2 and 4 parked at the levels above and the weight-1 slice at its running levels from the accuracy deck. The output is held at 10.1 V until 1.8 us, while the gear walks down to 1, and the loop then regulates on gear 1. At 3.4 us a discharged 2 pF electrode is switched onto VOUT through 50 Ohm, as in the closed-loop bench. The regulated level is the average over the 20 cycles before the electrode, and `recover_us` is the time from the electrode until VOUT is back within 2% of it for the rest of the run (to 6.4 us). The stress figures cover every MOS and MIM of the stacking stage and of the top two chain stages (D6, D7, C6A, C6B, CDA, CDB) of `xs_2a` and `xs_4a` over the whole run. The other slices of each group start from the same levels and run in step with these two.
+
+Figures as the bench prints them, on the schematic. The tt and ff_hot columns come from `signoff run signoff/parked.toml -j 2`, and the ss_cold column from the scratch run described under the table.
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| vout_avg_v | 9.971 | 9.910 | 10.004 | none |
+| recover_us | 1.85 | 1.69 | 1.91 | at most 2.0 |
+| mim_v | 4.04 | 4.57 | 4.22 | at most 5.0 |
+| mos_gate_v | 4.18 | 4.26 | 4.57 | at most 5.5 |
+| mos_drain_v | 4.19 | 4.44 | 4.57 | at most 10.5 |
+| mos_junction_v | 4.61 | 4.41 | 4.55 | at most 10.5 |
+
+At ss_cold the configuration gives no figure. Its run stopped at 1.94 us, just after release, with "Timestep too small" (trouble with node `vtrim2#branch`) after 657 s under the KLU solver, so every row errs there and the verdict of the configuration is SIGNOFF FAIL. The ss_cold column comes from the same deck and corner in a scratch copy of the configuration without `options = "klu"`, where the default solver finished in 177 s. The drift runs above used the default solver as well, because a KLU run of the same start stopped at ff_hot 28 ns in.
+
+At tt the electrode pulls VOUT down to 9.09 V. The gear stays at 1 for 16 lows, and the boost to gear 7 at 3.8 us starts groups 2 and 4 from their parked levels. VS of `xs_4a` then climbs from 9.57 V to 11.25 V within 0.6 us, and the output overshoots to 10.41 V at 4.4 us. The recovery ends when the output falls back into the band, so at tt it is set by the boost's overshoot, as in the closed-loop bench, more than by the parked start. Against the closed-loop bench on the schematic (1.49 us at tt, 1.90 us at ff_hot) the parked start costs 0.36 us at tt and almost nothing at ff_hot, where 0.09 us of margin is left. Every stress figure stays inside its rating, the closest being the MIM at ss_cold (4.57 V against 5.0 V). An ngspice run of the deck takes 177 to 215 s of analysis time on one thread.
 
 ## Results
 
