@@ -4,11 +4,11 @@
 // flip-flops, then the pump stays parked for four cycles while the comparator
 // bias settles, and after that PUMP follows each comparator decision (LOW = 1
 // asks for a packet). Once READY is up, runs of equal decisions step a 3-bit
-// gear that chooses how much of the pump runs, between 1 and 7: down after
-// K_DN highs in a row and every K_DN_NEXT highs after, and to 7 for the rest of a run of K_UP lows, after
-// which the first high leaves it one above where the run started.
-// Every REFRESH cycles the next "low" decision also runs one parked slice group,
-// taking the groups of weight 1, 2 and 4 in turn, so none stays parked for long.
+// gear that chooses how much of the pump runs, between 1 and 7. It steps down
+// after K_DN highs in a row and every K_DN_NEXT highs after, and up by two gears
+// on every K_UP-th low of a run, after which the first high leaves it one above
+// where the run started. Every REFRESH cycles the next "low" decision also runs
+// one parked slice group, taking the groups of weight 1, 2 and 4 in turn.
 module cicada_ctrl (
     input  logic       clk,
     input  logic       en,
@@ -18,10 +18,9 @@ module cicada_ctrl (
     output logic       ready
 );
 
-    // Every burst holds at least three lows before its first packet is seen, and a gear that
-    // just carries the load at tt needs about 13. A run of K_UP lows means the gear is short:
-    // the rest of the run goes at gear 7 and the first high returns to one above the short gear,
-    // so a discharged electrode recovers at full gear without the gear staying there.
+    // A run of K_UP lows means the gear is short, since a gear that carries the load ends its
+    // bursts sooner (15 lows at most, gear 1 at tt). Two gears up, rather than straight to 7,
+    // keep the overshoot at the end of the run small, and a run that goes on climbs again.
     localparam int K_UP = 16;
     localparam int K_DN = 8;  // a skip run after a burst at the right gear stays under 8 at tt
     // Further steps down come every K_DN_NEXT highs of the same run, so the gear leaves 7 soon
@@ -36,7 +35,7 @@ module cicada_ctrl (
     logic       en_meta, en_sync;
     logic [2:0] park_count;
     logic [$clog2(K_DN)-1:0] high_run;
-    logic [$clog2(K_UP+1)-1:0] low_run;
+    logic [$clog2(K_UP)-1:0] low_run;
     logic [2:0] gear_held;
     logic [$clog2(REFRESH)-1:0] refresh_timer;
     logic       refresh_due;
@@ -64,7 +63,7 @@ module cicada_ctrl (
         gear_next = gear_held;
         if (low) begin
             if (low_run == K_UP - 1)
-                gear_next = 3'd7;
+                gear_next = gear_held >= 3'd5 ? 3'd7 : gear_held + 3'd2;
         end else if (boosted) begin
             gear_next = boost_from == 3'd7 ? 3'd7 : boost_from + 3'd1;
         end else if (high_run == K_DN - 1 && gear_held != 3'd1) begin
@@ -72,22 +71,9 @@ module cicada_ctrl (
         end
     end
 
-    always_ff @(posedge clk or negedge en) begin
-        if (!en) begin
-            park_count    <= '0;
-            pump          <= 1'b0;
-            gear          <= 3'd7;
-            gear_held     <= 3'd7;
-            ready         <= 1'b0;
-            high_run      <= '0;
-            low_run       <= '0;
-            refresh_timer <= '0;
-            refresh_due   <= 1'b0;
-            refresh_group <= 3'b001;
-            refresh_hold  <= '0;
-            boosted       <= 1'b0;
-            boost_from    <= 3'd7;
-        end else if (!en_sync) begin
+    // en_sync falls with EN and rises on a clock edge, so it serves as the reset of the rest
+    always_ff @(posedge clk or negedge en_sync) begin
+        if (!en_sync) begin
             park_count    <= '0;
             pump          <= 1'b0;
             gear          <= 3'd7;
@@ -114,11 +100,11 @@ module cicada_ctrl (
                 gear      <= gear_next;
                 if (low) begin
                     high_run <= '0;
-                    if (low_run != K_UP)
-                        low_run <= low_run + 1'b1;
+                    low_run  <= low_run == K_UP - 1 ? '0 : low_run + 1'b1;
                     if (low_run == K_UP - 1) begin
-                        boosted    <= 1'b1;
-                        boost_from <= gear_held;
+                        boosted <= 1'b1;
+                        if (!boosted)
+                            boost_from <= gear_held;
                     end
                 end else begin
                     boosted  <= 1'b0;

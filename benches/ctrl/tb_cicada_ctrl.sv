@@ -58,12 +58,13 @@ module tb_cicada_ctrl;
                     m_next = m_held;
                     if (low) begin
                         m_highs = 0;
-                        if (m_lows == k_up - 1) begin
+                        m_lows++;
+                        if (m_lows == k_up) begin
+                            if (!m_boosted) m_boost_from = m_held;
                             m_boosted = 1'b1;
-                            m_boost_from = m_held;
-                            m_next = 7;
+                            m_next = m_held + 2 > 7 ? 7 : m_held + 2;
+                            m_lows = 0;
                         end
-                        if (m_lows < k_up) m_lows++;
                     end else begin
                         m_lows = 0;
                         m_highs++;
@@ -305,11 +306,15 @@ module tb_cicada_ctrl;
         steps(1'b1, k_up - 1);
         check(gear === 3'd4, "K_UP - 1 lows keep the gear");
         step(1'b1);
-        check(gear === 3'd7, "the K_UP-th low boosts the gear to 7");
+        check(gear === 3'd6, "the K_UP-th low boosts the gear by two, to 6");
+        steps(1'b1, k_up - 1);
+        check(gear === 3'd6, "the boost holds for the next K_UP - 1 lows of the run");
+        step(1'b1);
+        check(gear === 3'd7, "the next K_UP-th low of the same run boosts again, up to 7 at most");
         steps(1'b1, 5);
-        check(gear === 3'd7, "the boost holds while the run of lows lasts");
+        check(gear === 3'd7, "gear 7 holds while the run of lows lasts");
         step(1'b0);
-        check(gear === 3'd5, "the first high after the boost leaves the gear one above where the run started");
+        check(gear === 3'd5, "the first high after the boosts leaves the gear one above where the run started");
         steps(1'b0, k_dn - 1);
         check(gear === 3'd4, "that high starts the next run of highs");
         steps(1'b1, k_up - 1);
@@ -355,7 +360,7 @@ module tb_cicada_ctrl;
             gear_before = held;
         end
         check(held === 3'd7 && high_gear == 7, "a long run of lows ends at gear 7 and does not wrap");
-        check(step_size == 1 || step_size == 7 - 1, $sformatf("the gear steps down by one and boosts from 1 to 7 (largest move %0d)", step_size));
+        check(step_size == 2, $sformatf("the gear steps down by one and up by two at most (largest move %0d)", step_size));
         end_scenario();
 
         // first trip at ff_hot, then a discharged electrode
@@ -374,7 +379,8 @@ module tb_cicada_ctrl;
             step(1'b1);
             count++;
         end
-        check(count == k_up, $sformatf("a run of lows boosts gear %0d to 7 at its %0d-th low (took %0d)", expected, k_up, count));
+        check(count == k_up * ((7 - expected + 1) / 2),
+              $sformatf("a run of lows climbs from gear %0d to 7 by two every %0d lows (took %0d)", expected, k_up, count));
         end_scenario();
 
         // re-enable while charged
@@ -437,11 +443,21 @@ module tb_cicada_ctrl;
         settles("tt, 5 uA", 24, 25, 18, 1);
         plant_clear();
         count = 0;
-        for (int cycle = 0; cycle < 60 && gear !== 3'd7; cycle++) begin
+        for (int cycle = 0; cycle < 60 && gear !== 3'd3; cycle++) begin
             plant(1, 24, 25, 18, cycle == 0 ? 0 : -1, 900);
             count++;
         end
-        check(gear === 3'd7 && count <= k_up + 1, $sformatf("a 0.9 V drop reaches gear 7 in %0d cycles, at most K_UP + 1", count));
+        check(gear === 3'd3 && count <= k_up + 1, $sformatf("a 0.9 V drop boosts gear 1 to 3 in %0d cycles, at most K_UP + 1", count));
+        count = 0;
+        while (plant_mv < -200 && count < 100) begin
+            plant(1, 24, 25, 18, -1, 0);
+            count++;
+        end
+        plant_clear();
+        plant(40, 24, 25, 18, -1, 0);
+        check(count <= 16, $sformatf("the plant is back within 200 mV of the threshold %0d cycles later, at most 16", count));
+        // the plant's gear-3 packets are larger than the circuit's, so its overshoot is only printed
+        $display("      overshoot after the electrode: %0d mV", plant_high_mv);
         plant(400, 24, 25, 18, -1, 0);
         plant_clear();
         plant(400, 24, 25, 18, -1, 0);
