@@ -27,7 +27,7 @@ With the old law (up after 3 lows, down after 6 highs) every burst stepped the g
 
 At one fixed gear the swing is the dip during the three lows before the first packet lands (about 2.5 droops below the threshold) plus the packets still in flight after the first high decision, including the larger last packet. For gear 1 at ff_hot that is about -55 mV to +90 mV, and for gear 1 at tt about -60 mV to +20 mV. So the law must never step up on a burst that the gear can finish by itself, and it must step down after a long skip run, which only a gear that is too large produces.
 
-The controller testbench (`make ctrl-test`) closes the loop around a cycle-level plant with the same timing: a packet per unit slice that lands two cycles after it is registered, half of it in the first cycle of a burst, and a bonus per slice in the cycle it parks. Its cases check that the RTL settles to one gear alone for packet sets fitted to the table (tt and ff_hot at 5 uA, ff_hot at no load, and a weak pump like ss_cold), and that a 0.9 V drop reaches gear 7 and settles back. The plant is too coarse to judge ripple, which the closed-loop bench does.
+The controller testbench (`make ctrl-test`) closes the loop around a cycle-level plant with the same timing: a packet per unit slice that lands two cycles after it is registered, half of it in the first cycle of a burst, and a bonus per slice in the cycle it parks. Its cases check that the RTL settles to one gear alone for packet sets fitted to the table (tt and ff_hot at 5 uA, ff_hot at no load, and a weak pump like ss_cold), and that after a 0.9 V drop at tt the gear is boosted from 1 to 3, the plant is back within 200 mV of the threshold within 16 cycles and the loop settles back to gear 1. The plant is too coarse to judge ripple, which the closed-loop bench does.
 
 ## Gear law
 
@@ -35,11 +35,13 @@ The controller testbench (`make ctrl-test`) closes the loop around a cycle-level
 |---|---|---|
 | step down | after K_DN = 8 highs in a row | a skip run after a burst at the right gear stays under 8 at tt |
 | further steps down | every K_DN_NEXT = 4 highs of the same run | the long skip run after start-up leaves gear 7 quickly; with K_DN alone ss_cold was still at gear 4 at 8 us |
-| boost | the K_UP = 16th low in a row sets gear 7 for the rest of the run | longer than any burst of a gear that carries 5 uA (15 lows at tt) |
-| after a boost | the first high sets one gear above the gear the run started from | the gear that was short is not used again |
+| boost | every K_UP = 16th low of a run raises the gear by two, to 7 at most | longer than any burst of a gear that carries 5 uA (15 lows at tt); two gears keep the overshoot at the end of the run inside the 2% band |
+| after a boost | the first high sets one gear above the gear the run started from | the gear that was short is not used next |
 | refresh | every REFRESH = 128 cycles the next first low of a burst runs one parked group alone, groups 1, 2 and 4 in turn, and the two lows after it pump nothing | see below |
 
-Stepping up by one on every low after K_UP (the first try) climbed to gear 7 on any mild deficit. At 10 uA at tt, where gear 1 is just short, it climbed to gear 7 and overshot by 300 mV, and at 5 uA the end of a long gear-1 burst climbed to gear 3 (ripple 172 mV at tt). The boost keeps the full gear for a discharged electrode, where the run of lows is long, and returns to a gear that is only one step larger.
+Stepping up by one on every low after K_UP (the first try) climbed to gear 7 on any mild deficit. At 10 uA at tt, where gear 1 is just short, it climbed to gear 7 and overshot by 300 mV, and at 5 uA the end of a long gear-1 burst climbed to gear 3 (ripple 172 mV at tt). A boost straight to gear 7 (the law before this one) kept the full gear for a discharged electrode and returned to a gear only one step larger, but its last packets overshot by about 370 mV at tt, well outside the 2% band. On the extracted pump gear 1 is short at tt, so a gear-1 run reached 16 lows during start-up and the overshoot of gear 7 moved settle_us to 6.50 us, and at ff_hot the electrode step sat 16 lows at gear 1 and then overshot, which gave 2.31 us of recovery.
+
+The boost now adds two gears on every 16th low of a run, so gear 1 goes to 3 and a run that is still low 16 lows later goes on to 5 and then 7. Counted in packets at ff_hot (about 35 mV a unit slice and 17 mV of droop a cycle on the schematic), gear 3 lifts VOUT by about 90 mV a cycle against about 230 mV for gear 7. The end of a gear-3 run leaves one steady packet and one last packet in flight, about 100 and 150 to 200 mV, so the output ends near the top of the band, while gear 7 leaves about three times that. A discharged 2 pF electrode (0.9 V down) is mostly recovered before the second boost is due. At ss_cold, where the loop runs gear 2 or 3, the first boost already reaches gear 4 or 5.
 
 ## Refresh of parked groups
 
@@ -49,9 +51,9 @@ The bench that starts from parked slices at their lowest level (set by `.ic`) wi
 
 ## Results
 
-Closed-loop bench on the schematic, 5 uA, figures as the bench prints them. Ripple is peak to peak from 8 to 10 us, `ripple_0ua_mv` from 13.5 to 15 us at no load and `ripple_10ua_mv` from 15.5 to 17 us at 10 uA (the project's own figures, not limits).
+Closed-loop bench, 5 uA, figures as the bench prints them unless said otherwise. The runs before "Boost by two gears" are on the schematic, and that section's runs are on the extracted pump (C only) with the other blocks as schematic. Ripple is peak to peak from 8 to 10 us, `ripple_0ua_mv` from 13.5 to 15 us at no load and `ripple_10ua_mv` from 15.5 to 17 us at 10 uA (the project's own figures, not limits).
 
-The law in `rtl/cicada_ctrl.sv` (runs `law3_tt`, `law3_ss_cold`, `law3_ff_hot`):
+The law with the boost straight to gear 7 (runs `law3_tt`, `law3_ss_cold`, `law3_ff_hot`, schematic):
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
@@ -108,3 +110,24 @@ To keep the gear from stepping below the gear that the last burst needed, a skip
 On the merged tree no burst in regulation reaches 8 lows at a gear that can step down, so the rule never acted and every figure matched the run without it. It did not improve ss_cold, so the RTL and its testbench case were taken back out (commit aaf040f and its revert).
 
 Ripple at 10 uA is large at every corner. Gear 1 is just short at 10 uA, so the loop boosts to gear 7 and then works its way down, and one load step does not settle in the 1.5 us window.
+
+### Boost by two gears, on the extracted pump
+
+The committed law (every 16th low of a run adds two gears) was run on the extracted pump at the three corners. The sign-off command (`signoff sim signoff/cicada_lift.toml closedloop --corner tt,ss_cold,ff_hot -j 3`, run `up2_k16` in `/work/runs/h_ctrl`) gave no figure, because every deck ran past the bench's 30-minute limit with 11 to 13 other ngspice jobs on the machine. The same decks were then run by hand with the end cut to 13.05 us (run `up2_k16_13us`), and the figures were computed from the records with the closed-loop bench's own measurement functions. The record ends before the no-load and 10 uA windows, so `ripple_0ua_mv` and `ripple_10ua_mv` were not measured, and the stress figures cover 0 to 13.05 us only (the load steps, the disable and the re-enable are not in them).
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| settle_us | 4.28 (6.50) | 5.25 (4.73) | 3.85 (2.79) | at most 6 |
+| recover_us | 1.66 (1.23) | 1.76 (1.18) | 1.25 (2.31) | at most 2 |
+| ripple_mv | 103.7 (154) | 156.1 (151) | 110.7 (112) | at most 150 |
+| vout_avg_v | 9.979 | 9.985 | 10.000 | 9.7 to 10.3 |
+| power_mw | 0.859 | 1.041 | 0.904 | at most 1.3 at tt |
+| mos_gate_v, to 13 us | 4.32 | 4.15 | 4.44 | at most 5.5 |
+| mim_v, to 13 us | 4.33 | 4.23 | 4.85 | at most 5.0 |
+
+The figures in parentheses are the CI run of the previous law (boost to gear 7) on the extracted pump. Start-up at tt and recovery at ff_hot now meet their rows, and so does ripple at tt.
+
+Read cycle by cycle, the extracted pump runs gear 1 alone from 8 to 10 us at tt and at ff_hot. At ff_hot the electrode drops VOUT to 9.13 V, gear 1 lifts it by about 20 mV a cycle for the 16 lows before the boost, gear 3 then lifts about 70 mV a cycle and the run ends at 10.22 V, just above the band, which it re-enters at 11.25 us. At tt gear 1 lifts only about 10 mV a cycle, so the 16 lows before the boost win little, gear 3 lifts about 47 mV a cycle, and the second boost (to gear 5 at the 32nd low) comes one cycle before the run ends and takes VOUT to 10.18 V. That is why tt recovers later than with gear 7 (1.66 against 1.23 us). A shorter K_UP would help both, and K_UP = 14 still passes the testbench (K_UP = 12 and 13 fail the tt plant case, whose gear-1 bursts are 13 to 15 lows), but it was not run.
+
+At ss_cold the ripple row is still missed. From 8 to 10 us the loop hunts between gears 2, 3 and 4: a skip run after a gear-3 burst reaches 8 highs, gear 2 lifts VOUT by only 2 to 3 mV a cycle, the 16th low boosts to gear 4, and the first high returns to gear 3. The gear-7 law did the same with a larger boost. A step down that is held back after a boost, so that the short gear is not taken again at once, is the next thing to try.
+

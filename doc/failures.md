@@ -118,3 +118,13 @@ We tried to drop the 55 fF latch capacitors and fix the simulator instead. `benc
 | no capacitors, trapezoidal, 0.1 ns | 0 / 0 / 0 | 2.31 / 3.21 / 2.09 ns |
 
 Gear integration alone is not sound at ss_cold. A 0.1 ns step everywhere is sound but would multiply the closed-loop time points many times over, and a step limited only around the CMPCLK edge was not tried. The capacitors stay.
+
+## Boost to gear 7 on the extracted pump
+On the extracted pump (C only) gear 1 is short at tt, so during start-up a gear-1 run reached 16 lows, the boost to gear 7 overshot out of the 2% band and settle_us was 6.50 us against 6.0. At ff_hot the gear sat at 1 for 16 lows after the electrode step and then overshot the same way, which gave 2.31 us of recovery against 2.0 (CI run, extracted pump). The boost now raises the gear by two on every 16th low of a run, so a short gear 1 goes to 3 and the end of the run stays near the band. On the extracted pump that gave 4.28 us of start-up at tt and 1.25 us of recovery at ff_hot (run `up2_k16_13us`, decks run by hand, see "Pulse-skipping loop and gear law", section "Boost by two gears, on the extracted pump").
+
+## Closed-loop bench past its time-out on a loaded machine
+The first run of the new law (`up2_k16`, `signoff sim ... closedloop --corner tt,ss_cold,ff_hot -j 3`) gave no figure at any corner. Each deck was stopped by the bench's own 30-minute limit, with 11 to 13 ngspice jobs of other work on the 8 cores, and the raw files are written only at the end. The decks were then run by hand, cut at 13.05 us so that settle_us, ripple_mv and recover_us are still covered.
+
+## Ripple at ss_cold with the two-gear boost (open)
+With the two-gear boost the extracted pump's ripple at ss_cold is 156.1 mV against 150 (run `up2_k16_13us`, 151 mV with the boost to gear 7 in CI). The loop hunts between gears 2, 3 and 4: a skip run after a gear-3 burst reaches 8 highs, gear 2 lifts VOUT by only 2 to 3 mV a cycle, and the 16th low boosts to gear 4. The step down after a boost should be held back so that the short gear is not taken again at once. That was not tried.
+
