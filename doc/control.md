@@ -127,7 +127,17 @@ The committed law (every 16th low of a run adds two gears) was run on the extrac
 
 The figures in parentheses are the CI run of the previous law (boost to gear 7) on the extracted pump. Start-up at tt and recovery at ff_hot now meet their rows, and so does ripple at tt.
 
-Read cycle by cycle, the extracted pump runs gear 1 alone from 8 to 10 us at tt and at ff_hot. At ff_hot the electrode drops VOUT to 9.13 V, gear 1 lifts it by about 20 mV a cycle for the 16 lows before the boost, gear 3 then lifts about 70 mV a cycle and the run ends at 10.22 V, just above the band, which it re-enters at 11.25 us. At tt gear 1 lifts only about 10 mV a cycle, so the 16 lows before the boost win little, gear 3 lifts about 47 mV a cycle, and the second boost (to gear 5 at the 32nd low) comes one cycle before the run ends and takes VOUT to 10.18 V. That is why tt recovers later than with gear 7 (1.66 against 1.23 us). A shorter K_UP would help both, and K_UP = 14 still passes the testbench (K_UP = 12 and 13 fail the tt plant case, whose gear-1 bursts are 13 to 15 lows), but it was not run.
+Read cycle by cycle, the extracted pump runs gear 1 alone from 8 to 10 us at tt and at ff_hot. At ff_hot the electrode drops VOUT to 9.13 V, gear 1 lifts it by about 20 mV a cycle for the 16 lows before the boost, gear 3 then lifts about 70 mV a cycle and the run ends at 10.22 V, just above the band, which it re-enters at 11.25 us. At tt gear 1 lifts only about 10 mV a cycle, so the 16 lows before the boost win little, gear 3 lifts about 47 mV a cycle, and the second boost (to gear 5 at the 32nd low) comes one cycle before the run ends and takes VOUT to 10.18 V. That is why tt recovers later than with gear 7 (1.66 against 1.23 us). K_UP = 14 still passes the testbench (K_UP = 12 and 13 fail the tt plant case, whose gear-1 bursts are 13 to 15 lows), so it was run the same way (run `up2_k14_13us`, decks to 13.05 us run by hand, extracted pump):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| settle_us | 4.22 | 5.24 | 3.85 |
+| recover_us | 1.53 | 1.89 | 1.35 |
+| ripple_mv | 151.3 | 159.3 | 110.7 |
+| mos_gate_v, to 13 us | 4.31 | 4.16 | 4.44 |
+| mim_v, to 13 us | 4.33 | 4.19 | 4.87 |
+
+It recovers a little sooner at tt, but the ripple at tt and ss_cold rises above 150 mV and ff_hot recovers later, so K_UP stays at 16.
 
 At ss_cold the ripple row is still missed. From 8 to 10 us the loop hunts between gears 2, 3 and 4: a skip run after a gear-3 burst reaches 8 highs, gear 2 lifts VOUT by only 2 to 3 mV a cycle, the 16th low boosts to gear 4, and the first high returns to gear 3. The gear-7 law did the same with a larger boost. A step down that is held back after a boost, so that the short gear is not taken again at once, is the next thing to try.
 

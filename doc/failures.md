@@ -128,3 +128,6 @@ The first run of the new law (`up2_k16`, `signoff sim ... closedloop --corner tt
 ## Ripple at ss_cold with the two-gear boost (open)
 With the two-gear boost the extracted pump's ripple at ss_cold is 156.1 mV against 150 (run `up2_k16_13us`, 151 mV with the boost to gear 7 in CI). The loop hunts between gears 2, 3 and 4: a skip run after a gear-3 burst reaches 8 highs, gear 2 lifts VOUT by only 2 to 3 mV a cycle, and the 16th low boosts to gear 4. The step down after a boost should be held back so that the short gear is not taken again at once. That was not tried.
 
+## Shorter boost count
+K_UP = 14 with the two-gear boost (run `up2_k14_13us`, extracted pump, decks run by hand) raised the ripple to 151.3 mV at tt and 159.3 mV at ss_cold and lengthened recovery at ff_hot to 1.35 us, because more of the normal runs reached the boost. K_UP went back to 16.
+
