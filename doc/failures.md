@@ -123,4 +123,17 @@ Gear integration alone is not sound at ss_cold. A 0.1 ns step everywhere is soun
 The parked bench starts from `.ic` levels, and its drivers, which start at 0 V, lift every phase by about 2 V for a fraction of a nanosecond. In the parked stacking stages that briefly turns on T2A and T2B and pulls VP and VS down by 3 V, and T1 takes about 1 us to bring them back from VD. Setting the phase gates of the clock generator and the drivers' inner nodes to their parked levels removed the step in a 0.1 us scratch run, but the full run at tt had then not finished after 16 CPU minutes, against about 4 minutes without, and we stopped it without finding the cause. The deck keeps the step, leaves the first 20 ns out of the stress figures, and the groups are back within 0.1 V of their set levels at release.
 
 ## Parked-group bench: KLU stops at ss_cold
-Under the KLU solver that the parked configuration sets, the run at ss_cold stopped at 1.94 us, just after the output is released, with "Timestep too small" on node `vtrim2#branch` after 657 s. The same deck and corner with the default solver finished in 177 s (recovery 1.69 us, MIM 4.57 V). The first scratch run of the parked start stopped the same way at ff_hot 28 ns in under KLU, and ran with the default solver. Neither the solver nor the configuration was changed, so the configuration gives no figure at ss_cold and fails there.
+Under the KLU solver that the parked configuration sets, the run at ss_cold stopped at 1.94 us, just after the output is released, with "Timestep too small" on node `vtrim2#branch` after 657 s. The same deck and corner with the default solver finished in 177 s (recovery 1.69 us, MIM 4.57 V). The first scratch run of the parked start stopped the same way at ff_hot 28 ns in under KLU, and ran with the default solver. The parked configuration now runs on the default solver, which takes about three minutes a corner on the schematic.
+
+## Boost to gear 7 on the extracted pump
+On the extracted pump (C only) gear 1 is short at tt, so during start-up a gear-1 run reached 16 lows, the boost to gear 7 overshot out of the 2% band and settle_us was 6.50 us against 6.0. At ff_hot the gear sat at 1 for 16 lows after the electrode step and then overshot the same way, which gave 2.31 us of recovery against 2.0 (CI run, extracted pump). The boost now raises the gear by two on every 16th low of a run, so a short gear 1 goes to 3 and the end of the run stays near the band. On the extracted pump that gave 4.28 us of start-up at tt and 1.25 us of recovery at ff_hot (run `up2_k16_13us`, decks run by hand, see "Pulse-skipping loop and gear law", section "Boost by two gears, on the extracted pump").
+
+## Closed-loop bench past its time-out on a loaded machine
+The first run of the new law (`up2_k16`, `signoff sim ... closedloop --corner tt,ss_cold,ff_hot -j 3`) gave no figure at any corner. Each deck was stopped by the bench's own 30-minute limit, with 11 to 13 ngspice jobs of other work on the 8 cores, and the raw files are written only at the end. The decks were then run by hand, cut at 13.05 us so that settle_us, ripple_mv and recover_us are still covered. The bench runner's own limit has since been removed, so only the sign-off's minutes bound a run.
+
+## Ripple at ss_cold with the two-gear boost (open)
+With the two-gear boost the extracted pump's ripple at ss_cold is 156.1 mV against 150 (run `up2_k16_13us`, 151 mV with the boost to gear 7 in CI). The loop hunts between gears 2, 3 and 4: a skip run after a gear-3 burst reaches 8 highs, gear 2 lifts VOUT by only 2 to 3 mV a cycle, and the 16th low boosts to gear 4. The step down after a boost should be held back so that the short gear is not taken again at once. That was not tried.
+
+## Shorter boost count
+K_UP = 14 with the two-gear boost (run `up2_k14_13us`, extracted pump, decks run by hand) raised the ripple to 151.3 mV at tt and 159.3 mV at ss_cold and lengthened recovery at ff_hot to 1.35 us, because more of the normal runs reached the boost. K_UP went back to 16.
+
