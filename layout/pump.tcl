@@ -356,13 +356,20 @@ foreach {y end} {-1300 87980 -1700 88840 -2100 87120 -2500 71620 -2900 86519} {
 }
 rect metal2 67800 -3500 101200 -3200
 
+# T1 half with nf fingers at x: its substrate ring, and the gate strap dropped to the node line at height line
+proc t1half {name x nf line} {
+    global yr
+    set half [expr {79 * $nf}]
+    device $name pfet_g5v0d10v5 $x $yr w 5 l 0.5 nf $nf guard 1 topc 0 botc 1
+    subring [expr {$x - $half - 329}] [expr {$yr - 862}] [expr {$x + $half + 329}] [expr {$yr + 862}]
+    rect metal1 [expr {$x - $half + 33}] [expr {$yr - 551}] [expr {$x + $half - 33}] [expr {$yr - 505}]
+    rect metal1 [expr {$x - 46}] -300 [expr {$x + 46}] [expr {$yr - 505}]
+    drop $x -300 $line
+}
+
 # T1A: gate on N6, source and n-well on VD, drain on VS1
 set x 71500
-device t1a pfet_g5v0d10v5 $x $yr w 5 l 0.5 nf 4 guard 1 topc 0 botc 1
-subring [expr {$x - 645}] [expr {$yr - 862}] [expr {$x + 645}] [expr {$yr + 862}]
-rect metal1 [expr {$x - 283}] [expr {$yr - 551}] [expr {$x + 283}] [expr {$yr - 505}]
-rect metal1 [expr {$x - 46}] -300 [expr {$x + 46}] [expr {$yr - 505}]
-drop $x -300 -2500
+t1half t1a $x 4 -2500
 rect metal1 [expr {$x - 339}] [expr {$yr + 564}] [expr {$x + 620}] [expr {$yr + 700}]
 foreach k {-316 0 316} {
     rect metal1 [expr {$x + $k - 23}] [expr {$yr + 536}] [expr {$x + $k + 23}] [expr {$yr + 564}]
@@ -377,11 +384,7 @@ rect metal2 71300 [expr {$yr + 6}] 73500 [expr {$yr + 66}]
 
 # T1B: gate on N4, source and n-well on VS1, drain on VP
 set x 74000
-device t1b pfet_g5v0d10v5 $x $yr w 5 l 0.5 nf 2 guard 1 topc 0 botc 1
-subring [expr {$x - 487}] [expr {$yr - 862}] [expr {$x + 487}] [expr {$yr + 862}]
-rect metal1 [expr {$x - 125}] [expr {$yr - 551}] [expr {$x + 125}] [expr {$yr - 505}]
-rect metal1 [expr {$x - 46}] -300 [expr {$x + 46}] [expr {$yr - 505}]
-drop $x -300 -2100
+t1half t1b $x 2 -2100
 rect metal1 73400 [expr {$yr + 564}] [expr {$x + 300}] [expr {$yr + 700}]
 foreach k {-158 158} {
     rect metal1 [expr {$x + $k - 23}] [expr {$yr + 536}] [expr {$x + $k + 23}] [expr {$yr + 564}]
