@@ -97,3 +97,35 @@ The scratch runs simulate one weight-1 slice pair, driven through the project's 
 ## Wells of the NMOS switches
 
 T2A and T2B sit in one isolated p-well on Vref, the low terminal of both in every phase. T3 cannot share it. N3 falls at the start of the non-overlap gap while N2 is still low, so for about 2 ns N3 sits up to 1 V below Vref and T3's junction on N3 would be forward-biased. Inside a p-well over a deep n-well on V_D that junction is the emitter of a vertical NPN (the kit's own npn_05v5 is this structure, with a beta near 40), which would pull charge from V_D into N3 every cycle. With T3's body on Vref the closed loop at ff_hot measures 0.93 V of forward bias on that junction. T3 therefore has a p-well of its own, held at the lower of N3 and Vref by two small cross-gated NMOS (MB1, MB2), the NMOS counterpart of the macro-diode's well switches. The worst forward bias is then 0.69 V at ss_cold, for about 0.25 ns a cycle, where MB1's threshold is highest, and it no longer shows at ff_hot. The node VM between T2A and T2B is still kicked 0.5 V (ff_hot) to 0.7 V (ss_cold) below Vref when both gates fall together, and then floats in the stacking phase. A 0.2 pF capacitor from VM to Vref held it, but VM swings about 2 V each cycle, so the capacitor took its charge from V_D and the added voltage fell from 2.79 to 2.24 V at ss_cold. It was taken out again.
+
+## Split of the capacitor pairs on the extraction
+
+Each node from N2 to N6 has two 36 x 36 um MIMs in series, with the midpoint Mk floating between them. The lower member (A) has its bottom plate on Nk, the upper one (B) on the phase, and both top plates meet on met4 at Mk. Two reverse-biased pd2nw diodes (Mk to Nk and the phase to Mk) only keep Mk inside the pair at start-up. With Ca and Cb the two sides as seen from Mk, Cg the rest to VSS and Q the charge left on Mk, the lower member of a PH1 node holds
+
+V(Mk) - V(PH1) = [Ca (V(Nk) - V(PH1)) - Cg V(PH1) + Q] / (Ca + Cb + Cg)
+
+The extraction of the drawn pump (`signoff extract signoff/pump.toml pump`, slice xs_1) gives for M6:
+
+| part | capacitance |
+|---|---|
+| C6A (M6 to N6), 36 x 36 um at ff (2.23 fF/um2, 0.245 um growth) | 2.93 pF |
+| C6B (M6 to PH1), the same | 2.93 pF |
+| wiring and plate edge, M6 to N6 | 114 fF |
+| wiring and plate edge, M6 to PH1 | 114 fF |
+| M6 to VSS (met4 strap and the clamp diode's n-well) | 10.4 fF |
+| M6 to PH2 and N5 | about 1 fF |
+
+Both top plates are on M6, so the midpoint sees the two bottom plates equally, and the clamp n-well adds only 10 fF to ground. With Q = 0 the pair splits 49.9 : 50.1, and a 9.3 V pair gives 4.64 V on C6B. The other midpoints extract the same to within 1 fF. The capacitances therefore do not explain the 5.43 V of the CI run.
+
+What does is Q. In a copy of the closed-loop deck at ff_hot run by hand to 10 us on the extraction (`/work/runs/h_pump/diag_cl10`), every midpoint of slice 1 gathers charge at a steady rate, in pumping bursts and in parked stretches alike. At M6 it is 817 fC from 4 to 10 us, an average of 136 nA, which moves M6 by 22 mV/us above the capacitive midpoint. M2 and M5 drift upwards, M3 and M4 downwards, at similar rates. Over the same time the pair voltage grows from 8.8 to 9.2 V as VD of the weight-1 slice rises from 8.5 to 9.8 V, so C6B reaches 4.74 V at 10 us against 4.48 V on C6A:
+
+| time (us) | offset of M6 | offset of M3 | VD of slice 1 | largest N6 - PH1 |
+|---|---|---|---|---|
+| 4 | +0.009 V | -0.010 V | 8.73 V | 8.43 V |
+| 6 | +0.057 V | -0.056 V | 9.14 V | 8.81 V |
+| 8 | +0.101 V | -0.103 V | 9.45 V | 9.08 V |
+| 9.5 | +0.131 V | -0.141 V | 9.76 V | 9.21 V |
+
+Nothing on M6 can carry that current. The two clamp diodes are reverse-biased by 4.5 V and pass 8 pA each at ff_hot, most of it the simulator's gmin (operating point of the kit's pd2nw model, `/work/runs/h_pump/diag/leak.sp`). The same extracted pump driven open loop by ideal phases for 4 us (`/work/runs/h_pump/diag/ext.sp`) holds every offset within 35 mV, and the schematic within 42 mV. The drift comes with the closed-loop deck, whose cosimulated controller makes many more time points, and it looks like charge that the transient solution loses on a node with no DC path. A floating midpoint integrates any such error, so over the 21 us of the bench C6B can gain the 0.8 V that the CI run saw.
+
+A design that holds each midpoint close to half the pair does not depend on this. Tying the midpoint by resistors is too costly (50 MOhm a side already takes 90 nA from each node and still leaves a 150 us time constant). A third capacitor on N6, or on N5 and N6, keeps each member near a third of the pair and leaves about 1 V for offsets. It makes the column about 50 um taller, and keeping node 6 at 1.3 pF would need three 44 x 44 um members. This was not drawn or run before the deadline.
