@@ -120,4 +120,4 @@ We tried to drop the 55 fF latch capacitors and fix the simulator instead. `benc
 Gear integration alone is not sound at ss_cold. A 0.1 ns step everywhere is sound but would multiply the closed-loop time points many times over, and a step limited only around the CMPCLK edge was not tried. The capacitors stay.
 
 ## Top Dickson MIM at ff_hot on the extraction (open)
-The CI run on the extracted pump measured 5.43 V on C6B of slice 1 (M6 to PH1) at ff_hot, against 4.64 V on the schematic. The capacitances on the midpoint are balanced to 0.2 %, so the cause is not the drawn midpoint's parasitic. In a hand run of the closed-loop deck at ff_hot to 10 us (`/work/runs/h_pump/diag_cl10`, extraction) every midpoint of slice 1 gathers charge at about 20 mV/us, also while the slice is parked, although its clamp diodes pass only picoamperes. The same pump driven open loop holds the midpoints within 35 mV. Doc/stage_count.md ("Split of the capacitor pairs on the extraction") gives the figures. No design change was made; the proposed fix is a third capacitor in series on the top node, which was not drawn or run before the deadline. The CI-equivalent run of the baseline at ff_hot (`/work/runs/h_pump/base_ff`) was stopped by the bench's 30-minute limit on a loaded machine and gave no figures.
+The CI run on the extracted pump measured 5.43 V on C6B of slice 1 (M6 to PH1) at ff_hot, against 4.64 V on the schematic. The capacitances on the midpoint are balanced to 0.2 %, so the cause is not the drawn midpoint's parasitic. In a hand run of the closed-loop deck at ff_hot to 10 us (`/work/runs/h_pump/diag_cl10`, extraction) every midpoint of slice 1 gathers charge at about 20 mV/us, also while the slice is parked, although its clamp diodes pass only picoamperes. The same pump driven open loop holds the midpoints within 35 mV, and a tighter reltol (2e-4) does not stop the drift, so its source is still open. Doc/stage_count.md ("Split of the capacitor pairs on the extraction") gives the figures. No design change was made; the proposed fix is a third capacitor in series on the top node, which was not drawn or run before the deadline. The CI-equivalent run of the baseline at ff_hot (`/work/runs/h_pump/base_ff`) was stopped by the bench's 30-minute limit on a loaded machine and gave no figures.

@@ -126,6 +126,6 @@ What does is Q. In a copy of the closed-loop deck at ff_hot run by hand to 10 us
 | 8 | +0.101 V | -0.103 V | 9.45 V | 9.08 V |
 | 9.5 | +0.131 V | -0.141 V | 9.76 V | 9.21 V |
 
-Nothing on M6 can carry that current. The two clamp diodes are reverse-biased by 4.5 V and pass 8 pA each at ff_hot, most of it the simulator's gmin (operating point of the kit's pd2nw model, `/work/runs/h_pump/diag/leak.sp`). The same extracted pump driven open loop by ideal phases for 4 us (`/work/runs/h_pump/diag/ext.sp`) holds every offset within 35 mV, and the schematic within 42 mV. The drift comes with the closed-loop deck, whose cosimulated controller makes many more time points, and it looks like charge that the transient solution loses on a node with no DC path. A floating midpoint integrates any such error. The whole deck run by hand on this branch (`/work/runs/h_pump/diag_cl`, extraction, ff_hot, 21 us) ends with M6 0.30 V above the capacitive midpoint and M3 0.35 V below it, and its largest MIM voltage is 5.06 V on C6B at 18.7 us, where the pair holds 9.58 V and VD of slice 1 is 10.7 V. Half of that pair is 4.79 V, so the rise of VD in the gear-1 bursts takes most of the margin and the drift takes the rest. The CI run reported 5.43 V for the same device. A drift that the solution makes, and not the circuit, can well differ that much between two runs of one deck with other solver settings.
+Nothing on M6 can carry that current. The two clamp diodes are reverse-biased by 4.5 V and pass 8 pA each at ff_hot, most of it the simulator's gmin (operating point of the kit's pd2nw model, `/work/runs/h_pump/diag/leak.sp`). The same extracted pump driven open loop by ideal phases for 4 us (`/work/runs/h_pump/diag/ext.sp`) holds every offset within 35 mV, and the schematic within 42 mV. The drift comes only with the closed-loop deck. A copy of that deck with reltol 2e-4 in place of 1e-3, run to 5 us (`/work/runs/h_pump/diag_rt`), drifts at much the same rate (M4 -0.045 V against -0.049 V at 4 us), so a loose Newton tolerance is not the cause. Where the charge comes from is still open. A floating midpoint integrates any such error. The whole deck run by hand on this branch (`/work/runs/h_pump/diag_cl`, extraction, ff_hot, 21 us) ends with M6 0.30 V above the capacitive midpoint and M3 0.35 V below it, and its largest MIM voltage is 5.06 V on C6B at 18.7 us, where the pair holds 9.58 V and VD of slice 1 is 10.7 V. Half of that pair is 4.79 V, so the rise of VD in the gear-1 bursts takes most of the margin and the drift takes the rest. The CI run reported 5.43 V for the same device. The two runs differ in solver settings, and the drift need not be the same in both.
 
 A design that holds each midpoint close to half the pair does not depend on this. Tying the midpoint by resistors is too costly (50 MOhm a side already takes 90 nA from each node and still leaves a 150 us time constant). A third capacitor on N6, or on N5 and N6, keeps each member near a third of the pair and leaves about 1 V for offsets. It makes the column about 50 um taller, and keeping node 6 at 1.3 pF would need three 44 x 44 um members. This was not drawn or run before the deadline.
