@@ -137,3 +137,5 @@ With the two-gear boost the extracted pump's ripple at ss_cold is 156.1 mV again
 ## Shorter boost count
 K_UP = 14 with the two-gear boost (run `up2_k14_13us`, extracted pump, decks run by hand) raised the ripple to 151.3 mV at tt and 159.3 mV at ss_cold and lengthened recovery at ff_hot to 1.35 us, because more of the normal runs reached the boost. K_UP went back to 16.
 
+## Top Dickson MIM at ff_hot on the extraction (open)
+The CI run on the extracted pump measured 5.43 V on C6B of slice 1 (M6 to PH1) at ff_hot, against 4.64 V on the schematic. The capacitances on the midpoint are balanced to 0.2 %, so the cause is not the drawn midpoint's parasitic. In a hand run of the closed-loop deck at ff_hot to 10 us (`/work/runs/h_pump/diag_cl10`, extraction) every midpoint of slice 1 gathers charge at about 20 mV/us, also while the slice is parked, although its clamp diodes pass only picoamperes. The same pump driven open loop holds the midpoints within 35 mV, and a tighter reltol (2e-4) does not stop the drift, so its source is still open. Doc/stage_count.md ("Split of the capacitor pairs on the extraction") gives the figures. No design change was made; the proposed fix is a third capacitor in series on the top node, which was not drawn or run before the deadline. The CI-equivalent run of the baseline at ff_hot (`/work/runs/h_pump/base_ff`) was stopped by the bench's 30-minute limit on a loaded machine and gave no figures.
