@@ -139,3 +139,6 @@ K_UP = 14 with the two-gear boost (run `up2_k14_13us`, extracted pump, decks run
 
 ## Top Dickson MIM at ff_hot on the extraction (open)
 The CI run on the extracted pump measured 5.43 V on C6B of slice 1 (M6 to PH1) at ff_hot, against 4.64 V on the schematic. The capacitances on the midpoint are balanced to 0.2 %, so the cause is not the drawn midpoint's parasitic. In a hand run of the closed-loop deck at ff_hot to 10 us (`/work/runs/h_pump/diag_cl10`, extraction) every midpoint of slice 1 gathers charge at about 20 mV/us, also while the slice is parked, although its clamp diodes pass only picoamperes. The same pump driven open loop holds the midpoints within 35 mV, and a tighter reltol (2e-4) does not stop the drift, so its source is still open. Doc/stage_count.md ("Split of the capacitor pairs on the extraction") gives the figures. No design change was made; the proposed fix is a third capacitor in series on the top node, which was not drawn or run before the deadline. The CI-equivalent run of the baseline at ff_hot (`/work/runs/h_pump/base_ff`) was stopped by the bench's 30-minute limit on a loaded machine and gave no figures.
+
+## Schematic closed loop at ff_hot stops at a model check
+With the schematic pump (`signoff sim signoff/cicada_lift.toml closedloop --corner ff_hot --schematic`) ngspice stops at its device model parameter check, with Pclm = -0.785 on `xs_4d.xstack.xmt2b`, so the new gear law has no schematic figure at ff_hot. The extracted pump, where T2B is split into its drawn fingers, runs at the same corner. The cause in the kit's binned model for that width was not looked into, and the crossings and other `--schematic` runs at ff corners may meet it too.
