@@ -194,6 +194,13 @@ save v(vout)
 run
 rusage time
 
+* an aborted run leaves its measures at zero, so it must end at the full length
+let end_us = 1e6 * time[length(time) - 1]
+if end_us < 4.999
+  echo "error: the run stopped at $&end_us us"
+  quit 1
+end
+
 * cycle average over whole clock periods, 40 of them
 let vout_avg_v = -1
 let vout_low = -1
