@@ -206,5 +206,57 @@ scratch runs at ss_cold and ff_hot that chose the stage came before this review.
    * - D4
      - Parked slices hold VS, VD and Ce only by leakage while VOUT sits at 10 V (the case S1).
      - blocks stress_gate over seconds
-     - Parked groups are refreshed every 128 cycles, one group alone at the start of a burst (``doc/control.md``). A parked weight-4 slice's VS falls by 44 mV/us at ff_hot, so each group is refreshed before it falls by 0.9 V. The run that starts from parked slices at their lowest level is not built.
-     - ``make ctrl-test`` refresh cases, passed; the parked-start run is pending (``refresh``)
+     - Parked groups are refreshed every 128 cycles, one group alone at the start of a burst (``doc/control.md``). A parked weight-4 slice's VS falls by 44 mV/us at ff_hot, so each group is refreshed before it falls by 0.9 V. The run that starts from parked groups at their lowest level after 19.6 us (``benches/parked.sp``, ``signoff/parked.toml``) recovers from the electrode in 1.85, 1.69 and 1.91 us at tt, ss_cold and ff_hot, with at most 4.57 V on a MIM and 4.57 V on a gate.
+     - ``make ctrl-test`` refresh cases, passed; ``signoff run signoff/parked.toml`` in CI, schematic pump, passed
+
+Review of the runs on the extracted pump
+----------------------------------------
+
+The CI runs of the drawn pump showed the faults below. Each figure names its run in ``doc/runs.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Finding
+     - Risk
+     - Fix
+     - Run
+   * - E1
+     - Gear 1 is short at tt on the extraction, so a start-up run reached 16 lows and the boost to
+       gear 7 overshot out of the 2% band (6.50 us), and at ff_hot the electrode took 2.31 us.
+     - startup, electrode
+     - Every 16th low of a run raises the gear by two (``doc/control.md``).
+     - CI closed loop, extracted: start-up 3.71, 4.68, 2.82 us and recovery 0.98, 1.73, 1.50 us at
+       tt, ss_cold, ff_hot, met; ripple 106, 142, 128 mV, met
+   * - E2
+     - The open-loop added voltage on the extraction is 1.49 V at ss_cold and still falling, against
+       3.94 V on the schematic. The extracted chain gains less a stage and VP and VS swing less.
+     - stack_add
+     - Not found yet. Pending (``stack_add`` in both configurations).
+     - CI open loop, extracted, and a 6 us comparison run in ``doc/runs.md``
+   * - E3
+     - The top Dickson pair's floating midpoint gathers charge in the closed loop at ff_hot, and
+       one half reaches 5.10 V.
+     - stress_mim
+     - A third series capacitor on the top node is planned, not drawn. Pending.
+     - CI closed loop, extracted, and hand runs in ``doc/stage_count.md``
+   * - E4
+     - The symmetric slices' inner nets had no schematic names on the extraction, so no deck could
+       start them near their levels, and the accuracy bench ran from a cold start.
+     - CI time
+     - Probe labels on 28 inner nets of every slice in the pump's top cell. The accuracy deck runs
+       on the extraction.
+     - CI accuracy, 23 of 24 samples met; one sample stopped under KLU, pending
+   * - E5
+     - The bench runner stopped ngspice after 30 minutes of wall time, which failed sound runs on a
+       loaded machine.
+     - false failures
+     - The limit is gone; the sign-off's minutes bound each bench.
+     - CI closed loop, 31 to 35 minutes a corner, finished
+   * - E6
+     - CI takes about 400 CPU-minutes and an hour on 8 cores.
+     - CI over its limit on a smaller machine
+     - KLU (1.5 times faster), shorter open-loop decks and the accuracy deck on the extraction.
+       Still over, pending (``ci_time``).
+     - this CI run, ``doc/runs.md``

@@ -34,22 +34,23 @@ The pump is seven identical unit slices grouped by weight 1, 2 and 4, each with 
 
 ## Results
 
-This version simulates the extracted pump in every bench, with the comparator, divider, clock generator and regulator as schematic. Its CI run (`.ci/run` on a clean clone) had not finished when this was written: the open-loop decks on the extracted pump were still running after an hour. The figures that its benches had printed by then are:
+This version simulates the extracted pump in every bench of `signoff/cicada_lift.toml`, with the comparator, divider, clock generator and regulator as schematic. The figures below are from its CI run (`.ci/run` on a clean clone, about 400 CPU-minutes and 70 minutes on 8 cores, `doc/runs.md`).
 
 | figure | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|
-| cycle-averaged output, nominal (V) | 9.992 | 9.995 | 10.002 | 9.7 to 10.3 | met |
-| cycle-averaged output, 8 mismatch samples a corner (V) | 9.945 to 10.019 | 9.946 to 10.017 | 9.967 to 10.032 | 9.7 to 10.3 | met |
-| ripple (mV) | 154 | 151 | 112 | at most 150 | missed at tt and ss_cold |
-| start-up to 2% (us) | 6.50 | 4.73 | 2.79 | at most 6 | missed at tt |
-| electrode recovery (us) | 1.23 | 1.18 | 2.31 | at most 2 | missed at ff_hot |
-| supply power (mW) | 0.93 | 1.06 | 0.91 | at most 1.3 | met |
-| largest gate voltage of any MOS (V) | 4.32 | 4.14 | 4.50 | at most 5.5 | met |
-| largest voltage across any MIM (V) | 4.65 | 4.57 | 5.43 | at most 5.0 | missed at ff_hot |
+| cycle-averaged output, nominal (V) | 9.981 | 10.004 | 10.003 | 9.7 to 10.3 | met |
+| cycle-averaged output, 8 mismatch samples a corner (V) | 9.953 to 10.038 | 9.863 to 9.933 | 9.962 to 10.020, sample 6 stopped | 9.7 to 10.3 | one sample without a figure |
+| ripple (mV) | 106 | 142 | 128 | at most 150 | met |
+| start-up to 2% (us) | 3.71 | 4.68 | 2.82 | at most 6 | met |
+| electrode recovery (us) | 0.98 | 1.73 | 1.50 | at most 2 | met |
+| supply power (mW) | 0.90 | 0.96 | 0.88 | at most 1.3 at tt | met |
+| largest gate voltage of any MOS (V) | 4.32 | 4.16 | 4.84 | at most 5.5 | met |
+| largest voltage across any MIM (V) | 4.41 | 4.39 | 5.10 | at most 5.0 | missed at ff_hot |
+| added voltage of the stacking stage, open loop (V) | | 1.49 and still falling | | at least 2.2 | no settled figure |
 | drvreg phase margin, worst load (deg) | 55.9 at worst | | | at least 45 | met |
 | trim code found at tt | 4, equal to the held code | | | | met |
 
-`signoff/pump.toml` passed DRC, LVS and extraction in the same run; its open-loop figure on the extraction was not printed yet. On the schematic the stacking stage adds 2.79 V at ss_cold (open-loop bench, settled to 10 mV/us). Every row that is not met is in `signoff/pending` with its best figure. The table below is the `spec/table.md` of the previous version's `signoff run`, on the schematic with the first stacking stage, kept for comparison.
+On the schematic the stacking stage adds 3.94 V at ss_cold in the same open-loop deck; on the extraction the chain and the stage both give less, for a reason not found yet (`doc/runs.md`). The parked-slice run (`signoff/parked.toml`, schematic pump) meets its rows at every corner. Every row that is not met is in `signoff/pending` with its best figure. The table below is the `spec/table.md` of an earlier version's `signoff run`, on the schematic with the first stacking stage, kept for comparison.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -82,3 +82,46 @@ Since the pump is drawn, every bench of `signoff/cicada_lift.toml` simulates the
 | openloop | ss_cold | over 50 min, stopped before it finished | `signoff sim ... openloop --corner ss_cold` |
 
 The pump simulates about twice as slowly extracted as on the schematic. With 24 accuracy samples from a cold start, the sign-off needs about 500 CPU-minutes, far above the 150 that a 2-core machine could finish inside CI's 120 minutes. The accuracy deck that starts near regulation (about 1.5 minutes a sample on the schematic) cannot be used on the extraction yet, because its `.ic` lines name the pump's inner nets by their schematic paths and the extracted netlist keeps those names only for the one weight-1 slice. Both are listed in `signoff/pending` (`accuracy_deck`, `ci_time`).
+
+## CI run of this version
+
+`.ci/run` on a clean clone with an empty HOME, on the 8-core machine with nothing else running, signed off the three configurations side by side. CPU time is ngspice's "Total analysis time" from each run's log, except for the open-loop decks, which print none and are given as wall time. The whole circuit on the extracted pump now uses the KLU solver.
+
+| configuration | bench | runs | CPU time a run | in all |
+|---|---|---|---|---|
+| cicada_lift | closedloop | tt, ss_cold, ff_hot | 31.7, 31.4, 35.4 min | 98.5 min |
+| cicada_lift | closedloop at 10 uA | tt | 11.3 min | |
+| cicada_lift | accuracy | 8 samples at each of three corners | 5.8 to 12.2 min (3.1 min for the run that stopped) | 184.2 min |
+| cicada_lift | trim | tt | 19.4 min | |
+| cicada_lift | openloop | ss_cold | about 27 min wall | |
+| pump | openloop | ss_cold | 27 min wall (1615 s for the spec check) | |
+| parked | parked | tt, ss_cold, ff_hot (schematic pump, default solver) | 4.5, 4.3, 4.7 min | 13.4 min |
+
+That is about 400 CPU-minutes and an hour of wall time, against the 150 CPU-minutes and 30 minutes that CI should take. The accuracy samples are most of it. Each simulates 5 us of the whole circuit with the extracted pump, whose every finger is a device of its own (784 MOS against about 260 instances on the schematic), and a Newton iteration costs about 6.5 times the schematic's.
+
+### Probe labels and the accuracy deck
+
+The accuracy deck now runs on the extraction. The six slices of weight 2 and 4 are interchangeable, so the extraction could only name the inner nets of the weight-1 slice. `layout/pump.tcl` now puts a label on each of 28 inner nets of every other slice, on a small patch inside the net's own metal in the pump's top cell, named as the schematic names it. We checked the labels against the extraction of slice 1: every device on a labelled net has the same kind, size and neighbours as its twin in slice 1, in all six slices (a scratch script, not kept), and DRC and LVS still pass. The deck writes out the top level so that the sign-off sees the pump instance and maps `xpump.xs_4a.n3` to the extracted name.
+
+In this run 23 of the 24 samples met the row (9.863 to 10.038 V). Sample 6 at ff_hot stopped at 2.85 us under KLU with "timestep too small" at a pd2nw clamp diode. The same deck of that sample, run by hand with the default solver, gave 9.998 V. At ss_cold the deck's window still held about 400 mV of ripple in every sample, against 142 mV in the closed-loop bench, so the loop had not settled there by 3 us and those eight figures (9.863 to 9.933 V) read low.
+
+### Open-loop decks
+
+Into 20 pF the added voltage settled with a time constant of about 9 us at ss_cold and the deck ran 30 us. The output capacitors of the open-loop decks are now 5 pF on the loaded output and 1 pF on the unloaded one, since they only filter the ripple of an open-loop level. On the schematic at ss_cold that gives 3.94 V added at 20 us against 3.96 V at 29.5 us into 20 pF (scratch runs of `benches/pump_openloop.sp`, not kept), and the deck now ends at 16 us.
+
+On the extraction the same deck gives no figure. At 16 us VOUT is 12.07 V and VD 10.58 V, so 1.49 V is added, and the difference still falls by 47 mV/us (both configurations, this run). A 6 us run of both pumps, extracted and schematic, read slice 4a's nodes from 5 to 6 us:
+
+| node | schematic | extraction |
+|---|---|---|
+| VD, 5 uA on VD (V) | 11.37 | 10.03 |
+| N2, low to high (V) | 3.51 to 6.48 | 3.50 to 6.21 |
+| N6, low to high (V) | 9.16 to 12.49 | 8.15 to 11.30 |
+| VP, low to high (V) | 4.77 to 11.46 | 4.85 to 9.91 |
+| VS, low to high (V) | 9.45 to 16.12 | 8.49 to 13.35 |
+| VOUT with no load (V) | 15.91 | 12.95 |
+
+The extracted chain gains about 1.23 V a stage against 1.46 V, and VP and VS swing about 1.6 V less. The parasitic capacitances on the slice's nodes are a few percent of the pump capacitors (about 50 fF to the substrate against 1.3 pF), which does not account for this, and the cause was not found in this version.
+
+### Our own extraction
+
+The sign-off accepts a project extraction (`extracted = "path"`) if it matches the schematic. A Magic extraction of the pump with parallel fingers merged (`ext2spice merge aggressive`, 294 MOS) passed that check and cost 3.8 times less time a Newton iteration, but on the open-loop deck it took 17,158 iterations for 0.3 us against 2,352 with the sign-off's extraction. Our extraction without merging was as slow, so merging was not the cause, and we did not find what differs. It was not kept.
