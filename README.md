@@ -34,7 +34,7 @@ The pump is seven identical unit slices grouped by weight 1, 2 and 4, each with 
 
 ## Results
 
-This version simulates the extracted pump in every bench of `signoff/cicada_lift.toml`, with the comparator, divider, clock generator and regulator as schematic. The figures below are from its CI run (`.ci/run` on a clean clone, about 400 CPU-minutes and 70 minutes on 8 cores, `doc/runs.md`).
+This version simulates the extracted pump in every bench of `signoff/cicada_lift.toml`, with the comparator, divider, clock generator and regulator as schematic. The figures below are from its CI run (`.ci/run` on a clean clone, over 400 CPU-minutes and over 90 minutes on 8 cores, `doc/runs.md`).
 
 | figure | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|
@@ -110,7 +110,7 @@ CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration in
 | `spice/` | hand-written levels above them: `cicada_lift.spice` (top), `pump.spice`, `slice.spice`, `ctrl_cosim.spice`, wire-load estimates |
 | `rtl/` | controller RTL |
 | `layout/` | the Magic script that draws the pump (`pump.tcl`) and the plot of its layout |
-| `benches/` | plain ngspice decks (`openloop.sp`, `drvreg.sp`, `accuracy.sp`, `comparator.sp`), the crossing corners (`crossings.toml`) and the controller testbench |
+| `benches/` | plain ngspice decks (`pump_openloop.sp`, `drvreg.sp`, `accuracy.sp`, `parked.sp`, `comparator.sp`), the crossing corners (`crossings.toml`) and the controller testbench |
 | `cicada_lift/` | Python measurements and the command benches (`closedloop`, `trim`) |
 | `tests/` | unit tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations of the whole circuit (`cicada_lift.toml`) and of the drawn pump (`pump.toml`), their locked limits and the pending list |
