@@ -189,7 +189,7 @@ xwire_vout vout 0 wire_output
 .tran 0.2n 5u 0 2n uic
 .control
 set num_threads=1
-set xtrtol=15
+set xtrtol=7
 save v(vout)
 run
 rusage time

@@ -190,7 +190,7 @@ xdut vdd 0 clk en vref trim0 trim1 trim2 vout vd ready cicada_lift
 .tran 0.2n 6.4u 0 2n uic
 .control
 set num_threads=1
-set xtrtol=15
+set xtrtol=7
 save v(vout) v(xdut.gear0) v(xdut.gear1) v(xdut.gear2) v(xdut.pump) v(vd) v(vdd) v(xdut.xpump.ph1_2a)
 save v(xdut.xpump.ph1_4a) v(xdut.xpump.vd_2) v(xdut.xpump.xs_2a.n2) v(xdut.xpump.xs_2a.n3)
 save v(xdut.xpump.xs_2a.n4) v(xdut.xpump.xs_2a.n5) v(xdut.xpump.xs_2a.n6) v(xdut.xpump.xs_2a.vp)

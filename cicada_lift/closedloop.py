@@ -78,7 +78,7 @@ def deck(context, title, stimulus, end, saved):
         ".control",
         "save time v(vout) v(en) v(ready) i(vsupply) " + " ".join(f"v({node})" for node in CONTROL + saved),
         "* d_cosim would cut trtol to 1 and triple the time points",
-        "set xtrtol=15",
+        "set xtrtol=7",
         "run",
         "rusage time",
         f"write {title}.raw",
