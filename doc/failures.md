@@ -142,3 +142,7 @@ The CI run on the extracted pump measured 5.43 V on C6B of slice 1 (M6 to PH1) a
 
 ## Schematic closed loop at ff_hot stops at a model check
 With the schematic pump (`signoff sim signoff/cicada_lift.toml closedloop --corner ff_hot --schematic`) ngspice stops at its device model parameter check, with Pclm = -0.785 on `xs_4d.xstack.xmt2b`, so the new gear law has no schematic figure at ff_hot. The extracted pump, where T2B is split into its drawn fingers, runs at the same corner. The cause in the kit's binned model for that width was not looked into, and the crossings and other `--schematic` runs at ff corners may meet it too.
+
+## Looser truncation tolerance and the comparator latch
+To cut CI time we tried trtol = 15 (set through xtrtol in the decks with the controller's d_cosim) with abstol = 1e-10 and vntol = 1e-5. On the drawn pump's open-loop deck at ss_cold it moved the levels by 8 mV at most and saved a fifth of the time, and on the accuracy deck it needed a third to a quarter of the time. The comparator bench (`benches/comparator.sp`, 2 mV overdrive, run by hand from `signoff sim benches/crossings.toml comparator`) then got 8 of 8 decisions wrong at ss_cold and ff_hot, and 2 and 5 wrong at ff_hot with trtol = 9 and 11. With trtol at 7 and only the absolute tolerances loosened, every decision was right and the decision time moved by under 0.04 ns (8.25 against 8.22 ns at ss_cold). trtol stays at 7, and the absolute tolerances are kept.
+
