@@ -80,6 +80,7 @@ run
 rusage time
 
 * an aborted run leaves its measures at zero, so it must end at the full length
+let end_us = 0
 let end_us = 1e6 * time[length(time) - 1]
 if end_us < 4.999
   echo "error: the run stopped at $&end_us us"

@@ -42,6 +42,15 @@ iload_b vd_b 0 5u
 .control
 set num_threads=1
 run
+
+* an aborted run leaves its measures at zero, so it must end at the full length
+let end_us = 0
+let end_us = 1e6 * time[length(time) - 1]
+if end_us < 15.999
+  echo "error: the run stopped at $&end_us us"
+  quit 1
+end
+
 meas tran vout_v avg v(vout_a) from=14u to=16u
 meas tran vd_v avg v(vd_b) from=14u to=16u
 meas tran vout_earlier_v avg v(vout_a) from=12u to=14u
@@ -59,5 +68,6 @@ if abs(drift_mv) > 20
 else
   echo "stack_add_v = $&added_v"
 end
+quit 0
 .endc
 .end

@@ -146,3 +146,6 @@ With the schematic pump (`signoff sim signoff/cicada_lift.toml closedloop --corn
 ## Looser truncation tolerance and the comparator latch
 To cut CI time we tried trtol = 15 (set through xtrtol in the decks with the controller's d_cosim) with abstol = 1e-10 and vntol = 1e-5. On the drawn pump's open-loop deck at ss_cold it moved the levels by 8 mV at most and saved a fifth of the time, and on the accuracy deck it needed a third to a quarter of the time. The comparator bench (`benches/comparator.sp`, 2 mV overdrive, run by hand from `signoff sim benches/crossings.toml comparator`) then got 8 of 8 decisions wrong at ss_cold and ff_hot, and 2 and 5 wrong at ff_hot with trtol = 9 and 11. With trtol at 7 and only the absolute tolerances loosened, every decision was right and the decision time moved by under 0.04 ns (8.25 against 8.22 ns at ss_cold). trtol stays at 7, and the absolute tolerances are kept.
 
+
+## Open-loop deck printed a figure from an aborted run
+In the crossing runs, whose `--samples 2` also ran the open-loop deck with mismatch, ngspice under KLU stopped at 61 ns on every sample at ff_hot_rc_low and ff_low_supply_hot ("timestep too small" at a pd2nw clamp diode of `xs_1`). The deck's measures were then zero, their drift was zero too, and it printed stack_add_v = 0. The row failed anyway, but on a figure that no circuit made. The deck now ends with an error unless the run reached 16 us, as the accuracy deck does, and both decks set the end time to zero first, because a run that stopped before its first time point leaves no time vector.
