@@ -148,4 +148,4 @@ To cut CI time we tried trtol = 15 (set through xtrtol in the decks with the con
 
 
 ## Open-loop deck printed a figure from an aborted run
-In the crossing runs, whose `--samples 2` also ran the open-loop deck with mismatch, ngspice under KLU stopped at 61 ns on every sample at ff_hot_rc_low and ff_low_supply_hot ("timestep too small" at a pd2nw clamp diode of `xs_1`). The deck's measures were then zero, their drift was zero too, and it printed stack_add_v = 0. The row failed anyway, but on a figure that no circuit made. The deck now ends with an error unless the run reached 16 us, as the accuracy deck does, and both decks set the end time to zero first, because a run that stopped before its first time point leaves no time vector.
+In the crossing runs, whose `--samples 2` also ran the open-loop deck with mismatch, ngspice under KLU stopped within the first 0.6 us on every sample at all four corners ("timestep too small" at a pd2nw clamp diode of a Dickson midpoint, mostly in `xs_1`), while the nominal runs finished. The deck's measures were then zero, their drift was zero too, and it printed stack_add_v = 0. The row failed anyway, but on a figure that no circuit made. The deck now ends with an error unless the run reached 16 us, as the accuracy deck does, and both decks set the end time to zero first, because a run that stopped before its first time point leaves no time vector.
