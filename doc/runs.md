@@ -54,20 +54,19 @@ The closed-loop, trim and open-loop benches were not run on this branch, so thei
 | ss_cold_rc_high | ss | 3.0 V | 0 C | high |
 | ff_hot_rc_low | ff | 3.6 V | 85 C | low |
 
-`make crossings` was run once as `signoff sim benches/crossings.toml drvreg comparator openloop accuracy -j 2 --samples 2` at these corners. The accuracy runs finished. The two open-loop runs at ss_high_supply_cold and ff_low_supply_hot had not finished after 17 minutes and were stopped to meet the deadline, with the other two open-loop corners never started, so the pump has no crossing figure. drvreg and the comparator were then run alone at the same corners.
+`make crossings` (`signoff sim benches/crossings.toml drvreg comparator openloop accuracy -j 2 --samples 2 --schematic` at the four corners) ran to the end on this version, on the schematic, while other work shared the machine. With `--samples 2` the sign-off runs every bench listed at the nominal corner and with two mismatch samples, so drvreg and the open-loop deck ran three times a corner.
 
 | bench | figure | ss_high_supply_cold | ff_low_supply_hot | ss_cold_rc_high | ff_hot_rc_low |
 |---|---|---|---|---|---|
-| accuracy, sample 1 | vout_avg_v, V | 9.998 | 9.988 | 10.014 | 9.989 |
-| accuracy, sample 2 | vout_avg_v, V | 10.017 | 10.023 | 10.048 | 10.045 |
-| accuracy, samples 1 and 2 | ripple_mv | 221, 165 | 188, 200 | 225, 227 | 228, 221 |
-| accuracy | CPU time a run | 95 s | 88 to 89 s | 84 to 87 s | 94 to 99 s |
-| drvreg | phase_margin_deg | 53.0 | 63.3 | 58.2 | 62.7 |
-| comparator | wrong decisions of 8 | 0 | 0 | 0 | 0 |
-| comparator | decision_ns at 2 mV | 4.94 | 6.84 | 8.26 | 4.58 |
-| openloop | stack_add_v | stopped | stopped | not run | not run |
+| accuracy, samples 1 and 2 | vout_avg_v, V | 10.026, 9.953 | 10.041, 9.964 | 10.048, 9.988 | 10.045, 9.962 |
+| accuracy, samples 1 and 2 | ripple_mv | 123, 119 | 119, 125 | 205, 214 | 128, 128 |
+| drvreg, nominal and both samples | phase_margin_deg | 52.9 to 53.0 | 63.3 to 63.5 | 58.2 to 58.3 | 62.7 to 62.8 |
+| comparator, samples 1 and 2 | wrong decisions of 8 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| comparator, samples 1 and 2 | decision_ns at 2 mV | 4.47, 4.82 | 6.59, 6.68 | 9.32, 8.58 | 4.59, 5.14 |
+| openloop, nominal | stack_add_v, V | 4.40 (drift 18.7 mV/us) | none, 5.29 V and still rising 35.6 mV/us | none, 4.22 V and still rising 22.7 mV/us | 5.43 (drift 11.9 mV/us) |
+| openloop, samples 1 and 2 | stack_add_v | stopped | stopped | stopped | stopped |
 
-Every block that finished works at every crossing corner and meets its rows (accuracy 9.7 to 10.3 V, phase margin at least 45 degrees). The ripple printed by the accuracy deck is above 150 mV here too, as at tt and ss_cold.
+Every accuracy sample, phase margin and comparator decision meets its row at every crossing corner. On the schematic the stacking stage adds 4.2 to 5.4 V at the crossings, far above the 2.2 V row, but at ff_low_supply_hot and ss_cold_rc_high it was still rising when the 16 us deck ended, so the deck printed no figure there. Every mismatch sample of the open-loop deck stopped within its first 0.6 us under KLU with "timestep too small" at a pd2nw clamp diode of a Dickson midpoint (doc/failures.md), and the deck then printed zeros, which it no longer does. The open-loop row is judged only at ss_cold and without mismatch, so CI does not meet this, but the accuracy deck does (one sample at ff_hot stopped the same way in an earlier CI run). The ripple printed by the accuracy deck is above 150 mV at ss_cold_rc_high, as at ss_cold. The waveforms of these crossing runs were not saved, so the cause there was not read; at ss_cold on the extraction a copy of the deck that saved them showed the window still holding the output's recovery after the hold (section "Accuracy deck at ss_cold" below).
 
 ## Benches on the extracted pump
 
@@ -104,6 +103,10 @@ That is well over 400 CPU-minutes and over 90 minutes of wall time, against the 
 The accuracy deck now runs on the extraction. The six slices of weight 2 and 4 are interchangeable, so the extraction could only name the inner nets of the weight-1 slice. `layout/pump.tcl` now puts a label on each of 28 inner nets of every other slice, on a small patch inside the net's own metal in the pump's top cell, named as the schematic names it. We checked the labels against the extraction of slice 1: every device on a labelled net has the same kind, size and neighbours as its twin in slice 1, in all six slices (a scratch script, not kept), and DRC and LVS still pass. The deck writes out the top level so that the sign-off sees the pump instance and maps `xpump.xs_4a.n3` to the extracted name.
 
 In this run 23 of the 24 samples met the row (9.863 to 10.038 V). Sample 6 at ff_hot stopped at 2.85 us under KLU with "timestep too small" at a pd2nw clamp diode. The same deck of that sample, run by hand with the default solver, gave 9.998 V. At ss_cold the deck's window still held about 400 mV of ripple in every sample, against 142 mV in the closed-loop bench, so the loop had not settled there by 3 us and those eight figures (9.863 to 9.933 V) read low.
+
+### Accuracy deck at ss_cold
+
+A copy of the CI run's deck for ss_cold sample 1, on the extracted pump with this version's tolerances, saved the output, the gear and each group's VD (run by hand in the sign-off's ngspice set-up, not kept). It prints 9.912 V and 406 mV, against 9.915 V and 410 mV in the CI run. The gear has walked down to 1 by 1.75 us, so at the release (1.8 us) only the weight-1 slice pumps, and its chain starts from the `.ic` levels, which hold through the hold (VD 8.35 V at the start and 8.37 V at the release). VOUT falls from 10.09 to 9.72 V by 3.0 us, the 16th low boosts the gear to 3 at 2.85 us and to 5 at 3.65 us, VOUT is back above 10 V at about 4.1 us and the gear is down to 1 again at 4.65 us. The window from 3 to 5 us therefore holds most of that recovery, and its average reads low. On the schematic at ss_cold the same deck read 10.002 to 10.113 V (section "Accuracy bench"), On the extraction the pumping slice's VD averages 8.8 to 9.0 V from 3 to 4.3 us, about 0.5 V above the `.ic` level. The `.ic` levels follow the schematic stage's equations, and the extracted stacking stage adds less (section "Open-loop decks"), so the extracted chain has to climb before the output recovers.
 
 ### Open-loop decks
 
