@@ -70,8 +70,8 @@ xwire_vout vout 0 wire_output
 * VOUT = 2 VD - 2 Vd - N3_low. With the chain's end fixed every stage passes the same charge and
 * drops the same, and solving both for VD gives vd_start. The stage's diodes carry packets of
 * about 100 uA with their wells trailing, so Vd is the drop at that current and 0.5 V of body
-* bias. A MIM pair's midpoint sits at half its pair's voltage, a macro-diode's well on its
-* higher terminal.
+* bias. A MIM pair's midpoint sits at half its pair's voltage, the two midpoints of node 6's
+* three capacitors at two thirds and one third, and a macro-diode's well on its higher terminal.
 .param vout_start = {vout_hold}
 .param vdrv_start = {min(vdd - 0.05, 2.6 * 1.2)}
 .param swing = {0.92 * vdrv_start}
@@ -96,37 +96,37 @@ xwire_vout vout 0 wire_output
 + v(xpump.xs_1.n4)={n4_start} v(xpump.xs_1.n5)={n5_start} v(xpump.xs_1.n6)={n6_start}
 + v(xpump.xs_1.xchain.m2)={n2_start / 2} v(xpump.xs_1.xchain.m3)={n3_start / 2}
 + v(xpump.xs_1.xchain.m4)={n4_start / 2} v(xpump.xs_1.xchain.m5)={n5_start / 2}
-+ v(xpump.xs_1.xchain.m6)={n6_start / 2} v(xpump.xs_1.xchain.md)={md_start}
++ v(xpump.xs_1.xchain.m6)={2 * n6_start / 3} v(xpump.xs_1.xchain.m6u)={n6_start / 3} v(xpump.xs_1.xchain.md)={md_start}
 .ic v(xpump.xs_2a.n1)={n1_start} v(xpump.xs_2a.n2)={n2_start} v(xpump.xs_2a.n3)={n3_start}
 + v(xpump.xs_2a.n4)={n4_start} v(xpump.xs_2a.n5)={n5_start} v(xpump.xs_2a.n6)={n6_start}
 + v(xpump.xs_2a.xchain.m2)={n2_start / 2} v(xpump.xs_2a.xchain.m3)={n3_start / 2}
 + v(xpump.xs_2a.xchain.m4)={n4_start / 2} v(xpump.xs_2a.xchain.m5)={n5_start / 2}
-+ v(xpump.xs_2a.xchain.m6)={n6_start / 2} v(xpump.xs_2a.xchain.md)={md_start}
++ v(xpump.xs_2a.xchain.m6)={2 * n6_start / 3} v(xpump.xs_2a.xchain.m6u)={n6_start / 3} v(xpump.xs_2a.xchain.md)={md_start}
 .ic v(xpump.xs_2b.n1)={n1_start} v(xpump.xs_2b.n2)={n2_start} v(xpump.xs_2b.n3)={n3_start}
 + v(xpump.xs_2b.n4)={n4_start} v(xpump.xs_2b.n5)={n5_start} v(xpump.xs_2b.n6)={n6_start}
 + v(xpump.xs_2b.xchain.m2)={n2_start / 2} v(xpump.xs_2b.xchain.m3)={n3_start / 2}
 + v(xpump.xs_2b.xchain.m4)={n4_start / 2} v(xpump.xs_2b.xchain.m5)={n5_start / 2}
-+ v(xpump.xs_2b.xchain.m6)={n6_start / 2} v(xpump.xs_2b.xchain.md)={md_start}
++ v(xpump.xs_2b.xchain.m6)={2 * n6_start / 3} v(xpump.xs_2b.xchain.m6u)={n6_start / 3} v(xpump.xs_2b.xchain.md)={md_start}
 .ic v(xpump.xs_4a.n1)={n1_start} v(xpump.xs_4a.n2)={n2_start} v(xpump.xs_4a.n3)={n3_start}
 + v(xpump.xs_4a.n4)={n4_start} v(xpump.xs_4a.n5)={n5_start} v(xpump.xs_4a.n6)={n6_start}
 + v(xpump.xs_4a.xchain.m2)={n2_start / 2} v(xpump.xs_4a.xchain.m3)={n3_start / 2}
 + v(xpump.xs_4a.xchain.m4)={n4_start / 2} v(xpump.xs_4a.xchain.m5)={n5_start / 2}
-+ v(xpump.xs_4a.xchain.m6)={n6_start / 2} v(xpump.xs_4a.xchain.md)={md_start}
++ v(xpump.xs_4a.xchain.m6)={2 * n6_start / 3} v(xpump.xs_4a.xchain.m6u)={n6_start / 3} v(xpump.xs_4a.xchain.md)={md_start}
 .ic v(xpump.xs_4b.n1)={n1_start} v(xpump.xs_4b.n2)={n2_start} v(xpump.xs_4b.n3)={n3_start}
 + v(xpump.xs_4b.n4)={n4_start} v(xpump.xs_4b.n5)={n5_start} v(xpump.xs_4b.n6)={n6_start}
 + v(xpump.xs_4b.xchain.m2)={n2_start / 2} v(xpump.xs_4b.xchain.m3)={n3_start / 2}
 + v(xpump.xs_4b.xchain.m4)={n4_start / 2} v(xpump.xs_4b.xchain.m5)={n5_start / 2}
-+ v(xpump.xs_4b.xchain.m6)={n6_start / 2} v(xpump.xs_4b.xchain.md)={md_start}
++ v(xpump.xs_4b.xchain.m6)={2 * n6_start / 3} v(xpump.xs_4b.xchain.m6u)={n6_start / 3} v(xpump.xs_4b.xchain.md)={md_start}
 .ic v(xpump.xs_4c.n1)={n1_start} v(xpump.xs_4c.n2)={n2_start} v(xpump.xs_4c.n3)={n3_start}
 + v(xpump.xs_4c.n4)={n4_start} v(xpump.xs_4c.n5)={n5_start} v(xpump.xs_4c.n6)={n6_start}
 + v(xpump.xs_4c.xchain.m2)={n2_start / 2} v(xpump.xs_4c.xchain.m3)={n3_start / 2}
 + v(xpump.xs_4c.xchain.m4)={n4_start / 2} v(xpump.xs_4c.xchain.m5)={n5_start / 2}
-+ v(xpump.xs_4c.xchain.m6)={n6_start / 2} v(xpump.xs_4c.xchain.md)={md_start}
++ v(xpump.xs_4c.xchain.m6)={2 * n6_start / 3} v(xpump.xs_4c.xchain.m6u)={n6_start / 3} v(xpump.xs_4c.xchain.md)={md_start}
 .ic v(xpump.xs_4d.n1)={n1_start} v(xpump.xs_4d.n2)={n2_start} v(xpump.xs_4d.n3)={n3_start}
 + v(xpump.xs_4d.n4)={n4_start} v(xpump.xs_4d.n5)={n5_start} v(xpump.xs_4d.n6)={n6_start}
 + v(xpump.xs_4d.xchain.m2)={n2_start / 2} v(xpump.xs_4d.xchain.m3)={n3_start / 2}
 + v(xpump.xs_4d.xchain.m4)={n4_start / 2} v(xpump.xs_4d.xchain.m5)={n5_start / 2}
-+ v(xpump.xs_4d.xchain.m6)={n6_start / 2} v(xpump.xs_4d.xchain.md)={md_start}
++ v(xpump.xs_4d.xchain.m6)={2 * n6_start / 3} v(xpump.xs_4d.xchain.m6u)={n6_start / 3} v(xpump.xs_4d.xchain.md)={md_start}
 
 * Stacking stage, parked in its stacking phase (PH1 low): T1 holds Ce's bottom plate on VD, Ce
 * has passed its packet to the output, and the reference holds N3's low level.

@@ -69,8 +69,8 @@ xdut vdd 0 clk en vref trim0 trim1 trim2 vout vd ready cicada_lift
 * VOUT = 2 VD - 2 Vd - N3_low. With the chain's end fixed every stage passes the same charge and
 * drops the same, and solving both for VD gives vd_start. The stage's diodes carry packets of
 * about 100 uA with their wells trailing, so Vd is the drop at that current and 0.5 V of body
-* bias. A MIM pair's midpoint sits at half its pair's voltage, a macro-diode's well on its
-* higher terminal.
+* bias. A MIM pair's midpoint sits at half its pair's voltage, the two midpoints of node 6's
+* three capacitors at two thirds and one third, and a macro-diode's well on its higher terminal.
 .param vout_start = {vout_hold}
 .param vdrv_start = {min(vdd - 0.05, 2.6 * 1.2)}
 .param swing = {0.92 * vdrv_start}
@@ -97,7 +97,7 @@ xdut vdd 0 clk en vref trim0 trim1 trim2 vout vd ready cicada_lift
 + v(xdut.xpump.xs_1.n4)={n4_start} v(xdut.xpump.xs_1.n5)={n5_start} v(xdut.xpump.xs_1.n6)={n6_start}
 + v(xdut.xpump.xs_1.xchain.m2)={n2_start / 2} v(xdut.xpump.xs_1.xchain.m3)={n3_start / 2}
 + v(xdut.xpump.xs_1.xchain.m4)={n4_start / 2} v(xdut.xpump.xs_1.xchain.m5)={n5_start / 2}
-+ v(xdut.xpump.xs_1.xchain.m6)={n6_start / 2} v(xdut.xpump.xs_1.xchain.md)={md_start}
++ v(xdut.xpump.xs_1.xchain.m6)={2 * n6_start / 3} v(xdut.xpump.xs_1.xchain.m6u)={n6_start / 3} v(xdut.xpump.xs_1.xchain.md)={md_start}
 .param vref_start = {n3_start}
 .param vs_start = {vout_start}
 .param vp_start = {vd_start}
@@ -113,7 +113,7 @@ xdut vdd 0 clk en vref trim0 trim1 trim2 vout vd ready cicada_lift
 .ic v(xdut.xpump.xs_2a.n1)={park_n1} v(xdut.xpump.xs_2a.n2)={park_n2} v(xdut.xpump.xs_2a.n3)={park_n3}
 + v(xdut.xpump.xs_2a.n4)={park_n4} v(xdut.xpump.xs_2a.n5)={park_n5} v(xdut.xpump.xs_2a.n6)={park_n6}
 + v(xdut.xpump.xs_2a.xchain.m2)={park_m2} v(xdut.xpump.xs_2a.xchain.m3)={park_m3} v(xdut.xpump.xs_2a.xchain.m4)={park_m4}
-+ v(xdut.xpump.xs_2a.xchain.m5)={park_m5} v(xdut.xpump.xs_2a.xchain.m6)={park_m6} v(xdut.xpump.xs_2a.xchain.md)={park_md}
++ v(xdut.xpump.xs_2a.xchain.m5)={park_m5} v(xdut.xpump.xs_2a.xchain.m6)={2 * park_n6 / 3} v(xdut.xpump.xs_2a.xchain.m6u)={park_n6 / 3} v(xdut.xpump.xs_2a.xchain.md)={park_md}
 + v(xdut.xpump.xs_2a.vs)={park_vs} v(xdut.xpump.xs_2a.vp)={park_vp} v(xdut.xpump.xs_2a.vref)={park_vref} v(xdut.xpump.xs_2a.xstack.mr)={park_mr}
 + v(xdut.xpump.xs_2a.xchain.xd1.nw)={park_n1} v(xdut.xpump.xs_2a.xchain.xd2.nw)={park_n2} v(xdut.xpump.xs_2a.xchain.xd3.nw)={park_n3}
 + v(xdut.xpump.xs_2a.xchain.xd4.nw)={park_n4} v(xdut.xpump.xs_2a.xchain.xd5.nw)={park_n5} v(xdut.xpump.xs_2a.xchain.xd6.nw)={park_n6}
@@ -122,7 +122,7 @@ xdut vdd 0 clk en vref trim0 trim1 trim2 vout vd ready cicada_lift
 .ic v(xdut.xpump.xs_2b.n1)={park_n1} v(xdut.xpump.xs_2b.n2)={park_n2} v(xdut.xpump.xs_2b.n3)={park_n3}
 + v(xdut.xpump.xs_2b.n4)={park_n4} v(xdut.xpump.xs_2b.n5)={park_n5} v(xdut.xpump.xs_2b.n6)={park_n6}
 + v(xdut.xpump.xs_2b.xchain.m2)={park_m2} v(xdut.xpump.xs_2b.xchain.m3)={park_m3} v(xdut.xpump.xs_2b.xchain.m4)={park_m4}
-+ v(xdut.xpump.xs_2b.xchain.m5)={park_m5} v(xdut.xpump.xs_2b.xchain.m6)={park_m6} v(xdut.xpump.xs_2b.xchain.md)={park_md}
++ v(xdut.xpump.xs_2b.xchain.m5)={park_m5} v(xdut.xpump.xs_2b.xchain.m6)={2 * park_n6 / 3} v(xdut.xpump.xs_2b.xchain.m6u)={park_n6 / 3} v(xdut.xpump.xs_2b.xchain.md)={park_md}
 + v(xdut.xpump.xs_2b.vs)={park_vs} v(xdut.xpump.xs_2b.vp)={park_vp} v(xdut.xpump.xs_2b.vref)={park_vref} v(xdut.xpump.xs_2b.xstack.mr)={park_mr}
 + v(xdut.xpump.xs_2b.xchain.xd1.nw)={park_n1} v(xdut.xpump.xs_2b.xchain.xd2.nw)={park_n2} v(xdut.xpump.xs_2b.xchain.xd3.nw)={park_n3}
 + v(xdut.xpump.xs_2b.xchain.xd4.nw)={park_n4} v(xdut.xpump.xs_2b.xchain.xd5.nw)={park_n5} v(xdut.xpump.xs_2b.xchain.xd6.nw)={park_n6}
@@ -131,7 +131,7 @@ xdut vdd 0 clk en vref trim0 trim1 trim2 vout vd ready cicada_lift
 .ic v(xdut.xpump.xs_4a.n1)={park_n1} v(xdut.xpump.xs_4a.n2)={park_n2} v(xdut.xpump.xs_4a.n3)={park_n3}
 + v(xdut.xpump.xs_4a.n4)={park_n4} v(xdut.xpump.xs_4a.n5)={park_n5} v(xdut.xpump.xs_4a.n6)={park_n6}
 + v(xdut.xpump.xs_4a.xchain.m2)={park_m2} v(xdut.xpump.xs_4a.xchain.m3)={park_m3} v(xdut.xpump.xs_4a.xchain.m4)={park_m4}
-+ v(xdut.xpump.xs_4a.xchain.m5)={park_m5} v(xdut.xpump.xs_4a.xchain.m6)={park_m6} v(xdut.xpump.xs_4a.xchain.md)={park_md}
++ v(xdut.xpump.xs_4a.xchain.m5)={park_m5} v(xdut.xpump.xs_4a.xchain.m6)={2 * park_n6 / 3} v(xdut.xpump.xs_4a.xchain.m6u)={park_n6 / 3} v(xdut.xpump.xs_4a.xchain.md)={park_md}
 + v(xdut.xpump.xs_4a.vs)={park_vs} v(xdut.xpump.xs_4a.vp)={park_vp} v(xdut.xpump.xs_4a.vref)={park_vref} v(xdut.xpump.xs_4a.xstack.mr)={park_mr}
 + v(xdut.xpump.xs_4a.xchain.xd1.nw)={park_n1} v(xdut.xpump.xs_4a.xchain.xd2.nw)={park_n2} v(xdut.xpump.xs_4a.xchain.xd3.nw)={park_n3}
 + v(xdut.xpump.xs_4a.xchain.xd4.nw)={park_n4} v(xdut.xpump.xs_4a.xchain.xd5.nw)={park_n5} v(xdut.xpump.xs_4a.xchain.xd6.nw)={park_n6}
@@ -140,7 +140,7 @@ xdut vdd 0 clk en vref trim0 trim1 trim2 vout vd ready cicada_lift
 .ic v(xdut.xpump.xs_4b.n1)={park_n1} v(xdut.xpump.xs_4b.n2)={park_n2} v(xdut.xpump.xs_4b.n3)={park_n3}
 + v(xdut.xpump.xs_4b.n4)={park_n4} v(xdut.xpump.xs_4b.n5)={park_n5} v(xdut.xpump.xs_4b.n6)={park_n6}
 + v(xdut.xpump.xs_4b.xchain.m2)={park_m2} v(xdut.xpump.xs_4b.xchain.m3)={park_m3} v(xdut.xpump.xs_4b.xchain.m4)={park_m4}
-+ v(xdut.xpump.xs_4b.xchain.m5)={park_m5} v(xdut.xpump.xs_4b.xchain.m6)={park_m6} v(xdut.xpump.xs_4b.xchain.md)={park_md}
++ v(xdut.xpump.xs_4b.xchain.m5)={park_m5} v(xdut.xpump.xs_4b.xchain.m6)={2 * park_n6 / 3} v(xdut.xpump.xs_4b.xchain.m6u)={park_n6 / 3} v(xdut.xpump.xs_4b.xchain.md)={park_md}
 + v(xdut.xpump.xs_4b.vs)={park_vs} v(xdut.xpump.xs_4b.vp)={park_vp} v(xdut.xpump.xs_4b.vref)={park_vref} v(xdut.xpump.xs_4b.xstack.mr)={park_mr}
 + v(xdut.xpump.xs_4b.xchain.xd1.nw)={park_n1} v(xdut.xpump.xs_4b.xchain.xd2.nw)={park_n2} v(xdut.xpump.xs_4b.xchain.xd3.nw)={park_n3}
 + v(xdut.xpump.xs_4b.xchain.xd4.nw)={park_n4} v(xdut.xpump.xs_4b.xchain.xd5.nw)={park_n5} v(xdut.xpump.xs_4b.xchain.xd6.nw)={park_n6}
@@ -149,7 +149,7 @@ xdut vdd 0 clk en vref trim0 trim1 trim2 vout vd ready cicada_lift
 .ic v(xdut.xpump.xs_4c.n1)={park_n1} v(xdut.xpump.xs_4c.n2)={park_n2} v(xdut.xpump.xs_4c.n3)={park_n3}
 + v(xdut.xpump.xs_4c.n4)={park_n4} v(xdut.xpump.xs_4c.n5)={park_n5} v(xdut.xpump.xs_4c.n6)={park_n6}
 + v(xdut.xpump.xs_4c.xchain.m2)={park_m2} v(xdut.xpump.xs_4c.xchain.m3)={park_m3} v(xdut.xpump.xs_4c.xchain.m4)={park_m4}
-+ v(xdut.xpump.xs_4c.xchain.m5)={park_m5} v(xdut.xpump.xs_4c.xchain.m6)={park_m6} v(xdut.xpump.xs_4c.xchain.md)={park_md}
++ v(xdut.xpump.xs_4c.xchain.m5)={park_m5} v(xdut.xpump.xs_4c.xchain.m6)={2 * park_n6 / 3} v(xdut.xpump.xs_4c.xchain.m6u)={park_n6 / 3} v(xdut.xpump.xs_4c.xchain.md)={park_md}
 + v(xdut.xpump.xs_4c.vs)={park_vs} v(xdut.xpump.xs_4c.vp)={park_vp} v(xdut.xpump.xs_4c.vref)={park_vref} v(xdut.xpump.xs_4c.xstack.mr)={park_mr}
 + v(xdut.xpump.xs_4c.xchain.xd1.nw)={park_n1} v(xdut.xpump.xs_4c.xchain.xd2.nw)={park_n2} v(xdut.xpump.xs_4c.xchain.xd3.nw)={park_n3}
 + v(xdut.xpump.xs_4c.xchain.xd4.nw)={park_n4} v(xdut.xpump.xs_4c.xchain.xd5.nw)={park_n5} v(xdut.xpump.xs_4c.xchain.xd6.nw)={park_n6}
@@ -158,7 +158,7 @@ xdut vdd 0 clk en vref trim0 trim1 trim2 vout vd ready cicada_lift
 .ic v(xdut.xpump.xs_4d.n1)={park_n1} v(xdut.xpump.xs_4d.n2)={park_n2} v(xdut.xpump.xs_4d.n3)={park_n3}
 + v(xdut.xpump.xs_4d.n4)={park_n4} v(xdut.xpump.xs_4d.n5)={park_n5} v(xdut.xpump.xs_4d.n6)={park_n6}
 + v(xdut.xpump.xs_4d.xchain.m2)={park_m2} v(xdut.xpump.xs_4d.xchain.m3)={park_m3} v(xdut.xpump.xs_4d.xchain.m4)={park_m4}
-+ v(xdut.xpump.xs_4d.xchain.m5)={park_m5} v(xdut.xpump.xs_4d.xchain.m6)={park_m6} v(xdut.xpump.xs_4d.xchain.md)={park_md}
++ v(xdut.xpump.xs_4d.xchain.m5)={park_m5} v(xdut.xpump.xs_4d.xchain.m6)={2 * park_n6 / 3} v(xdut.xpump.xs_4d.xchain.m6u)={park_n6 / 3} v(xdut.xpump.xs_4d.xchain.md)={park_md}
 + v(xdut.xpump.xs_4d.vs)={park_vs} v(xdut.xpump.xs_4d.vp)={park_vp} v(xdut.xpump.xs_4d.vref)={park_vref} v(xdut.xpump.xs_4d.xstack.mr)={park_mr}
 + v(xdut.xpump.xs_4d.xchain.xd1.nw)={park_n1} v(xdut.xpump.xs_4d.xchain.xd2.nw)={park_n2} v(xdut.xpump.xs_4d.xchain.xd3.nw)={park_n3}
 + v(xdut.xpump.xs_4d.xchain.xd4.nw)={park_n4} v(xdut.xpump.xs_4d.xchain.xd5.nw)={park_n5} v(xdut.xpump.xs_4d.xchain.xd6.nw)={park_n6}

@@ -119,8 +119,9 @@ proc midpoint {name cx lower upper} {
     mcon [expr {$cx + 1815}] $gm
 }
 
-proc capacitor {name side x y} {
-    device $name cap_mim_m3_1 $x $y w $side l $side lmax 50 wmax 50
+proc capacitor {name side x y {height {}}} {
+    if {$height eq {}} {set height $side}
+    device $name cap_mim_m3_1 $x $y w $side l $height lmax 50 wmax 50
 }
 
 # macrodiode
@@ -251,7 +252,8 @@ gds write driver.gds
 
 # dickson
 # Column k holds node k: its pump capacitor pair, the lower member on Nk and the upper on the phase, with the two
-# midpoint diodes between them. Macro-diode k sits below, between columns k-1 and k.
+# midpoint diodes between them. Macro-diode k sits below, between columns k-1 and k. Node 6 has a third member, C6C,
+# in the free space above C1, so its column's upper member ends on M6U instead of PH1.
 load dickson -silent
 set pitch 9000
 set right 69000
@@ -265,13 +267,14 @@ set phase {_ _ PH1 PH2 PH1 PH2 PH1 _}
 capacitor c1 25.5 $pitch 4650
 foreach k {2 3 4 5 6 7} {
     set side [expr {$k == 7 ? 40 : 36}]
+    set width [expr {$k == 6 ? 44 : $side}]
     set half [expr {$side * 100}]
     set cx [expr {$k * $pitch}]
     set name [expr {$k == 7 ? "cd" : "c$k"}]
     set lower [expr {2100 + $half}]
     set upper [expr {$lower + 2 * $half + 2680}]
-    capacitor ${name}a $side $cx $lower
-    capacitor ${name}b $side $cx $upper
+    capacitor ${name}a $width $cx $lower $side
+    capacitor ${name}b $width $cx $upper $side
     set topa [expr {$lower + $half + 40}]
     set botb [expr {$upper - $half - 40}]
     midpoint $name $cx $topa $botb
@@ -279,7 +282,10 @@ foreach k {2 3 4 5 6 7} {
     # phase buses above the upper row, PH1 on met3 and PH2 on met2
     if {$k < 7} {
         set top [expr {$botb + 2 * $half + 80}]
-        if {[lindex $phase $k] eq "PH1"} {
+        if {$k == 6} {
+            rect metal3 [expr {$cx - 400}] [expr {$top - 40}] [expr {$cx + 400}] 20170
+            stack $cx 20050 3 4
+        } elseif {[lindex $phase $k] eq "PH1"} {
             rect metal3 [expr {$cx - 400}] [expr {$top - 40}] [expr {$cx + 400}] 20800
         } else {
             rect metal3 [expr {$cx - 400}] [expr {$top - 40}] [expr {$cx + 400}] 19900
@@ -295,6 +301,22 @@ stack $pitch 1300 2 4
 rect metal4 [expr {$pitch - 300}] 1180 [expr {$pitch + 300}] 2300
 rect metal3 [expr {$pitch - 400}] 7200 [expr {$pitch + 400}] 19900
 stack $pitch 19750 2 3
+
+# C6C above C1, turned to clear C1's strap: top plate on M6U, bottom plate up to PH1
+# M6U runs on met4 between the upper row and the phase buses, to stay off both phases.
+set cx 4400
+capacitor c6c 36 $cx 12600 44
+rect metal4 [expr {$cx - 300}] 16700 [expr {$cx + 300}] 20150
+rect metal4 [expr {$cx - 300}] 19950 [expr {6 * $pitch + 120}] 20150
+rect metal3 6400 17000 7200 20800
+
+# its clamp diode from PH1 to M6U
+device c6cd diode_pd2nw_05v5 5600 18000 w 1 l 1
+stack $cx 18000 1 4
+stack 6800 18000 1 3
+rect metal1 $cx 17955 5445 18045
+rect metal1 5700 17955 6800 18045
+mcon 5415 18000
 
 # node routes above the macro-diodes, with the nodes that the stacking stage uses dropped to lines below them
 foreach k {1 2 3 4 5 6 7} {
@@ -617,6 +639,7 @@ set probes {
     n4 metal2 36000 1300   n5 metal2 45000 1300    n6 metal2 54000 1300
     xchain_m2 metal4 18000 10640   xchain_m3 metal4 27000 10640   xchain_m4 metal4 36000 10640
     xchain_m5 metal4 45000 10640   xchain_m6 metal4 54000 10640   xchain_md metal4 63000 11440
+    xchain_m6u metal4 30000 20050
     xchain_xd1_nw metal1 5430 300    xchain_xd2_nw metal1 14430 300   xchain_xd3_nw metal1 23430 300
     xchain_xd4_nw metal1 32430 300   xchain_xd5_nw metal1 41430 300   xchain_xd6_nw metal1 50430 300
     xchain_xd7_nw metal1 59430 300
