@@ -268,13 +268,17 @@ capacitor c1 25.5 $pitch 4650
 foreach k {2 3 4 5 6 7} {
     set side [expr {$k == 7 ? 40 : 36}]
     set width [expr {$k == 6 ? 44 : $side}]
-    set half [expr {$side * 100}]
+    set height [expr {$k == 6 ? 40 : $side}]
+    set half [expr {$height * 100}]
     set cx [expr {$k * $pitch}]
     set name [expr {$k == 7 ? "cd" : "c$k"}]
     set lower [expr {2100 + $half}]
-    set upper [expr {$lower + 2 * $half + 2680}]
-    capacitor ${name}a $width $cx $lower $side
-    capacitor ${name}b $width $cx $upper $side
+
+    # column 6 has its gap cut to the least that the midpoint cell needs
+    set gap [expr {$k == 6 ? 1410 : 2680}]
+    set upper [expr {$lower + 2 * $half + $gap}]
+    capacitor ${name}a $width $cx $lower $height
+    capacitor ${name}b $width $cx $upper $height
     set topa [expr {$lower + $half + 40}]
     set botb [expr {$upper - $half - 40}]
     midpoint $name $cx $topa $botb
@@ -302,21 +306,21 @@ rect metal4 [expr {$pitch - 300}] 1180 [expr {$pitch + 300}] 2300
 rect metal3 [expr {$pitch - 400}] 7200 [expr {$pitch + 400}] 19900
 stack $pitch 19750 2 3
 
-# C6C above C1, turned to clear C1's strap: top plate on M6U, bottom plate up to PH1
+# C6C above C1, left of C1's strap: top plate on M6U, bottom plate up to PH1
 # M6U runs on met4 between the upper row and the phase buses, to stay off both phases.
-set cx 4400
-capacitor c6c 36 $cx 12600 44
-rect metal4 [expr {$cx - 300}] 16700 [expr {$cx + 300}] 20150
+set cx 4320
+capacitor c6c 40 $cx 12560 50
+rect metal4 [expr {$cx - 300}] 17260 [expr {$cx + 300}] 20150
 rect metal4 [expr {$cx - 300}] 19950 [expr {6 * $pitch + 120}] 20150
-rect metal3 6400 17000 7200 20800
+rect metal3 6400 17560 7200 20800
 
-# its clamp diode from PH1 to M6U
-device c6cd diode_pd2nw_05v5 5600 18000 w 1 l 1
-stack $cx 18000 1 4
-stack 6800 18000 1 3
-rect metal1 $cx 17955 5445 18045
-rect metal1 5700 17955 6800 18045
-mcon 5415 18000
+# its clamp diode from PH1 to M6U, kept clear of the PH2 bus
+device c6cd diode_pd2nw_05v5 5600 19050 w 1 l 1
+stack $cx 19050 1 4
+stack 6800 19050 1 3
+rect metal1 $cx 19005 5445 19095
+rect metal1 5700 19005 6800 19095
+mcon 5415 19050
 
 # node routes above the macro-diodes, with the nodes that the stacking stage uses dropped to lines below them
 foreach k {1 2 3 4 5 6 7} {

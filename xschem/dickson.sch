@@ -139,17 +139,17 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1950 -320 0 1 {name=l47 lab=PH2}
 C {devices/lab_pin.sym} 1950 -380 0 1 {name=l48 lab=M5}
 T {reverse diodes: DC path that starts the midpoint halfway} 1990 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -450 0 0 {name=C6A model=cap_mim_m3_1 W=44 L=36 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -450 0 0 {name=C6A model=cap_mim_m3_1 W=44 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -480 0 1 {name=l49 lab=M6}
 C {devices/lab_pin.sym} 2100 -420 0 1 {name=l50 lab=N6}
-T {44 x 36: 3.2 pF each, three in series for 1.07 pF; node 6 holds up to 9.6 V at ff_hot, 3.2 V a member} 2140 -430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -350 0 0 {name=C6B model=cap_mim_m3_1 W=44 L=36 MF=1 spiceprefix=X}
+T {44 x 40: 3.55 pF each, the most that column 6 holds; node 6 reaches 9.8 V at ff_hot, so three in series} 2140 -430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -350 0 0 {name=C6B model=cap_mim_m3_1 W=44 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -380 0 1 {name=l51 lab=M6}
 C {devices/lab_pin.sym} 2100 -320 0 1 {name=l52 lab=M6U}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -250 0 0 {name=C6C model=cap_mim_m3_1 W=36 L=44 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -250 0 0 {name=C6C model=cap_mim_m3_1 W=40 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -280 0 1 {name=l65 lab=M6U}
 C {devices/lab_pin.sym} 2100 -220 0 1 {name=l66 lab=PH1}
-T {36 x 44: C6A and C6B turned, to fit above C1} 2140 -230 0 0 0.2 0.2 {}
+T {40 x 50: 4.0 pF, the largest MIM that fits above C1; 1.23 pF with C6A and C6B} 2140 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 2250 -450 0 0 {name=DM6A
 model=diode_pd2nw_05v5
 area=1

@@ -129,3 +129,43 @@ What does is Q. In a copy of the closed-loop deck at ff_hot run by hand to 10 us
 Nothing on M6 can carry that current. The two clamp diodes are reverse-biased by 4.5 V and pass 8 pA each at ff_hot, most of it the simulator's gmin (operating point of the kit's pd2nw model, `/work/runs/h_pump/diag/leak.sp`). The same extracted pump driven open loop by ideal phases for 4 us (`/work/runs/h_pump/diag/ext.sp`) holds every offset within 35 mV, and the schematic within 42 mV. The drift comes only with the closed-loop deck. A copy of that deck with reltol 2e-4 in place of 1e-3, run to 5 us (`/work/runs/h_pump/diag_rt`), drifts at much the same rate (M4 -0.045 V against -0.049 V at 4 us), so a loose Newton tolerance is not the cause. Where the charge comes from is still open. A floating midpoint integrates any such error. The whole deck run by hand on this branch (`/work/runs/h_pump/diag_cl`, extraction, ff_hot, 21 us) ends with M6 0.30 V above the capacitive midpoint and M3 0.35 V below it, and its largest MIM voltage is 5.06 V on C6B at 18.7 us, where the pair holds 9.58 V and VD of slice 1 is 10.7 V. Half of that pair is 4.79 V, so the rise of VD in the gear-1 bursts takes most of the margin and the drift takes the rest. The CI run reported 5.43 V for the same device. The two runs differ in solver settings, and the drift need not be the same in both.
 
 A design that holds each midpoint close to half the pair does not depend on this. Tying the midpoint by resistors is too costly (50 MOhm a side already takes 90 nA from each node and still leaves a 150 us time constant). A third capacitor on N6, or on N5 and N6, keeps each member near a third of the pair and leaves about 1 V for offsets. It makes the column about 50 um taller, and keeping node 6 at 1.3 pF would need three 44 x 44 um members. This was not drawn or run before the deadline.
+
+## Three capacitors on node 6
+
+Node 6 now has three MIMs in series, C6A from N6 to M6, C6B from M6 to M6U and C6C from M6U to PH1, so each holds about a third of the node's voltage. Every other node keeps its pair.
+
+### Levels at ff_hot
+
+In the closed loop the chain's levels are set from the top by VD, which the loop holds, and not by the open-circuit gain. With the chain's end fixed every stage drops the same, as in the start levels of the accuracy deck, so node k has the low level L_k = VD - (7 - k) g with the loaded stage gain g = (VD - VDD + S) / 7. A pair holds its node's level less its phase. That is largest while the phase is low, and 0.28 V (VDRV - S) less while it is high. The peak comes at the first edge of a gear-1 burst, after the slice has been parked: node k - 1 starts from its full low level and rises by the whole swing, so node k is charged to L(k-1) + S - Vd, above its steady low level by the stage's load loss. The C_D pair holds VD - VDD.
+
+At ff_hot VDD is 3.6 V, VDRV 3.55 V and S = 0.92 x 3.55 = 3.27 V. We take VD at its highest in the gear-1 bursts, 10.8 V, and Vd = 1.3 V for the first, large packet (the 100 uA drop of the table above, less about 0.15 V for ff and 85 C). Then g = 1.50 V:
+
+| pair | by hand | per member, two members | reference run, whole pair | reference run, higher member |
+|---|---|---|---|---|
+| N2 (PH1) | 3.8 V | 1.9 V | 4.75 V | 2.62 V |
+| N3 (PH2) | 5.3 V | 2.6 V | 6.27 V | 3.45 V |
+| N4 (PH1) | 6.8 V | 3.4 V | 7.31 V | 3.99 V |
+| N5 (PH2) | 8.3 V | 4.1 V | 8.41 V | 4.61 V |
+| N6 (PH1) | 9.8 V | 4.9 V | 9.65 V | 5.25 V |
+| C_D (VD to VDD) | 7.2 V | 3.6 V | 7.18 V | 4.17 V |
+
+The reference run is the closed-loop bench at ff_hot on the extracted pump as it was before this change, with the loosened tolerances (`signoff sim signoff/cicada_lift.toml closedloop --corner ff_hot`, run `/work/runs/h_mim/ref_ff`). Its pair voltages were read from the run's waveforms of slice 1 (`/work/runs/h_mim/levels.py`, a scratch script). The hand estimate is low at the bottom of the chain, where the stages are less loaded than the equal-drop model assumes, and within 0.15 V from N4 up.
+
+The midpoints still drift in the closed loop, and in the reference run M6 ends 0.48 V above the middle of its pair, M5 0.43 V above and MD about 0.57 V. A member's share must therefore stay below about 4.5 V to keep 5.0 V. Only N6 is over that with two members (4.9 V by hand, 5.25 V in the run with its drift), so only N6 takes three. N5 is next, at 4.1 V a member by hand and 4.61 V in the run, with 0.4 V of margin left. C_D and the pairs below N5 have at least 0.8 V.
+
+### Sizing
+
+Keeping node 6 at 1.3 pF would need three members of 3.9 pF (44 x 44 um). The column would then grow by 73 um, and since the rows of the pump are only 4.5 um apart, every row would have to move, adding about 0.3 mm2 to the pump. Instead the two members in column 6 are widened to 44 x 36 um, the widest that fits the 45 um column pitch (3 um from C_D). The third member has the same area and edge length turned to 36 x 44 um, and it sits in the free space above C1. M6U runs to it on met4 between the upper row of capacitors and the phase buses, which keeps it off both phases. Its clamp diode sits between C6C and the buses. The three clamp diodes of node 6 are placed as on the other midpoints, one across each member and reverse-biased by it: M6 to N6, M6U to M6 and PH1 to M6U.
+
+| quantity | before | now |
+|---|---|---|
+| node 6 members | 2 x 36 x 36 um, 2.62 pF each at tt | 3 x 1584 um2, 3.20 pF each at tt |
+| node 6 series capacitance at tt | 1.31 pF | 1.07 pF |
+| share of a member at 9.8 V by hand | 4.9 V | 3.3 V |
+| MIM area of a slice | 21,536 um2 | 23,696 um2 |
+| MIM area of the pump | 150,754 um2 in 112 capacitors | 165,874 um2 in 119 capacitors |
+| pump outline | 601.75 x 932.5 um (561,132 um2) | unchanged |
+
+The extraction of slice 1 (`signoff run signoff/pump.toml --only drc,lvs,pex`) puts 139 fF of plate edge between M6 and M6U, 146 fF between M6U and PH1, 47 fF from M6U to VSS (mostly the bottom plate of C6B and the met4 wire), and 8 fF from M6U to PH2 where the wire passes the bus. These shift M6U's capacitive division by about 1 %.
+
+The smaller node costs some gain. At ss_cold with the load of the section "Load" above, the top stage's output resistance rises from 5.5 to 6.7 kOhm for the seven slices, which takes about 25 mV from V_D. The swing of node 6 falls with its series capacitance against the same 120 fF of parasitic, from 0.916 to 0.892 of VDRV, which takes about 70 mV. So V_D loses about 0.1 V by hand.
