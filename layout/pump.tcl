@@ -300,27 +300,28 @@ foreach k {2 3 4 5 6 7} {
 rect metal2 0 19600 57000 19900
 rect metal3 0 20400 57000 20800
 
-# C1: top plate on N1 from below, bottom plate up to PH2
+# C1: top plate on N1 from below, bottom plate up to PH2 along its right side, clear of C6C
 stack $pitch 1300 2 4
 rect metal4 [expr {$pitch - 300}] 1180 [expr {$pitch + 300}] 2300
-rect metal3 [expr {$pitch - 400}] 7200 [expr {$pitch + 400}] 19900
-stack $pitch 19750 2 3
+rect metal3 10800 7200 11600 19900
+stack 11200 19750 2 3
 
-# C6C above C1, left of C1's strap: top plate on M6U, bottom plate up to PH1
+# C6C above C1: top plate on M6U, bottom plate up to PH1
 # M6U runs on met4 between the upper row and the phase buses, to stay off both phases.
-set cx 4320
-capacitor c6c 40 $cx 12560 50
+set cx 5320
+capacitor c6c 50 $cx 12560 50
 rect metal4 [expr {$cx - 300}] 17260 [expr {$cx + 300}] 20150
 rect metal4 [expr {$cx - 300}] 19950 [expr {6 * $pitch + 120}] 20150
-rect metal3 6400 17560 7200 20800
+rect metal3 [expr {$cx + 2000}] 17560 [expr {$cx + 2800}] 20800
 
 # its clamp diode from PH1 to M6U, kept clear of the PH2 bus
-device c6cd diode_pd2nw_05v5 5600 19050 w 1 l 1
+set xd [expr {$cx + 1200}]
+device c6cd diode_pd2nw_05v5 $xd 19050 w 1 l 1
 stack $cx 19050 1 4
-stack 6800 19050 1 3
-rect metal1 $cx 19005 5445 19095
-rect metal1 5700 19005 6800 19095
-mcon 5415 19050
+stack [expr {$cx + 2400}] 19050 1 3
+rect metal1 $cx 19005 [expr {$xd - 155}] 19095
+rect metal1 [expr {$xd + 100}] 19005 [expr {$cx + 2400}] 19095
+mcon [expr {$xd - 185}] 19050
 
 # node routes above the macro-diodes, with the nodes that the stacking stage uses dropped to lines below them
 foreach k {1 2 3 4 5 6 7} {

@@ -146,10 +146,10 @@ T {44 x 40: 3.55 pF each, the most that column 6 holds; node 6 reaches 9.8 V at 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -350 0 0 {name=C6B model=cap_mim_m3_1 W=44 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -380 0 1 {name=l51 lab=M6}
 C {devices/lab_pin.sym} 2100 -320 0 1 {name=l52 lab=M6U}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -250 0 0 {name=C6C model=cap_mim_m3_1 W=40 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -250 0 0 {name=C6C model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -280 0 1 {name=l65 lab=M6U}
 C {devices/lab_pin.sym} 2100 -220 0 1 {name=l66 lab=PH1}
-T {40 x 50: 4.0 pF, the largest MIM that fits above C1; 1.23 pF with C6A and C6B} 2140 -230 0 0 0.2 0.2 {}
+T {50 x 50: 5.0 pF, the largest MIM drawn, above C1; with C6A and C6B 1.31 pF, as the other nodes} 2140 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 2250 -450 0 0 {name=DM6A
 model=diode_pd2nw_05v5
 area=1
