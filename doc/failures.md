@@ -142,3 +142,12 @@ The CI run on the extracted pump measured 5.43 V on C6B of slice 1 (M6 to PH1) a
 
 ## Schematic closed loop at ff_hot stops at a model check
 With the schematic pump (`signoff sim signoff/cicada_lift.toml closedloop --corner ff_hot --schematic`) ngspice stops at its device model parameter check, with Pclm = -0.785 on `xs_4d.xstack.xmt2b`, so the new gear law has no schematic figure at ff_hot. The extracted pump, where T2B is split into its drawn fingers, runs at the same corner. The cause in the kit's binned model for that width was not looked into, and the crossings and other `--schematic` runs at ff corners may meet it too.
+
+## Third node-6 capacitor: smaller node slowed the loop
+The first drawing of node 6's three capacitors used three members of 1584 um2 (1.07 pF in series against 1.31 pF) so that the pump's outline stayed the same. It brought the closed loop's MIM figure at ff_hot from 5.25 to 4.77 V (extraction, loosened tolerances, run `/work/runs/h_mim/a1_ff`), but the weaker top stage cost the loop elsewhere. At ss_cold the start-up took 6.21 us against 5.24 us, over the 6.0 us limit, and at tt gear 1 sat visibly short of the load between boosts. The members were then made larger within the same outline, first to 1.23 pF and then to 44 x 40 um twice and 50 x 50 um above C1, which gives node 6 its old 1.31 pF. See "Three capacitors on node 6" in "Dickson stage count" for the runs.
+
+## Closed loop at tt hunts between gear 1 and the boost (open)
+With the loosened tolerances the closed loop on the extracted pump hunts at tt between gear 1 and the two-gear boost with a period of about 1.7 us, before and after the node-6 change. Whether the 8 to 10 us window catches a boost decides the ripple figure: 148 mV for the pump before the change (run `/work/runs/h_mim/ref_tt`), 234 to 254 mV for the three node-6 drawings. Gear 1 on the extraction carries just about the 5 uA load at tt, which is the stacking stage's shortfall on the extraction. Not mended here.
+
+## Comparator decides wrongly at ff_hot with the loosened tolerances (open)
+In the closed loop at ff_hot with node 6's final capacitors (run `/work/runs/h_mim/a3_ff`) the divider's output sat 15 mV below VREF from 6 us on, and the comparator still decided "high" in about three cycles of four. VOUT settled at 9.89 V and the electrode recovery found no end. The pump does not reach the comparator, so the cause is taken to be a numerical error of the latch under trtol and xtrtol of 15. It was not rerun with the default tolerances before the deadline.

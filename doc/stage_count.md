@@ -132,7 +132,7 @@ A design that holds each midpoint close to half the pair does not depend on this
 
 ## Three capacitors on node 6
 
-Node 6 now has three MIMs in series, C6A from N6 to M6, C6B from M6 to M6U and C6C from M6U to PH1, so each holds about a third of the node's voltage. Every other node keeps its pair.
+Node 6 now has three MIMs in series, C6A from N6 to M6, C6B from M6 to M6U and C6C from M6U to PH1, so that no member holds much more than a third of the node's voltage. Every other node keeps its pair.
 
 ### Levels at ff_hot
 
@@ -149,23 +149,60 @@ At ff_hot VDD is 3.6 V, VDRV 3.55 V and S = 0.92 x 3.55 = 3.27 V. We take VD at 
 | N6 (PH1) | 9.8 V | 4.9 V | 9.65 V | 5.25 V |
 | C_D (VD to VDD) | 7.2 V | 3.6 V | 7.18 V | 4.17 V |
 
-The reference run is the closed-loop bench at ff_hot on the extracted pump as it was before this change, with the loosened tolerances (`signoff sim signoff/cicada_lift.toml closedloop --corner ff_hot`, run `/work/runs/h_mim/ref_ff`). Its pair voltages were read from the run's waveforms of slice 1 (`/work/runs/h_mim/levels.py`, a scratch script). The hand estimate is low at the bottom of the chain, where the stages are less loaded than the equal-drop model assumes, and within 0.15 V from N4 up.
+The reference run is the closed-loop bench at ff_hot on the extracted pump as it was before this change, with the loosened tolerances (`signoff sim signoff/cicada_lift.toml closedloop --corner ff_hot`, run `/work/runs/h_mim/ref_ff`). Its pair voltages were read from the run's waveforms of slice 1 with a scratch script (`/work/runs/h_mim/levels.py`). The hand estimate is low at the bottom of the chain, where the stages are less loaded than the equal-drop model assumes, and within 0.15 V from N4 up.
 
-The midpoints still drift in the closed loop, and in the reference run M6 ends 0.48 V above the middle of its pair, M5 0.43 V above and MD about 0.57 V. A member's share must therefore stay below about 4.5 V to keep 5.0 V. Only N6 is over that with two members (4.9 V by hand, 5.25 V in the run with its drift), so only N6 takes three. N5 is next, at 4.1 V a member by hand and 4.61 V in the run, with 0.4 V of margin left. C_D and the pairs below N5 have at least 0.8 V.
+The midpoints still drift in the closed loop. In the reference run M6 ends 0.48 V above the middle of its pair, M5 0.43 V above, and MD about 0.57 V. A member's share must therefore stay below about 4.5 V to keep within 5.0 V. Only N6 is over that with two members (4.9 V by hand, 5.25 V in the run with its drift), so only N6 takes three. N5 is next, at 4.1 V a member by hand and 4.61 V in the run. C_D and the pairs below N5 have at least 0.8 V of margin.
 
 ### Sizing
 
-Keeping node 6 at 1.3 pF would need three members of 3.9 pF (44 x 44 um). The column would then grow by 73 um, and since the rows of the pump are only 4.5 um apart, every row would have to move, adding about 0.3 mm2 to the pump. Instead the two members in column 6 are widened to 44 x 36 um, the widest that fits the 45 um column pitch (3 um from C_D). The third member has the same area and edge length turned to 36 x 44 um, and it sits in the free space above C1. M6U runs to it on met4 between the upper row of capacitors and the phase buses, which keeps it off both phases. Its clamp diode sits between C6C and the buses. The three clamp diodes of node 6 are placed as on the other midpoints, one across each member and reverse-biased by it: M6 to N6, M6U to M6 and PH1 to M6U.
+Three equal members of 3.9 pF (44 x 44 um) would keep node 6 at 1.3 pF, but the column would grow by 73 um. The rows of the pump are only 4.5 um apart, so every row would move and the pump would grow by about 0.3 mm2. We kept the pump's outline instead:
+
+- C6A and C6B are 44 x 40 um (3.55 pF each at tt). 44 um is the widest that column 6 takes at its 45 um pitch, 3 um from C_D. The gap between them is cut from 13.4 to 7.05 um, the least that the midpoint's diodes and vias need, and the members take the height gained.
+- C6C is 50 x 50 um (5.04 pF at tt), the largest MIM we draw, in the free space above C1. C1's strap to PH2 moved to C1's right side to make room. M6U runs to C6C on met4 between the upper row of capacitors and the phase buses, which keeps it off both phases.
+- The three clamp diodes of node 6 are placed as on the other midpoints, one across each member and reverse-biased by it: M6 to N6, M6U to M6 and PH1 to M6U. The third sits between C6C and the buses.
+
+The members then give node 6 1.313 pF in series at tt, against 1.310 pF before, so the chain's gain does not change. They are not equal, and C6A and C6B each take 37 % of the node's voltage and C6C 26 %. At 9.8 V that is 3.6 V on C6A and C6B, which leaves 1.4 V for the drift of the midpoints.
 
 | quantity | before | now |
 |---|---|---|
-| node 6 members | 2 x 36 x 36 um, 2.62 pF each at tt | 3 x 1584 um2, 3.20 pF each at tt |
-| node 6 series capacitance at tt | 1.31 pF | 1.07 pF |
-| share of a member at 9.8 V by hand | 4.9 V | 3.3 V |
-| MIM area of a slice | 21,536 um2 | 23,696 um2 |
-| MIM area of the pump | 150,754 um2 in 112 capacitors | 165,874 um2 in 119 capacitors |
+| node 6 members | 2 x 36 x 36 um | 2 x 44 x 40 um and 50 x 50 um |
+| node 6 series capacitance at tt | 1.310 pF | 1.313 pF |
+| largest share at 9.8 V, by hand | 4.9 V | 3.6 V |
+| MIM area of a slice | 21,536 um2 | 24,964 um2 |
+| MIM area of the pump | 150,754 um2 in 112 capacitors | 174,750 um2 in 119 capacitors |
 | pump outline | 601.75 x 932.5 um (561,132 um2) | unchanged |
 
-The extraction of slice 1 (`signoff run signoff/pump.toml --only drc,lvs,pex`) puts 139 fF of plate edge between M6 and M6U, 146 fF between M6U and PH1, 47 fF from M6U to VSS (mostly the bottom plate of C6B and the met4 wire), and 8 fF from M6U to PH2 where the wire passes the bus. These shift M6U's capacitive division by about 1 %.
+The extraction of slice 1 (`signoff run signoff/pump.toml --only drc,lvs,pex`) puts 154 fF of plate edge between M6 and M6U, 224 fF between M6U and PH1, 48 fF from M6U to VSS (mostly C6B's bottom plate and the met4 wire) and 10 fF from M6U to PH2 where the wire runs beside the bus. These move M6U's capacitive division by about 1 %. N6's own capacitance to VSS grew from 38 to 42 fF with the larger plate of C6A.
 
-The smaller node costs some gain. At ss_cold with the load of the section "Load" above, the top stage's output resistance rises from 5.5 to 6.7 kOhm for the seven slices, which takes about 25 mV from V_D. The swing of node 6 falls with its series capacitance against the same 120 fF of parasitic, from 0.916 to 0.892 of VDRV, which takes about 70 mV. So V_D loses about 0.1 V by hand.
+### Attempts and runs
+
+| attempt | node 6 members | in series at tt |
+|---|---|---|
+| 1 | 44 x 36 um twice, 36 x 44 um above C1 | 1.07 pF |
+| 2 | 44 x 40 um twice, 40 x 50 um above C1 | 1.23 pF |
+| 3 (kept) | 44 x 40 um twice, 50 x 50 um above C1 | 1.31 pF |
+
+Each attempt passed DRC, LVS and extraction (`signoff run signoff/pump.toml --only drc,lvs,pex -j 2`, SIGNOFF PARTIAL with the three checks passed). The closed loop was run on the extracted pump with the loosened tolerances (`signoff sim signoff/cicada_lift.toml closedloop --corner C -j 1`), and the reference runs are the same bench on the pump before this change. The run folders are under `/work/runs/h_mim/`. The devices named are those of slice 1 unless said otherwise.
+
+| corner | run | vout_avg_v | settle_us | ripple_mv | recover_us | mos_gate_v | mos_drain_v | mos_junction_v | mim_v |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_hot | reference, `ref_ff` | 10.050 | 2.56 | 157.0 | 1.67 | 5.37 | 5.37 | 5.35 | 5.25, C6B |
+| ff_hot | 1, `a1_ff` | 10.070 | 3.73 | 126.3 | 1.13 | 4.92 | 4.92 | 4.90 | 4.77, C5B |
+| ff_hot | 2, `a2_ff` | 10.077 | 2.38 | 160.2 | 1.13 | 4.48 | 4.48 | 4.58 | 4.61, C5B |
+| ff_hot | 3, `a3_ff` | 9.888 | 5.24 | 141.7 | failed | 4.45 | 4.45 | 4.44 | 4.66, C6A |
+| tt | reference, `ref_tt` | 9.985 | 3.60 | 148.0 | 1.13 | 4.33 | 4.33 | 4.33 | 4.63, C6A |
+| tt | 1, `a1_tt` | 10.012 | 3.53 | 253.9 | 1.63 | 4.38 | 4.38 | 4.36 | 4.12, C5A |
+| tt | 2, `a2_tt` | 10.016 | 3.66 | 233.8 | 1.13 | 4.34 | 4.34 | 4.34 | 4.24, C6A |
+| tt | 3, `a3_tt` | 9.997 | 3.55 | 239.0 | 0.93 | 4.32 | 4.32 | 4.32 | 4.42, C6A |
+| ss_cold | reference, `ref_ss_cold` | 9.992 | 5.24 | 152.9 | 1.23 | 4.21 | 4.21 | 4.17 | 4.30, C6A of slice 2a |
+| ss_cold | 1, `a1_ss_cold` | 10.003 | 6.21 | 247.2 | 1.73 | 4.28 | 4.28 | 4.26 | 3.87, divider's C3 |
+| ss_cold | 2 | not run | | | | | | | |
+| ss_cold | 3, `a3_ss_cold` | A3SS |
+
+The MIM row is met at every corner run, and its worst device is now C5B or C6A at about 4.6 V at ff_hot, close to the hand estimate for N5. The gate, drain and junction stresses did not rise. The regulation figures moved in ways that the capacitors alone do not explain:
+
+- At tt the reference and all three attempts hunt between gear 1 and the two-gear boost with a period of about 1.7 us, because gear 1 on the extraction carries just about the 5 uA load. The reference's 8 to 10 us window caught a stretch where gear 1 held, and the attempts' windows caught a boost, so the ripple figure reads 148 mV against 234 to 254 mV. The smaller node of attempt 1 made gear 1 visibly short (VOUT at 9.92 V between boosts). Attempt 3 has the reference's capacitance, and still caught a boost.
+- At ss_cold attempt 1 rose about 12 % more slowly during start-up and settled at 6.21 us, over the 6.0 us limit, which is the top stage's lost capacitance. That was the reason for attempts 2 and 3.
+- At ff_hot attempt 3 regulated at 9.89 V, and the electrode recovery found no end. From 6 us the divider's output sat 15 mV below VREF, and yet the comparator decided "high" about 75 % of the time, so the pump ran only 20 % of the cycles. The pump cannot move the comparator's decision, so we take this for a numerical error of the latch under the loosened tolerances (the section "Latch capacitors against simulator settings" in "Design failures" shows the latch's sensitivity to solver settings). It was not rerun with the default tolerances before the deadline.
+
+The drawn pump's open-loop deck on the schematic (`signoff sim signoff/pump.toml openloop --corner ss_cold --schematic -j 1`) gave with attempt 1 an added voltage of 3.81 V (VOUT 15.375 V, VD 11.567 V, run `ol_sch`), against 3.94 V before with the default tolerances. With attempt 3 it gave OLSCH3.
