@@ -203,6 +203,6 @@ The MIM row is met at every corner run, and its worst device is now C5B or C6A a
 
 - At tt the reference and all three attempts hunt between gear 1 and the two-gear boost with a period of about 1.7 us, because gear 1 on the extraction carries just about the 5 uA load. The reference's 8 to 10 us window caught a stretch where gear 1 held, and the attempts' windows caught a boost, so the ripple figure reads 148 mV against 234 to 254 mV. The smaller node of attempt 1 made gear 1 visibly short (VOUT at 9.92 V between boosts). Attempt 3 has the reference's capacitance, and still caught a boost.
 - At ss_cold attempt 1 rose about 12 % more slowly during start-up and settled at 6.21 us, over the 6.0 us limit, which is the top stage's lost capacitance. That was the reason for attempts 2 and 3.
-- At ff_hot attempt 3 regulated at 9.89 V, and the electrode recovery found no end. From 6 us the divider's output sat 15 mV below VREF, and yet the comparator decided "high" about 75 % of the time, so the pump ran only 20 % of the cycles. The pump cannot move the comparator's decision, so we take this for a numerical error of the latch under the loosened tolerances (the section "Latch capacitors against simulator settings" in "Design failures" shows the latch's sensitivity to solver settings). It was not rerun with the default tolerances before the deadline.
+- At ff_hot attempt 3 regulated at 9.89 V, and the electrode recovery found no end. From 6 us the divider's output averaged 15 mV below VREF while the pump ran in only 18 to 23 % of the time (23 to 30 % in the reference, which held 10.05 V), so the comparator's samples did not follow the average. The pump reaches neither the divider nor the comparator, and the latch is known to be sensitive to solver settings (the section "Latch capacitors against simulator settings" in "Design failures"), but the cause was not found, and the run was not repeated with the default tolerances before the deadline.
 
 The drawn pump's open-loop deck on the schematic (`signoff sim signoff/pump.toml openloop --corner ss_cold --schematic -j 1`) gave with attempt 1 an added voltage of 3.81 V (VOUT 15.375 V, VD 11.567 V, run `ol_sch`), against 3.94 V before with the default tolerances. With attempt 3 it gave OLSCH3.
