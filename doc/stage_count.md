@@ -206,4 +206,4 @@ The MIM row is met at every corner run, and its worst device is now C5B or C6A a
 - At ff_hot attempt 3 regulated at 9.89 V, and the electrode recovery found no end. From 6 us the divider's output averaged 15 mV below VREF while the pump ran in only 18 to 23 % of the time (23 to 30 % in the reference, which held 10.05 V), so the comparator's samples did not follow the average. The pump reaches neither the divider nor the comparator, and the latch is known to be sensitive to solver settings (the section "Latch capacitors against simulator settings" in "Design failures"), but the cause was not found, and the run was not repeated with the default tolerances before the deadline.
 
 The drawn pump's open-loop deck on the schematic (`signoff sim signoff/pump.toml openloop --corner ss_cold --schematic -j 1`) gave with attempt 1 an added voltage of 3.81 V (VOUT 15.375 V, VD 11.567 V, run `ol_sch`), against 3.94 V before with the default tolerances. With attempt 3 it gave 3.82 V (VOUT 15.353 V, VD 11.529 V, run `ol_sch3`).
-The same deck on the pump before the change, with the loosened tolerances, gave 3.85 V (VOUT 15.446 V, VD 11.598 V, run `ol_sch_ref`), so the kept drawing costs 25 mV of added voltage and 70 mV of VD on the schematic at ss_cold, in line with the hand estimate for the larger plate on N6 and within what the open-loop deck moves between runs.
+The same deck on the pump before the change, with the loosened tolerances, gave 3.85 V (VOUT 15.446 V, VD 11.598 V, run `ol_sch_ref`), so the kept drawing gives 25 mV less added voltage and 70 mV less VD on the schematic at ss_cold. The schematic has no plate parasitics and node 6's series capacitance is unchanged, so this is more than we expected, and it was not looked into further.
