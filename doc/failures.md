@@ -150,4 +150,4 @@ The first drawing of node 6's three capacitors used three members of 1584 um2 (1
 With the loosened tolerances the closed loop on the extracted pump hunts at tt between gear 1 and the two-gear boost with a period of about 1.7 us, before and after the node-6 change. Whether the 8 to 10 us window catches a boost decides the ripple figure: 148 mV for the pump before the change (run `/work/runs/h_mim/ref_tt`), 234 to 254 mV for the three node-6 drawings. Gear 1 on the extraction carries just about the 5 uA load at tt, which is the stacking stage's shortfall on the extraction. Not mended here.
 
 ## Closed loop at ff_hot settles low after the node-6 change (open)
-In the closed loop at ff_hot with node 6's final capacitors (run `/work/runs/h_mim/a3_ff`, extraction, loosened tolerances) VOUT drifted from 10.06 V at 5 us to 9.86 V at 8 us and stayed there, so the cycle average read 9.89 V and the electrode recovery found no end. The divider's output averaged 15 mV below VREF, yet the pump ran only 18 to 23 % of the time, fewer cycles than in the reference run at 10.05 V. The pump reaches neither the divider nor the comparator, whose latch is sensitive to solver settings, so we suspect the loosened tolerances, but the cause was not found. The run was not repeated with the default tolerances before the deadline.
+In the closed loop at ff_hot with node 6's final capacitors (run `/work/runs/h_mim/a3_ff`, extraction, loosened tolerances) VOUT drifted from 10.06 V at 5 us to 9.86 V at 8 us and stayed there, so the cycle average read 9.89 V and the electrode recovery found no end. The divider's output averaged 15 mV below VREF, yet the pump ran only 18 to 23 % of the time, fewer cycles than in the reference run at 10.05 V. The pump reaches neither the divider nor the comparator, whose latch is sensitive to solver settings, so we suspect the loosened tolerances, but the cause was not found. The run was not repeated with the default tolerances before the deadline. At ss_cold the same drawing recovered from the electrode in 2.19 us against the 2.0 us limit (run `/work/runs/h_mim/a3_ss_cold`, 1.23 us in the reference), also not explained.

@@ -197,12 +197,13 @@ Each attempt passed DRC, LVS and extraction (`signoff run signoff/pump.toml --on
 | ss_cold | reference, `ref_ss_cold` | 9.992 | 5.24 | 152.9 | 1.23 | 4.21 | 4.21 | 4.17 | 4.30, C6A of slice 2a |
 | ss_cold | 1, `a1_ss_cold` | 10.003 | 6.21 | 247.2 | 1.73 | 4.28 | 4.28 | 4.26 | 3.87, divider's C3 |
 | ss_cold | 2 | not run | | | | | | | |
-| ss_cold | 3, `a3_ss_cold` | A3SS |
+| ss_cold | 3, `a3_ss_cold` | 9.961 | 5.77 | 237.3 | 2.19 | 4.21 | 4.21 | 4.18 | 3.88, divider's C3 |
 
-The MIM row is met at every corner run, and its worst device is now C5B or C6A at about 4.6 V at ff_hot, close to the hand estimate for N5. The gate, drain and junction stresses did not rise. The regulation figures moved in ways that the capacitors alone do not explain:
+The MIM row is met at every corner run, and its worst device is now C5B or C6A at about 4.6 V at ff_hot, close to the hand estimate for N5. The gate, drain and junction stresses did not rise. The regulation figures got worse, in ways that the capacitors alone do not explain:
 
 - At tt the reference and all three attempts hunt between gear 1 and the two-gear boost with a period of about 1.7 us, because gear 1 on the extraction carries just about the 5 uA load. The reference's 8 to 10 us window caught a stretch where gear 1 held, and the attempts' windows caught a boost, so the ripple figure reads 148 mV against 234 to 254 mV. The smaller node of attempt 1 made gear 1 visibly short (VOUT at 9.92 V between boosts). Attempt 3 has the reference's capacitance, and still caught a boost.
 - At ss_cold attempt 1 rose about 12 % more slowly during start-up and settled at 6.21 us, over the 6.0 us limit, which is the top stage's lost capacitance. That was the reason for attempts 2 and 3.
+- At ss_cold attempt 3 settled in 5.77 us and recovered from the electrode in 2.19 us, over the 2.0 us limit, with 237 mV of ripple, against 5.24 us, 1.23 us and 153 mV in the reference. Node 6 has its old capacitance, so the stage's strength does not explain this, and the cause was not found.
 - At ff_hot attempt 3 regulated at 9.89 V, and the electrode recovery found no end. From 6 us the divider's output averaged 15 mV below VREF while the pump ran in only 18 to 23 % of the time (23 to 30 % in the reference, which held 10.05 V), so the comparator's samples did not follow the average. The pump reaches neither the divider nor the comparator, and the latch is known to be sensitive to solver settings (the section "Latch capacitors against simulator settings" in "Design failures"), but the cause was not found, and the run was not repeated with the default tolerances before the deadline.
 
 The drawn pump's open-loop deck on the schematic (`signoff sim signoff/pump.toml openloop --corner ss_cold --schematic -j 1`) gave with attempt 1 an added voltage of 3.81 V (VOUT 15.375 V, VD 11.567 V, run `ol_sch`), against 3.94 V before with the default tolerances. With attempt 3 it gave 3.82 V (VOUT 15.353 V, VD 11.529 V, run `ol_sch3`).
