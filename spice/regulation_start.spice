@@ -58,8 +58,8 @@ xwire_vout vout 0 wire_output
 * VOUT = 2 VD - 2 Vd - N3_low. With the chain's end fixed every stage passes the same charge and
 * drops the same, and solving both for VD gives vd_start. The stage's diodes carry packets of
 * about 100 uA with their wells trailing, so Vd is the drop at that current and 0.5 V of body
-* bias. A MIM pair's midpoint sits at half its pair's voltage, a macro-diode's well on its
-* higher terminal.
+* bias. A MIM pair's midpoint sits at half its pair's voltage, the two midpoints of node 6's
+* three capacitors at two thirds and one third, and a macro-diode's well on its higher terminal.
 .param vout_start = {vout_hold}
 .param vdrv_start = {min(vdd - 0.05, 2.6 * 1.2)}
 .param swing = {0.92 * vdrv_start}
@@ -84,7 +84,7 @@ xwire_vout vout 0 wire_output
 + v(xpump.xs_1.n4)={n4_start} v(xpump.xs_1.n5)={n5_start} v(xpump.xs_1.n6)={n6_start}
 + v(xpump.xs_1.xchain.m2)={n2_start / 2} v(xpump.xs_1.xchain.m3)={n3_start / 2}
 + v(xpump.xs_1.xchain.m4)={n4_start / 2} v(xpump.xs_1.xchain.m5)={n5_start / 2}
-+ v(xpump.xs_1.xchain.m6)={n6_start / 2} v(xpump.xs_1.xchain.md)={md_start}
++ v(xpump.xs_1.xchain.m6)={2 * n6_start / 3} v(xpump.xs_1.xchain.m6u)={n6_start / 3} v(xpump.xs_1.xchain.md)={md_start}
 
 * Stacking stage, parked in its stacking phase (PH1 low): T1 holds Ce's bottom plate on VD, Ce
 * has passed its packet to the output, and the reference holds N3's low level.

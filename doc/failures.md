@@ -149,3 +149,11 @@ To cut CI time we tried trtol = 15 (set through xtrtol in the decks with the con
 
 ## Open-loop deck printed a figure from an aborted run
 In the crossing runs, whose `--samples 2` also ran the open-loop deck with mismatch, ngspice under KLU stopped within the first 0.6 us on every sample at all four corners ("timestep too small" at a pd2nw clamp diode of a Dickson midpoint, mostly in `xs_1`), while the nominal runs finished. The deck's measures were then zero, their drift was zero too, and it printed stack_add_v = 0. The row failed anyway, but on a figure that no circuit made. The deck now ends with an error unless the run reached 16 us, as the accuracy deck does, and both decks set the end time to zero first, because a run that stopped before its first time point leaves no time vector.
+## Third node-6 capacitor: smaller node slowed the loop
+The first drawing of node 6's three capacitors used three members of 1584 um2 (1.07 pF in series against 1.31 pF) so that the pump's outline stayed the same. It brought the closed loop's MIM figure at ff_hot from 5.25 to 4.77 V (extraction, loosened tolerances, run `/work/runs/h_mim/a1_ff`), but the weaker top stage cost the loop elsewhere. At ss_cold the start-up took 6.21 us against 5.24 us, over the 6.0 us limit, and at tt gear 1 sat visibly short of the load between boosts. The members were then made larger within the same outline, first to 1.23 pF and then to 44 x 40 um twice and 50 x 50 um above C1, which gives node 6 its old 1.31 pF. See "Three capacitors on node 6" in "Dickson stage count" for the runs.
+
+## Closed loop at tt hunts between gear 1 and the boost (open)
+With the loosened tolerances the closed loop on the extracted pump hunts at tt between gear 1 and the two-gear boost with a period of about 1.7 us, before and after the node-6 change. Whether the 8 to 10 us window catches a boost decides the ripple figure: 148 mV for the pump before the change (run `/work/runs/h_mim/ref_tt`), 234 to 254 mV for the three node-6 drawings. Gear 1 on the extraction carries just about the 5 uA load at tt, which is the stacking stage's shortfall on the extraction. Not mended here.
+
+## Closed loop at ff_hot settles low after the node-6 change (open)
+In the closed loop at ff_hot with node 6's final capacitors (run `/work/runs/h_mim/a3_ff`, extraction, loosened tolerances) VOUT drifted from 10.06 V at 5 us to 9.86 V at 8 us and stayed there, so the cycle average read 9.89 V and the electrode recovery found no end. The divider's output averaged 15 mV below VREF, yet the pump ran only 18 to 23 % of the time, fewer cycles than in the reference run at 10.05 V. The pump reaches neither the divider nor the comparator, whose latch is sensitive to solver settings, so we suspect the loosened tolerances, but the cause was not found. The run was not repeated with the default tolerances before the deadline. At ss_cold the same drawing recovered from the electrode in 2.19 us against the 2.0 us limit (run `/work/runs/h_mim/a3_ss_cold`, 1.23 us in the reference), also not explained.
