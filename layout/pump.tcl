@@ -102,16 +102,25 @@ proc drop {x y line} {
 
 # MIM pair midpoint in the gap of a column: diodes, the node or phase plates tabbed in from both sides,
 # and the two top plates joined on met4. lower and upper are the plate edges that face the gap.
-proc midpoint {name cx lower upper} {
+# With flip set the lower member is turned over: its top plate goes to the node on met4 and its met3 bottom plate
+# to the midpoint, so that the bottom plate's substrate capacitance sits on the midpoint instead of the pumped node.
+proc midpoint {name cx lower upper {flip 0}} {
     set gm [expr {($lower + $upper) / 2 - 300}]
     device ${name}da diode_pd2nw_05v5 [expr {$cx - 2000}] $gm w 1 l 1
     device ${name}db diode_pd2nw_05v5 [expr {$cx + 2000}] $gm w 1 l 1
-    stack [expr {$cx - 3200}] $gm 1 3
-    rect metal3 [expr {$cx - 3400}] [expr {$lower - 40}] [expr {$cx - 3000}] [expr {$gm + 420}]
+    if {$flip} {
+        stack [expr {$cx - 3200}] $gm 1 4
+        rect metal4 [expr {$cx - 3400}] [expr {$lower - 340}] [expr {$cx - 3000}] [expr {$gm + 720}]
+        rect metal3 [expr {$cx - 120}] [expr {$lower - 40}] [expr {$cx + 120}] [expr {$gm + 300}]
+    } else {
+        stack [expr {$cx - 3200}] $gm 1 3
+        rect metal3 [expr {$cx - 3400}] [expr {$lower - 40}] [expr {$cx - 3000}] [expr {$gm + 420}]
+    }
     stack [expr {$cx + 3200}] $gm 1 3
     rect metal3 [expr {$cx + 3000}] [expr {$gm + 180}] [expr {$cx + 3400}] [expr {$upper + 40}]
     stack $cx $gm 1 4
-    rect metal4 [expr {$cx - 300}] [expr {$lower - 340}] [expr {$cx + 300}] [expr {$upper + 360}]
+    set strap [expr {$flip ? $gm + 480 : $lower - 340}]
+    rect metal4 [expr {$cx - 300}] $strap [expr {$cx + 300}] [expr {$upper + 360}]
     rect metal1 [expr {$cx - 3200}] [expr {$gm - 45}] [expr {$cx - 2155}] [expr {$gm + 45}]
     rect metal1 [expr {$cx - 1900}] [expr {$gm - 45}] [expr {$cx + 1845}] [expr {$gm + 45}]
     rect metal1 [expr {$cx + 2100}] [expr {$gm - 45}] [expr {$cx + 3200}] [expr {$gm + 45}]
@@ -251,7 +260,8 @@ gds write driver.gds
 
 # dickson
 # Column k holds node k: its pump capacitor pair, the lower member on Nk and the upper on the phase, with the two
-# midpoint diodes between them. Macro-diode k sits below, between columns k-1 and k.
+# midpoint diodes between them. Macro-diode k sits below, between columns k-1 and k. The lower members of nodes 2 to 5
+# are turned over (top plate on Nk), see midpoint.
 load dickson -silent
 set pitch 9000
 set right 69000
@@ -274,7 +284,7 @@ foreach k {2 3 4 5 6 7} {
     capacitor ${name}b $side $cx $upper
     set topa [expr {$lower + $half + 40}]
     set botb [expr {$upper - $half - 40}]
-    midpoint $name $cx $topa $botb
+    midpoint $name $cx $topa $botb [expr {$k <= 5}]
 
     # phase buses above the upper row, PH1 on met3 and PH2 on met2
     if {$k < 7} {
@@ -309,15 +319,20 @@ foreach k {1 2 3 4 5 6 7} {
         rect metal2 [expr {$kx - 30}] 1200 [expr {$cx + 200}] 1400
     }
 }
-foreach k {5} {
+# Nodes 2 to 5 reach the top plate of their turned-over lower member on met4, the others the bottom plate on met3.
+foreach k {2 3 4 5} {
     set cx [expr {$k * $pitch}]
-    rect metal3 [expr {$cx - 200}] 1100 [expr {$cx + 200}] 2100
+    stack $cx 1300 2 4
+    rect metal4 [expr {$cx - 300}] 1480 [expr {$cx + 300}] 2400
+}
+foreach k {6 7} {
+    set cx [expr {$k * $pitch}]
+    rect metal3 [expr {$cx - 200}] 1180 [expr {$cx + 200}] 2100
     stack $cx 1300 2 3
 }
 foreach {k y} {2 -1300 3 -1700 4 -2100 6 -2500 7 -2900} {
     set cx [expr {$k * $pitch}]
-    rect metal3 [expr {$cx - 200}] [expr {$y - 120}] [expr {$cx + 200}] 2100
-    stack $cx 1300 2 3
+    rect metal3 [expr {$cx - 200}] [expr {$y - 120}] [expr {$cx + 200}] 1420
     stack $cx $y 2 3
     rect metal2 [expr {$cx - 120}] [expr {$y - 100}] $right [expr {$y + 100}]
 }
@@ -615,8 +630,8 @@ foreach row $rows {
 set probes {
     n1 metal2 9000 1300    n2 metal2 18000 1300    n3 metal2 27000 1300
     n4 metal2 36000 1300   n5 metal2 45000 1300    n6 metal2 54000 1300
-    xchain_m2 metal4 18000 10640   xchain_m3 metal4 27000 10640   xchain_m4 metal4 36000 10640
-    xchain_m5 metal4 45000 10640   xchain_m6 metal4 54000 10640   xchain_md metal4 63000 11440
+    xchain_m2 metal4 18000 11000   xchain_m3 metal4 27000 11000   xchain_m4 metal4 36000 11000
+    xchain_m5 metal4 45000 11000   xchain_m6 metal4 54000 10640   xchain_md metal4 63000 11440
     xchain_xd1_nw metal1 5430 300    xchain_xd2_nw metal1 14430 300   xchain_xd3_nw metal1 23430 300
     xchain_xd4_nw metal1 32430 300   xchain_xd5_nw metal1 41430 300   xchain_xd6_nw metal1 50430 300
     xchain_xd7_nw metal1 59430 300

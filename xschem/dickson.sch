@@ -44,8 +44,9 @@ C {devices/lab_pin.sym} 600 -430 0 1 {name=l15 lab=N1}
 C {devices/lab_pin.sym} 600 -370 0 1 {name=l16 lab=PH2}
 T {25.5 x 25.5: 1.3 pF, node stays under 4.5 V} 640 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -450 0 0 {name=C2A model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 -480 0 1 {name=l17 lab=M2}
-C {devices/lab_pin.sym} 900 -420 0 1 {name=l18 lab=N2}
+C {devices/lab_pin.sym} 900 -480 0 1 {name=l17 lab=N2}
+C {devices/lab_pin.sym} 900 -420 0 1 {name=l18 lab=M2}
+T {C2A to C5A: top plate on the node, so that the met3 plate's 22 fF to the substrate lands on the floating midpoint} 940 -500 0 0 0.2 0.2 {}
 T {36 x 36: 2.6 pF each, 1.3 pF in series, a pair above 4.5 V} 940 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -350 0 0 {name=C2B model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -380 0 1 {name=l19 lab=M2}
@@ -68,8 +69,8 @@ C {devices/lab_pin.sym} 1050 -320 0 1 {name=l23 lab=PH1}
 C {devices/lab_pin.sym} 1050 -380 0 1 {name=l24 lab=M2}
 T {reverse diodes: DC path that starts the midpoint halfway} 1090 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -450 0 0 {name=C3A model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -480 0 1 {name=l25 lab=M3}
-C {devices/lab_pin.sym} 1200 -420 0 1 {name=l26 lab=N3}
+C {devices/lab_pin.sym} 1200 -480 0 1 {name=l25 lab=N3}
+C {devices/lab_pin.sym} 1200 -420 0 1 {name=l26 lab=M3}
 T {36 x 36: 2.6 pF each, 1.3 pF in series, a pair above 4.5 V} 1240 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -350 0 0 {name=C3B model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -380 0 1 {name=l27 lab=M3}
@@ -92,8 +93,8 @@ C {devices/lab_pin.sym} 1350 -320 0 1 {name=l31 lab=PH2}
 C {devices/lab_pin.sym} 1350 -380 0 1 {name=l32 lab=M3}
 T {reverse diodes: DC path that starts the midpoint halfway} 1390 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -450 0 0 {name=C4A model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 -480 0 1 {name=l33 lab=M4}
-C {devices/lab_pin.sym} 1500 -420 0 1 {name=l34 lab=N4}
+C {devices/lab_pin.sym} 1500 -480 0 1 {name=l33 lab=N4}
+C {devices/lab_pin.sym} 1500 -420 0 1 {name=l34 lab=M4}
 T {36 x 36: 2.6 pF each, 1.3 pF in series, a pair above 4.5 V} 1540 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -350 0 0 {name=C4B model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -380 0 1 {name=l35 lab=M4}
@@ -116,8 +117,8 @@ C {devices/lab_pin.sym} 1650 -320 0 1 {name=l39 lab=PH1}
 C {devices/lab_pin.sym} 1650 -380 0 1 {name=l40 lab=M4}
 T {reverse diodes: DC path that starts the midpoint halfway} 1690 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -450 0 0 {name=C5A model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 -480 0 1 {name=l41 lab=M5}
-C {devices/lab_pin.sym} 1800 -420 0 1 {name=l42 lab=N5}
+C {devices/lab_pin.sym} 1800 -480 0 1 {name=l41 lab=N5}
+C {devices/lab_pin.sym} 1800 -420 0 1 {name=l42 lab=M5}
 T {36 x 36: 2.6 pF each, 1.3 pF in series, a pair above 4.5 V} 1840 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -350 0 0 {name=C5B model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -380 0 1 {name=l43 lab=M5}
