@@ -142,3 +142,6 @@ The CI run on the extracted pump measured 5.43 V on C6B of slice 1 (M6 to PH1) a
 
 ## Schematic closed loop at ff_hot stops at a model check
 With the schematic pump (`signoff sim signoff/cicada_lift.toml closedloop --corner ff_hot --schematic`) ngspice stops at its device model parameter check, with Pclm = -0.785 on `xs_4d.xstack.xmt2b`, so the new gear law has no schematic figure at ff_hot. The extracted pump, where T2B is split into its drawn fingers, runs at the same corner. The cause in the kit's binned model for that width was not looked into, and the crossings and other `--schematic` runs at ff corners may meet it too.
+
+## Stacking stage on the extraction: lower Dickson members turned over (open)
+The openloop bench on the extracted pump at ss_cold adds only about 1.6 V against 3.85 V on the schematic, and the added voltage still drifts, so no figure is printed. Bisection on scratch decks showed that the parasitic capacitance to the substrate causes it, spread over the pumped nodes, VP, VS and the macro-diode wells. It lowers VD - Vref by about 1.1 V and leaves VP 0.4 V above Vref at the end of the charging phase, because T2B has only one residual diode drop of gate drive (see "Dickson stage count", section "Stacking stage on the extraction"). Turning over the lower MIM of nodes 2 to 5, so that its bottom plate sits on the floating midpoint, took 19 fF off each of those nodes but added 1.61 V at 16 us with a drift of -42 mV/us (run `/work/runs/h_stack/a1_ext`), against 1.53 V and -47 mV/us before (`/work/runs/h_stack/ref_ext`, same tolerances) and the 2.2 V that the row needs. A wider T2B or a bootstrapped T2B gate brought VP back to Vref in what-if runs but did not raise the added voltage. A fix needs a stacking stage with less charge on VP and a T2B gate drive that does not rest on a diode drop, which was not drawn before the deadline.

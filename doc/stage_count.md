@@ -129,3 +129,61 @@ What does is Q. In a copy of the closed-loop deck at ff_hot run by hand to 10 us
 Nothing on M6 can carry that current. The two clamp diodes are reverse-biased by 4.5 V and pass 8 pA each at ff_hot, most of it the simulator's gmin (operating point of the kit's pd2nw model, `/work/runs/h_pump/diag/leak.sp`). The same extracted pump driven open loop by ideal phases for 4 us (`/work/runs/h_pump/diag/ext.sp`) holds every offset within 35 mV, and the schematic within 42 mV. The drift comes only with the closed-loop deck. A copy of that deck with reltol 2e-4 in place of 1e-3, run to 5 us (`/work/runs/h_pump/diag_rt`), drifts at much the same rate (M4 -0.045 V against -0.049 V at 4 us), so a loose Newton tolerance is not the cause. Where the charge comes from is still open. A floating midpoint integrates any such error. The whole deck run by hand on this branch (`/work/runs/h_pump/diag_cl`, extraction, ff_hot, 21 us) ends with M6 0.30 V above the capacitive midpoint and M3 0.35 V below it, and its largest MIM voltage is 5.06 V on C6B at 18.7 us, where the pair holds 9.58 V and VD of slice 1 is 10.7 V. Half of that pair is 4.79 V, so the rise of VD in the gear-1 bursts takes most of the margin and the drift takes the rest. The CI run reported 5.43 V for the same device. The two runs differ in solver settings, and the drift need not be the same in both.
 
 A design that holds each midpoint close to half the pair does not depend on this. Tying the midpoint by resistors is too costly (50 MOhm a side already takes 90 nA from each node and still leaves a 150 us time constant). A third capacitor on N6, or on N5 and N6, keeps each member near a third of the pair and leaves about 1 V for offsets. It makes the column about 50 um taller, and keeping node 6 at 1.3 pF would need three 44 x 44 um members. This was not drawn or run before the deadline.
+
+## Stacking stage on the extraction
+
+On the extraction the stacking stage adds about 1.5 V at ss_cold open loop against 3.85 V on the schematic. We looked for the cause by bisection on scratch copies of the openloop deck, each run to 6 us with the bench's sign-off tolerances (abstol 1e-10, vntol 1e-5, trtol 15). Every copy keeps both pumps, and the figures are read from pump b (5 uA on VD, VOUT unloaded) and its slice 4a. Removing pump a to halve the run time made the extracted copy stop at 263 ns with "Timestep too small", so it was kept. The run folders are under `/work/runs/h_stack/bis`. Each one holds its netlist, and `filt.py`, `scale.py`, `dup.py`, `plate.py` and `boot.py` there made the variants from the extraction. The schematic reference of the whole deck with the new tolerances (`/work/runs/h_stack/ol0_sch`) gives VOUT 15.45 V, VD 11.60 V, 3.85 V added and a drift of 3.9 mV/us.
+
+### Bisection
+
+The table gives VD and VOUT of pump b averaged from 5.9 to 6.0 us, their difference, and three levels at the end of the last charging phase before 6 us. These are slice 4a's Ce voltage (VS - VP), VD - Vref and how far VP still sits above Vref.
+
+| run (folder) | what was changed | VD | VOUT | added | Ce | VD - Vref | VP - Vref |
+|---|---|---|---|---|---|---|---|
+| `sch` | schematic | 11.43 | 15.97 | 4.54 | 5.31 | 6.04 | 0.00 |
+| `ext` | extraction as drawn | 10.13 | 13.00 | 2.87 | 3.78 | 4.92 | 0.43 |
+| `noC` | every parasitic capacitor removed | 11.18 | 15.62 | 4.44 | 5.20 | 5.92 | 0.00 |
+| `noVSS` | only those to VSS removed (7.7 pF) | 10.85 | 14.80 | 3.95 | 4.87 | 5.53 | 0.00 |
+| `noCoup` | only those between two signal nets removed | 10.27 | 13.31 | 3.04 | 4.01 | 5.02 | 0.02 |
+| `vssA` | to VSS, on N1 to N6 and the midpoints | 10.66 | 13.60 | 2.94 | 3.85 | 5.27 | 0.87 |
+| `vssB1` | to VSS, on VP, VS, VS1, VM, Vref and MR | 10.31 | 13.76 | 3.46 | 4.29 | 5.12 | 0.00 |
+| `vssVP` | to VSS, on VP alone (21 fF a slice) | 10.27 | 13.55 | 3.27 | 4.16 | 5.05 | 0.01 |
+| `vssVS` | to VSS, on VS and VS1 (10 fF a slice) | 10.16 | 13.22 | 3.06 | 3.94 | 4.94 | 0.33 |
+| `vssB2` | to VSS, on every macro-diode well and PW3 | 10.11 | 13.22 | 3.11 | 4.16 | 4.97 | 0.00 |
+
+The phases swing from -0.08 to 3.01 V and VDRV stays within 20 mV of 3.0 V in every run, on the schematic and on the extraction alike, so the drivers are not the cause. The devices are not either. In the extracted netlist of slice 4a and its drivers, read device by device, the fingers, the well switches of the macro-diodes, the pd2nw clamps and the size and plate order of every MIM agree with the schematic, and without its parasitic capacitors the extraction comes within 0.25 V (VD) and 0.1 V (added) of the schematic. The missing 1.5 V come from the parasitic capacitance, mostly that to the substrate, and from no single net. They are lost in two ways.
+
+- The Dickson chain above N3 gains less. VD - Vref, which sets what Ce can hold, is 4.9 V on the extraction against 6.0 V on the schematic. About 40 to 60 fF to the substrate sit on each of N2 to N6 (22 fF of it the met3 bottom plate of the lower MIM, the rest the node lines to the stacking stage and the clamp n-wells). Every cycle the stacking stage also draws the charge of its own parasitics from VD. VP swings from Vref to VD through T1, so its 21 fF take about 2 uA a slice, and VS1 and the well of D_S2 add to that.
+- VP does not get back to Vref. T2B has only N2's high level less Vref as gate drive, which is one residual diode drop, 0.86 V on the extraction against 0.99 V on the schematic. That is close to the NMOS threshold at ss_cold, so T2B ends the charging phase in weak inversion and VP stays 0.43 V above Vref. Removing the capacitance to VSS of VP, of all the stacking stage's nets or of the wells lets VP reach Vref again (`vssVP`, `vssB1`, `vssB2`), and so does removing the couplings (`noCoup`). Removing the node capacitances (`vssA`) raises VD - Vref by 0.35 V, but VP then has further to fall and ends 0.87 V above Vref, so the added voltage gains only 0.07 V.
+
+The parasitic capacitance of each pumped node is only a few percent of its pump capacitor, but the stacking stage depends on the difference of two such levels and on a switch that is barely on, which is why a few percent matter.
+
+### What-if runs on the extraction
+
+To rank the changes that could be drawn, we edited the extracted netlist and ran the same copy.
+
+| run (folder) | edit of the extracted netlist | VD | VOUT | added | VP - Vref |
+|---|---|---|---|---|---|
+| `t2x2` | T2A and T2B with twice their fingers | 9.87 | 12.81 | 2.94 | 0.20 |
+| `t2x4` | four times | 9.58 | 12.24 | 2.66 | 0.24 |
+| `t2bx2` | T2B alone twice as wide | 9.99 | 12.92 | 2.93 | 0.04 |
+| `wiStack` | VP to VSS 40 % lower, VS1 to VSS halved | 10.17 | 13.26 | 3.09 | 0.24 |
+| `wiLines` | N2, N3, N4, N6 to VSS 25 % lower, N2-N3 and N3-N4 halved | 10.26 | 13.20 | 2.94 | 0.39 |
+| `wiPlate` | 22 fF of Nk to VSS moved onto Mk, nodes 2 to 5 | 10.15 | 13.05 | 2.91 | 0.32 |
+| `bootB` | T2B gated from a node G coupled to N2 by a 13 x 13 um MIM and clamped to Vref by a pd2nw diode | 10.03 | 12.70 | 2.67 | 0.00 |
+
+A wider T2B brings VP down to Vref, but its gate capacitance loads N2 and VD falls by as much as Ce gains. The bootstrapped gate also brings VP to Vref without loading N2, but D_S2 then ends the phase 1.0 V below VD, so Ce gains nothing. The layout changes that can be drawn in the stacking stage and the node lines are each worth 0.05 to 0.2 V. None of the what-if runs comes near the 0.7 V that the row needs.
+
+### Attempt 1: lower Dickson members turned over
+
+The lower member of each pair had its met3 bottom plate on Nk and its top plate on the floating midpoint Mk. For nodes 2 to 5 the member is now turned over (`midpoint` with `flip`, and the schematic's C2A to C5A with their pins swapped), so the bottom plate's 22 fF lands on Mk and the node reaches the top plate on met4 from below, as C1 already did. The C6 pair is being redrawn with a third member on another branch and was left alone. The extraction then gives 40.6, 28.0, 28.1 and 11.5 fF from N2 to N5 to VSS against 59.9, 47.3, 47.4 and 30.9 fF, and 30 fF on each midpoint against 10 fF. The pump area is unchanged (561,130 um2), and DRC, LVS and pex pass.
+
+A midpoint charge moves the node only through the divider of the pair, so each femtofarad there costs about half of one on the node, and the what-if run had already predicted only 0.04 V. The bench on the extraction measured the figures below. The reference is the bench's own deck on the extraction as drawn before, run by hand with the new tolerances.
+
+| extraction | run | VOUT | VD | added | drift |
+|---|---|---|---|---|---|
+| as drawn before | `/work/runs/h_stack/ref_ext` | 12.09 V | 10.56 V | 1.53 V | -47.5 mV/us |
+| attempt 1 | `/work/runs/h_stack/a1_ext` | 12.18 V | 10.57 V | 1.61 V | -42.1 mV/us |
+
+The stage gains 0.08 V, and the drift is still above the bench's 20 mV/us, so no figure is printed. The 6 us copy of attempt 1 (`bis/a1`) agrees with the what-if run (2.91 V added on pump b, VP 0.35 V above Vref). The change is kept because it costs nothing, but the row stays missed.
+The kit's MIM model has no parasitic of its own, so on the schematic the turned-over members change nothing, and the bench there (`/work/runs/h_stack/a1_sch`) gives the reference figures again: VOUT 15.45 V, VD 11.60 V, 3.85 V added, 3.9 mV/us.
