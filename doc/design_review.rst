@@ -260,3 +260,51 @@ The CI runs of the drawn pump showed the faults below. Each figure names its run
      - KLU (1.5 times faster), shorter open-loop decks and the accuracy deck on the extraction.
        Still over, pending (``ci_time``).
      - this CI run, ``doc/runs.md``
+
+Review of this stop's runs
+--------------------------
+
+The runs below were made while the stacking stage, the top Dickson node and the CI time were worked
+on. Each figure names its run in ``doc/runs.md``, ``doc/stage_count.md`` or ``doc/failures.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Finding
+     - Risk
+     - Fix
+     - Run
+   * - F1
+     - The extracted stacking stage adds less because of the parasitic capacitance to the substrate
+       of the pumped nodes, VP and VS (removing it restores the schematic's level within 0.1 V), and
+       because T2B's gate drive is one leftover diode drop, which leaves VP 0.4 V above Vref.
+     - stack_add
+     - The lower Dickson members of nodes 2 to 5 are turned over (1.49 to 1.61 V). Edits of the
+       extracted netlist rank the other drawable changes at 0.05 to 0.2 V each. A stage with less
+       charge on VP and a T2B drive that does not rest on a diode drop is not drawn. Pending.
+     - bisection runs, ``doc/stage_count.md``
+   * - F2
+     - The top Dickson pair needs a third member: node 6 holds about 9.7 V at ff_hot, and a
+       floating midpoint drifts by up to 0.5 V.
+     - stress_mim
+     - C6A and C6B at 44 x 40 um and C6C at 50 x 50 um, 1.31 pF in series as before. The helper's
+       runs, made with a truncation tolerance that was then dropped, gave 4.66 V at most, and the
+       CI run of this version judges it.
+     - helper runs, ``doc/stage_count.md``; CI run
+   * - F3
+     - trtol above 7 makes the comparator latch resolve 2 mV wrongly.
+     - false regulation figures
+     - trtol stays at 7, abstol 1e-10 and vntol 1e-5 are kept.
+     - comparator bench by hand, ``doc/failures.md``
+   * - F4
+     - The open-loop deck printed stack_add_v = 0 from a run that stopped at 61 ns.
+     - a crash read as a figure
+     - The deck fails a run that ends early, and both decks catch a run with no time points.
+     - crossings, ``doc/failures.md``
+   * - F5
+     - Every mismatch sample of the open-loop deck stopped under KLU at a pd2nw clamp diode within
+       0.6 us, and two accuracy samples at ff_hot stopped the same way in an earlier CI run.
+     - no figure for a sample
+     - Not mended. The accuracy row stays pending while a sample stops.
+     - crossings, ``doc/runs.md``

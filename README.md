@@ -85,7 +85,7 @@ The rows that are not met yet, with their best figures and reasons, are listed i
 
 ## Layout
 
-The pump is drawn by one Magic script, `layout/pump.tcl`, which `make layout` runs. It draws the 14 drivers and one slice cell placed seven times, with guard rings around every high-voltage n-well and each NMOS whose body is not VSS in an isolated p-well over a deep n-well. Ce's bottom plate is on VP, which T1 and T2 drive hard, so its parasitic costs drive charge and not stacked voltage. The pump is 601.75 x 932.5 um (561,132 um2), of which 150,754 um2 is MIM capacitor in 112 capacitors. `signoff/pump.toml` checks its DRC and LVS and judges the added voltage on its extraction, and every bench of `signoff/cicada_lift.toml` simulates the extracted pump with the other blocks as schematic. The six slices of weight 2 and 4 carry probe labels on their inner nets in the pump's top cell, named as the schematic names them, because the extraction can only give schematic names to nets that it matches uniquely and these slices are interchangeable. The labels let the accuracy deck start the extracted pump near regulation by `.ic`.
+The pump is drawn by one Magic script, `layout/pump.tcl`, which `make layout` runs. It draws the 14 drivers and one slice cell placed seven times, with guard rings around every high-voltage n-well and each NMOS whose body is not VSS in an isolated p-well over a deep n-well. Ce's bottom plate is on VP, which T1 and T2 drive hard, so its parasitic costs drive charge and not stacked voltage. The pump is 601.75 x 932.5 um (561,132 um2), of which 174,750 um2 is MIM capacitor in 119 capacitors. The lower members of Dickson nodes 2 to 5 are turned over, so that their met3 bottom plates sit on the floating midpoints, and node 6 has three members in series (doc/stage_count.md). `signoff/pump.toml` checks its DRC and LVS and judges the added voltage on its extraction, and every bench of `signoff/cicada_lift.toml` simulates the extracted pump with the other blocks as schematic. The six slices of weight 2 and 4 carry probe labels on their inner nets in the pump's top cell, named as the schematic names them, because the extraction can only give schematic names to nets that it matches uniquely and these slices are interchangeable. The labels let the accuracy deck start the extracted pump near regulation by `.ic`.
 
 ![pump layout](doc/plots/pump_layout.png)
 
