@@ -1,6 +1,18 @@
 # Run times
 
-Every figure here is on the schematic (no extraction), from runs made on the 8-core machine while the other branches were also simulating, with two ngspice jobs at a time and one thread each. CPU time is ngspice's own "Total analysis time" from each run's log.
+Each section names its runs and says whether they were on the schematic or on the extracted pump. CPU time is ngspice's own "Total analysis time" from each run's log, one thread a run.
+
+## Simulator settings
+
+The sign-off simulations use KLU and the looser absolute tolerances abstol = 1e-10 and vntol = 1e-5, set in the `[spice]` options of `signoff/cicada_lift.toml` and `signoff/pump.toml`. The truncation tolerance stays at 7 (`set xtrtol=7` in the decks with the controller's `d_cosim`, which would otherwise cut it to 1). The runs that chose these settings:
+
+| run | settings | result |
+|---|---|---|
+| drawn pump's open-loop deck at ss_cold to 3 us, extracted, by hand | default, abstol and vntol, both with trtol 15 | VOUT within 8 mV and VD within 0.3 mV of the default; 193, 176 and 151 s |
+| comparator bench at ss_cold and ff_hot, 2 mV overdrive, by hand in the sign-off's ngspice set-up | default; abstol and vntol; trtol 9, 11 and 15 | no wrong decision with the first two (8.22 and 8.25 ns at ss_cold); 2, 5 and 8 of 8 wrong at ff_hot with trtol 9, 11 and 15 |
+| closed loop at tt, extracted (`signoff sim signoff/cicada_lift.toml closedloop --corner tt`) | abstol and vntol | 9.980 V, 103 mV, start-up 3.60 us, MIM 4.40 V, in 1476 s against 1902 s for the default in the previous CI run, on a loaded machine |
+
+The closed-loop figures agree with the previous CI run's (9.981 V, 106 mV, 3.71 us, 4.41 V) except the electrode recovery, 1.28 us against 0.98 us, which depends on the gear sequence that the boost happens to take.
 
 ## Accuracy bench
 
