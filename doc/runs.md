@@ -8,7 +8,7 @@ The sign-off simulations use KLU and the looser absolute tolerances abstol = 1e-
 
 | run | settings | result |
 |---|---|---|
-| drawn pump's open-loop deck at ss_cold to 3 us, extracted, by hand | default, abstol and vntol, both with trtol 15 | VOUT within 8 mV and VD within 0.3 mV of the default; 193, 176 and 151 s |
+| drawn pump's open-loop deck at ss_cold to 3 us, extracted, by hand without the sign-off's ngspice start-up file | default; abstol and vntol; both with trtol 15 | VOUT within 8 mV and VD within 3 mV of the default; 193, 176 and 151 s |
 | comparator bench at ss_cold and ff_hot, 2 mV overdrive, by hand in the sign-off's ngspice set-up | default; abstol and vntol; trtol 9, 11 and 15 | no wrong decision with the first two (8.22 and 8.25 ns at ss_cold); 2, 5 and 8 of 8 wrong at ff_hot with trtol 9, 11 and 15 |
 | closed loop at tt, extracted (`signoff sim signoff/cicada_lift.toml closedloop --corner tt`) | abstol and vntol | 9.980 V, 103 mV, start-up 3.60 us, MIM 4.40 V, in 1476 s against 1902 s for the default in the previous CI run, on a loaded machine |
 
