@@ -90,13 +90,13 @@ set xtrtol=7
 save v(vout) v(gear0) v(gear1) v(gear2) v(pump) v(vd) v(vdd) v(xpump.ph1_2a)
 save v(xpump.ph1_4a) v(xpump.vd_2) v(xpump.xs_2a.n2) v(xpump.xs_2a.n3)
 save v(xpump.xs_2a.n4) v(xpump.xs_2a.n5) v(xpump.xs_2a.n6) v(xpump.xs_2a.vp)
-save v(xpump.xs_2a.vref) v(xpump.xs_2a.vs) v(xpump.xs_2a.xchain.m6)
+save v(xpump.xs_2a.vref) v(xpump.xs_2a.vs) v(xpump.xs_2a.xchain.m6) v(xpump.xs_2a.xchain.m6u)
 save v(xpump.xs_2a.xchain.md) v(xpump.xs_2a.xchain.xd6.nw) v(xpump.xs_2a.xchain.xd7.nw)
 save v(xpump.xs_2a.xstack.mr) v(xpump.xs_2a.xstack.pw3) v(xpump.xs_2a.xstack.vm)
 save v(xpump.xs_2a.xstack.vs1) v(xpump.xs_2a.xstack.xds2.nw) v(xpump.xs_2a.xstack.xds3.nw)
 save v(xpump.xs_4a.n2) v(xpump.xs_4a.n3) v(xpump.xs_4a.n4) v(xpump.xs_4a.n5)
 save v(xpump.xs_4a.n6) v(xpump.xs_4a.vp) v(xpump.xs_4a.vref) v(xpump.xs_4a.vs)
-save v(xpump.xs_4a.xchain.m6) v(xpump.xs_4a.xchain.md) v(xpump.xs_4a.xchain.xd6.nw)
+save v(xpump.xs_4a.xchain.m6) v(xpump.xs_4a.xchain.m6u) v(xpump.xs_4a.xchain.md) v(xpump.xs_4a.xchain.xd6.nw)
 save v(xpump.xs_4a.xchain.xd7.nw) v(xpump.xs_4a.xstack.mr) v(xpump.xs_4a.xstack.pw3)
 save v(xpump.xs_4a.xstack.vm) v(xpump.xs_4a.xstack.vs1) v(xpump.xs_4a.xstack.xds2.nw)
 save v(xpump.xs_4a.xstack.xds3.nw)
@@ -248,14 +248,16 @@ let mos_junction_v = larger(mos_junction_v, vecmax(late * abs(v(xpump.xs_4a.n3) 
 * mim_v
 let mim_v = 0
 let mim_v = larger(mim_v, vecmax(late * abs(v(xpump.xs_2a.n6) - v(xpump.xs_2a.xchain.m6))))
-let mim_v = larger(mim_v, vecmax(late * abs(v(xpump.ph1_2a) - v(xpump.xs_2a.xchain.m6))))
+let mim_v = larger(mim_v, vecmax(late * abs(v(xpump.xs_2a.xchain.m6) - v(xpump.xs_2a.xchain.m6u))))
+let mim_v = larger(mim_v, vecmax(late * abs(v(xpump.ph1_2a) - v(xpump.xs_2a.xchain.m6u))))
 let mim_v = larger(mim_v, vecmax(late * abs(v(xpump.vd_2) - v(xpump.xs_2a.xchain.md))))
 let mim_v = larger(mim_v, vecmax(late * abs(v(vdd) - v(xpump.xs_2a.xchain.md))))
 let mim_v = larger(mim_v, vecmax(late * abs(v(xpump.xs_2a.vp) - v(xpump.xs_2a.vs))))
 let mim_v = larger(mim_v, vecmax(late * abs(v(xpump.xs_2a.vref) - v(xpump.xs_2a.xstack.mr))))
 let mim_v = larger(mim_v, vecmax(late * abs(v(vdd) - v(xpump.xs_2a.xstack.mr))))
 let mim_v = larger(mim_v, vecmax(late * abs(v(xpump.xs_4a.n6) - v(xpump.xs_4a.xchain.m6))))
-let mim_v = larger(mim_v, vecmax(late * abs(v(xpump.ph1_4a) - v(xpump.xs_4a.xchain.m6))))
+let mim_v = larger(mim_v, vecmax(late * abs(v(xpump.xs_4a.xchain.m6) - v(xpump.xs_4a.xchain.m6u))))
+let mim_v = larger(mim_v, vecmax(late * abs(v(xpump.ph1_4a) - v(xpump.xs_4a.xchain.m6u))))
 let mim_v = larger(mim_v, vecmax(late * abs(v(vd) - v(xpump.xs_4a.xchain.md))))
 let mim_v = larger(mim_v, vecmax(late * abs(v(vdd) - v(xpump.xs_4a.xchain.md))))
 let mim_v = larger(mim_v, vecmax(late * abs(v(xpump.xs_4a.vp) - v(xpump.xs_4a.vs))))

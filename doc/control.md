@@ -81,7 +81,7 @@ At the start of the deck the drivers, which begin at 0 V, lift every phase by ab
 
 ### Electrode from parked groups
 
-`benches/parked.sp` runs the whole circuit on the schematic pump, with the slices of weight 2 and 4 parked at the levels above and the weight-1 slice at its running levels from the accuracy deck. The output is held at 10.1 V until 1.8 us, while the gear walks down to 1, and the loop then regulates on gear 1. At 3.4 us a discharged 2 pF electrode is switched onto VOUT through 50 Ohm, as in the closed-loop bench. The regulated level is the average over the 20 cycles before the electrode, and `recover_us` is the time from the electrode until VOUT is back within 2% of it for the rest of the run (to 6.4 us). The stress figures cover every MOS and MIM of the stacking stage and of the top two chain stages (D6, D7, C6A, C6B, CDA, CDB) of `xs_2a` and `xs_4a` over the whole run. The other slices of each group start from the same levels and run in step with these two.
+`benches/parked.sp` runs the whole circuit on the schematic pump, with the slices of weight 2 and 4 parked at the levels above and the weight-1 slice at its running levels from the accuracy deck. The output is held at 10.1 V until 1.8 us, while the gear walks down to 1, and the loop then regulates on gear 1. At 3.4 us a discharged 2 pF electrode is switched onto VOUT through 50 Ohm, as in the closed-loop bench. The regulated level is the average over the 20 cycles before the electrode, and `recover_us` is the time from the electrode until VOUT is back within 2% of it for the rest of the run (to 6.4 us). The stress figures cover every MOS and MIM of the stacking stage and of the top two chain stages (D6, D7, C6A, C6B, C6C, CDA, CDB) of `xs_2a` and `xs_4a` over the whole run. The other slices of each group start from the same levels and run in step with these two.
 
 Figures as the bench prints them, on the schematic. The tt and ff_hot columns come from `signoff run signoff/parked.toml -j 2`, and the ss_cold column from the scratch run described under the table.
 

@@ -159,3 +159,6 @@ With the loosened tolerances the closed loop on the extracted pump hunts at tt b
 In the closed loop at ff_hot with node 6's final capacitors (run `/work/runs/h_mim/a3_ff`, extraction, loosened tolerances) VOUT drifted from 10.06 V at 5 us to 9.86 V at 8 us and stayed there, so the cycle average read 9.89 V and the electrode recovery found no end. The divider's output averaged 15 mV below VREF, yet the pump ran only 18 to 23 % of the time, fewer cycles than in the reference run at 10.05 V. The pump reaches neither the divider nor the comparator, whose latch is sensitive to solver settings, so we suspect the loosened tolerances, but the cause was not found. The run was not repeated with the default tolerances before the deadline. At ss_cold the same drawing recovered from the electrode in 2.19 us against the 2.0 us limit (run `/work/runs/h_mim/a3_ss_cold`, 1.23 us in the reference), also not explained.
 ## Stacking stage on the extraction: lower Dickson members turned over (open)
 The openloop bench on the extracted pump at ss_cold adds only about 1.6 V against 3.85 V on the schematic, and the added voltage still drifts, so no figure is printed. Bisection on scratch decks showed that the parasitic capacitance to the substrate causes it, spread over the pumped nodes, VP, VS and the macro-diode wells. It lowers VD - Vref by about 1.1 V and leaves VP 0.4 V above Vref at the end of the charging phase, because T2B has only one residual diode drop of gate drive (see "Dickson stage count", section "Stacking stage on the extraction"). Turning over the lower MIM of nodes 2 to 5, so that its bottom plate sits on the floating midpoint, took 19 fF off each of those nodes but added 1.61 V at 16 us with a drift of -42 mV/us (run `/work/runs/h_stack/a1_ext`), against 1.53 V and -47 mV/us before (`/work/runs/h_stack/ref_ext`, same tolerances) and the 2.2 V that the row needs. A wider T2B or a bootstrapped T2B gate brought VP back to Vref in what-if runs but did not raise the added voltage. A fix needs a stacking stage with less charge on VP and a T2B gate drive that does not rest on a diode drop, which was not drawn before the deadline.
+
+## Parked bench measured two members as one
+With the third member on node 6 the parked bench still measured C6B as the voltage from M6 to PH1, which now spans C6B and C6C in series. The CI run of the merged version read 5.01 to 5.24 V there against 5.0. The bench now measures M6 to M6U and M6U to PH1, one member each.
