@@ -71,6 +71,10 @@
 + v(xpump.xs_4d.xchain.xd5.nw)={n5_start} v(xpump.xs_4d.xchain.xd6.nw)={n6_start} v(xpump.xs_4d.xchain.xd7.nw)={vd_start} v(xpump.xs_4d.xstack.xds2.nw)={vs_start}
 + v(xpump.xs_4d.xstack.xds3.nw)={vs_start} v(xpump.xs_4d.xstack.vs1)={vd_start} v(xpump.xs_4d.xstack.vm)={vref_start} v(xpump.xs_4d.xstack.pw3)={vref_start}
 
+* Sparse in place of the configuration's KLU: under KLU 6 of the first 16 samples of the CI run
+* stopped with "timestep too small" at a pd2nw clamp diode, and Sparse ran two of them to the end
+* in less time.
+.option sparse
 .tran 0.2n 5u 0 2n uic
 .control
 set num_threads=1
