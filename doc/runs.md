@@ -96,19 +96,20 @@ The pump simulates about twice as slowly extracted as on the schematic. With 24 
 
 ## CI run of this version
 
-`.ci/run` on a clean clone with an empty HOME, on the 8-core machine with nothing else running, signed off the three configurations side by side. CPU time is ngspice's "Total analysis time" from each run's log, except for the open-loop decks, which print none and are given as wall time. The whole circuit on the extracted pump now uses the KLU solver.
+`.ci/run` on a clean clone of the merged version (commit b8e38ba), with an empty HOME, took 54.5 minutes for the three sign-offs on the 8-core machine, with other simulations sharing it. make test passed (the pytest suite and 67 controller checks).
 
-| configuration | bench | runs | CPU time a run | in all |
-|---|---|---|---|---|
-| cicada_lift | closedloop | tt, ss_cold, ff_hot | 31.7, 31.4, 35.4 min | 98.5 min |
-| cicada_lift | closedloop at 10 uA | tt | 11.3 min | |
-| cicada_lift | accuracy | 8 samples at each of three corners | 5.8 to 12.2 min (3.1 min for the run that stopped) | 184.2 min |
-| cicada_lift | trim | tt | 19.4 min | |
-| cicada_lift | openloop, with the clock generator and regulator | ss_cold | over 57 min, still running when this was written | |
-| pump | openloop | ss_cold | 27 min wall (1615 s for the spec check) | |
-| parked | parked | tt, ss_cold, ff_hot (schematic pump, default solver) | 4.5, 4.3, 4.7 min | 13.4 min |
+| configuration | bench | result | CPU time |
+|---|---|---|---|
+| pump | DRC, LVS (518 devices), pex, faults | passed | DRC 247 s |
+| pump | openloop at ss_cold, extracted | stack_add_v 2.05 V, settled (drift -19.6 mV/us), missed | 28.6 min |
+| cicada_lift | openloop at ss_cold, extracted | the same, 2.05 V | about 28 min |
+| cicada_lift | closedloop, tt, ss_cold, ff_hot and the 10 uA run | every run stopped under KLU with "timestep too small" (tt at 15.5 us, ss_cold at 19.5 us, ff_hot at 1.5 us, 10 uA at 3.0 us) | 28.5, 35.4, 9.1, 4.0 min |
+| cicada_lift | accuracy, 24 samples | 17 figures from 9.84 to 10.03 V, 7 samples stopped under KLU at a pd2nw clamp | 211 min |
+| cicada_lift | trim at tt | code 4, equal to the held code | 22.5 min |
+| cicada_lift | drvreg, planted fault | 55.9 deg at worst; the fault is caught | seconds |
+| parked | parked, schematic pump | MIM 5.01 to 5.24 V, read across two of node 6's members at once; the other rows met | 6.4 to 6.8 min a corner |
 
-That is well over 400 CPU-minutes and over 90 minutes of wall time, against the 150 CPU-minutes and 30 minutes that CI should take. The accuracy samples are most of it. Each simulates 5 us of the whole circuit with the extracted pump, whose every finger is a device of its own (784 MOS against about 260 instances on the schematic), and a Newton iteration costs about 6.5 times the schematic's.
+The accuracy, closed-loop and trim decks then got `.option sparse`, and the parked bench was mended. The reruns of this version are in the README's results table, with the commands that made them. `signoff run signoff/parked.toml -j 3` on the mended version gave SIGNOFF PASS (MIM 3.21 to 3.70 V, recovery 1.03 to 1.64 us).
 
 ### Probe labels and the accuracy deck
 
