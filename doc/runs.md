@@ -104,7 +104,7 @@ The pump simulates about twice as slowly extracted as on the schematic. With 24 
 | pump | openloop at ss_cold, extracted | stack_add_v 2.05 V, settled (drift -19.6 mV/us), missed | 28.6 min |
 | cicada_lift | openloop at ss_cold, extracted | the same, 2.05 V | about 28 min |
 | cicada_lift | closedloop, tt, ss_cold, ff_hot and the 10 uA run | every run stopped under KLU with "timestep too small" (tt at 15.5 us, ss_cold at 19.5 us, ff_hot at 1.5 us, 10 uA at 3.0 us) | 28.5, 35.4, 9.1, 4.0 min |
-| cicada_lift | accuracy, 24 samples | 17 figures from 9.84 to 10.03 V, 7 samples stopped under KLU at a pd2nw clamp | 211 min |
+| cicada_lift | accuracy, 24 samples | 17 figures from 9.84 to 10.05 V, 7 samples stopped under KLU at a pd2nw clamp | 211 min |
 | cicada_lift | trim at tt | code 4, equal to the held code | 22.5 min |
 | cicada_lift | drvreg, planted fault | 55.9 deg at worst; the fault is caught | seconds |
 | parked | parked, schematic pump | MIM 5.01 to 5.24 V, read across two of node 6's members at once; the other rows met | 6.4 to 6.8 min a corner |
