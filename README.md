@@ -34,23 +34,23 @@ The pump is seven identical unit slices grouped by weight 1, 2 and 4, each with 
 
 ## Results
 
-This version simulates the extracted pump in every bench of `signoff/cicada_lift.toml`, with the comparator, divider, clock generator and regulator as schematic. The figures below are from its CI run (`.ci/run` on a clean clone, over 400 CPU-minutes and over 90 minutes on 8 cores, `doc/runs.md`).
+This version simulates the extracted pump in every bench of `signoff/cicada_lift.toml`, with the comparator, divider, clock generator and regulator as schematic. The CI run of the merged version (commit b8e38ba, `doc/runs.md`) gave the open-loop, drvreg and trim figures below, but KLU stopped its closed-loop runs and a third of its accuracy samples. The closed-loop and accuracy figures are therefore from reruns of this version with `.option sparse` in those decks: `signoff sim signoff/cicada_lift.toml closedloop trim --corner tt,ss_cold,ff_hot -j 5` and `signoff sim signoff/cicada_lift.toml accuracy --corner tt,ss_cold,ff_hot -j 5`, while other work shared the machine. A figure marked "no figure" had not finished when this was written.
 
 | figure | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|
-| cycle-averaged output, nominal (V) | 9.981 | 10.004 | 10.003 | 9.7 to 10.3 | met |
-| cycle-averaged output, 8 mismatch samples a corner (V) | 9.953 to 10.038 | 9.863 to 9.933 | 9.962 to 10.020, sample 6 stopped | 9.7 to 10.3 | one sample without a figure |
-| ripple (mV) | 106 | 142 | 128 | at most 150 | met |
-| start-up to 2% (us) | 3.71 | 4.68 | 2.82 | at most 6 | met |
-| electrode recovery (us) | 0.98 | 1.73 | 1.50 | at most 2 | met |
-| supply power (mW) | 0.90 | 0.96 | 0.88 | at most 1.3 at tt | met |
-| largest gate voltage of any MOS (V) | 4.32 | 4.16 | 4.84 | at most 5.5 | met |
-| largest voltage across any MIM (V) | 4.41 | 4.39 | 5.10 | at most 5.0 | missed at ff_hot |
-| added voltage of the stacking stage, open loop (V) | | 1.49 and still falling | | at least 2.2 | no settled figure |
+| cycle-averaged output, nominal (V) | 9.979 | 10.000 | no figure | 9.7 to 10.3 | incomplete |
+| cycle-averaged output, 8 mismatch samples a corner (V) | 9.966 to 10.056 | 9.814 to 9.927 | 9.951 to 10.057 | 9.7 to 10.3 | met |
+| ripple (mV) | 128 | 167 | no figure | at most 150 | missed at ss_cold |
+| start-up to 2% (us) | 3.75 | 5.75 | no figure | at most 6 | incomplete |
+| electrode recovery (us) | 0.63 | 1.99 | no figure | at most 2 | incomplete |
+| largest gate voltage of any MOS (V) | 4.31 | 4.17 | no figure | at most 5.5 | incomplete |
+| largest voltage across any MIM (V) | 4.54 | 4.29 | no figure | at most 5.0 | incomplete |
+| supply power (mW) | 0.87 | 1.20 | no figure | at most 1.3 at tt | met |
+| added voltage of the stacking stage, open loop (V) | | 2.05, settled | | at least 2.2 | missed |
 | drvreg phase margin, worst load (deg) | 55.9 at worst | | | at least 45 | met |
 | trim code found at tt | 4, equal to the held code | | | | met |
 
-On the schematic the stacking stage adds 3.94 V at ss_cold in the same open-loop deck; on the extraction the chain and the stage both give less, for a reason not found yet (`doc/runs.md`). The parked-slice run (`signoff/parked.toml`, schematic pump) meets its rows at every corner. Every row that is not met is in `signoff/pending` with its best figure. The table below is the `spec/table.md` of an earlier version's `signoff run`, on the schematic with the first stacking stage, kept for comparison.
+On the schematic the stacking stage adds 3.85 V at ss_cold in the same open-loop deck. On the extraction the parasitic capacitance to the substrate of the pumped nodes, VP and VS, and T2B's weak gate drive cost most of the difference (`doc/stage_count.md`). The parked-slice run (`signoff/parked.toml`, schematic pump) meets its rows at every corner. Every row that is not met is in `signoff/pending` with its best figure. The table below is the `spec/table.md` of an earlier version's `signoff run`, on the schematic with the first stacking stage, kept for comparison.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
