@@ -34,18 +34,18 @@ The pump is seven identical unit slices grouped by weight 1, 2 and 4, each with 
 
 ## Results
 
-This version simulates the extracted pump in every bench of `signoff/cicada_lift.toml`, with the comparator, divider, clock generator and regulator as schematic. The CI run of the merged version (commit b8e38ba, `doc/runs.md`) gave the open-loop, drvreg and trim figures below, but KLU stopped its closed-loop runs and a third of its accuracy samples. The closed-loop and accuracy figures are therefore from reruns of this version with `.option sparse` in those decks: `signoff sim signoff/cicada_lift.toml closedloop trim --corner tt,ss_cold,ff_hot -j 5` and `signoff sim signoff/cicada_lift.toml accuracy --corner tt,ss_cold,ff_hot -j 5`, while other work shared the machine. A figure marked "no figure" had not finished when this was written.
+This version simulates the extracted pump in every bench of `signoff/cicada_lift.toml`, with the comparator, divider, clock generator and regulator as schematic. The CI run of the merged version (commit b8e38ba, `doc/runs.md`) gave the open-loop, drvreg and trim figures below, but KLU stopped its closed-loop runs and a third of its accuracy samples. The closed-loop and accuracy figures are therefore from reruns of this version with `.option sparse` in those decks: `signoff sim signoff/cicada_lift.toml closedloop trim --corner tt,ss_cold,ff_hot -j 5` and `signoff sim signoff/cicada_lift.toml accuracy --corner tt,ss_cold,ff_hot -j 5`, while other work shared the machine.
 
 | figure | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|
-| cycle-averaged output, nominal (V) | 9.979 | 10.000 | no figure | 9.7 to 10.3 | incomplete |
+| cycle-averaged output, nominal (V) | 9.979 | 10.000 | 10.001 | 9.7 to 10.3 | met |
 | cycle-averaged output, 8 mismatch samples a corner (V) | 9.966 to 10.056 | 9.814 to 9.927 | 9.951 to 10.057 | 9.7 to 10.3 | met |
-| ripple (mV) | 128 | 167 | no figure | at most 150 | missed at ss_cold |
-| start-up to 2% (us) | 3.75 | 5.75 | no figure | at most 6 | incomplete |
-| electrode recovery (us) | 0.63 | 1.99 | no figure | at most 2 | incomplete |
-| largest gate voltage of any MOS (V) | 4.31 | 4.17 | no figure | at most 5.5 | incomplete |
-| largest voltage across any MIM (V) | 4.54 | 4.29 | no figure | at most 5.0 | incomplete |
-| supply power (mW) | 0.87 | 1.20 | no figure | at most 1.3 at tt | met |
+| ripple (mV) | 128 | 167 | 127 | at most 150 | missed at ss_cold |
+| start-up to 2% (us) | 3.75 | 5.75 | 2.59 | at most 6 | met |
+| electrode recovery (us) | 0.63 | 1.99 | 1.39 | at most 2 | met |
+| largest gate voltage of any MOS (V) | 4.31 | 4.17 | 4.44 | at most 5.5 | met |
+| largest voltage across any MIM (V) | 4.54 | 4.29 | 4.35 | at most 5.0 | met |
+| supply power (mW) | 0.87 | 1.20 | 0.94 | at most 1.3 at tt | met |
 | added voltage of the stacking stage, open loop (V) | | 2.05, settled | | at least 2.2 | missed |
 | drvreg phase margin, worst load (deg) | 55.9 at worst | | | at least 45 | met |
 | trim code found at tt | 4, equal to the held code | | | | met |
