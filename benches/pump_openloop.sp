@@ -33,6 +33,11 @@ xpump_b vdd 0 vdrv_b low_b low_b low_b low_b p1_4b p2_4b vd_b vout_b pump
 cout_b vout_b 0 1p
 iload_b vd_b 0 5u
 
+* KLU: the extracted pump splits every finger into its own device, and KLU ran a microsecond
+* of this deck in 100 s against 150 s for Sparse. On the whole circuit KLU stopped the closed loop
+* with "timestep too small", so the other benches keep Sparse.
+.option klu
+
 * The pump has no usable operating point, so the run starts from zero. The output capacitors only
 * filter the ripple of an open-loop level, so they are small: into 20 pF the added voltage settled
 * with a time constant of about 9 us at ss_cold and took 30 us, into 5 pF it settles in about 12 us.

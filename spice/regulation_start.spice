@@ -58,8 +58,9 @@ xwire_vout vout 0 wire_output
 * VOUT = 2 VD - 2 Vd - N3_low. With the chain's end fixed every stage passes the same charge and
 * drops the same, and solving both for VD gives vd_start. The stage's diodes carry packets of
 * about 100 uA with their wells trailing, so Vd is the drop at that current and 0.5 V of body
-* bias. A MIM pair's midpoint sits at half its pair's voltage, the two midpoints of node 6's
-* three capacitors at two thirds and one third, and a macro-diode's well on its higher terminal.
+* bias. A MIM pair's midpoint sits at half its pair's voltage and a macro-diode's well on its
+* higher terminal. Node 6 has three members in series, C6A and C6B of 3.55 pF (44 x 40 um) and
+* C6C of 5.04 pF (50 x 50 um), which share its voltage as 0.37, 0.37 and 0.26.
 .param vout_start = {vout_hold}
 .param vdrv_start = {min(vdd - 0.05, 2.6 * 1.2)}
 .param swing = {0.92 * vdrv_start}
@@ -73,6 +74,8 @@ xwire_vout vout 0 wire_output
 .param n5_start = {vdd - swing + 5 * stage_gain}
 .param n6_start = {vdd - swing + 6 * stage_gain}
 .param md_start = {(vd_start + vdd) / 2}
+.param m6_share = 0.63
+.param m6u_share = 0.26
 
 * With uic every node without a value starts at 0 V and the capacitors take their charge from
 * these values, so the driven inputs are given theirs too.
@@ -84,7 +87,7 @@ xwire_vout vout 0 wire_output
 + v(xpump.xs_1.n4)={n4_start} v(xpump.xs_1.n5)={n5_start} v(xpump.xs_1.n6)={n6_start}
 + v(xpump.xs_1.xchain.m2)={n2_start / 2} v(xpump.xs_1.xchain.m3)={n3_start / 2}
 + v(xpump.xs_1.xchain.m4)={n4_start / 2} v(xpump.xs_1.xchain.m5)={n5_start / 2}
-+ v(xpump.xs_1.xchain.m6)={2 * n6_start / 3} v(xpump.xs_1.xchain.m6u)={n6_start / 3} v(xpump.xs_1.xchain.md)={md_start}
++ v(xpump.xs_1.xchain.m6)={m6_share * n6_start} v(xpump.xs_1.xchain.m6u)={m6u_share * n6_start} v(xpump.xs_1.xchain.md)={md_start}
 
 * Stacking stage, parked in its stacking phase (PH1 low): T1 holds Ce's bottom plate on VD, Ce
 * has passed its packet to the output, and the reference holds N3's low level.
