@@ -164,4 +164,4 @@ The openloop bench on the extracted pump at ss_cold adds only about 1.6 V agains
 With the third member on node 6 the parked bench still measured C6B as the voltage from M6 to PH1, which now spans C6B and C6C in series. The CI run of the merged version read 5.01 to 5.24 V there against 5.0. The bench now measures M6 to M6U and M6U to PH1, one member each.
 
 ## KLU stops on the redrawn pump
-The CI run of the version with the redrawn Dickson chain (turned-over lower members, three members on node 6) stopped every closed-loop corner under KLU with "timestep too small", at the enable source (tt at 15.5 us, ss_cold at 19.5 us, the 10 uA run at 3.0 us) or at a pd2nw clamp diode (ff_hot at 1.5 us), and 7 of the 24 accuracy samples the same way. Two of those samples, run by hand with Sparse in the sign-off's ngspice set-up, ran to the end (10.043 and 10.039 V) in 465 s against 560 to 740 s for the KLU samples that finished. The accuracy, closed-loop and trim decks now set `.option sparse`, which overrides the configuration's KLU. The open-loop deck finished under KLU and keeps it.
+The CI run of the version with the redrawn Dickson chain (turned-over lower members, three members on node 6) stopped every closed-loop corner under KLU with "timestep too small", at the enable source (tt at 15.5 us, ss_cold at 19.5 us, the 10 uA run at 3.0 us) or at a pd2nw clamp diode (ff_hot at 1.5 us), and 7 of the 24 accuracy samples the same way. Two of those samples, run by hand with Sparse in the sign-off's ngspice set-up, ran to the end (10.043 and 10.039 V) in 465 s against 560 to 740 s for the KLU samples that finished. The configurations now leave the solver at its default, Sparse, and only the open-loop deck, which finished under KLU, sets `.option klu`.

@@ -4,7 +4,7 @@ Each section names its runs and says whether they were on the schematic or on th
 
 ## Simulator settings
 
-The sign-off simulations use KLU and the looser absolute tolerances abstol = 1e-10 and vntol = 1e-5, set in the `[spice]` options of `signoff/cicada_lift.toml` and `signoff/pump.toml`. The truncation tolerance stays at 7 (`set xtrtol=7` in the decks with the controller's `d_cosim`, which would otherwise cut it to 1). The runs that chose these settings:
+The sign-off simulations use the looser absolute tolerances abstol = 1e-10 and vntol = 1e-5, set in the `[spice]` options of `signoff/cicada_lift.toml` and `signoff/pump.toml`, and ngspice's default Sparse solver. Only the open-loop deck sets `.option klu` itself, because KLU runs it 1.5 times faster and has finished it in every run at the sign-off corners. The truncation tolerance stays at 7 (`set xtrtol=7` in the decks with the controller's `d_cosim`, which would otherwise cut it to 1). The runs that chose these settings:
 
 | run | settings | result |
 |---|---|---|
