@@ -45,3 +45,9 @@ closedloop: deps netlists rtl layout
 crossings: netlists rtl layout
 	signoff sim benches/crossings.toml drvreg comparator openloop accuracy -j 2 --samples 2 --schematic \
 		--corner ss_high_supply_cold,ff_low_supply_hot,ss_cold_rc_high,ff_hot_rc_low --out build/crossings
+
+# Start levels of the parked bench: the parked drift bench at each corner, outside CI
+.PHONY: park-levels
+park-levels: deps netlists rtl layout
+	signoff sim benches/parked_drift.toml drift --corner tt,ss_cold,ff_hot -j 3 --out build/park_levels
+	python3 -m cicada_lift.park_levels benches/parked_drift.toml build/park_levels benches/parked_levels.toml

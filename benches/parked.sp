@@ -12,6 +12,7 @@
 .include ../spice/ctrl_cosim.spice
 .include ../spice/wireload.spice
 .include ../spice/trim_code.spice
+.param release = 1.8u
 .include ../spice/regulation_start.spice
 
 * electrode
@@ -24,13 +25,13 @@ sdischarge electrode 0 discharge 0 electrode_switch
 .model electrode_switch sw(vt=0.5 vh=0.1 ron=50 roff=1e12)
 
 * Groups 2 and 4 start at the levels that a parked group reaches 17.8 us after it parks (the
-* park_* parameters of each corner, doc/control.md). Every slice is parked during the 1.8 us
+* park_* parameters of each corner, written by make park-levels). Every slice is parked during the 1.8 us
 * hold too, so at release the two groups have been parked for the longest time between two
 * refreshes of the group.
 .ic v(xpump.xs_2a.n1)={park_n1} v(xpump.xs_2a.n2)={park_n2} v(xpump.xs_2a.n3)={park_n3}
 + v(xpump.xs_2a.n4)={park_n4} v(xpump.xs_2a.n5)={park_n5} v(xpump.xs_2a.n6)={park_n6}
 + v(xpump.xs_2a.xchain.m2)={park_m2} v(xpump.xs_2a.xchain.m3)={park_m3} v(xpump.xs_2a.xchain.m4)={park_m4}
-+ v(xpump.xs_2a.xchain.m5)={park_m5} v(xpump.xs_2a.xchain.m6)={m6_share * park_n6} v(xpump.xs_2a.xchain.m6u)={m6u_share * park_n6} v(xpump.xs_2a.xchain.md)={park_md}
++ v(xpump.xs_2a.xchain.m5)={park_m5} v(xpump.xs_2a.xchain.m6)={park_m6} v(xpump.xs_2a.xchain.m6u)={park_m6u} v(xpump.xs_2a.xchain.md)={park_md}
 + v(xpump.xs_2a.vs)={park_vs} v(xpump.xs_2a.vp)={park_vp} v(xpump.xs_2a.vref)={park_vref} v(xpump.xs_2a.xstack.mr)={park_mr}
 + v(xpump.xs_2a.xchain.xd1.nw)={park_n1} v(xpump.xs_2a.xchain.xd2.nw)={park_n2} v(xpump.xs_2a.xchain.xd3.nw)={park_n3}
 + v(xpump.xs_2a.xchain.xd4.nw)={park_n4} v(xpump.xs_2a.xchain.xd5.nw)={park_n5} v(xpump.xs_2a.xchain.xd6.nw)={park_n6}
@@ -39,7 +40,7 @@ sdischarge electrode 0 discharge 0 electrode_switch
 .ic v(xpump.xs_2b.n1)={park_n1} v(xpump.xs_2b.n2)={park_n2} v(xpump.xs_2b.n3)={park_n3}
 + v(xpump.xs_2b.n4)={park_n4} v(xpump.xs_2b.n5)={park_n5} v(xpump.xs_2b.n6)={park_n6}
 + v(xpump.xs_2b.xchain.m2)={park_m2} v(xpump.xs_2b.xchain.m3)={park_m3} v(xpump.xs_2b.xchain.m4)={park_m4}
-+ v(xpump.xs_2b.xchain.m5)={park_m5} v(xpump.xs_2b.xchain.m6)={m6_share * park_n6} v(xpump.xs_2b.xchain.m6u)={m6u_share * park_n6} v(xpump.xs_2b.xchain.md)={park_md}
++ v(xpump.xs_2b.xchain.m5)={park_m5} v(xpump.xs_2b.xchain.m6)={park_m6} v(xpump.xs_2b.xchain.m6u)={park_m6u} v(xpump.xs_2b.xchain.md)={park_md}
 + v(xpump.xs_2b.vs)={park_vs} v(xpump.xs_2b.vp)={park_vp} v(xpump.xs_2b.vref)={park_vref} v(xpump.xs_2b.xstack.mr)={park_mr}
 + v(xpump.xs_2b.xchain.xd1.nw)={park_n1} v(xpump.xs_2b.xchain.xd2.nw)={park_n2} v(xpump.xs_2b.xchain.xd3.nw)={park_n3}
 + v(xpump.xs_2b.xchain.xd4.nw)={park_n4} v(xpump.xs_2b.xchain.xd5.nw)={park_n5} v(xpump.xs_2b.xchain.xd6.nw)={park_n6}
@@ -48,7 +49,7 @@ sdischarge electrode 0 discharge 0 electrode_switch
 .ic v(xpump.xs_4a.n1)={park_n1} v(xpump.xs_4a.n2)={park_n2} v(xpump.xs_4a.n3)={park_n3}
 + v(xpump.xs_4a.n4)={park_n4} v(xpump.xs_4a.n5)={park_n5} v(xpump.xs_4a.n6)={park_n6}
 + v(xpump.xs_4a.xchain.m2)={park_m2} v(xpump.xs_4a.xchain.m3)={park_m3} v(xpump.xs_4a.xchain.m4)={park_m4}
-+ v(xpump.xs_4a.xchain.m5)={park_m5} v(xpump.xs_4a.xchain.m6)={m6_share * park_n6} v(xpump.xs_4a.xchain.m6u)={m6u_share * park_n6} v(xpump.xs_4a.xchain.md)={park_md}
++ v(xpump.xs_4a.xchain.m5)={park_m5} v(xpump.xs_4a.xchain.m6)={park_m6} v(xpump.xs_4a.xchain.m6u)={park_m6u} v(xpump.xs_4a.xchain.md)={park_md}
 + v(xpump.xs_4a.vs)={park_vs} v(xpump.xs_4a.vp)={park_vp} v(xpump.xs_4a.vref)={park_vref} v(xpump.xs_4a.xstack.mr)={park_mr}
 + v(xpump.xs_4a.xchain.xd1.nw)={park_n1} v(xpump.xs_4a.xchain.xd2.nw)={park_n2} v(xpump.xs_4a.xchain.xd3.nw)={park_n3}
 + v(xpump.xs_4a.xchain.xd4.nw)={park_n4} v(xpump.xs_4a.xchain.xd5.nw)={park_n5} v(xpump.xs_4a.xchain.xd6.nw)={park_n6}
@@ -57,7 +58,7 @@ sdischarge electrode 0 discharge 0 electrode_switch
 .ic v(xpump.xs_4b.n1)={park_n1} v(xpump.xs_4b.n2)={park_n2} v(xpump.xs_4b.n3)={park_n3}
 + v(xpump.xs_4b.n4)={park_n4} v(xpump.xs_4b.n5)={park_n5} v(xpump.xs_4b.n6)={park_n6}
 + v(xpump.xs_4b.xchain.m2)={park_m2} v(xpump.xs_4b.xchain.m3)={park_m3} v(xpump.xs_4b.xchain.m4)={park_m4}
-+ v(xpump.xs_4b.xchain.m5)={park_m5} v(xpump.xs_4b.xchain.m6)={m6_share * park_n6} v(xpump.xs_4b.xchain.m6u)={m6u_share * park_n6} v(xpump.xs_4b.xchain.md)={park_md}
++ v(xpump.xs_4b.xchain.m5)={park_m5} v(xpump.xs_4b.xchain.m6)={park_m6} v(xpump.xs_4b.xchain.m6u)={park_m6u} v(xpump.xs_4b.xchain.md)={park_md}
 + v(xpump.xs_4b.vs)={park_vs} v(xpump.xs_4b.vp)={park_vp} v(xpump.xs_4b.vref)={park_vref} v(xpump.xs_4b.xstack.mr)={park_mr}
 + v(xpump.xs_4b.xchain.xd1.nw)={park_n1} v(xpump.xs_4b.xchain.xd2.nw)={park_n2} v(xpump.xs_4b.xchain.xd3.nw)={park_n3}
 + v(xpump.xs_4b.xchain.xd4.nw)={park_n4} v(xpump.xs_4b.xchain.xd5.nw)={park_n5} v(xpump.xs_4b.xchain.xd6.nw)={park_n6}
@@ -66,7 +67,7 @@ sdischarge electrode 0 discharge 0 electrode_switch
 .ic v(xpump.xs_4c.n1)={park_n1} v(xpump.xs_4c.n2)={park_n2} v(xpump.xs_4c.n3)={park_n3}
 + v(xpump.xs_4c.n4)={park_n4} v(xpump.xs_4c.n5)={park_n5} v(xpump.xs_4c.n6)={park_n6}
 + v(xpump.xs_4c.xchain.m2)={park_m2} v(xpump.xs_4c.xchain.m3)={park_m3} v(xpump.xs_4c.xchain.m4)={park_m4}
-+ v(xpump.xs_4c.xchain.m5)={park_m5} v(xpump.xs_4c.xchain.m6)={m6_share * park_n6} v(xpump.xs_4c.xchain.m6u)={m6u_share * park_n6} v(xpump.xs_4c.xchain.md)={park_md}
++ v(xpump.xs_4c.xchain.m5)={park_m5} v(xpump.xs_4c.xchain.m6)={park_m6} v(xpump.xs_4c.xchain.m6u)={park_m6u} v(xpump.xs_4c.xchain.md)={park_md}
 + v(xpump.xs_4c.vs)={park_vs} v(xpump.xs_4c.vp)={park_vp} v(xpump.xs_4c.vref)={park_vref} v(xpump.xs_4c.xstack.mr)={park_mr}
 + v(xpump.xs_4c.xchain.xd1.nw)={park_n1} v(xpump.xs_4c.xchain.xd2.nw)={park_n2} v(xpump.xs_4c.xchain.xd3.nw)={park_n3}
 + v(xpump.xs_4c.xchain.xd4.nw)={park_n4} v(xpump.xs_4c.xchain.xd5.nw)={park_n5} v(xpump.xs_4c.xchain.xd6.nw)={park_n6}
@@ -75,7 +76,7 @@ sdischarge electrode 0 discharge 0 electrode_switch
 .ic v(xpump.xs_4d.n1)={park_n1} v(xpump.xs_4d.n2)={park_n2} v(xpump.xs_4d.n3)={park_n3}
 + v(xpump.xs_4d.n4)={park_n4} v(xpump.xs_4d.n5)={park_n5} v(xpump.xs_4d.n6)={park_n6}
 + v(xpump.xs_4d.xchain.m2)={park_m2} v(xpump.xs_4d.xchain.m3)={park_m3} v(xpump.xs_4d.xchain.m4)={park_m4}
-+ v(xpump.xs_4d.xchain.m5)={park_m5} v(xpump.xs_4d.xchain.m6)={m6_share * park_n6} v(xpump.xs_4d.xchain.m6u)={m6u_share * park_n6} v(xpump.xs_4d.xchain.md)={park_md}
++ v(xpump.xs_4d.xchain.m5)={park_m5} v(xpump.xs_4d.xchain.m6)={park_m6} v(xpump.xs_4d.xchain.m6u)={park_m6u} v(xpump.xs_4d.xchain.md)={park_md}
 + v(xpump.xs_4d.vs)={park_vs} v(xpump.xs_4d.vp)={park_vp} v(xpump.xs_4d.vref)={park_vref} v(xpump.xs_4d.xstack.mr)={park_mr}
 + v(xpump.xs_4d.xchain.xd1.nw)={park_n1} v(xpump.xs_4d.xchain.xd2.nw)={park_n2} v(xpump.xs_4d.xchain.xd3.nw)={park_n3}
 + v(xpump.xs_4d.xchain.xd4.nw)={park_n4} v(xpump.xs_4d.xchain.xd5.nw)={park_n5} v(xpump.xs_4d.xchain.xd6.nw)={park_n6}

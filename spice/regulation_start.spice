@@ -1,5 +1,6 @@
 * cicada-lift in regulation: sources, held trim, hold, the blocks at the top level and their start levels
-* A deck that includes this sets vdd and trim_code, and starts the slices other than the weight-1 one.
+* A deck that includes this sets vdd, trim_code and the release time of the hold, and starts the
+* slices other than the weight-1 one (spice/regulation_slices.spice).
 
 * trim bits of the held code
 .param trim0_level = {vdd * (trim_code - 2 * floor(trim_code / 2))}
@@ -28,9 +29,8 @@ iload vout 0 5u
 
 * The controller leaves reset in gear 7, and only runs of six "high" decisions step it down, so
 * a cold start walks the gear down for several microseconds. We hold the output 100 mV above the
-* target through 1 kOhm until the gear is near the bottom, then release it to regulate.
+* target through 1 kOhm until the gear is near the bottom, then release it to regulate (1.8 us).
 .param vout_hold = 10.1
-.param release = 1.8u
 vhold hold 0 dc {vout_hold}
 vrelease release 0 pwl(0 1 {release} 1 {release + 1n} 0)
 shold vout hold release 0 hold_switch

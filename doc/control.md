@@ -51,33 +51,29 @@ At a low gear the parked groups drift: a parked weight-4 slice's VS falls by 44 
 
 A parked slice has both phases low, so every chain node rests at its low level, VP sits on VD through T1, and VS sits one Ce voltage above VP (Dickson stage count, section "Stacking stage levels"). Nothing drives these nodes while the group is parked, and leakage and the subthreshold currents of the macro-diodes and switches move them. A group is refreshed at least once every three refresh intervals, 3 x 128 cycles = 19.2 us, and the refresh waits for the first low of the next burst, so we take 19.6 us (19.2 us plus a skip run of 8 cycles) as the longest time that a group stays parked.
 
-We measured the levels with a scratch copy of the parked deck (below) that holds VOUT at 10.1 V through 1 kOhm for 19.6 us, so the comparator never asks for a packet and every slice stays parked. Every slice starts at the accuracy deck's levels for 10.1 V. The table gives slice `xs_4a` on the schematic 0.1 us after the start, once the `.ic` levels have settled, and after 19.6 us (scratch runs `d20_tt`, `d20_ss_cold` and `d20_ff_hot`, not kept). The weight-2 group drifts the same to within 10 mV.
+The parked drift bench (`benches/parked_drift.sp`) measures these levels. It holds VOUT at 10.1 V through 1 kOhm for 17.8 us, so the comparator never asks for a packet and every slice stays parked from the start, which it takes at the accuracy deck's levels for 10.1 V. `make park-levels` runs it at each corner on the schematic pump and writes the levels of slice `xs_4a` at the end of the run, rounded to 10 mV, to `benches/parked_levels.toml`, which the parked configuration includes. The parked deck starts groups 2 and 4 at those levels, and its 1.8 us hold parks every slice, so at release the two groups have been parked for 19.6 us.
 
-| node | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| VD | 8.34 to 7.76 V | 8.30 to 7.09 V | 8.45 to 7.56 V |
-| VS | 10.05 to 9.47 V | 10.06 to 8.85 V | 10.06 to 9.28 V |
-| VP | 8.34 to 7.76 V | 8.30 to 7.09 V | 8.45 to 7.67 V |
-| VREF | 3.95 to 3.35 V | 3.82 to 3.53 V | 4.16 to 3.53 V |
-| N1 | 2.46 to 2.72 V | 2.06 to 2.30 V | 2.91 to 3.22 V |
-| N2 | 2.72 to 2.81 V | 2.59 to 1.99 V | 2.96 to 2.88 V |
-| N3 | 3.78 to 3.54 V | 3.69 to 3.42 V | 4.00 to 3.51 V |
-| N4 | 4.99 to 4.37 V | 4.89 to 4.04 V | 5.17 to 4.24 V |
-| N5 | 6.12 to 5.20 V | 6.04 to 5.21 V | 6.29 to 5.06 V |
-| N6 | 7.23 to 7.04 V | 7.18 to 6.17 V | 7.37 to 7.78 V |
-| M2 | 1.36 to 1.46 V | 1.29 to 0.68 V | 1.48 to 1.40 V |
-| M3 | 1.89 to 1.65 V | 1.85 to 1.58 V | 2.00 to 1.51 V |
-| M4 | 2.49 to 1.88 V | 2.44 to 1.59 V | 2.58 to 1.64 V |
-| M5 | 3.06 to 2.13 V | 3.02 to 2.19 V | 3.14 to 1.91 V |
-| M6 | 3.62 to 3.43 V | 3.59 to 2.58 V | 3.68 to 4.12 V |
-| MD | 5.82 to 5.24 V | 5.65 to 4.43 V | 6.02 to 5.12 V |
-| MR | 3.62 to 3.02 V | 3.41 to 3.12 V | 3.88 to 3.24 V |
+| node | tt | ss_cold | ff_hot | tt, extraction | ss_cold, extraction | ff_hot, extraction |
+|---|---|---|---|---|---|---|
+| VD | 7.89 V | 6.90 V | 7.53 V | 8.03 V | 7.10 V | 7.67 V |
+| VS | 9.60 V | 8.66 V | 9.14 V | 9.73 V | 8.89 V | 9.27 V |
+| VP | 7.89 V | 6.90 V | 7.53 V | 8.03 V | 7.10 V | 7.67 V |
+| VREF | 3.40 V | 3.21 V | 3.58 V | 3.54 V | 3.55 V | 3.63 V |
+| N1 | 2.72 V | 2.29 V | 3.20 V | 2.71 V | 2.29 V | 3.17 V |
+| N2 | 2.80 V | 2.03 V | 2.82 V | 2.64 V | 2.05 V | 2.72 V |
+| N3 | 3.58 V | 3.59 V | 3.44 V | 3.79 V | 3.98 V | 3.79 V |
+| N4 | 4.44 V | 4.15 V | 4.17 V | 4.79 V | 4.60 V | 4.51 V |
+| N5 | 5.38 V | 5.23 V | 5.29 V | 5.45 V | 5.29 V | 4.97 V |
+| N6 | 7.39 V | 5.58 V | 5.64 V | 6.17 V | 6.05 V | 5.31 V |
+| M6 | 4.73 V | 2.91 V | 2.90 V | 3.45 V | 3.37 V | 2.52 V |
+| M6U | 1.96 V | 1.10 V | 1.04 V | 1.33 V | 1.28 V | 0.94 V |
+| MD | 5.36 V | 4.24 V | 5.11 V | 5.46 V | 4.34 V | 5.19 V |
 
-Most nodes fall steadily for the whole 19.6 us, so their level at the end is their lowest. VD of the group loses 0.6 to 1.2 V, and VP and VS follow it with Ce's voltage almost unchanged. VS falls by 30 mV/us at tt, 62 mV/us at ss_cold and 40 mV/us at ff_hot on average, against the 25 and 44 mV/us read from the closed-loop records above, where the group had just run. The middle of the chain falls furthest (N5 by 0.8 to 1.2 V). N1 rises towards VDD less a small diode drop at every corner, and at ff_hot N6 and its midpoint rise once VD has fallen below N6, so for those nodes the level at parking is the lowest. The slow corner drifts most, which junction leakage at 0 C does not explain, and we have not looked for the path. Its lowest VS, 8.85 V, still leaves D_S3 only 1.2 V from gate to anode against a 10.1 V output.
+The first three columns are the committed levels, from the bench on the schematic pump (`signoff sim benches/parked_drift.toml drift`, tt in one run and ss_cold with ff_hot in another, combined by `python3 -m cicada_lift.park_levels`). The last three are the same bench on the extracted pump, given for comparison. The parked bench runs on the schematic pump (doc/failures.md, "Parked bench on the extraction"). VS starts at 10.1 V and on the schematic loses 0.50 V at tt, 1.44 V at ss_cold and 0.96 V at ff_hot, about 28, 81 and 54 mV/us on average, against the 25 and 44 mV/us read from the closed-loop records above, where the group had just run. VD, VP and VS fall together with Ce's voltage almost unchanged, and N1 rises towards VDD less a small diode drop. The slow corner drifts most, which junction leakage at 0 C does not explain, and we have not looked for the path. Its lowest VS, 8.66 V, leaves D_S3 1.4 V from gate to anode against a 10.1 V output.
 
-The parked deck starts groups 2 and 4 at the levels that the same runs give 17.8 us after parking. They are the `park_*` parameters of each corner in the parked configuration, rounded to 10 mV. The deck's 1.8 us hold parks every slice, so at release groups 2 and 4 have been parked for 19.6 us.
+Scratch runs of an earlier version on the schematic, which held VOUT for 19.6 us and were not kept, saw most nodes fall steadily for the whole time, so the bench takes the level at the end as the lowest. They also saw N6 at ff_hot rise once VD had fallen below it. The bench reads only the end of the run, so for N1, and for N6 where it rises, the level that the parked deck starts from is not the lowest one.
 
-At the start of the deck the drivers, which begin at 0 V, lift every phase by about 2 V for a fraction of a nanosecond. That briefly turns on T2A and T2B of the parked stacking stages and pulls VP and VS down by 3 V with Ce's voltage unchanged, and T1 brings them back from VD within about 1 us. At tt VS of `xs_4a` is 9.54 V at release, against 9.51 V set, so the groups still start the loop at their lowest levels to within 0.1 V. The stress figures leave out the first 20 ns.
+At the start of the deck the drivers, which begin at 0 V, lift every phase by about 2 V for a fraction of a nanosecond. That briefly turns on T2A and T2B of the parked stacking stages and pulls VP and VS down by 3 V with Ce's voltage unchanged, and T1 brings them back from VD within about 1 us. In a run of the earlier version on the schematic at tt, VS of `xs_4a` was 9.54 V at release against 9.51 V set, so the groups still start the loop at their lowest levels to within 0.1 V. That was not measured again with the levels above. The stress figures leave out the first 20 ns.
 
 ### Electrode from parked groups
 

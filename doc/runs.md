@@ -143,3 +143,16 @@ The extracted chain gains about 1.23 V a stage against 1.46 V, and VP and VS swi
 The sign-off accepts a project extraction (`extracted = "path"`) if it matches the schematic. A Magic extraction of the pump with parallel fingers merged (`ext2spice merge aggressive`, 294 MOS) passed that check and cost 3.8 times less time a Newton iteration, but on the open-loop deck it took 17,158 iterations for 0.3 us against 2,352 with the sign-off's extraction. Our extraction without merging was as slow, so merging was not the cause, and we did not find what differs. It was not kept.
 
 Because its open-loop deck with the clock generator and the regulator was the longest run, `signoff/cicada_lift.toml` now uses the drawn pump's deck (`benches/pump_openloop.sp`) for the same row, and `benches/openloop.sp` is gone. The closed loop still runs the pump from its real clock generator and regulator.
+
+## Parked benches
+
+The parked configuration now takes the sign-off's absolute tolerances (abstol 1e-10, vntol 1e-5) as the others do, and its start levels from the parked drift bench (`make park-levels`, doc/control.md). The runs below were made with `signoff sim` while the helpers' simulations shared the machine.
+
+| bench | pump | corner | result | CPU time a run |
+|---|---|---|---|---|
+| parked drift, 17.8 us | schematic | tt, ss_cold, ff_hot | the committed levels | 406, 410, 376 s |
+| parked drift, 17.8 us | extraction | tt, ss_cold, ff_hot | for comparison only | 1308, 1384, 1562 s |
+| parked, `signoff sim signoff/parked.toml parked --corner tt,ss_cold,ff_hot` | schematic | tt, ss_cold, ff_hot | every row met: recovery 1.34 to 1.74 us, MIM 3.22 to 3.75 V, gate 4.19 to 4.57 V | 157, 163, 168 s |
+| parked, the same with the pump's layout | extraction | tt, ss_cold, ff_hot | no figure (doc/failures.md, "Parked bench on the extraction") | 455, 440, 495 s |
+
+With the default tolerances the parked run took 6.4 to 6.8 minutes a corner in the CI run of commit b8e38ba.
