@@ -306,5 +306,7 @@ on. Each figure names its run in ``doc/runs.md``, ``doc/stage_count.md`` or ``do
      - Every mismatch sample of the open-loop deck stopped under KLU at a pd2nw clamp diode within
        0.6 us, and two accuracy samples at ff_hot stopped the same way in an earlier CI run.
      - no figure for a sample
-     - Not mended. The accuracy row stays pending while a sample stops.
+     - Sparse is now the solver of every bench but the open-loop deck. All 24 accuracy samples
+       then ran to the end (``signoff sim`` after the CI run). The open-loop mismatch samples of
+       the crossings were not run again.
      - crossings, ``doc/runs.md``
