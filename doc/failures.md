@@ -165,3 +165,9 @@ With the third member on node 6 the parked bench still measured C6B as the volta
 
 ## KLU stops on the redrawn pump
 The CI run of the version with the redrawn Dickson chain (turned-over lower members, three members on node 6) stopped every closed-loop corner under KLU with "timestep too small", at the enable source (tt at 15.5 us, ss_cold at 19.5 us, the 10 uA run at 3.0 us) or at a pd2nw clamp diode (ff_hot at 1.5 us), and 7 of the 24 accuracy samples the same way. Two of those samples, run by hand with Sparse in the sign-off's ngspice set-up, ran to the end (10.043 and 10.039 V) in 465 s against 560 to 740 s for the KLU samples that finished. The accuracy, closed-loop and trim decks now set `.option sparse`, which overrides the configuration's KLU. The open-loop deck finished under KLU and keeps it.
+
+## Wider fingers: well switches tied only through the well
+The first drawing of the macro-diode with two 10 um fingers failed LVS on every macro-diode: both well switches reached NW only through the n-well. Their tap rings were tied to the main device's ring by short local-interconnect straps, which ended where the old four-finger device's ring was, and the narrower device's ring now sits 0.6 um further in. The straps now reach the new ring.
+
+## Wider fingers: n-well of the taller macro-diode
+The two-finger main device makes the macro-diode 5 um taller. With the whole enlarged outline drawn as n-well, each macro-diode's well had 18.5 fF to the substrate against 11.6 fF, and the well swings with a pumped node. On the open-loop bench at ss_cold (extracted pump) the output fell from 12.22 to 11.67 V while VD moved only from 10.17 to 10.12 V, and the added voltage (about 1.55 V) still drifted by -32 mV/us, so the deck printed no figure (run `/work/runs/h_finger/new_ol`). A copy of that run with only the wells' capacitances set back to their old values (`/work/runs/h_finger/e1_wellcap`, by hand) added 2.21 V, settled, which points at the wells and not at the devices. The n-well was first cut back to the main device's own well above the switches (14.2 fF, 1.94 V added, run `/work/runs/h_finger/new2_ol`) and then to the three devices' own wells joined across their gaps (11.2 fF, 2.10 V added, run `/work/runs/h_finger/new3_ol`), which is what is drawn now. VD of the bench's second pump read 10.12, 9.95, 9.94 and 9.93 V in these four runs against 10.17 V before, so it does not follow the well capacitance, and what moves it by 0.2 V between drawings that differ only in the wells was not found.

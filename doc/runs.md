@@ -143,3 +143,63 @@ The extracted chain gains about 1.23 V a stage against 1.46 V, and VP and VS swi
 The sign-off accepts a project extraction (`extracted = "path"`) if it matches the schematic. A Magic extraction of the pump with parallel fingers merged (`ext2spice merge aggressive`, 294 MOS) passed that check and cost 3.8 times less time a Newton iteration, but on the open-loop deck it took 17,158 iterations for 0.3 us against 2,352 with the sign-off's extraction. Our extraction without merging was as slow, so merging was not the cause, and we did not find what differs. It was not kept.
 
 Because its open-loop deck with the clock generator and the regulator was the longest run, `signoff/cicada_lift.toml` now uses the drawn pump's deck (`benches/pump_openloop.sp`) for the same row, and `benches/openloop.sp` is gone. The closed loop still runs the pump from its real clock generator and regulator.
+
+## Wider fingers in the drivers and macro-diodes
+
+The extraction gives every finger its own device, and the cost of a time point follows the device count. The output stage of the drivers and the main device of the macro-diodes now have 10 um fingers at the same W and L:
+
+| device | before | now |
+|---|---|---|
+| driver MP2, W = 60 um, L = 0.5 um | 12 fingers of 5 um | 6 fingers of 10 um |
+| driver MN2, W = 30 um, L = 0.5 um | 6 fingers of 5 um | 3 fingers of 10 um |
+| macro-diode main device, W = 20 um, L = 0.5 um | 4 fingers of 5 um | 2 fingers of 10 um |
+
+In the driver the two output devices now stand side by side, each as tall as the cell, and the cell is 1 um wider on its right, into free space between the drivers and the slices. In the macro-diode the main device stands between the well switches as before and is 5 um taller, so the cell grows 5 um upwards, into space where the Dickson chain and the stacking stage only have met2 and above. No cell moved, and the pump is still 601.75 x 932.5 um (561,130 um2 in the sign-off's figure). The n-well of the macro-diode is only the three devices' own wells joined across their gaps (see "Design failures"). `signoff run signoff/pump.toml --only drc,lvs,pex -j 2` passes DRC, LVS and pex on this drawing.
+
+### Device count
+
+From `signoff extract signoff/pump.toml pump`, before (`/work/runs/h_finger/ext0`) and after (`/work/runs/h_finger/ext3`):
+
+| part | MOS a cell, before | now | in the pump, before | now |
+|---|---|---|---|---|
+| driver, 14 | 21 | 12 | 294 | 168 |
+| macro-diode, 63 (7 a Dickson chain and D_S2, D_S3 in each stacking stage) | 6 | 4 | 378 | 252 |
+| the rest of the stacking stages | 16 a slice | 16 | 112 | 112 |
+| pump | | | 784 | 532 |
+
+The 119 MIMs, 105 pd2nw diodes and 1395 parasitic capacitors stay.
+
+### Cells
+
+The edges were checked on the driver cell alone, extracted by Magic before and after, driven by an ideal input with 0.2 ns edges into 4 pF, which is a unit phase (three node pairs of 1.31 pF and 0.12 pF of wiring to the substrate). The decks are in `/work/runs/h_finger/scratch/edges`.
+
+| corner, VDRV | rise 10-90 %, before | now | fall 90-10 %, before | now | delay IN to OUT, rising and falling, before | now |
+|---|---|---|---|---|---|---|
+| tt, 3.12 V | 1.71 ns | 1.72 ns | 1.35 ns | 1.35 ns | 1.15, 1.13 ns | 1.16, 1.13 ns |
+| ss, 0 C, 2.95 V | 1.86 ns | 1.86 ns | 1.39 ns | 1.40 ns | 1.26, 1.20 ns | 1.26, 1.21 ns |
+
+The drop of the macro-diode's main device was run the same way as in "Dickson stage count", with its fingers as the extraction gives them (`/work/runs/h_finger/scratch/drop`). A 10 um finger falls in another bin of the kit's model than a 5 um one, which moves the drop by 3 to 13 mV:
+
+| source-to-body bias, ss, 0 C | 20 uA, before | now | 100 uA, before | now |
+|---|---|---|---|---|
+| 0 V | 1.137 V | 1.147 V | 1.315 V | 1.319 V |
+| 0.5 V | 1.259 V | 1.269 V | 1.436 V | 1.440 V |
+| 1.0 V | 1.362 V | 1.372 V | 1.538 V | 1.541 V |
+
+Two things get worse with wider fingers, and neither matters at 20 MHz:
+
+- Gate resistance. The gate of a finger contacted at one end has an effective resistance of the poly's 48.2 Ohm/sq times W / 3L, 160 Ohm for a 5 um finger and 320 Ohm for a 10 um one. MP2's six fingers in parallel give 54 Ohm against 13 Ohm, which with about 0.1 pF of gate is a time constant of 5 ps against 1.3 ps, next to 1.5 ns edges and a 25 ns half period. MN2 goes from 27 to 107 Ohm with half the gate, the same 5 ps. The macro-diode's gate only carries the charge of its own gate capacitance. The kit's model has no gate resistance (rgatemod = 0), so the benches do not see it either way.
+- Drain area. With an odd finger count MN2 has a drain strip on the outside, and its drain on the phase grows from 4.35 to 5.80 um2 (perimeter 31.7 to 41.2 um), about 2 fF on a phase of 4 pF. PMOS drains on the phase stay at 8.7 um2. A Dickson node gets 1.45 um2 more P+ in the macro-diode's well (8.41 to 9.86 um2) and 0.5 fF more coupling to the well, against 1.3 pF. The phase's capacitance to the substrate went from 122.6 to 123.5 fF and N3's from 28.0 to 28.1 fF (slice 1).
+
+### Benches
+
+Both benches ran before and after with the commands below, one thread each, with other work sharing the machine. The open-loop deck prints no CPU time, so it was also run by hand from its run folder with `rusage all` added after `run`, in the sign-off's ngspice set-up. The CPU time is ngspice's "Total analysis time".
+
+| bench, extracted pump | before | now |
+|---|---|---|
+| accuracy, tt, one sample (`signoff sim signoff/cicada_lift.toml accuracy --corner tt --samples 0 -j 1`) | vout_avg_v 10.018 V, ripple 236 mV, 373 s (`base_acc`) | vout_avg_v 10.005 V, ripple 257 mV, 253 s (`new3_acc`) |
+| open loop, ss_cold (`signoff sim signoff/pump.toml openloop --corner ss_cold -j 1`) | stack_add_v 2.051 V (VOUT 12.218 V, VD 10.167 V, drift -19.6 mV/us), 1357 s (`base_ol`, `hand_ol_base`) | stack_add_v 2.098 V (VOUT 12.028 V, VD 9.930 V, drift 5.3 mV/us), 734 s (`new3_ol`, `hand_ol_new3`) |
+
+The run folders are under `/work/runs/h_finger`. The runs before were made from a copy of commit 5332182, before the change (`/work/runs/h_finger/base_src`).
+
+The open-loop deck, which is the pump alone, takes 46 % less CPU time for 4 % more time points (36,202 against 34,772). Its device evaluation fell from 914 to 471 s and its matrix factoring from 233 to 142 s. The accuracy deck also carries the schematic blocks and the controller, and saves 32 %. Its output agrees within 13 mV, and its ripple, read over the same 2 us window, is 21 mV higher. The added voltage is 2.3 % higher and VD 2.3 % lower. The hand runs printed the same figures as the sign-off's runs. The closed-loop and trim benches and the other corners were not run after the change. At the 32 to 46 % saved here a closed-loop run would take roughly 14 to 24 CPU-minutes in place of 25 to 35, which is an estimate and was not run.
