@@ -178,7 +178,7 @@ The edges were checked on the driver cell alone, extracted by Magic before and a
 | tt, 3.12 V | 1.71 ns | 1.72 ns | 1.35 ns | 1.35 ns | 1.15, 1.13 ns | 1.16, 1.13 ns |
 | ss, 0 C, 2.95 V | 1.86 ns | 1.86 ns | 1.39 ns | 1.40 ns | 1.26, 1.20 ns | 1.26, 1.21 ns |
 
-The drop of the macro-diode's main device was run the same way as in "Dickson stage count", with its fingers as the extraction gives them (`/work/runs/h_finger/scratch/drop`). A 10 um finger falls in another bin of the kit's model than a 5 um one, which moves the drop by 3 to 13 mV:
+The drop of the macro-diode's main device was run the same way as in "Dickson stage count", with its fingers as the extraction gives them (`/work/runs/h_finger/scratch/drop`). A 10 um finger falls in another bin of the kit's model than a 5 um one, which moves the drop by 3 to 10 mV:
 
 | source-to-body bias, ss, 0 C | 20 uA, before | now | 100 uA, before | now |
 |---|---|---|---|---|
