@@ -169,8 +169,6 @@ The CI run of the version with the redrawn Dickson chain (turned-over lower memb
 ## Parked bench on the extraction
 We moved the parked bench to the extracted pump, with start levels from the parked drift bench run on the extraction as well (`signoff sim benches/parked_drift.toml drift` with the pump's layout in the configuration, then `signoff sim signoff/parked.toml parked --corner tt,ss_cold,ff_hot`). No corner gave a figure. At tt and ff_hot the lines that measure C6C name the phase nets of slices 2a and 4a (`xpump.ph1_2a`, `xpump.ph1_4a`), and the extraction has no such names, because the probe labels cover only the slices' inner nets. At ss_cold the output averaged 9.72 V over the microsecond before the electrode step, so the loop had not come back to regulation after the release with groups 2 and 4 at their parked levels, and VOUT was still outside the 2% band when the run ended 3 us after the step. The parked bench and the drift bench stay on the schematic pump, where the bench passes. Still to do: probe labels on the slices' phase nets, and the slow return of parked groups on the extraction at ss_cold.
 
-The CI run of the version with the redrawn Dickson chain (turned-over lower members, three members on node 6) stopped every closed-loop corner under KLU with "timestep too small", at the enable source (tt at 15.5 us, ss_cold at 19.5 us, the 10 uA run at 3.0 us) or at a pd2nw clamp diode (ff_hot at 1.5 us), and 7 of the 24 accuracy samples the same way. Two of those samples, run by hand with Sparse in the sign-off's ngspice set-up, ran to the end (10.043 and 10.039 V) in 465 s against 560 to 740 s for the KLU samples that finished. The accuracy, closed-loop and trim decks now set `.option sparse`, which overrides the configuration's KLU. The open-loop deck finished under KLU and keeps it.
-
 ## Wider fingers: well switches tied only through the well
 The first drawing of the macro-diode with two 10 um fingers failed LVS on every macro-diode: both well switches reached NW only through the n-well. Their tap rings were tied to the main device's ring by short local-interconnect straps, which ended where the old four-finger device's ring was, and the narrower device's ring now sits 0.6 um further in. The straps now reach the new ring.
 
