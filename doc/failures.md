@@ -165,3 +165,6 @@ With the third member on node 6 the parked bench still measured C6B as the volta
 
 ## KLU stops on the redrawn pump
 The CI run of the version with the redrawn Dickson chain (turned-over lower members, three members on node 6) stopped every closed-loop corner under KLU with "timestep too small", at the enable source (tt at 15.5 us, ss_cold at 19.5 us, the 10 uA run at 3.0 us) or at a pd2nw clamp diode (ff_hot at 1.5 us), and 7 of the 24 accuracy samples the same way. Two of those samples, run by hand with Sparse in the sign-off's ngspice set-up, ran to the end (10.043 and 10.039 V) in 465 s against 560 to 740 s for the KLU samples that finished. The accuracy, closed-loop and trim decks now set `.option sparse`, which overrides the configuration's KLU. The open-loop deck finished under KLU and keeps it.
+
+## Stacking stage on the extraction: bootstrapped T1A gate gave no figure (open)
+The stage's levels, read from 6 us copies of the openloop deck on the current extraction, show that VP now gets back to Vref, so T2B's gate is no longer a loss. The stage's own loss on the extraction is T1A, whose gate drive from N6 is 1.6 V and which leaves VP 0.26 V below VD at the end of the stacking phase. Wider diodes, a wider T1A and an NMOS switch in place of D_S2 did not raise the added voltage at 6 us, because each put more charge through T1 (see "Dickson stage count", section "Attempt 3: T1A gated from a bootstrapped node"). We drew T1A's gate on a node G1 coupled to N6 by a 15 x 15 um MIM and clamped to VD by a pd2nw diode. DRC, LVS and extraction pass, but the open-loop bench on the extraction had not finished after 84 CPU-minutes when it was stopped at the deadline (28.6 minutes before the change), the bench on the schematic stopped at 54 ns under KLU at a Dickson midpoint diode, and the 6 us copies with the change ran at least four times slower than without it, and one of them stopped at 1.36 us with "Timestep too small". No figure exists, so the change is not committed. The next step is to find what slows the decks with the bootstrapped gate (the clamp's forward conduction every cycle as VD ripples is the first suspect), then to run the bench to 16 us.

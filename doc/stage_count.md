@@ -265,3 +265,50 @@ A midpoint charge moves the node only through the divider of the pair, so each f
 
 The stage gains 0.08 V, and the drift is still above the bench's 20 mV/us, so no figure is printed. The 6 us copy of attempt 1 (`bis/a1`) agrees with the what-if run (2.91 V added on pump b, VP 0.35 V above Vref). The change is kept because it costs nothing, but the row stays missed.
 The kit's MIM model has no parasitic of its own, so on the schematic the turned-over members change nothing, and the bench there (`/work/runs/h_stack/a1_sch`) gives the reference figures again: VOUT 15.45 V, VD 11.60 V, 3.85 V added, 3.9 mV/us.
+
+## Attempt 3: T1A gated from a bootstrapped node
+
+### Levels on the extraction
+
+The stage equation of the section "Stacking stage levels" splits the added voltage into the steps that a charge packet takes. We read each of them on the extraction as it is now (the lower members turned over, three members on node 6) from a 6 us copy of the openloop deck, both pumps kept, at the end of the last charging phase (5.973 us) and the last stacking phase (5.997 us) of slice 4a of pump a, the pump with 5 uA on VOUT. The added voltage is read as the bench reads it, VOUT of pump a less VD of pump b, averaged from 5 to 6 us. At 6 us the outputs still rise by 0.2 to 0.45 V/us, so these figures rank changes and do not predict the bench's 16 us figure. The schematic column comes from the same copy on the schematic pump (run `sch`). The scripts (`mkdeck.py`, `edit.py`, `summ.py`, `lev.py`) and one folder per run are in `/work/runs/h_stack2/wi`.
+
+| step (slice 4a of pump a) | schematic | extraction |
+|---|---|---|
+| VD - Vref, charging phase | 5.79 V | 4.70 V |
+| D_S2, VD - VS at the end of charging | 1.00 V | 1.03 V |
+| VP - Vref at the end of charging | 0.01 V | 0.02 V |
+| Ce at the end of charging | 4.78 V | 3.65 V |
+| Ce at the end of stacking | 4.68 V | 3.47 V |
+| T1, VD - VP at the end of stacking | 0.00 V | 0.26 V |
+| D_S3, VS - VOUT at the end of stacking | 0.98 V | 0.91 V |
+| VD of pump a less VD of pump b (average) | -0.38 V | -0.22 V |
+| added voltage, 5 to 6 us | 3.11 V | 1.86 V |
+
+Two things have changed since the bisection above. VP now gets back to Vref in the charging phase on the extraction too, so T2B's gate drive no longer costs anything, and a stronger T2B can gain nothing. The largest loss is still VD - Vref, 1.1 V, which is the Dickson chain above N3: every node from N3 to N6 swings about 0.25 V less than on the schematic (N3 from 4.54 to 7.62 V against 4.81 to 8.11 V), because of 60 to 90 fF of parasitic capacitance on each node, counting the couplings between the anti-phase node lines twice. The stacking stage cannot take that back. The one step that is lost on the extraction alone and belongs to the stage is T1's: T1A has only N6's low level as gate drive, 1.6 V below VD, and on the extraction it leaves VP 0.26 V short of VD at the end of the stacking phase.
+
+### What-if runs
+
+| run | edit of the extracted netlist | VD (b) | VOUT (a) | added | D_S2 drop | VD - VP, stacking |
+|---|---|---|---|---|---|---|
+| `ext` | none | 9.92 | 11.78 | 1.86 | 1.03 | 0.26 |
+| `bootB_ds2` | T2B gated from a node coupled to N2 (13 x 13 um MIM, pd2nw clamp to Vref), D_S2 twice as wide | 9.81 | 11.55 | 1.74 | 0.99 | 0.33 |
+| `ds23` | D_S2 and D_S3 twice as wide | 9.77 | 11.34 | 1.57 | 1.01 | 0.53 |
+| `t1a2` | T1A twice as wide | 9.86 | 11.74 | 1.88 | 1.04 | 0.17 |
+| `cts2` | an NMOS switch from VD to VS beside D_S2 (W = 20 um, gate on N6, body held at the lower terminal by two cross-gated NMOS) | 9.94 | 11.72 | 1.77 | 0.01 | 1.46 |
+| `bt1d` | T1A gated from G1, coupled to N6 by a 15 x 15 um MIM and clamped to VD by a pd2nw diode | stopped, see below | | | | |
+
+Wider diodes add their well and junction capacitance to VS and VD, and every change that lets more charge through the stage at 6 us leaves VP further below VD at the end of the stacking phase, because T1 has to carry that charge with its 1.6 V of drive. The NMOS switch is the clearest case. It takes VS to VD within 10 mV, so Ce holds 4.71 V against 3.65 V, but T1 then leaves VP 1.46 V short of VD and the output gains nothing. By hand, the switch would also put Ce near 5.6 V on the schematic at ss_cold open loop, above the MIM's 5.0 V, and N6's low level 5.6 V below VS in the stacking phase, so it would need Ce as a series pair and a second gate level. It was not drawn. A stronger T1A is therefore the change that the levels point to first. Doubling T1A gains only 0.015 V, because its gate capacitance loads N6 and VD falls by 0.06 V. A bootstrapped gate gives T1A more drive without loading N6 with a wider gate.
+
+### The change
+
+The drawn change puts T1A's gate on a node G1 of its own. CG1 (15 x 15 um, 0.46 pF at tt, bottom plate on G1) couples G1 to N6, and DG1 (pd2nw, anode G1, cathode VD) clamps G1's high level to VD. While N6 is high, in the charging phase, G1 sits at VD and T1A is off. In the stacking phase G1 falls with N6 by about 0.9 of N6's 3.1 V swing, to about VD - 2.8 V, against VD - 1.6 V on N6, so T1A's overdrive grows from about 0.5 V to about 1.7 V. CG1 holds only N6 - G1, about 1.3 V. T1A's gate sees at most 2.8 V against VS1 and VD. G1 follows N6 up and down, and the clamp passes only what G1 leaks.
+
+In the layout CG1 and DG1 sit in the free space left of Ce and above T1A, and a met1 spine takes G1 from T1A's gate strap to the diode and to CG1's bottom plate. CG1's top plate reaches the N6 line on met4. G1 has a probe label like the other inner nets. The pump's outline is unchanged (561,130 um2), and the extraction gives G1 9.8 fF to VSS and 21 fF of plate edge to N6. DRC, LVS and extraction pass (`signoff run signoff/pump.toml --only drc,lvs,pex -j 2`, SIGNOFF PARTIAL with the three checks passed).
+
+### Runs
+
+The bench on the drawn change (`signoff sim signoff/pump.toml openloop --corner ss_cold -j 1 --out /work/runs/h_stack2/a2_ext`, extraction) had not finished after 84 minutes of CPU time, against 28.6 minutes for the same bench before the change, and it was stopped at the deadline without a figure. The 6 us copy of the same edit (`bt1d`) was stopped after 37 minutes, and a second copy with a PMOS clamp from G1 to VD gated from N5 in place of DG1 (`bt1n`, not drawn, since the stage has no N5 pin) reached only 1.36 us in 25 minutes and then stopped with "Timestep too small" at a phase net of pump a. The copy of the unchanged extraction took 8 minutes on the same loaded machine, so the bootstrapped gate slows every deck that holds it by at least four times, and `bt1n` by about twenty. The cause was not looked into.
+
+The bench on the schematic (`signoff sim signoff/pump.toml openloop --corner ss_cold --schematic -j 1 --out /work/runs/h_stack2/a2_sch`) stopped at 54 ns under KLU with "Timestep too small" at the clamp diode DM2A of the Dickson midpoint M2 in slice 1 of pump a, which the change does not touch. A copy of that deck with `.option sparse` in place of KLU, run by hand in the sign-off's set-up (`/work/runs/h_stack2/a2_sch_sparse`), had not finished after 26 minutes and was stopped to free a core for `bt1n`.
+
+So the attempt has no figure on the extraction or on the schematic. The drawing is not committed and the design is as it was. The patch of the schematic and the layout script is kept as `/work/runs/h_stack2/attempt3.patch`, and it passes DRC, LVS and extraction as it stands.
