@@ -174,3 +174,6 @@ The first drawing of the macro-diode with two 10 um fingers failed LVS on every 
 
 ## Wider fingers: n-well of the taller macro-diode
 The two-finger main device makes the macro-diode 5 um taller. With the whole enlarged outline drawn as n-well, each macro-diode's well had 18.5 fF to the substrate against 11.6 fF, and the well swings with a pumped node. On the open-loop bench at ss_cold (extracted pump) the output fell from 12.22 to 11.67 V while VD moved only from 10.17 to 10.12 V, and the added voltage (about 1.55 V) still drifted by -32 mV/us, so the deck printed no figure (run `/work/runs/h_finger/new_ol`). A copy of that run with only the wells' capacitances set back to their old values (`/work/runs/h_finger/e1_wellcap`, by hand) added 2.21 V, settled, which points at the wells and not at the devices. The n-well was first cut back to the main device's own well above the switches (14.2 fF, 1.94 V added, run `/work/runs/h_finger/new2_ol`) and then to the three devices' own wells joined across their gaps (11.2 fF, 2.10 V added, run `/work/runs/h_finger/new3_ol`), which is what is drawn now. VD of the bench's second pump read 10.12, 9.95, 9.94 and 9.93 V in these four runs against 10.17 V before, so it does not follow the well capacitance, and what moves it by 0.2 V between drawings that differ only in the wells was not found.
+
+## Stacking stage on the extraction: bootstrapped T1A gate gave no figure (open)
+The stage's levels, read from 6 us copies of the openloop deck on the current extraction, show that VP now gets back to Vref, so T2B's gate is no longer a loss. The stage's own loss on the extraction is T1A, whose gate drive from N6 is 1.6 V and which leaves VP 0.26 V below VD at the end of the stacking phase. Wider diodes, a wider T1A and an NMOS switch in place of D_S2 did not raise the added voltage at 6 us, because each put more charge through T1 (see "Dickson stage count", section "Attempt 3: T1A gated from a bootstrapped node"). We drew T1A's gate on a node G1 coupled to N6 by a 15 x 15 um MIM and clamped to VD by a pd2nw diode. DRC, LVS and extraction pass, but the open-loop bench on the extraction had not finished after 84 CPU-minutes when it was stopped at the deadline (28.6 minutes before the change), the bench on the schematic stopped at 54 ns under KLU at a Dickson midpoint diode, and the 6 us copies with the change ran at least four times slower than without it, and one of them stopped at 1.36 us with "Timestep too small". No figure exists, so the change is not committed. The next step is to find what slows the decks with the bootstrapped gate (the clamp's forward conduction every cycle as VD ripples is the first suspect), then to run the bench to 16 us.
