@@ -134,27 +134,21 @@ proc capacitor {name side x y {height {}}} {
 }
 
 # macrodiode
-# The main device has two 10 um fingers, centred 500 units up so that its sources end where the A rail runs.
-# The cell is 5 um taller than the well switches need, into space that only met2 and above use. The n-well is only
-# the three devices' own wells joined across their gaps, because its capacitance to the substrate swings with a
-# pumped node. With the whole outline as n-well the stacking stage added about 0.5 V less.
 load macrodiode -silent
-device main pfet_g5v0d10v5 0 500 w 10 l 0.5 nf 2 guard 1 topc 1 botc 0
+device main pfet_g5v0d10v5 0 0 w 5 l 0.5 nf 4 guard 1 topc 1 botc 0
 device wa pfet_g5v0d10v5 781 300 w 2 l 0.5 nf 1 guard 1 topc 1 botc 0
 device wk pfet_g5v0d10v5 -781 -364 w 2 l 0.5 nf 1 guard 1 topc 0 botc 1
-rect nwell 387 -162 473 762
-rect nwell -473 -826 -387 98
+rect nwell -1089 -826 1089 762
 
-# K: main gates and drain, the A-side well switch gate, the K-side well switch source
-rect metal1 -725 1505 1000 1551
-rect metal1 -23 1464 23 1505
-rect metal1 -725 -128 -679 1505
-rect metal1 735 505 1000 551
-rect metal1 954 551 1000 1505
+# K: main gates and drains, the A-side well switch gate, the K-side well switch source
+rect metal1 -725 505 827 551
+rect metal1 -181 464 -135 505
+rect metal1 135 464 181 505
+rect metal1 -725 -128 -679 505
 
 # A: main sources, the A-side well switch source, the K-side well switch gate
 rect metal1 -827 -620 725 -564
-foreach x {-181 135} {
+foreach x {-339 -23 293} {
     rect metal1 $x -564 [expr {$x + 46}] -536
 }
 rect metal1 679 -564 725 64
@@ -164,68 +158,68 @@ rect metal1 837 250 1023 350
 rect viali 977 283 1011 317
 rect metal1 -1023 -414 -837 -314
 rect viali -1011 -381 -977 -347
-rect locali 275 300 585 334
-rect locali -585 -300 -275 -266
+rect locali 433 300 585 334
+rect locali -585 -300 -433 -266
 
-# A and K are also brought up on met2 to y 920, where the level above picks them up
+# A and K are also brought up on met2 to the top edge
 rect metal1 -1000 -620 -827 -564
 via1 -970 -592
 rect metal2 -1000 -622 -940 920
+rect metal1 827 505 1000 551
 via1 970 528
 rect metal2 940 498 1000 920
 
 # substrate ring, strapped on met1 along its lower side for the level above to tie to VSS
-subring -1189 -926 1189 1862
+subring -1189 -926 1189 862
 rect metal1 -1150 -990 1150 -920
 foreach x {-1000 -700 -400 -100 200 500 800} {
     mcon $x -955
 }
 pin A metal1 -827 -620 725 -564
-pin K metal1 -725 1505 1000 1551
+pin K metal1 -725 505 827 551
 save macrodiode
 gds write macrodiode.gds
 
 # driver
-# The first inverter has its gates joined between the rows, so its PMOS has the gate contacts below and its NMOS above.
-# The output stage has 10 um fingers, so its PMOS and NMOS stand side by side and share the height of the cell.
+# Both inverters have their gates joined between the rows, so the PMOS have their gate contacts below and the NMOS above.
 # Strip k of a device with nf fingers sits at x + (k - nf/2) 158.
 load driver -silent
 set x1 0
-set xp 1200
-set xn 2500
-device mp1 pfet_g5v0d10v5 $x1 1600 w 4 l 0.5 nf 2 guard 1 topc 0 botc 1
+set x2 1500
+set yp 1600
+device mp1 pfet_g5v0d10v5 $x1 $yp w 4 l 0.5 nf 2 guard 1 topc 0 botc 1
 device mn1 nfet_g5v0d10v5 $x1 0 w 4 l 0.5 nf 1 guard 1 topc 1 botc 0
-device mp2 pfet_g5v0d10v5 $xp 1100 w 10 l 0.5 nf 6 guard 1 topc 0 botc 1
-device mn2 nfet_g5v0d10v5 $xn 500 w 10 l 0.5 nf 3 guard 1 topc 1 botc 0
-rect nwell -387 838 1903 2362
+device mp2 pfet_g5v0d10v5 $x2 $yp w 5 l 0.5 nf 12 guard 1 topc 0 botc 1
+device mn2 nfet_g5v0d10v5 $x2 0 w 5 l 0.5 nf 6 guard 1 topc 1 botc 0
+rect nwell -387 838 2677 2362
 
 # VDRV: PMOS sources and their tap rings
-rect metal1 -400 2240 2950 2340
+rect metal1 -400 2240 2700 2340
 rect metal1 -400 2130 400 2340
 foreach x {-158 158} {
     rect metal1 [expr {$x - 23}] 2036 [expr {$x + 23}] 2240
 }
-foreach k {0 2 4 6} {
-    set x [expr {$xp + ($k - 3) * 158}]
+foreach k {0 2 4 6 8 10 12} {
+    set x [expr {$x2 + ($k - 6) * 158}]
     rect metal1 [expr {$x - 23}] 2136 [expr {$x + 23}] 2240
 }
 mcon -217 2167
 mcon 217 2167
-foreach x {-450 -150 150 450} {
-    mcon [expr {$xp + $x}] 2267
+foreach x {-900 -600 -300 0 300 600 900} {
+    mcon [expr {$x2 + $x}] 2267
 }
 
 # VSS: NMOS sources and their tap rings
-rect metal1 -400 -700 2950 -565
+rect metal1 -400 -700 2700 -565
 rect metal1 -190 -700 -56 -530
 rect metal1 -102 -530 -56 -431
 mcon -153 -562
-foreach k {0 2} {
-    set x [expr {$xn + round(($k - 1.5) * 158)}]
+foreach k {0 2 4 6} {
+    set x [expr {$x2 + ($k - 3) * 158}]
     rect metal1 [expr {$x - 23}] -565 [expr {$x + 23}] -531
 }
-foreach x {-200 0 200} {
-    mcon [expr {$xn + $x}] -662
+foreach x {-400 -100 100 400} {
+    mcon [expr {$x2 + $x}] -662
 }
 
 # IN: first inverter gates, brought out to the left on met2
@@ -235,33 +229,33 @@ rect metal1 -800 760 -46 840
 stack -700 800 1 2
 rect metal2 -1000 680 -700 920
 
-# INB: first inverter drains onto the output stage gates, PMOS contacts below and NMOS above, joined between them
+# INB: first inverter drains onto the second inverter gates
 via1 79 -31
 via1 0 1636
 rect metal2 53 -61 310 -1
 rect metal2 -26 1606 310 1666
 rect metal2 250 -61 310 1666
-rect metal2 250 770 1990 830
-rect metal1 [expr {$xp - 441}] 49 1990 95
-rect metal1 1944 95 1990 1501
-rect metal1 1944 1501 [expr {$xn + 204}] 1547
-via1 1967 800
+rect metal2 250 770 1160 830
+rect metal1 [expr {$x2 - 441}] 501 [expr {$x2 + 441}] 547
+rect metal1 [expr {$x2 - 915}] 1049 [expr {$x2 + 915}] 1095
+rect metal1 [expr {$x2 - 441}] 547 [expr {$x2 + 441}] 1049
+rect via1 1074 774 1126 826
 
-# OUT: output stage drains
+# OUT: second inverter drains
+foreach k {1 3 5 7 9 11} {
+    via1 [expr {$x2 + ($k - 6) * 158}] 1636
+}
 foreach k {1 3 5} {
-    via1 [expr {$xp + ($k - 3) * 158}] 1636
+    via1 [expr {$x2 + ($k - 3) * 158}] -31
 }
-foreach k {1 3} {
-    via1 [expr {$xn + round(($k - 1.5) * 158)}] -31
-}
-rect metal2 [expr {$xp - 358}] 1606 2560 1666
-rect metal2 [expr {$xn - 121}] -61 [expr {$xn + 279}] -1
-rect metal2 2500 -61 2560 1666
+rect metal2 [expr {$x2 - 832}] 1606 [expr {$x2 + 1060}] 1666
+rect metal2 [expr {$x2 - 358}] -61 [expr {$x2 + 1060}] -1
+rect metal2 [expr {$x2 + 1000}] -61 [expr {$x2 + 1060}] 1666
 
-pin VDRV metal1 -400 2240 2950 2340
-pin VSS metal1 -400 -700 2950 -565
+pin VDRV metal1 -400 2240 2700 2340
+pin VSS metal1 -400 -700 2700 -565
 pin IN metal2 -1000 680 -580 920
-pin OUT metal2 2500 -61 2560 1666
+pin OUT metal2 [expr {$x2 + 1000}] -61 [expr {$x2 + 1060}] 1666
 save driver
 gds write driver.gds
 

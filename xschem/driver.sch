@@ -52,7 +52,7 @@ T {W = 4} 360 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -700 0 0 {name=MP2
 W=60
 L=0.5
-nf=6
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -67,11 +67,11 @@ C {devices/lab_pin.sym} 620 -730 0 1 {name=l9 lab=VDRV}
 C {devices/lab_pin.sym} 580 -700 0 0 {name=l10 lab=INB}
 C {devices/lab_pin.sym} 620 -700 0 1 {name=l11 lab=VDRV}
 C {devices/lab_pin.sym} 620 -670 0 1 {name=l12 lab=OUT}
-T {W = 60: taper 8 from the first stage, edges near 1.5 ns into a unit phase. nf = 6: 10 um fingers, half the extracted devices} 660 -680 0 0 0.2 0.2 {}
+T {W = 60: taper 8 from the first stage, edges near 1.5 ns into a unit phase} 660 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -550 0 0 {name=MN2
 W=30
 L=0.5
-nf=3
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -86,4 +86,4 @@ C {devices/lab_pin.sym} 620 -580 0 1 {name=l13 lab=OUT}
 C {devices/lab_pin.sym} 580 -550 0 0 {name=l14 lab=INB}
 C {devices/lab_pin.sym} 620 -550 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 620 -520 0 1 {name=l16 lab=VSS}
-T {W = 30, nf = 3: 10 um fingers beside MP2} 660 -530 0 0 0.2 0.2 {}
+T {W = 30} 660 -530 0 0 0.2 0.2 {}

@@ -12,7 +12,7 @@ C {devices/iopin.sym} 40 -870 0 0 {name=p2 lab=K}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -700 0 0 {name=MMAIN
 W=20
 L=0.5
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 320 -730 0 1 {name=l1 lab=A}
 C {devices/lab_pin.sym} 280 -700 0 0 {name=l2 lab=K}
 C {devices/lab_pin.sym} 320 -700 0 1 {name=l3 lab=NW}
 C {devices/lab_pin.sym} 320 -670 0 1 {name=l4 lab=K}
-T {W = 20: 1.3 V at 100 uA (ss, 0 C), the start-up peak of a unit stage. nf = 2: 10 um fingers, half the extracted devices} 360 -680 0 0 0.2 0.2 {}
+T {W = 20, nf = 4: 1.3 V at 100 uA (ss, 0 C), the start-up peak of a unit stage} 360 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -500 0 0 {name=MWA
 W=2
 L=0.5

@@ -177,3 +177,6 @@ The two-finger main device makes the macro-diode 5 um taller. With the whole enl
 
 ## Stacking stage on the extraction: bootstrapped T1A gate gave no figure (open)
 The stage's levels, read from 6 us copies of the openloop deck on the current extraction, show that VP now gets back to Vref, so T2B's gate is no longer a loss. The stage's own loss on the extraction is T1A, whose gate drive from N6 is 1.6 V and which leaves VP 0.26 V below VD at the end of the stacking phase. Wider diodes, a wider T1A and an NMOS switch in place of D_S2 did not raise the added voltage at 6 us, because each put more charge through T1 (see "Dickson stage count", section "Attempt 3: T1A gated from a bootstrapped node"). We drew T1A's gate on a node G1 coupled to N6 by a 15 x 15 um MIM and clamped to VD by a pd2nw diode. DRC, LVS and extraction pass, but the open-loop bench on the extraction had not finished after 84 CPU-minutes when it was stopped at the deadline (28.6 minutes before the change), the bench on the schematic stopped at 54 ns under KLU at a Dickson midpoint diode, and the 6 us copies with the change ran at least four times slower than without it, and one of them stopped at 1.36 us with "Timestep too small". No figure exists, so the change is not committed. The next step is to find what slows the decks with the bootstrapped gate (the clamp's forward conduction every cycle as VD ripples is the first suspect), then to run the bench to 16 us.
+
+## Wider fingers cost the closed loop its margins
+Drawing the drivers' output stage and the macro-diodes' main device with 10 um fingers cut the extracted MOS count from 784 to 532 and a third to a half of the CPU time, and the open-loop and accuracy figures moved by 2 % at most. In the closed loop, though, ripple rose to 193 mV at tt and 188 to 204 mV at ss_cold and start-up at ss_cold to 6.14 us, with the earlier gear law and with the new one (doc/runs.md, "Closed loop with wider fingers"). The pump gives slightly less, and the gears that only just carry 5 uA then reach the boost. The fingers went back to 5 um. A pump with more margin at its lowest gears would let the cheaper drawing come back.

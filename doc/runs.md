@@ -157,9 +157,9 @@ The parked configuration now takes the sign-off's absolute tolerances (abstol 1e
 
 With the default tolerances the parked run took 6.4 to 6.8 minutes a corner in the CI run of commit b8e38ba.
 
-## Wider fingers in the drivers and macro-diodes
+## Wider fingers in the drivers and macro-diodes (not kept)
 
-The extraction gives every finger its own device, and the cost of a time point follows the device count. The output stage of the drivers and the main device of the macro-diodes now have 10 um fingers at the same W and L:
+The extraction gives every finger its own device, and the cost of a time point follows the device count. This change drew the output stage of the drivers and the main device of the macro-diodes with 10 um fingers at the same W and L. It cut the CPU time of the open-loop deck by 46 % and of an accuracy sample by 32 %, but the closed loop then missed its ripple and start-up rows, so the drawing went back to the earlier fingers (section "Closed loop with wider fingers" below). The rest of this section describes the drawing as it was tried:
 
 | device | before | now |
 |---|---|---|
@@ -216,3 +216,16 @@ Both benches ran before and after with the commands below, one thread each, with
 The run folders are under `/work/runs/h_finger`. The runs before were made from a copy of commit 5332182, before the change (`/work/runs/h_finger/base_src`).
 
 The open-loop deck, which is the pump alone, takes 46 % less CPU time for 4 % more time points (36,202 against 34,772). Its device evaluation fell from 914 to 471 s and its matrix factoring from 233 to 142 s. The accuracy deck also carries the schematic blocks and the controller, and saves 32 %. Its output agrees within 13 mV, and its ripple, read over the same 2 us window, is 21 mV higher. The added voltage is 2.3 % higher and VD 2.3 % lower. The hand runs printed the same figures as the sign-off's runs. The closed-loop and trim benches and the other corners were not run after the change. At the 32 to 46 % saved here a closed-loop run would take roughly 14 to 24 CPU-minutes in place of 25 to 35, which is an estimate and was not run.
+
+### Closed loop with wider fingers
+
+The closed-loop bench was run on the extracted pump with the wider fingers in both cells, with the wider fingers in the drivers alone, and with each under the earlier gear law and the gear law of "Ripple at ss_cold on the redrawn chain" (doc/control.md). The reference is the pump as drawn before, from the ripple runs of that section. Each run is `signoff sim signoff/cicada_lift.toml closedloop` from a worktree of that version, with its folder under `/work/runs/s10/`.
+
+| pump, gear law | run | corner | ripple_mv | settle_us | recover_us | power_mw |
+|---|---|---|---|---|---|---|
+| earlier fingers, new law | `/work/runs/h_ripple/a3_*` | tt, ss_cold, ff_hot | 104.0, 148.9, 127.4 | 3.77, 5.78, 2.59 | 0.63, 1.63, 1.60 | 0.96 at tt |
+| wider fingers in both cells, earlier law | `cl_f` | tt, ss_cold, ff_hot | 193.1, 203.7, 138.5 | 3.78, 6.14, 2.56 | 1.11, 1.90, 1.36 | 1.01 at tt |
+| wider fingers in the drivers alone, earlier law | `drv_cl` | tt, ss_cold | 168.0, 214.2 | 3.66, 5.70 | 0.93, 2.28 | 1.00 at tt |
+| wider fingers in both cells, new law | `cfull_cl` | tt, ss_cold, ff_hot | 194.5, 188.4, 138.5 | 3.77, 6.15, 2.56 | 0.78, 2.19, 1.27 | 1.00 at tt |
+
+With wider fingers the pump gives a little less (VD of the open-loop deck's second pump 0.24 V lower at ss_cold, for a cause not found), and gear 1 at tt and gear 3 at ss_cold, which only just carry 5 uA, then reach the boost in most bursts. The ripple rows and start-up at ss_cold are worth more than the CPU time, so the wider fingers were taken out again. The runs with the drivers alone under the new law were stopped before they finished, to free the machine for CI.
