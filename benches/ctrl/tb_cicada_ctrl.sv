@@ -14,7 +14,7 @@ module tb_cicada_ctrl;
 
     always #25 clk = ~clk;
 
-    int k_dn, k_dn_next, k_up, refresh;
+    int k_dn, k_dn_next, k_up, k_up_next, k_hold, refresh;
     wire [2:0] held = dut.gear_held;
     int expected;
     int passed = 0, failed = 0, unknown_outputs = 0;
@@ -30,7 +30,7 @@ module tb_cicada_ctrl;
     int m_timer = 0, m_group = 1, m_next, m_timer_was;
     bit m_due = 1'b0, m_pump_was;
     int m_hold = 0, m_boost_from = 7;
-    bit m_boosted = 1'b0;
+    bit m_boosted = 1'b0, m_hold_down = 1'b0;
 
     always @(negedge en) begin
         m_age = 0;
@@ -46,6 +46,7 @@ module tb_cicada_ctrl;
         m_hold = 0;
         m_boosted = 1'b0;
         m_boost_from = 7;
+        m_hold_down = 1'b0;
     end
 
     // two synchroniser edges and four parked edges come before the first decision
@@ -59,13 +60,14 @@ module tb_cicada_ctrl;
                     if (low) begin
                         m_highs = 0;
                         m_lows++;
-                        if (m_lows == k_up) begin
+                        if (m_lows == (m_boosted ? k_up_next : k_up)) begin
                             if (!m_boosted) m_boost_from = m_held;
                             m_boosted = 1'b1;
                             m_next = m_held + 2 > 7 ? 7 : m_held + 2;
                             m_lows = 0;
                         end
                     end else begin
+                        if (m_highs == 0) m_hold_down = !m_boosted && m_lows >= k_hold;
                         m_lows = 0;
                         m_highs++;
                         if (m_boosted) begin
@@ -73,7 +75,8 @@ module tb_cicada_ctrl;
                             if (m_highs == k_dn) m_highs = k_dn - k_dn_next;
                         end else if (m_highs == k_dn) begin
                             m_highs = k_dn - k_dn_next;
-                            if (m_next > 1) m_next--;
+                            if (m_hold_down) m_hold_down = 1'b0;
+                            else if (m_next > 1) m_next--;
                         end
                         m_boosted = 1'b0;
                     end
@@ -240,9 +243,11 @@ module tb_cicada_ctrl;
     initial begin
         k_dn = dut.K_DN;
         k_up = dut.K_UP;
+        k_up_next = dut.K_UP_NEXT;
+        k_hold = dut.K_HOLD;
         k_dn_next = dut.K_DN_NEXT;
         refresh = dut.REFRESH;
-        $display("K_DN = %0d, K_UP = %0d, REFRESH = %0d", k_dn, k_up, refresh);
+        $display("K_DN = %0d, K_UP = %0d, K_UP_NEXT = %0d, K_HOLD = %0d, REFRESH = %0d", k_dn, k_up, k_up_next, k_hold, refresh);
 
         // reset
         begin_scenario("reset with EN low");
@@ -307,10 +312,10 @@ module tb_cicada_ctrl;
         check(gear === 3'd4, "K_UP - 1 lows keep the gear");
         step(1'b1);
         check(gear === 3'd6, "the K_UP-th low boosts the gear by two, to 6");
-        steps(1'b1, k_up - 1);
-        check(gear === 3'd6, "the boost holds for the next K_UP - 1 lows of the run");
+        steps(1'b1, k_up_next - 1);
+        check(gear === 3'd6, "the boost holds for the next K_UP_NEXT - 1 lows of the run");
         step(1'b1);
-        check(gear === 3'd7, "the next K_UP-th low of the same run boosts again, up to 7 at most");
+        check(gear === 3'd7, "K_UP_NEXT further lows of the same run boost again, up to 7 at most");
         steps(1'b1, 5);
         check(gear === 3'd7, "gear 7 holds while the run of lows lasts");
         step(1'b0);
@@ -325,7 +330,8 @@ module tb_cicada_ctrl;
 
         // bursts and skip runs just under both limits
         begin_scenario("bursts shorter than K_UP hold the gear");
-        steps(1'b0, k_dn);
+        // the run of lows before is K_UP - 1 long, so its first step down is held
+        steps(1'b0, k_dn + k_dn_next);
         check(gear === 3'd3, "down to gear 3 before the bursts");
         gear_before = gear;
         step_size = 0;
@@ -336,6 +342,18 @@ module tb_cicada_ctrl;
             end
         end
         check(step_size == 0, $sformatf("20 bursts of K_UP - 1 lows and K_DN - 1 highs never move gear 3 (%0d moves)", step_size));
+        end_scenario();
+
+        // skip runs after long bursts
+        begin_scenario("hold after a long burst");
+        steps(1'b1, k_hold);
+        steps(1'b0, k_dn);
+        check(gear === 3'd3, "K_DN highs after a burst of K_HOLD lows keep the gear");
+        steps(1'b0, k_dn_next);
+        check(gear === 3'd2, "K_DN_NEXT further highs of that run step it down");
+        steps(1'b1, k_hold - 1);
+        steps(1'b0, k_dn);
+        check(gear === 3'd1, "K_DN highs after a burst of K_HOLD - 1 lows step down");
         end_scenario();
 
         // saturation
@@ -379,8 +397,9 @@ module tb_cicada_ctrl;
             step(1'b1);
             count++;
         end
-        check(count == k_up * ((7 - expected + 1) / 2),
-              $sformatf("a run of lows climbs from gear %0d to 7 by two every %0d lows (took %0d)", expected, k_up, count));
+        check(count == k_up + k_up_next * ((7 - expected + 1) / 2 - 1),
+              $sformatf("a run of lows climbs from gear %0d to 7 by two after %0d lows and every %0d after (took %0d)",
+                        expected, k_up, k_up_next, count));
         end_scenario();
 
         // re-enable while charged

@@ -34,14 +34,16 @@ The controller testbench (`make ctrl-test`) closes the loop around a cycle-level
 | rule | value | reason |
 |---|---|---|
 | step down | after K_DN = 8 highs in a row | a skip run after a burst at the right gear stays under 8 at tt |
+| hold | after an unboosted burst of K_HOLD = 12 lows or more, the first step down of the skip run is skipped | such a burst shows that the gear only just carries the load, and gear 2 cannot carry 5 uA at ss_cold (section "Ripple at ss_cold on the redrawn chain") |
 | further steps down | every K_DN_NEXT = 4 highs of the same run | the long skip run after start-up leaves gear 7 quickly; with K_DN alone ss_cold was still at gear 4 at 8 us |
-| boost | every K_UP = 16th low of a run raises the gear by two, to 7 at most | longer than any burst of a gear that carries 5 uA (15 lows at tt); two gears keep the overshoot at the end of the run inside the 2% band |
+| boost | the K_UP = 18th low of a run raises the gear by two, to 7 at most | longer than any burst of a gear that carries 5 uA (17 lows at tt on the extracted pump); two gears keep the overshoot at the end of the run inside the 2% band |
+| further boosts | every K_UP_NEXT = 32 lows of the same run, two gears each | after the electrode at ss_cold the run ends on gear 5, which overshoots less than gear 7 |
 | after a boost | the first high sets one gear above the gear the run started from | the gear that was short is not used next |
 | refresh | every REFRESH = 128 cycles the next first low of a burst runs one parked group alone, groups 1, 2 and 4 in turn, and the two lows after it pump nothing | see below |
 
 Stepping up by one on every low after K_UP (the first try) climbed to gear 7 on any mild deficit. At 10 uA at tt, where gear 1 is just short, it climbed to gear 7 and overshot by 300 mV, and at 5 uA the end of a long gear-1 burst climbed to gear 3 (ripple 172 mV at tt). A boost straight to gear 7 (the law before this one) kept the full gear for a discharged electrode and returned to a gear only one step larger, but its last packets overshot by about 370 mV at tt, well outside the 2% band. On the extracted pump gear 1 is short at tt, so a gear-1 run reached 16 lows during start-up and the overshoot of gear 7 moved settle_us to 6.50 us, and at ff_hot the electrode step sat 16 lows at gear 1 and then overshot, which gave 2.31 us of recovery.
 
-The boost now adds two gears on every 16th low of a run, so gear 1 goes to 3 and a run that is still low 16 lows later goes on to 5 and then 7. Counted in packets at ff_hot (about 35 mV a unit slice and 17 mV of droop a cycle on the schematic), gear 3 lifts VOUT by about 90 mV a cycle against about 230 mV for gear 7. The end of a gear-3 run leaves one steady packet and one last packet in flight, about 100 and 150 to 200 mV, so the output ends near the top of the band, while gear 7 leaves about three times that. A discharged 2 pF electrode (0.9 V down) is mostly recovered before the second boost is due. At ss_cold, where the loop runs gear 2 or 3, the first boost already reaches gear 4 or 5.
+The boost adds two gears, so gear 1 goes to 3 and a run that stays low goes on to 5 and then 7 (a boost every 16 lows in the law before, and since "Ripple at ss_cold on the redrawn chain" the first after 18 lows and the next every 32). Counted in packets at ff_hot (about 35 mV a unit slice and 17 mV of droop a cycle on the schematic), gear 3 lifts VOUT by about 90 mV a cycle against about 230 mV for gear 7. The end of a gear-3 run leaves one steady packet and one last packet in flight, about 100 and 150 to 200 mV, so the output ends near the top of the band, while gear 7 leaves about three times that. A discharged 2 pF electrode (0.9 V down) is mostly recovered before the second boost is due. At ss_cold, where the loop runs gear 2 or 3, the first boost already reaches gear 4 or 5.
 
 ## Refresh of parked groups
 
@@ -190,3 +192,40 @@ It recovers a little sooner at tt, but the ripple at tt and ss_cold rises above 
 
 At ss_cold the ripple row is still missed. From 8 to 10 us the loop hunts between gears 2, 3 and 4: a skip run after a gear-3 burst reaches 8 highs, gear 2 lifts VOUT by only 2 to 3 mV a cycle, the 16th low boosts to gear 4, and the first high returns to gear 3. The gear-7 law did the same with a larger boost. A step down that is held back after a boost, so that the short gear is not taken again at once, is the next thing to try.
 
+
+## Ripple at ss_cold on the redrawn chain
+
+With the redrawn Dickson chain (turned-over lower members, three members on node 6) the closed-loop bench on the extracted pump gives 166.7 mV of ripple at ss_cold against 150 mV. The reference run is `ref_ss` in `/work/runs/h_ripple` (`signoff sim signoff/cicada_lift.toml closedloop --corner ss_cold -j 1`, extraction), and it repeats the README's Sparse rerun to the digit (ripple 166.68 mV, settle 5.75 us, recovery 1.99 us, 10.000 V). The tt and ff_hot records below are from that Sparse rerun of the same version.
+
+### What sets the peak and the trough
+
+Read cycle by cycle from 6 to 10 us, and with `python3 -m cicada_lift.packets` from 7 to 10 us:
+
+| corner | gear in regulation | median packet | droop a cycle | bursts | skip runs |
+|---|---|---|---|---|---|
+| tt | 1 | 22.0 mV | 17.4 mV | 15 to 17 lows | 5 to 11 highs |
+| ss_cold | 3 | 23.5 mV | 17.6 mV | 13 to 16 lows | 7 to 11 highs |
+| ff_hot | 1 | 32.0 mV | 17.2 mV | 7 lows | 7 highs |
+
+At tt and ss_cold the gear that regulates has only 5 to 6 mV a cycle to spare over the droop, so its bursts come close to the 16 lows of the boost. At ss_cold the gear walks down from 7 after start-up, runs one gear-4 burst of 9 lows and reaches gear 3 at 7.40 us. The first gear-3 burst (7.50 to 8.25 us) starts group 2 from parked and takes 16 lows, so its last low boosts to gear 5. The next decision is high, so the one gear-5 packet is the burst's last: it runs group 4 for a single cycle from parked and parks group 2, and VOUT climbs from 9.99 V to the window's peak of 10.099 V at 8.42 us. The trough, 9.932 V at 8.98 us, is the start of the next burst, where three decisions of droop pass before the first small packet lands. An unboosted gear-3 burst (8.85 to 9.45 us, 13 lows) ends at 10.070 V, which with the same trough gives 137 mV. No refresh packet falls in the window at any of the three corners.
+
+tt does the same. The 16th lows of the bursts at 6.25 and 7.70 us boost gear 1 to 3, VOUT peaks at 10.130 and 10.101 V, and gear 2 runs until a skip run steps it back to 1. The window from 8 to 10 us falls between two of these boosts (the next comes at 10.0 us, together with the electrode), so tt's 127.6 mV is met by timing. A boost inside the window would give about 190 mV. ff_hot runs gear 1 with 15 mV a cycle to spare and never boosts in regulation.
+
+The redrawn extraction thus regulates at tt and ss_cold on a gear that only just carries 5 uA, its bursts reach the boost count, and a boost on the last low of a burst lands as the burst's last packet. The record of the CI run before the redraw (142 mV at ss_cold) was not at hand, so its bursts were not compared.
+
+### Attempts
+
+Three changes of the gear law were run at ss_cold on the extracted pump, each with `signoff sim signoff/cicada_lift.toml closedloop --corner ss_cold -j 1` from a worktree of its own, with run folders in `/work/runs/h_ripple`. Figures are as the bench prints them.
+
+| attempt | law | run | ripple_mv | settle_us | recover_us | vout_avg_v |
+|---|---|---|---|---|---|---|
+| reference | boost every 16 lows | `ref_ss` | 166.7 | 5.75 | 1.99 | 10.000 |
+| 1 | first boost after 18 lows, then every 12 | `a1_ss` | 175.2 | 5.86 | 2.21 | 9.964 |
+| 2 | attempt 1 and the hold (K_HOLD = 12) | `a2_ss` | 148.9 | 5.78 | 2.17 | 9.993 |
+| 3 | attempt 2 with the later boosts every 32 lows | `a3_ss` | 148.9 | 5.78 | 1.63 | 9.993 |
+
+Attempt 1 took the boost out of the first gear-3 burst, which now ended at 10.076 V. The skip run after it reached 8 highs, though, and the gear stepped down to 2, which cannot carry 5 uA at ss_cold. VOUT sagged to 9.901 V over 18 lows at gear 2 before the boost to gear 4 (9.63 us), and that sag set 175 mV. The lower average (9.964 V) also moved the 2% band down by 36 mV, so the overshoot of gear 7 after the electrode stayed above it until 2.21 us.
+
+The skip run after a burst is about as long at every gear, because it is set by the burst's last packet (about 70 mV over the threshold, four droops and the three decisions in flight). It therefore says little about spare pump, while a long burst says clearly that the gear is only just enough. Attempt 2 keeps the gear through the first step down of a skip run that follows an unboosted burst of 12 lows or more. Gear-3 bursts at ss_cold take 13 to 16 lows and gear-4 bursts 9, so gear 4 still steps down to 3 and gear 3 no longer steps down to 2. From 7.40 us the loop then runs gear 3 alone, with bursts of 16 and 14 lows and skip runs of 8 highs. The window's peak is the end of the first gear-3 burst (10.076 V at 8.42 us) and its trough the start of the burst at 9.80 us (9.927 V at 9.98 us), 148.9 mV in all. Its recovery was still 2.17 us: the electrode run reached gear 7 on its 30th low (11.30 us), and its last packets took VOUT to 10.228 V, above the band until 2.17 us after the electrode.
+
+Attempt 3 differs from attempt 2 only in runs longer than 18 lows, so the two records are the same to 10 us. After the electrode the run goes from gear 3 to 5 on its 18th low (10.70 us), reaches 10.0 V on gear 5 at 12.05 us and overshoots only to 10.151 V, inside the band. VOUT is back within 2% from 11.63 us, 1.63 us after the electrode. The no-load and 10 uA ripple figures also fell, to 86.7 and 98.5 mV from 177.5 and 201.5 mV. A run now needs 50 lows to reach gear 7 from gear 3, which no bench asks for after start-up (start-up begins at gear 7). Scaled from the median gear-3 packet, gear 5 carries about 11 uA at ss_cold, more than twice the specified load.
