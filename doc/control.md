@@ -229,3 +229,19 @@ Attempt 1 took the boost out of the first gear-3 burst, which now ended at 10.07
 The skip run after a burst is about as long at every gear, because it is set by the burst's last packet (about 70 mV over the threshold, four droops and the three decisions in flight). It therefore says little about spare pump, while a long burst says clearly that the gear is only just enough. Attempt 2 keeps the gear through the first step down of a skip run that follows an unboosted burst of 12 lows or more. Gear-3 bursts at ss_cold take 13 to 16 lows and gear-4 bursts 9, so gear 4 still steps down to 3 and gear 3 no longer steps down to 2. From 7.40 us the loop then runs gear 3 alone, with bursts of 16 and 14 lows and skip runs of 8 highs. The window's peak is the end of the first gear-3 burst (10.076 V at 8.42 us) and its trough the start of the burst at 9.80 us (9.927 V at 9.98 us), 148.9 mV in all. Its recovery was still 2.17 us: the electrode run reached gear 7 on its 30th low (11.30 us), and its last packets took VOUT to 10.228 V, above the band until 2.17 us after the electrode.
 
 Attempt 3 differs from attempt 2 only in runs longer than 18 lows, so the two records are the same to 10 us. After the electrode the run goes from gear 3 to 5 on its 18th low (10.70 us), reaches 10.0 V on gear 5 at 12.05 us and overshoots only to 10.151 V, inside the band. VOUT is back within 2% from 11.63 us, 1.63 us after the electrode. The no-load and 10 uA ripple figures also fell, to 86.7 and 98.5 mV from 177.5 and 201.5 mV. A run now needs 50 lows to reach gear 7 from gear 3, which no bench asks for after start-up (start-up begins at gear 7). Scaled from the median gear-3 packet, gear 5 carries about 11 uA at ss_cold, more than twice the specified load.
+
+Attempt 3 was then run at tt and at ff_hot on the extracted pump (`signoff sim signoff/cicada_lift.toml closedloop --corner tt` and `--corner ff_hot`, runs `a3_tt` and `a3_ff`, one corner each so that no more than two decks ran at once). Every row of the bench is met at the three corners:
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| vout_avg_v | 9.973 (9.979) | 9.993 (10.000) | 10.001 (10.001) | 9.7 to 10.3 |
+| ripple_mv | 104.0 (127.6) | 148.9 (166.7) | 127.4 (127.4) | at most 150 |
+| settle_us | 3.77 (3.75) | 5.78 (5.75) | 2.59 (2.59) | at most 6 |
+| recover_us | 0.63 (0.63) | 1.63 (1.99) | 1.60 (1.39) | at most 2 |
+| power_mw | 0.962 (0.873) | 1.211 (1.200) | 0.938 (0.938) | at most 1.3 at tt |
+| mos_gate_v | 4.31 (4.31) | 4.18 (4.17) | 4.44 (4.44) | at most 5.5 |
+| mim_v | 4.55 (4.54) | 4.31 (4.29) | 4.36 (4.35) | at most 5.0 |
+
+The figures in parentheses are the reference (`ref_ss` at ss_cold, and the README's Sparse rerun of the same version at tt and ff_hot). At tt the loop now runs gear 1 alone from 7 to 10 us, with bursts of 15 to 17 packets and no boost, so its ripple no longer depends on where the window falls. ff_hot regulates as before, and its electrode run stays on gear 1 for two more lows before the boost to gear 3, which ends 0.21 us later. At ss_cold the ripple is met by only 1.1 mV. What is left there is gear 3 alone, about 75 mV either side of the threshold: the droop of the three decisions before the first packet lands and the last packet of the burst. A smaller figure has to come from the last packet (the stacking stage) or from the loop delay, not from the gear law. The bursts at tt reach 17 lows against a boost on the 18th, which is also a thin margin.
+
+`make ctrl-test` passes all 71 checks with the new law. The reference model follows it, and a new case checks the hold: K_DN highs after a burst of K_HOLD lows keep the gear, K_DN_NEXT more step it down, and K_DN highs after a burst of K_HOLD - 1 lows step it down. Three existing cases were adapted to the new law. The boost case counts K_UP_NEXT lows for the second boost, the climb from the electrode case expects K_UP + K_UP_NEXT x (boosts - 1) lows, and the set-up of the burst case runs K_DN + K_DN_NEXT highs to reach gear 3, because the run of lows before it is long enough to be held.

@@ -32,7 +32,7 @@ Each unit slice is a Dickson chain of six clocked nodes and seven three-PMOS mac
 
 Every driver runs from VDRV = min(VDD, 2.6 x VREF), which a small regulator (`drvreg`) makes. The phase swing is then about 3.1 V at every supply, so no macro-diode gate sees more than about 4.6 V.
 
-The divider compares VOUT / 8.33 with VREF in a StrongARM comparator behind a PMOS preamplifier, clocked about 10 ns into phase 1. The controller samples the decision at the next rising edge of CLK and fires or skips the pumping cycle after that (a loop delay of two cycles). After enable it waits four parked cycles and starts at gear 7 on the first "low" decision. It then steps the gear down after 8 skipped cycles in a row and again every 4 more, and every 16th "low" decision of a run raises it by two gears, up to 7; the first skipped cycle after such a boost leaves it one above where the run started. Every 128 cycles a parked slice group gets one refresh packet. The gear law is worked out in `doc/control.md`.
+The divider compares VOUT / 8.33 with VREF in a StrongARM comparator behind a PMOS preamplifier, clocked about 10 ns into phase 1. The controller samples the decision at the next rising edge of CLK and fires or skips the pumping cycle after that (a loop delay of two cycles). After enable it waits four parked cycles and starts at gear 7 on the first "low" decision. It then steps the gear down after 8 skipped cycles in a row and again every 4 more, except that the first of these steps is skipped after a burst of 12 or more "low" decisions. The 18th "low" decision of a run raises the gear by two, and every 32nd after it by two again, up to 7. The first skipped cycle after such a boost leaves the gear one above where the run started. Every 128 cycles a parked slice group gets one refresh packet. The gear law is worked out in `doc/control.md`.
 
 ## Performance
 
