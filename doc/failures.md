@@ -167,7 +167,7 @@ With the third member on node 6 the parked bench still measured C6B as the volta
 The CI run of the version with the redrawn Dickson chain (turned-over lower members, three members on node 6) stopped every closed-loop corner under KLU with "timestep too small", at the enable source (tt at 15.5 us, ss_cold at 19.5 us, the 10 uA run at 3.0 us) or at a pd2nw clamp diode (ff_hot at 1.5 us), and 7 of the 24 accuracy samples the same way. Two of those samples, run by hand with Sparse in the sign-off's ngspice set-up, ran to the end (10.043 and 10.039 V) in 465 s against 560 to 740 s for the KLU samples that finished. The accuracy, closed-loop and trim decks now set `.option sparse`, which overrides the configuration's KLU. The open-loop deck finished under KLU and keeps it.
 
 ## Ripple at ss_cold on the redrawn chain
-On the redrawn extraction gear 3 at ss_cold and gear 1 at tt carry 5 uA with only 5 to 6 mV a cycle to spare, and their bursts take 13 to 17 lows. A burst that reached the 16th low boosted on its last decision, so the boosted packet was its last packet. At ss_cold that ran group 4 for one cycle from parked and took VOUT to 10.099 V, for 166.7 mV of ripple (run `/work/runs/h_ripple/ref_ss`, extraction). tt had the same boosts but the 8 to 10 us window fell between them. The first boost now comes after 18 lows (doc "Pulse-skipping loop and gear law", section "Ripple at ss_cold on the redrawn chain").
+On the redrawn extraction gear 3 at ss_cold and gear 1 at tt carry 5 uA with only 5 to 6 mV a cycle to spare, and their bursts take 13 to 17 lows. A burst that reached the 16th low boosted on its last decision, so the boosted packet was its last packet. At ss_cold that ran group 4 for one cycle from parked and took VOUT to 10.099 V, for 166.7 mV of ripple (run `/work/runs/h_ripple/ref_ss`, extraction). tt had the same boosts but the 8 to 10 us window fell between them. The first boost now comes after 18 lows, the later ones every 32, and a long burst holds the first step down after it. That gives 148.9 mV at ss_cold, only 1.1 mV inside the row, and 104.0 and 127.4 mV at tt and ff_hot (runs `a3_ss`, `a3_tt`, `a3_ff`, extraction; "Pulse-skipping loop and gear law", section "Ripple at ss_cold on the redrawn chain").
 
 ## Later first boost alone: gear 2 at ss_cold again
 With the first boost after 18 lows and the later ones every 12 (run `/work/runs/h_ripple/a1_ss`, extraction), the skip run after the first gear-3 burst at ss_cold reached 8 highs and stepped the gear down to 2, which cannot carry 5 uA. VOUT sagged to 9.901 V before the boost to 4, so the ripple rose to 175.2 mV and the lower average (9.964 V) left the gear-7 overshoot after the electrode above the band until 2.21 us. The boost on the 16th low had been hiding this, because the first high after a boost returns one gear above the start. The fix is the hold after a long burst (below).
