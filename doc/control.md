@@ -242,6 +242,6 @@ Attempt 3 was then run at tt and at ff_hot on the extracted pump (`signoff sim s
 | mos_gate_v | 4.31 (4.31) | 4.18 (4.17) | 4.44 (4.44) | at most 5.5 |
 | mim_v | 4.55 (4.54) | 4.31 (4.29) | 4.36 (4.35) | at most 5.0 |
 
-The figures in parentheses are the reference (`ref_ss` at ss_cold, and the README's Sparse rerun of the same version at tt and ff_hot). The 10 uA run at tt, which gives the efficiency row, printed the same figures as the reference (8.57 %), and the 10 uA run at ss_cold of attempt 3 was stopped to free its core. At tt the loop now runs gear 1 alone from 7 to 10 us, with bursts of 15 to 17 packets and no boost, so its ripple no longer depends on where the window falls. ff_hot regulates as before, and its electrode run stays on gear 1 for two more lows before the boost to gear 3, so its recovery ends 0.21 us later. At ss_cold the ripple is met by only 1.1 mV. What is left there is gear 3 alone, about 75 mV either side of the threshold: the droop of the three decisions before the first packet lands and the last packet of the burst. A smaller figure has to come from the last packet (the stacking stage) or from the loop delay, not from the gear law. The bursts at tt reach 17 lows against a boost on the 18th, which is also a thin margin.
+The figures in parentheses are the reference (`ref_ss` at ss_cold, and the README's Sparse rerun of the same version at tt and ff_hot). The 10 uA run at tt, which gives the efficiency row, printed the same figures as the reference (8.57 %), the one at ff_hot gave 8.09 %, and the 10 uA run at ss_cold of attempt 3 was stopped to free its core. At tt the loop now runs gear 1 alone from 7 to 10 us, with bursts of 15 to 17 packets and no boost, so its ripple no longer depends on where the window falls. ff_hot regulates as before, and its electrode run stays on gear 1 for two more lows before the boost to gear 3, so its recovery ends 0.21 us later. At ss_cold the ripple is met by only 1.1 mV. What is left there is gear 3 alone, about 75 mV either side of the threshold: the droop of the three decisions before the first packet lands and the last packet of the burst. A smaller figure has to come from the last packet (the stacking stage) or from the loop delay, not from the gear law. The bursts at tt reach 17 lows against a boost on the 18th, which is also a thin margin.
 
 `make ctrl-test` passes all 71 checks with the new law. The reference model follows it, and a new case checks the hold: K_DN highs after a burst of K_HOLD lows keep the gear, K_DN_NEXT more step it down, and K_DN highs after a burst of K_HOLD - 1 lows step it down. Three existing cases were adapted to the new law. The boost case counts K_UP_NEXT lows for the second boost, the climb from the electrode case expects K_UP + K_UP_NEXT x (boosts - 1) lows, and the set-up of the burst case runs K_DN + K_DN_NEXT highs to reach gear 3, because the run of lows before it is long enough to be held.
