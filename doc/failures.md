@@ -180,3 +180,12 @@ The stage's levels, read from 6 us copies of the openloop deck on the current ex
 
 ## Wider fingers cost the closed loop its margins
 Drawing the drivers' output stage and the macro-diodes' main device with 10 um fingers cut the extracted MOS count from 784 to 532 and a third to a half of the CPU time, and the open-loop and accuracy figures moved by 2 % at most. In the closed loop, though, ripple rose to 193 mV at tt and 188 to 204 mV at ss_cold and start-up at ss_cold to 6.14 us, with the earlier gear law and with the new one (doc/runs.md, "Closed loop with wider fingers"). The pump gives slightly less, and the gears that only just carry 5 uA then reach the boost. The fingers went back to 5 um. A pump with more margin at its lowest gears would let the cheaper drawing come back.
+
+## Ripple at ss_cold on the redrawn chain
+On the redrawn extraction gear 3 at ss_cold and gear 1 at tt carry 5 uA with only 5 to 6 mV a cycle to spare, and their bursts take 13 to 17 lows. A burst that reached the 16th low boosted on its last decision, so the boosted packet was its last packet. At ss_cold that ran group 4 for one cycle from parked and took VOUT to 10.099 V, for 166.7 mV of ripple (run `/work/runs/h_ripple/ref_ss`, extraction). tt had the same boosts but the 8 to 10 us window fell between them. The first boost now comes after 18 lows, the later ones every 32, and a long burst holds the first step down after it. That gives 148.9 mV at ss_cold, only 1.1 mV inside the row, and 104.0 and 127.4 mV at tt and ff_hot (runs `a3_ss`, `a3_tt`, `a3_ff`, extraction; "Pulse-skipping loop and gear law", section "Ripple at ss_cold on the redrawn chain").
+
+## Later first boost alone: gear 2 at ss_cold again
+With the first boost after 18 lows and the later ones every 12 (run `/work/runs/h_ripple/a1_ss`, extraction), the skip run after the first gear-3 burst at ss_cold reached 8 highs and stepped the gear down to 2, which cannot carry 5 uA. VOUT sagged to 9.901 V before the boost to 4, so the ripple rose to 175.2 mV and the lower average (9.964 V) left the gear-7 overshoot after the electrode above the band until 2.21 us. The boost on the 16th low had been hiding this, because the first high after a boost returns one gear above the start. The fix is the hold after a long burst (below).
+
+## Hold after a long burst, with gear 7 after the electrode
+The hold (no first step down after an unboosted burst of 12 lows or more) kept ss_cold on gear 3 and brought the ripple to 148.9 mV (run `/work/runs/h_ripple/a2_ss`). With the later boosts every 12 lows, the electrode run still reached gear 7 and overshot to 10.228 V, and recovery took 2.17 us against 2.0. The later boosts now come every 32 lows, so the run ends on gear 5 at 10.151 V and recovers in 1.63 us (run `a3_ss`).
