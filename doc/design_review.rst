@@ -261,8 +261,8 @@ The CI runs of the drawn pump showed the faults below. Each figure names its run
        Still over, pending (``ci_time``).
      - this CI run, ``doc/runs.md``
 
-Review of this stop's runs
---------------------------
+Review of the redrawn Dickson chain
+-----------------------------------
 
 The runs below were made while the stacking stage, the top Dickson node and the CI time were worked
 on. Each figure names its run in ``doc/runs.md``, ``doc/stage_count.md`` or ``doc/failures.md``.
@@ -310,3 +310,61 @@ on. Each figure names its run in ``doc/runs.md``, ``doc/stage_count.md`` or ``do
        then ran to the end (``signoff sim`` after the CI run). The open-loop mismatch samples of
        the crossings were not run again.
      - crossings, ``doc/runs.md``
+
+Review of the gear law, the finger count and the parked levels
+--------------------------------------------------------------
+
+The next stop reread the benches and worked on the ripple at ss_cold, the stacking stage and the CI
+time. Each figure names its run in ``doc/control.md``, ``doc/runs.md``, ``doc/stage_count.md`` or
+``doc/failures.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Finding
+     - Risk
+     - Fix
+     - Evidence
+   * - G1
+     - At ss_cold gear 3 only just carries 5 uA on the redrawn chain, so its bursts reach the boost
+       on the 16th low, and the one gear-5 packet that follows sets the peak (166.7 mV).
+     - ripple
+     - First boost on the 18th low, later boosts every 32 lows, and no first step down after an
+       unboosted burst of 12 lows or more: 104.0, 148.9 and 127.4 mV at tt, ss_cold and ff_hot.
+       At ss_cold 1.1 mV of margin is left, and bursts at tt reach 17 lows.
+     - closed-loop runs, ``doc/control.md``
+   * - G2
+     - 10 um fingers in the drivers and macro-diodes cut the CPU time by a third to a half, but the
+       slightly weaker pump then reaches the boost at tt and ss_cold.
+     - ripple, start-up
+     - Not kept. The closed loop with the wider fingers missed ripple (188 to 204 mV) and start-up
+       at ss_cold (6.15 us) under either gear law.
+     - closed-loop runs, ``doc/runs.md``
+   * - G3
+     - The parked bench started from levels of scratch runs that were not kept.
+     - stale start levels
+     - A parked drift bench and ``make park-levels`` now write them. On the extraction the parked
+       bench gave no figure (phase nets without names, and no regulation before the electrode at
+       ss_cold), so it stays on the schematic. Pending.
+     - drift and parked runs, ``doc/runs.md``, ``doc/failures.md``
+   * - G4
+     - The start levels put node 6's midpoints at two thirds and one third, as if its three
+       members were equal.
+     - start levels off by 0.3 V
+     - 0.63 and 0.26 of N6, from the member sizes. The drift bench reads 0.64 and 0.27 at tt on the
+       schematic.
+     - drift run, ``doc/control.md``
+   * - G5
+     - The configurations set KLU and three decks overrode it with Sparse.
+     - solver set in two places
+     - Sparse in every configuration, ``.option klu`` in the open-loop deck alone. The open-loop and
+       drvreg figures did not move (2.051 V, 55.9 deg).
+     - ``signoff sim`` reruns, ``doc/runs.md``
+   * - G6
+     - On this extraction VP reaches Vref, and the stacking stage loses its voltage in the Dickson
+       chain above N3 and in T1A's 1.6 V of gate drive.
+     - stack_add
+     - A bootstrapped T1A gate passed DRC, LVS and pex but slowed the deck fourfold and gave no
+       figure. Not kept. Pending.
+     - what-if runs, ``doc/stage_count.md``

@@ -227,5 +227,6 @@ The closed-loop bench was run on the extracted pump with the wider fingers in bo
 | wider fingers in both cells, earlier law | `cl_f` | tt, ss_cold, ff_hot | 193.1, 203.7, 138.5 | 3.78, 6.14, 2.56 | 1.11, 1.90, 1.36 | 1.01 at tt |
 | wider fingers in the drivers alone, earlier law | `drv_cl` | tt, ss_cold | 168.0, 214.2 | 3.66, 5.70 | 0.93, 2.28 | 1.00 at tt |
 | wider fingers in both cells, new law | `cfull_cl` | tt, ss_cold, ff_hot | 194.5, 188.4, 138.5 | 3.77, 6.15, 2.56 | 0.78, 2.19, 1.27 | 1.00 at tt |
+| wider fingers in the drivers alone, new law | `cdrv_cl` | tt, ss_cold | 118.3, 152.7 | 3.73, 5.67 | 1.55, 1.43 | 0.95 at tt |
 
-With wider fingers the pump gives a little less (VD of the open-loop deck's second pump 0.24 V lower at ss_cold, for a cause not found), and gear 1 at tt and gear 3 at ss_cold, which only just carry 5 uA, then reach the boost in most bursts. The ripple rows and start-up at ss_cold are worth more than the CPU time, so the wider fingers were taken out again. The runs with the drivers alone under the new law were stopped before they finished, to free the machine for CI.
+With wider fingers the pump gives a little less (VD of the open-loop deck's second pump 0.24 V lower at ss_cold, for a cause not found), and gear 1 at tt and gear 3 at ss_cold, which only just carry 5 uA, then reach the boost in most bursts. The ripple row and start-up at ss_cold are worth more than the CPU time, so the wider fingers were taken out of both cells again. With the drivers alone and the new law only ss_cold missed, by 2.7 mV of ripple. Its ff_hot run was stopped before it finished, to free the machine for CI.
