@@ -325,7 +325,7 @@ time. Each figure names its run in ``doc/control.md``, ``doc/runs.md``, ``doc/st
      - Finding
      - Risk
      - Fix
-     - Evidence
+     - Run
    * - G1
      - At ss_cold gear 3 only just carries 5 uA on the redrawn chain, so its bursts reach the boost
        on the 16th low, and the one gear-5 packet that follows sets the peak (166.7 mV).
