@@ -34,41 +34,25 @@ The pump is seven identical unit slices grouped by weight 1, 2 and 4, each with 
 
 ## Results
 
-This version simulates the extracted pump in every bench of `signoff/cicada_lift.toml`, with the comparator, divider, clock generator and regulator as schematic. The CI run of the merged version (commit b8e38ba, `doc/runs.md`) gave the open-loop, drvreg and trim figures below, but KLU stopped its closed-loop runs and a third of its accuracy samples. The closed-loop and accuracy figures are therefore from reruns of this version with `.option sparse` in those decks: `signoff sim signoff/cicada_lift.toml closedloop trim --corner tt,ss_cold,ff_hot -j 5` and `signoff sim signoff/cicada_lift.toml accuracy --corner tt,ss_cold,ff_hot -j 5`, while other work shared the machine.
-
-| figure | tt | ss_cold | ff_hot | limit | status |
-|---|---|---|---|---|---|
-| cycle-averaged output, nominal (V) | 9.979 | 10.000 | 10.001 | 9.7 to 10.3 | met |
-| cycle-averaged output, 8 mismatch samples a corner (V) | 9.966 to 10.056 | 9.814 to 9.927 | 9.951 to 10.057 | 9.7 to 10.3 | met |
-| ripple (mV) | 128 | 167 | 127 | at most 150 | missed at ss_cold |
-| start-up to 2% (us) | 3.75 | 5.75 | 2.59 | at most 6 | met |
-| electrode recovery (us) | 0.63 | 1.99 | 1.39 | at most 2 | met |
-| largest gate voltage of any MOS (V) | 4.31 | 4.17 | 4.44 | at most 5.5 | met |
-| largest voltage across any MIM (V) | 4.54 | 4.29 | 4.35 | at most 5.0 | met |
-| supply power (mW) | 0.87 | 1.20 | 0.94 | at most 1.3 at tt | met |
-| added voltage of the stacking stage, open loop (V) | | 2.05, settled | | at least 2.2 | missed |
-| drvreg phase margin, worst load (deg) | 55.9 at worst | | | at least 45 | met |
-| trim code found at tt | 4, equal to the held code | | | | met |
-
-On the schematic the stacking stage adds 3.85 V at ss_cold in the same open-loop deck. On the extraction the parasitic capacitance to the substrate of the pumped nodes, VP and VS, and T2B's weak gate drive cost most of the difference (`doc/stage_count.md`). The parked-slice run (`signoff/parked.toml`, schematic pump) meets its rows at every corner. Every row that is not met is in `signoff/pending` with its best figure. The table below is the `spec/table.md` of an earlier version's `signoff run`, on the schematic with the first stacking stage, kept for comparison.
+The figures below are the `spec/table.md` of `signoff run signoff/cicada_lift.toml` in the CI run of commit 24c1b3d (`.ci/run` on a clean clone, empty HOME, 8 cores). Every bench simulates the extracted pump, with the comparator, divider, clock generator and regulator as schematic, so "met on the schematic" in the last column refers to those blocks. The stacking stage's row is judged by the pump's open-loop deck alone.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 10.024 | V | tt | 10.024 | 10.024 | met on the schematic |
-| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 10.047 | V | ff_hot | 10.019 | 10.047 | met on the schematic |
-| cycle-averaged output with the held trim code, every mismatch sample | at least 9.7, at most 10.3 | 10.109 | V | ff_hot sample 6 | 9.9817 | 10.109 | met on the schematic |
-| output error at the reset trim code, printed and not bound | no limit | 0.67363 | % | tt | 0.67363 | 0.67363 | measured on the schematic (stretch) |
-| peak-to-peak output ripple in regulation | at most 150 | 185.62 | mV | ff_hot | 164.24 | 185.62 | missed on the schematic |
-| supply power while regulating | at most 1.3 | 0.8794 | mW | tt | 0.8794 | 0.8794 | met on the schematic |
-| load power over supply power at a 10 uA load | at least 25 | 7.3912 | % | tt iload=10u | 7.3912 | 7.3912 | missed on the schematic (stretch) |
-| from enable to within 2% of the final output | at most 6 | 5.0293 | us | ss_cold | 2.3801 | 5.0293 | met on the schematic |
-| from enable to within 2% of the final output | at most 4 | 5.0293 | us | ss_cold | 2.3801 | 5.0293 | missed on the schematic (stretch) |
-| back within 2% after a discharged 2 pF electrode is switched onto the output | at most 2 | 1.3278 | us | ff_hot | 0.67958 | 1.3278 | met on the schematic |
-| stacking stage output above the Dickson output at the same load, open loop | at least 2.2 | 0.3922 | V | ss_cold | 0.3922 | 0.3922 | missed on the schematic |
-| largest \|Vgs\|, \|Vgd\| or \|Vgb\| of any MOS | at most 5.5 | 4.5415 | V | ff_hot | 4.3231 | 4.5415 | met on the schematic |
-| largest \|Vds\| of any MOS | at most 10.5 | 4.5415 | V | ff_hot | 4.3231 | 4.5415 | met on the schematic |
-| largest \|Vbs\| or \|Vbd\| of any MOS | at most 10.5 | 4.5413 | V | ff_hot | 4.323 | 4.5413 | met on the schematic |
-| largest voltage across any MIM capacitor | at most 5 | 5.0367 | V | ff_hot | 4.7875 | 5.0367 | missed on the schematic |
+| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 9.9728 | V | tt | 9.9728 | 9.9728 | met on the schematic |
+| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 9.9728 | V | tt | 9.9728 | 10.001 | met on the schematic |
+| cycle-averaged output with the held trim code, every mismatch sample | at least 9.7, at most 10.3 | 9.7356 | V | ss_cold sample 8 | 9.7356 | 10.054 | met on the schematic |
+| output error at the reset trim code, printed and not bound | no limit | -0.17741 | % | tt | -0.17741 | -0.17741 | measured on the schematic (stretch) |
+| peak-to-peak output ripple in regulation | at most 150 | 148.87 | mV | ss_cold | 103.96 | 148.87 | met on the schematic |
+| supply power while regulating | at most 1.3 | 0.96162 | mW | tt | 0.96162 | 0.96162 | met on the schematic |
+| load power over supply power at a 10 uA load | at least 25 | 8.567 | % | tt iload=10u | 8.567 | 8.567 | missed on the schematic (stretch) |
+| from enable to within 2% of the final output | at most 6 | 5.7757 | us | ss_cold | 2.5903 | 5.7757 | met on the schematic |
+| from enable to within 2% of the final output | at most 4 | 5.7757 | us | ss_cold | 2.5903 | 5.7757 | missed on the schematic (stretch) |
+| back within 2% after a discharged 2 pF electrode is switched onto the output | at most 2 | 1.6282 | us | ss_cold | 0.62949 | 1.6282 | met on the schematic |
+| stacking stage output above the Dickson output at the same load, open loop | at least 2.2 | 2.0513 | V | ss_cold | 2.0513 | 2.0513 | missed |
+| largest \|Vgs\|, \|Vgd\| or \|Vgb\| of any MOS | at most 5.5 | 4.4405 | V | ff_hot | 4.1756 | 4.4405 | met on the schematic |
+| largest \|Vds\| of any MOS | at most 10.5 | 4.4405 | V | ff_hot | 4.1756 | 4.4405 | met on the schematic |
+| largest \|Vbs\| or \|Vbd\| of any MOS | at most 10.5 | 4.4405 | V | ff_hot | 4.1756 | 4.4405 | met on the schematic |
+| largest voltage across any MIM capacitor | at most 5 | 4.545 | V | tt | 4.3089 | 4.545 | met on the schematic |
 | phase margin of the driver-rail regulator loop, worst load | at least 45 | 55.891 | deg | ff_hot | 55.891 | 65.587 | met on the schematic |
 | start-up time of the real-number model against the transistors | at most 15 |  | % |  |  |  | not measured |
 | failed checks of the controller bench | at most 0 |  |  |  |  |  | not measured |
@@ -81,7 +65,7 @@ On the schematic the stacking stage adds 3.85 V at ss_cold in the same open-loop
 | trim code that the search at tt finds | no limit | 4 |  | tt | 4 | 4 | measured on the schematic (stretch) |
 | trim code that every bench holds | no limit | 4 |  | tt | 4 | 4 | measured on the schematic (stretch) |
 
-The rows that are not met yet, with their best figures and reasons, are listed in `signoff/pending`, which CI prints at its end.
+The same CI run gave SIGNOFF OPEN for `signoff/pump.toml` (DRC, LVS, pex and the planted fault passed, and the added voltage of 2.05 V is the open row) and SIGNOFF PASS for `signoff/parked.toml` (schematic pump, electrode recovery 1.52 to 1.96 us and MIM 3.22 to 3.77 V from parked groups). On the schematic the stacking stage adds 3.85 V at ss_cold in the same open-loop deck. On the extraction the parasitic capacitance of the Dickson nodes above N3 and T1A's gate drive cost most of the difference (`doc/stage_count.md`). Every row that is not met is in `signoff/pending` with its best figure.
 
 ## Layout
 

@@ -230,3 +230,19 @@ The closed-loop bench was run on the extracted pump with the wider fingers in bo
 | wider fingers in the drivers alone, new law | `cdrv_cl` | tt, ss_cold | 118.3, 152.7 | 3.73, 5.67 | 1.55, 1.43 | 0.95 at tt |
 
 With wider fingers the pump gives a little less (VD of the open-loop deck's second pump 0.24 V lower at ss_cold, for a cause not found), and gear 1 at tt and gear 3 at ss_cold, which only just carry 5 uA, then reach the boost in most bursts. The ripple row and start-up at ss_cold are worth more than the CPU time, so the wider fingers were taken out of both cells again. With the drivers alone and the new law only ss_cold missed, by 2.7 mV of ripple. Its ff_hot run was stopped before it finished, to free the machine for CI.
+
+## CI run of commit 24c1b3d
+
+`.ci/run` on a clean clone of commit 24c1b3d (the gear law of doc/control.md, "Ripple at ss_cold on the redrawn chain", and the parked levels from the drift bench), with an empty HOME on the 8-core machine and nothing else running, passed. make test passed (the pytest suite and 71 controller checks). The three sign-offs took 62.7 minutes side by side: SIGNOFF OPEN for `signoff/cicada_lift.toml` and `signoff/pump.toml`, with only the rows of `signoff/pending` open, and SIGNOFF PASS for `signoff/parked.toml`. The figures are in the README's results table.
+
+| configuration | bench | runs | CPU time |
+|---|---|---|---|
+| cicada_lift | accuracy, extracted pump | 24 | 198.3 min, 6 to 11 min a sample |
+| cicada_lift | closedloop, extracted pump, with the 10 uA run at tt | 4 | 127.8 min |
+| cicada_lift | trim at tt | 1 | 28.6 min |
+| cicada_lift | openloop at ss_cold, extracted pump | 1 | about 21 min (wall time of the run, which prints no CPU time) |
+| pump | openloop at ss_cold, extracted pump | 1 | about 27 min (wall time of the run) |
+| pump | DRC, LVS, pex, planted fault | | 229, 33, 29, 21 s |
+| parked | parked, schematic pump | 3 | 18.6 min |
+
+That is about 420 CPU-minutes, against the 150 that a 2-core machine could finish inside CI's 120 minutes. The whole circuit's open-loop run started only after 36 minutes, once the 24 accuracy samples had taken their cores, and it then set the end of the run. The accuracy samples at ss_cold read 9.736 to 9.823 V, 0.04 to 0.08 V lower than under the earlier gear law (9.814 to 9.927 V). The window at ss_cold still holds the recovery from the hold (section "Accuracy deck at ss_cold"), and the later first boost probably makes that recovery slower. The waveforms were not saved, so this was not checked.
