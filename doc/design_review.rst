@@ -331,15 +331,16 @@ time. Each figure names its run in ``doc/control.md``, ``doc/runs.md``, ``doc/st
        on the 16th low, and the one gear-5 packet that follows sets the peak (166.7 mV).
      - ripple
      - First boost on the 18th low, later boosts every 32 lows, and no first step down after an
-       unboosted burst of 12 lows or more: 104.0, 148.9 and 127.4 mV at tt, ss_cold and ff_hot.
+       unboosted burst of 12 lows or more: 104.0, 148.9 and 127.4 mV at tt, ss_cold and ff_hot on the
+       extracted pump, in the helper's runs and again in the CI run of commit 24c1b3d.
        At ss_cold 1.1 mV of margin is left, and bursts at tt reach 17 lows.
      - closed-loop runs, ``doc/control.md``
    * - G2
      - 10 um fingers in the drivers and macro-diodes cut the CPU time by a third to a half, but the
        slightly weaker pump then reaches the boost at tt and ss_cold.
      - ripple, start-up
-     - Not kept. The closed loop with the wider fingers missed ripple (188 to 204 mV) and start-up
-       at ss_cold (6.15 us) under either gear law.
+     - Not kept. The closed loop on the extraction with the wider fingers missed ripple (188 to
+       204 mV) and start-up at ss_cold (6.15 us) under either gear law.
      - closed-loop runs, ``doc/runs.md``
    * - G3
      - The parked bench started from levels of scratch runs that were not kept.
@@ -359,7 +360,7 @@ time. Each figure names its run in ``doc/control.md``, ``doc/runs.md``, ``doc/st
      - The configurations set KLU and three decks overrode it with Sparse.
      - solver set in two places
      - Sparse in every configuration, ``.option klu`` in the open-loop deck alone. The open-loop and
-       drvreg figures did not move (2.051 V, 55.9 deg).
+       drvreg figures did not move (2.051 V on the extracted pump, 55.9 deg on the schematic).
      - ``signoff sim`` reruns, ``doc/runs.md``
    * - G6
      - On this extraction VP reaches Vref, and the stacking stage loses its voltage in the Dickson

@@ -29,7 +29,8 @@ iload vout 0 5u
 
 * The controller leaves reset in gear 7, and only runs of six "high" decisions step it down, so
 * a cold start walks the gear down for several microseconds. We hold the output 100 mV above the
-* target through 1 kOhm until the gear is near the bottom, then release it to regulate (1.8 us).
+* target through 1 kOhm until the gear is near the bottom, then release it to regulate at the
+* deck's release time.
 .param vout_hold = 10.1
 vhold hold 0 dc {vout_hold}
 vrelease release 0 pwl(0 1 {release} 1 {release + 1n} 0)

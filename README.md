@@ -65,7 +65,7 @@ The figures below are the `spec/table.md` of `signoff run signoff/cicada_lift.to
 | trim code that the search at tt finds | no limit | 4 |  | tt | 4 | 4 | measured on the schematic (stretch) |
 | trim code that every bench holds | no limit | 4 |  | tt | 4 | 4 | measured on the schematic (stretch) |
 
-The same CI run gave SIGNOFF OPEN for `signoff/pump.toml` (DRC, LVS, pex and the planted fault passed, and the added voltage of 2.05 V is the open row) and SIGNOFF PASS for `signoff/parked.toml` (schematic pump, electrode recovery 1.52 to 1.96 us and MIM 3.22 to 3.77 V from parked groups). On the schematic the stacking stage adds 3.85 V at ss_cold in the same open-loop deck. On the extraction the parasitic capacitance of the Dickson nodes above N3 and T1A's gate drive cost most of the difference (`doc/stage_count.md`). Every row that is not met is in `signoff/pending` with its best figure.
+The same CI run gave SIGNOFF OPEN for `signoff/pump.toml` (DRC, LVS, pex and the planted fault passed, and the added voltage of 2.05 V is the open row) and SIGNOFF PASS for `signoff/parked.toml` (schematic pump, electrode recovery 1.52 to 1.96 us and MIM 3.22 to 3.77 V from parked groups). On the schematic pump the stacking stage adds 3.85 V at ss_cold in the same open-loop deck (run `ol0_sch`, `doc/stage_count.md`). On the extraction the parasitic capacitance of the Dickson nodes above N3 and T1A's gate drive cost most of the difference (`doc/stage_count.md`). Every row that is not met is in `signoff/pending` with its best figure.
 
 ## Layout
 
