@@ -7,6 +7,8 @@ PUMP_NETLISTS := $(addprefix build/xschem/,macrodiode.spice driver.spice dickson
 
 layout: build/pump.spice
 	$(MAGIC) layout/pump.tcl </dev/null
+	$(MAGIC) layout/extract.tcl </dev/null
+	python3 layout/extracted.py build/layout/pump.magic.spice build/pump.spice build/layout/pump.extracted.spice
 
 # one file with every subcircuit of the pump once; xschem repeats the macro-diode in each netlist that uses it
 build/pump.spice: $(PUMP_NETLISTS)

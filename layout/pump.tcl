@@ -651,9 +651,10 @@ foreach row $rows {
     }
 }
 
-# Probe labels on the inner nets of every slice but the weight-1 one, whose nets keep their schematic names
-# after extraction anyway. They let a bench start the extracted pump near its working levels by .ic on the
-# schematic's names. Each sits on a small patch inside the net's own metal, at a point in slice coordinates.
+# Probe labels on the inner nets of every slice, named as the schematic names them. They let a bench start
+# the extracted pump near its working levels by .ic on the schematic's names, and they name the nets of our
+# own extraction, which reads no schematic. Each sits on a small patch inside the net's own metal, at a point
+# in slice coordinates. The VD nets of the weight-1 and weight-2 slices are named in the same way.
 set probes {
     n1 metal2 9000 1300    n2 metal2 18000 1300    n3 metal2 27000 1300
     n4 metal2 36000 1300   n5 metal2 45000 1300    n6 metal2 54000 1300
@@ -668,14 +669,17 @@ set probes {
     xstack_pw3 metal1 87500 5032  xstack_xds2_nw metal1 78430 1300  xstack_xds3_nw metal1 81930 1300
 }
 foreach row $rows {
-    if {$row eq "1"} continue
     set y0 [expr {[lsearch $rows $row] * $rowpitch}]
-    foreach {net layer x y} $probes {
+    set nets $probes
+    if {$row in {1 2a}} {
+        lappend nets vd_[string index $row 0] metal2 70000 -2900
+    }
+    foreach {net layer x y} $nets {
         set half [expr {$layer in {metal3 metal4} ? 30 : 20}]
         set y [expr {$y0 + $y}]
         rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
         box values $x $y $x $y
-        label xs_${row}_$net c $layer
+        label [expr {[string match vd_* $net] ? $net : "xs_${row}_$net"}] c $layer
     }
 }
 
