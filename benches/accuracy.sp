@@ -14,6 +14,7 @@
 .include ../spice/trim_code.spice
 .param release = 1.8u
 .include ../spice/regulation_start.spice
+.include ../spice/regulation_held.spice
 .include ../spice/regulation_slices.spice
 
 .tran 0.2n 5u 0 2n uic

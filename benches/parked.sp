@@ -14,6 +14,7 @@
 .include ../spice/trim_code.spice
 .param release = 1.8u
 .include ../spice/regulation_start.spice
+.include ../spice/regulation_held.spice
 
 * electrode
 .param electrode_at = 3.4e-6

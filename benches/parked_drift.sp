@@ -17,6 +17,7 @@
 * a packet and every slice stays parked from the start.
 .param release = 20u
 .include ../spice/regulation_start.spice
+.include ../spice/regulation_held.spice
 .include ../spice/regulation_slices.spice
 
 * A group is refreshed at least every 3 x 128 cycles and the refresh waits for the first low of

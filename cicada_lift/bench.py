@@ -96,6 +96,39 @@ def top_text(netlist=None):
     return "\n".join(text)
 
 
+def instance_names(text, subcircuit):
+    """Lower-case names of the instances that one subcircuit of a netlist holds."""
+    names, inside = set(), False
+    for line in text.splitlines():
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if first == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == subcircuit.lower()
+        elif first == ".ends":
+            inside = False
+        elif inside and first.startswith("x"):
+            names.add(first)
+    return names
+
+
+def inner_nets(text, netlist, instance="xpump", subcircuit="pump"):
+    """The text with every inner net under instance named as the netlist names it.
+
+    The extraction is flat and names the schematic's net xs_4a/n3 as xs_4a_n3, so v(xpump.xs_4a.n3)
+    becomes v(xpump.xs_4a_n3) where the netlist's pump holds no instance xs_4a. A plain deck gets
+    this from the sign-off, a command bench's own deck from here.
+    """
+    held = instance_names(Path(netlist).read_text(), subcircuit)
+
+    def rename(match):
+        parts = match[1].split(".")
+        if len(parts) == 1 or parts[0].lower() in held:
+            return match[0]
+        return f"{instance}.{'_'.join(parts)}"
+
+    return re.sub(rf"(?i)\b{re.escape(instance)}\.([\w.]+)", rename, text)
+
+
 def run(deck, folder, name):
     """Write and run one ngspice deck; return its log text, or raise on any error.
 

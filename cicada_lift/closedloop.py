@@ -21,6 +21,14 @@ INSTANCE = "xdut vdd 0 clk en vref trim0 trim1 trim2 vout vd ready cicada_lift"
 CONTROL = ["xdut.pump", "xdut.gear0", "xdut.gear1", "xdut.gear2", "xdut.low"]
 TRIM_FILE = bench.ROOT / "spice" / "trim_code.spice"
 
+# Start near regulation as the accuracy deck does: the output is held at 10.1 V until RELEASE while
+# the gear walks down from 7, then the loop regulates. At 10 uA gear 1 cannot carry the load after
+# the release, so the output dips to 9.7 V and the gear boosts back to 2 by 3.7 us. The efficiency
+# window starts after that.
+START = [bench.ROOT / "spice" / "regulation_start.spice", bench.ROOT / "spice" / "regulation_slices.spice"]
+RELEASE = 1.8e-6
+EFFICIENCY = (4.0e-6, 6.0e-6)
+
 
 def held_code():
     match = re.search(r"(?im)^\.param\s+trim_code\s*=\s*(\d+)\s*$", TRIM_FILE.read_text())
@@ -31,6 +39,13 @@ def held_code():
 
 def trim_levels(code, vdd):
     return [f"dc {vdd * ((code >> bit) & 1)}" for bit in range(3)]
+
+
+def trim_sources(trim):
+    lines = []
+    for bit, wave in enumerate(trim):
+        lines += [f"vtrim{bit} trim_source{bit} 0 {wave}", f"rtrim{bit} trim_source{bit} trim{bit} 10k"]
+    return lines
 
 
 def sources(vdd, enable, load, trim, electrode):
@@ -46,8 +61,7 @@ def sources(vdd, enable, load, trim, electrode):
         f"venable enable_source 0 {enable}",
         "renable enable_source en 1k",
     ]
-    for bit, wave in enumerate(trim):
-        lines += [f"vtrim{bit} trim_source{bit} 0 {wave}", f"rtrim{bit} trim_source{bit} trim{bit} 10k"]
+    lines += trim_sources(trim)
     lines += ["", "* output capacitor and load", "cout vout 0 20p", f"iload vout 0 {load}"]
     if electrode:
         lines += [
@@ -61,22 +75,34 @@ def sources(vdd, enable, load, trim, electrode):
     return "\n".join(lines)
 
 
-def deck(context, title, stimulus, end, saved):
+def cold_start(stimulus):
+    """The circuit as one instance, starting from zero with the supply ramped."""
+    return "\n".join([stimulus, "", INSTANCE])
+
+
+def regulation_start(context, code, release, pins):
+    """The circuit near regulation from the accuracy deck's start levels; pins holds the trim and load sources."""
+    text = [f".param trim_code = {code}", f".param release = {release:g}"]
+    for path in START:
+        text.append(f"* {path.relative_to(bench.ROOT)}\n" + bench.inner_nets(path.read_text(), context.netlist))
+    return "\n".join(text + ["* trim pins and load", pins])
+
+
+def deck(context, title, circuit, end, saved):
     return "\n".join([
         f"* cicada-lift {title} at {context.corner}",
         f".include {context.header}",
         f".include {context.netlist}",
         bench.top_text(context.netlist),
-        stimulus,
-        "",
-        INSTANCE,
+        circuit,
         "",
         "* The operating point of the pump with its floating wells does not converge, so the run starts",
-        "* from zero with the supply ramped. A 2 ns step limit keeps the edges resolved. A looser reltol",
+        "* from its initial conditions. A 2 ns step limit keeps the edges resolved. A looser reltol",
         "* (2e-3) let the comparator's latch ring numerically and decide wrongly, so the default stays.",
         f".tran 0.2n {end} 0 2n uic",
         ".control",
-        "save time v(vout) v(en) v(ready) i(vsupply) " + " ".join(f"v({node})" for node in CONTROL + saved),
+        "set num_threads=1",
+        "save " + " ".join(saved),
         "* d_cosim would cut trtol to 1 and triple the time points",
         "set xtrtol=7",
         "run",
@@ -96,16 +122,20 @@ def attempt(figures, name, function, *arguments, scale=1.0):
         figures[name] = None
 
 
-def regulation(vectors, vdd, iload):
+def regulation(vectors, vdd, iload, window):
     time, vout = vectors["time"], raw.voltage(vectors, "vout")
-    final = measure.cycle_average(time, vout, *WINDOW, PERIOD)
-    power = vdd * measure.cycle_average(time, -vectors["i(vsupply)"], *WINDOW, PERIOD)
-    figures = {"vout_avg_v": final}
-    attempt(figures, "settle_us", measure.settling_time, time, vout, ENABLE, WINDOW[1], final, BAND, scale=1e6)
-    figures["ripple_mv"] = measure.peak_to_peak(time, vout, *WINDOW) * 1e3
-    figures["power_mw"] = power * 1e3
-    figures["efficiency_pct"] = 100 * final * iload / power
-    return figures
+    final = measure.cycle_average(time, vout, *window, PERIOD)
+    power = vdd * measure.cycle_average(time, -vectors["i(vsupply)"], *window, PERIOD)
+    return {
+        "vout_avg_v": final,
+        "ripple_mv": measure.peak_to_peak(time, vout, *window) * 1e3,
+        "power_mw": power * 1e3,
+        "efficiency_pct": 100 * final * iload / power,
+    }
+
+
+def saved(nodes):
+    return ["time", "v(vout)", "v(en)", "v(ready)", "i(vsupply)"] + [f"v({node})" for node in CONTROL + nodes]
 
 
 def devices(context):
@@ -116,16 +146,17 @@ def main():
     context = bench.Context()
     code = held_code()
     bench.cosim_link(context.folder)
-    enable = f"pwl(0 0 {ENABLE} 0 {ENABLE + 1e-9} {context.vdd})"
     trim = trim_levels(code, context.vdd)
     print(f"trim code held: {code}")
 
-    # efficiency point: regulation alone at the row's load
+    # efficiency point: regulation alone at the row's load, from near regulation
     if "SIGNOFF_ILOAD" in context.environ:
         iload = bench.number(context.environ["SIGNOFF_ILOAD"])
-        stimulus = sources(context.vdd, enable, f"dc {iload}", trim, None)
-        bench.run(deck(context, "closedloop", stimulus, WINDOW[1], []), context.folder, "closedloop")
-        bench.report(regulation(raw.read(context.folder / "closedloop.raw"), context.vdd, iload))
+        load = "\n".join(trim_sources(trim) + [f"iload vout 0 dc {iload:g}"])
+        circuit = regulation_start(context, code, RELEASE, load)
+        text = deck(context, "closedloop", circuit, EFFICIENCY[1], ["time", "v(vout)", "i(vsupply)"])
+        bench.run(text, context.folder, "closedloop")
+        bench.report(regulation(raw.read(context.folder / "closedloop.raw"), context.vdd, iload, EFFICIENCY))
         return
 
     iload = 5e-6
@@ -135,11 +166,13 @@ def main():
             f"{STEPS[2]} {2 * iload} {STEPS[2] + 10e-9} {iload})")
     judged = devices(context)
     stimulus = sources(context.vdd, enable, load, trim, ELECTRODE)
-    bench.run(deck(context, "closedloop", stimulus, END, stress.nodes(judged)), context.folder, "closedloop")
+    circuit = cold_start(stimulus)
+    bench.run(deck(context, "closedloop", circuit, END, saved(stress.nodes(judged))), context.folder, "closedloop")
     vectors = raw.read(context.folder / "closedloop.raw")
     time, vout = vectors["time"], raw.voltage(vectors, "vout")
-    figures = regulation(vectors, context.vdd, iload)
+    figures = regulation(vectors, context.vdd, iload, WINDOW)
     final = figures["vout_avg_v"]
+    attempt(figures, "settle_us", measure.settling_time, time, vout, ENABLE, WINDOW[1], final, BAND, scale=1e6)
     attempt(figures, "recover_us", measure.recovery_time, time, vout, ELECTRODE, STEPS[0], final, BAND, scale=1e6)
     figures["ripple_0ua_mv"] = measure.peak_to_peak(time, vout, *LIGHT) * 1e3
     figures["ripple_10ua_mv"] = measure.peak_to_peak(time, vout, *HEAVY) * 1e3

@@ -1,13 +1,14 @@
-* cicada-lift in regulation: sources, held trim, hold, the blocks at the top level and their start levels
-* A deck that includes this sets vdd, trim_code and the release time of the hold, and starts the
+* cicada-lift in regulation: sources, hold, the blocks at the top level and their start levels
+* A deck that includes this sets vdd, trim_code and the release time of the hold, drives the trim
+* pins and loads the output (spice/regulation_held.spice: the held code and 5 uA), and starts the
 * slices other than the weight-1 one (spice/regulation_slices.spice).
 
-* trim bits of the held code
+* trim bits of the code at the start
 .param trim0_level = {vdd * (trim_code - 2 * floor(trim_code / 2))}
 .param trim1_level = {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
 .param trim2_level = {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
 
-* supply, clock, reference, enable and trim behind real source impedances
+* supply, clock, reference and enable behind real source impedances
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 0.5
 vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
@@ -16,16 +17,9 @@ vreference reference_source 0 dc 1.2
 rreference reference_source vref 1k
 venable enable_source 0 pwl(0 0 1n 0 2n {vdd})
 renable enable_source en 1k
-vtrim0 trim_source0 0 dc {trim0_level}
-rtrim0 trim_source0 trim0 10k
-vtrim1 trim_source1 0 dc {trim1_level}
-rtrim1 trim_source1 trim1 10k
-vtrim2 trim_source2 0 dc {trim2_level}
-rtrim2 trim_source2 trim2 10k
 
-* output capacitor and load
+* output capacitor
 cout vout 0 20p
-iload vout 0 5u
 
 * The controller leaves reset in gear 7, and only runs of six "high" decisions step it down, so
 * a cold start walks the gear down for several microseconds. We hold the output 100 mV above the

@@ -2,7 +2,8 @@ import io
 
 import pytest
 
-from cicada_lift.bench import BenchError, Context, number, report, subcircuit_names, top_text, without_subcircuits
+from cicada_lift.bench import (BenchError, Context, inner_nets, instance_names, number, report, subcircuit_names, top_text,
+                               without_subcircuits)
 
 
 def test_report_prints_figures_and_failures():
@@ -50,3 +51,27 @@ def test_top_level_without_the_drawn_pump(tmp_path):
     assert ".subckt pump" not in text.lower()
     assert ".subckt cicada_lift" in text.lower()
     assert ".subckt pump" in top_text().lower()
+
+
+FLAT_PUMP = ".subckt pump VDD VSS VD\nc1 xs_4a_n3 VSS 1f\nc2 xs_1_xchain_m2 VSS 1f\n.ends\n"
+HIERARCHICAL_PUMP = ".subckt pump VDD VSS VD\nxs_4a VDD VSS p1 p2 VD VOUT slice\nXS_1 VDD VSS p1 p2 VD VOUT slice\n.ends\n"
+START = ".ic v(xpump.xs_4a.n3)=1 v(xpump.xs_1.xchain.m2)=2\n+ v(xpump.vd_1)=3 v(xdivider.t0)=4 v(vout)=5\n"
+
+
+def test_instances_of_one_subcircuit(tmp_path):
+    text = HIERARCHICAL_PUMP + ".subckt other A\nx9 A 0 wire\n.ends\n"
+    assert instance_names(text, "PUMP") == {"xs_4a", "xs_1"}
+    assert instance_names(text, "other") == {"x9"}
+
+
+def test_inner_nets_of_the_extraction_are_flat(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FLAT_PUMP)
+    assert inner_nets(START, netlist) == (".ic v(xpump.xs_4a_n3)=1 v(xpump.xs_1_xchain_m2)=2\n"
+                                          "+ v(xpump.vd_1)=3 v(xdivider.t0)=4 v(vout)=5\n")
+
+
+def test_inner_nets_of_the_schematic_keep_their_paths(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(HIERARCHICAL_PUMP)
+    assert inner_nets(START, netlist) == START

@@ -1,7 +1,8 @@
 import pytest
 
+from cicada_lift import closedloop
 from cicada_lift.measure import MeasurementError
-from cicada_lift.trim import RESET_CODE, pick, schedule, trim_waves
+from cicada_lift.trim import AVERAGE, LEAP, RESET_CODE, SETTLE, pick, schedule, trim_waves
 
 
 def averages(nearest):
@@ -33,6 +34,18 @@ def test_schedule_visits_every_code_once_in_order():
     assert sorted(code for code, _, _ in plan) == list(range(8))
     for (_, _, stop), (_, start, _) in zip(plan, plan[1:]):
         assert start > stop
+
+
+def test_leap_gets_the_longer_settling():
+    plan = schedule()
+    for (previous, _, stop), (code, start, end) in zip(plan, plan[1:]):
+        assert start - stop == pytest.approx(SETTLE if abs(code - previous) == 1 else LEAP)
+        assert end - start == pytest.approx(AVERAGE)
+        assert round((start - stop) / closedloop.PERIOD, 6).is_integer()
+
+
+def test_first_window_is_after_the_release():
+    assert schedule()[0][1] > closedloop.RELEASE
 
 
 def test_trim_waves_switch_each_bit_between_windows():
