@@ -66,6 +66,8 @@ def merged(devices):
     result = []
     for fingers in groups.values():
         name, (drain, gate, source, body), model, first = fingers[0]
+        # the lower-sorting diffusion is the drain, whichever finger Magic wrote first
+        drain, source = sorted((drain, source))
         totals = dict.fromkeys(JUNCTIONS, 0.0)
         for _, finger_nodes, _, parameters in fingers:
             swapped = finger_nodes[0] != drain
@@ -122,6 +124,24 @@ def convert(magic_text, schematic_text, cell="pump"):
     return ports, devices, capacitors
 
 
+def ordered(devices, capacitors):
+    """Devices and capacitors sorted by what they are, and numbered in that order.
+
+    Magic writes the parasitic capacitors in an order that changes from one extraction of the same
+    layout to the next. The order sets ngspice's matrix, and the closed loop's burst pattern follows
+    its rounding, so two builds gave different figures. Sorted, every build writes the same netlist.
+    """
+    def device_key(device):
+        _, nodes, model, parameters = device
+        return model.lower(), nodes, sorted(parameters.items())
+
+    devices = [(f"X{index}", nodes, model, parameters)
+               for index, (_, nodes, model, parameters) in enumerate(sorted(devices, key=device_key))]
+    plates = sorted((*sorted((first, second)), value) for _, first, second, value in capacitors if first != second)
+    capacitors = [(f"C{index}", first, second, value) for index, (first, second, value) in enumerate(plates)]
+    return devices, capacitors
+
+
 def write(ports, devices, capacitors, cell="pump"):
     lines = [f"* {cell}, our own extraction: Magic, capacitance only, parallel fingers merged by layout/extracted.py",
              f".subckt {cell} {' '.join(ports)}"]
@@ -129,8 +149,7 @@ def write(ports, devices, capacitors, cell="pump"):
         text = " ".join(f"{key}={value}" for key, value in parameters.items())
         lines.append(f"{name} {' '.join(nodes)} {model} {text}")
     for name, first, second, value in capacitors:
-        if first != second:
-            lines.append(f"{name} {first} {second} {value}")
+        lines.append(f"{name} {first} {second} {value}")
     lines.append(f".ends {cell}")
     return "\n".join(lines) + "\n"
 
@@ -144,7 +163,7 @@ def main(arguments):
     with open(schematic) as handle:
         schematic_text = handle.read()
     ports, devices, capacitors = convert(magic_text, schematic_text)
-    devices = merged(devices)
+    devices, capacitors = ordered(merged(devices), capacitors)
     with open(output, "w") as handle:
         handle.write(write(ports, devices, capacitors))
     count = sum(1 for device in devices if MOS.match(device[2]))

@@ -141,7 +141,7 @@ K_UP = 14 with the two-gear boost (run `up2_k14_13us`, extracted pump, decks run
 The CI run on the extracted pump measured 5.43 V on C6B of slice 1 (M6 to PH1) at ff_hot, against 4.64 V on the schematic. The capacitances on the midpoint are balanced to 0.2 %, so the cause is not the drawn midpoint's parasitic. In a hand run of the closed-loop deck at ff_hot to 10 us (`/work/runs/h_pump/diag_cl10`, extraction) every midpoint of slice 1 gathers charge at about 20 mV/us, also while the slice is parked, although its clamp diodes pass only picoamperes. The same pump driven open loop holds the midpoints within 35 mV, and a tighter reltol (2e-4) does not stop the drift, so its source is still open. Doc/stage_count.md ("Split of the capacitor pairs on the extraction") gives the figures. No design change was made; the proposed fix is a third capacitor in series on the top node, which was not drawn or run before the deadline. The CI-equivalent run of the baseline at ff_hot (`/work/runs/h_pump/base_ff`) was stopped by the bench's 30-minute limit on a loaded machine and gave no figures.
 
 ## Schematic closed loop at ff_hot stops at a model check
-With the schematic pump (`signoff sim signoff/cicada_lift.toml closedloop --corner ff_hot --schematic`) ngspice stops at its device model parameter check, with Pclm = -0.785 on `xs_4d.xstack.xmt2b`, so the new gear law has no schematic figure at ff_hot. The extracted pump, where T2B is split into its drawn fingers, runs at the same corner. The cause in the kit's binned model for that width was not looked into, and the crossings and other `--schematic` runs at ff corners may meet it too.
+With the schematic pump (`signoff sim signoff/cicada_lift.toml closedloop --corner ff_hot --schematic`) ngspice stops at its device model parameter check, with Pclm = -0.785 on `xs_4d.xstack.xmt2b`, so the new gear law has no schematic figure at ff_hot. The extracted pump, where T2B is split into its drawn fingers, runs at the same corner. The cause in the kit's binned model for that width was not looked into, and the crossings and other `--schematic` runs at ff corners may meet it too. A later review run of the same command on commit 14a9648 finished (569 s of analysis, ripple 157.9 mV), so the stop no longer holds for the current pump (doc/runs.md, "Schematic closed loop at ff_hot").
 
 ## Looser truncation tolerance and the comparator latch
 To cut CI time we tried trtol = 15 (set through xtrtol in the decks with the controller's d_cosim) with abstol = 1e-10 and vntol = 1e-5. On the drawn pump's open-loop deck at ss_cold it moved the levels by 8 mV at most and saved a fifth of the time, and on the accuracy deck it needed a third to a quarter of the time. The comparator bench (`benches/comparator.sp`, 2 mV overdrive, run by hand from `signoff sim benches/crossings.toml comparator`) then got 8 of 8 decisions wrong at ss_cold and ff_hot, and 2 and 5 wrong at ff_hot with trtol = 9 and 11. With trtol at 7 and only the absolute tolerances loosened, every decision was right and the decision time moved by under 0.04 ns (8.25 against 8.22 ns at ss_cold). trtol stays at 7, and the absolute tolerances are kept.
@@ -189,3 +189,12 @@ With the first boost after 18 lows and the later ones every 12 (run `/work/runs/
 
 ## Hold after a long burst, with gear 7 after the electrode
 The hold (no first step down after an unboosted burst of 12 lows or more) kept ss_cold on gear 3 and brought the ripple to 148.9 mV (run `/work/runs/h_ripple/a2_ss`). With the later boosts every 12 lows, the electrode run still reached gear 7 and overshot to 10.228 V, and recovery took 2.17 us against 2.0. The later boosts now come every 32 lows, so the run ends on gear 5 at 10.151 V and recovers in 1.63 us (run `a3_ss`).
+
+## Solver levers on the whole circuit that did not hold
+To cut the sign-off's CPU time we ran copies of the accuracy deck, shortened to 3 us at tt, on our own extraction with ngspice's `rusage all` (doc/runs.md, "Where the time goes"). The reference took 110.7 s. KLU took 100 s, a tenth less, but it has stopped the closed loop and accuracy samples on this pump before ("KLU stops on the redrawn pump"), so the decks keep Sparse. A 5 ns step limit in place of 2 ns took 105.6 s and barely changed the number of time points (8255 against 8450), because the edges set the step. Gear integration was stopped before it finished. None was kept.
+
+## Device bypass (not kept)
+`.option bypass=1` lets ngspice skip a device's evaluation when its terminal voltages have not moved. On the same 3 us deck it took 75.4 s against 110.7 s with the same Newton iterations, 1.47 times faster. The drawn pump's open-loop deck (KLU with bypass) then stopped at 0.118 us with "timestep too small" at a pd2nw diode of pump A's slice 1 (`xpump_a.x15`). The comparator bench with bypass made the same decisions as without it at tt, ss_cold and ff_hot, with decision times within 1 %, but at ff_cold 3 of 8 were wrong against 5 of 8 without it, so bypass changes what the latch does there. A lever that moves a bench's figure or stops a bench is not worth its time, so bypass stays off.
+
+## Comparator at ff_cold (open)
+The comparator bench at the new corner ff_cold (`signoff sim benches/crossings.toml comparator --corner ff_cold --schematic`, run `/work/runs/lead/cmp_ff_cold`, schematic) decides 5 of its 8 edges wrongly at 2 mV overdrive, and the slowest right decision takes 103 ns, so LOW did not change at that edge and only crossed at a later one. The same bench is right on every edge at tt, ss_cold and ff_hot (5.4 to 7.6 ns, runs of the previous session, not kept). The cause was not looked into. The closed loop still regulates at ff_cold (a review run on the extraction gave 160 mV of ripple), so the loop tolerates it, but a comparator that misses 2 mV is one cause of ripple there. This belongs to the loop's redesign over the whole operating range and is listed in `signoff/pending`.

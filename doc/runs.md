@@ -140,7 +140,7 @@ The extracted chain gains about 1.23 V a stage against 1.46 V, and VP and VS swi
 
 ### Our own extraction
 
-The sign-off accepts a project extraction (`extracted = "path"`) if it matches the schematic. A Magic extraction of the pump with parallel fingers merged (`ext2spice merge aggressive`, 294 MOS) passed that check and cost 3.8 times less time a Newton iteration, but on the open-loop deck it took 17,158 iterations for 0.3 us against 2,352 with the sign-off's extraction. Our extraction without merging was as slow, so merging was not the cause, and we did not find what differs. It was not kept.
+An earlier Magic extraction with parallel fingers merged was dropped for its 7 times more Newton iterations. Section "Where the time goes" gives the cause, Magic's diode areas, and the merged extraction that the sign-off now simulates.
 
 Because its open-loop deck with the clock generator and the regulator was the longest run, `signoff/cicada_lift.toml` now uses the drawn pump's deck (`benches/pump_openloop.sp`) for the same row, and `benches/openloop.sp` is gone. The closed loop still runs the pump from its real clock generator and regulator.
 
