@@ -369,3 +369,23 @@ time. Each figure names its run in ``doc/control.md``, ``doc/runs.md``, ``doc/st
      - A bootstrapped T1A gate passed DRC, LVS and pex but slowed the deck fourfold and gave no
        figure. Not kept. Pending.
      - what-if runs, ``doc/stage_count.md``
+   * - P1
+     - The sign-off took about 420 CPU-minutes, over three hours on a 2-core machine. The
+       sign-off's extraction has one device a finger (1071 MOS instances in the whole circuit),
+       and a merged extraction of our own had been dropped for 7 times more Newton iterations.
+     - CI cannot finish on 2 cores
+     - Magic's diode areas and perimeters were a million times too large in that extraction. Ours
+       now converts them, merges parallel fingers (581 instances) and is written in a fixed order.
+       A 3 us run costs 36.9 CPU-seconds a simulated microsecond against 86.4, with the same steps
+       and iterations, and the figures agree with the sign-off's extraction. Efficiency and trim
+       start near regulation. The sign-off still takes more than twice its budget on 2 cores
+       (``doc/runs.md``). Pending.
+     - profile and side-by-side runs, ``doc/runs.md``, "Where the time goes"
+   * - P2
+     - The accuracy window (3 to 5 us) holds the recovery from the hold at ss_cold.
+     - accuracy figure not the regulated output
+     - Confirmed on records of two samples a corner: the recovery cycle at ss_cold averages about
+       50 mV below the settled cycles, which read 9.91 to 9.93 V, and at tt the window holds a
+       boost's overshoot. A deck on two settled cycles with a guard needs up to 12.5 us a sample,
+       which the budget cannot hold, so the 5 us deck stays and reads low at ss_cold. Pending.
+     - accuracy records, ``doc/runs.md``, "Windows of the near-regulation runs"

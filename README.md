@@ -69,7 +69,7 @@ The same CI run gave SIGNOFF OPEN for `signoff/pump.toml` (DRC, LVS, pex and the
 
 ## Layout
 
-The pump is drawn by one Magic script, `layout/pump.tcl`, which `make layout` runs. It draws the 14 drivers and one slice cell placed seven times, with guard rings around every high-voltage n-well and each NMOS whose body is not VSS in an isolated p-well over a deep n-well. Ce's bottom plate is on VP, which T1 and T2 drive hard, so its parasitic costs drive charge and not stacked voltage. The pump is 601.75 x 932.5 um (561,132 um2), of which 174,750 um2 is MIM capacitor in 119 capacitors. The lower members of Dickson nodes 2 to 5 are turned over, so that their met3 bottom plates sit on the floating midpoints, and node 6 has three members in series (doc/stage_count.md). `signoff/pump.toml` checks its DRC and LVS and judges the added voltage on its extraction, and every bench of `signoff/cicada_lift.toml` simulates the extracted pump with the other blocks as schematic. The six slices of weight 2 and 4 carry probe labels on their inner nets in the pump's top cell, named as the schematic names them, because the extraction can only give schematic names to nets that it matches uniquely and these slices are interchangeable. The labels let the accuracy deck start the extracted pump near regulation by `.ic`.
+The pump is drawn by one Magic script, `layout/pump.tcl`, which `make layout` runs. It draws the 14 drivers and one slice cell placed seven times, with guard rings around every high-voltage n-well and each NMOS whose body is not VSS in an isolated p-well over a deep n-well. Ce's bottom plate is on VP, which T1 and T2 drive hard, so its parasitic costs drive charge and not stacked voltage. The pump is 601.75 x 932.5 um (561,132 um2), of which 174,750 um2 is MIM capacitor in 119 capacitors. The lower members of Dickson nodes 2 to 5 are turned over, so that their met3 bottom plates sit on the floating midpoints, and node 6 has three members in series (doc/stage_count.md). `signoff/pump.toml` checks its DRC and LVS and judges the added voltage on its extraction, and every bench of `signoff/cicada_lift.toml` simulates the extracted pump with the other blocks as schematic. Both configurations simulate our own extraction of the layout (`layout/extract.tcl` and `layout/extracted.py`, built by `make layout`): Magic's flat netlist with the parallel fingers of each device merged into one instance, which costs 2.3 times less CPU time than one device a finger and gives the same figures (doc/runs.md, "Where the time goes"). The six slices of weight 2 and 4 carry probe labels on their inner nets in the pump's top cell, named as the schematic names them, because the extraction can only give schematic names to nets that it matches uniquely and these slices are interchangeable. The labels let the accuracy deck start the extracted pump near regulation by `.ic`.
 
 ![pump layout](doc/plots/pump_layout.png)
 
@@ -93,9 +93,9 @@ Two longer targets run outside CI: `make crossings` (each block's shortest bench
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics and symbols, the sources of every cell |
-| `spice/` | hand-written levels above them: `cicada_lift.spice` (top), `pump.spice`, `slice.spice`, `ctrl_cosim.spice`, wire-load estimates, and the start levels in regulation that the accuracy and parked decks share (`regulation_start.spice`, `regulation_slices.spice`) |
+| `spice/` | hand-written levels above them: `cicada_lift.spice` (top), `pump.spice`, `slice.spice`, `ctrl_cosim.spice`, wire-load estimates, the start levels in regulation that the accuracy and parked decks, the 10 uA efficiency run and the trim search share (`regulation_start.spice`, `regulation_slices.spice`), and the held trim code and load of the decks (`regulation_held.spice`) |
 | `rtl/` | controller RTL |
-| `layout/` | the Magic script that draws the pump (`pump.tcl`) and the plot of its layout |
+| `layout/` | the Magic script that draws the pump (`pump.tcl`), our extraction of it (`extract.tcl`, `extracted.py`) and the plot of its layout |
 | `benches/` | plain ngspice decks (`pump_openloop.sp`, `drvreg.sp`, `accuracy.sp`, `parked.sp`, `parked_drift.sp`, `comparator.sp`), the crossing corners (`crossings.toml`), the parked drift's corners (`parked_drift.toml`) and the start levels of the parked bench that `make park-levels` writes from it (`parked_levels.toml`, generated), and the controller testbench |
 | `cicada_lift/` | Python measurements and the command benches (`closedloop`, `trim`) |
 | `tests/` | unit tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |

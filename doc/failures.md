@@ -198,3 +198,15 @@ To cut the sign-off's CPU time we ran copies of the accuracy deck, shortened to 
 
 ## Comparator at ff_cold (open)
 The comparator bench at the new corner ff_cold (`signoff sim benches/crossings.toml comparator --corner ff_cold --schematic`, run `/work/runs/lead/cmp_ff_cold`, schematic) decides 5 of its 8 edges wrongly at 2 mV overdrive, and the slowest right decision takes 103 ns, so LOW did not change at that edge and only crossed at a later one. The same bench is right on every edge at tt, ss_cold and ff_hot (5.4 to 7.6 ns, runs of the previous session, not kept). The cause was not looked into. The closed loop still regulates at ff_cold (a review run on the extraction gave 160 mV of ripple), so the loop tolerates it, but a comparator that misses 2 mV is one cause of ripple there. This belongs to the loop's redesign over the whole operating range and is listed in `signoff/pending`.
+
+## Extraction written in a different order each build
+Four builds of one commit gave four orders of Magic's parasitic capacitors, and with them different closed-loop and open-loop figures: 7.55, 8.30 and 8.58 % for the 10 uA efficiency and -19.6 against -20.5 mV/us for the open-loop drift, which decides whether the added voltage is printed. The netlists held the same elements. `layout/extracted.py` now sorts the devices and capacitors and numbers them in that order, and every build since has written the same netlist. The spread itself is the loop's sensitivity to rounding and stays.
+
+## Near-regulation windows inside the recovery
+The first cut of the near-regulation efficiency run and trim search averaged from 3 to 5 us and from 3 to 4 us. Their records showed the recovery from the hold in both (at 10 uA the output falls to 9.70 V by 3 us), and the runs read 5.84 % with 450 mV of ripple and +0.225 % untrimmed error. The windows now start at 4 us, after the first boost's overshoot has passed (doc/runs.md, "Windows of the near-regulation runs").
+
+## Accuracy window on settled gear cycles (not kept)
+A deck that averages two whole settled gear cycles after the recovery, with a guard on their halves, gives the regulated output that the row names, but it runs up to 12.5 us at ss_cold and would take about 138 CPU-minutes for the 24 samples. The budget holds about 74 for this bench, so the 5 us deck stays and the window's fault stays listed in `signoff/pending`. A start that leaves the loop in its settled cycle at the release (the weight-1 slice's chain started at its level on the extraction, about 0.5 V above the schematic's equations) would shorten both the recovery and the deck, and has not been tried.
+
+## Open-loop deck from start levels (not kept)
+Started near its final state by `.ic`, the drawn pump's open-loop deck met its drift guard at 8 us, but it read 2.108 V against 2.05 V from the cold start, because both runs are still falling when they are read and the guard's 20 mV/us leaves tens of millivolts to come. A figure that moves by 54 mV with the start is not worth the 8 minutes it saves, so the 16 us cold start stays.

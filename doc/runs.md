@@ -49,7 +49,7 @@ The two agree within 5 mV. The old command was not run at ss_cold.
 | accuracy | ff_hot | 8 samples | not run | |
 | drvreg (planted fault, no output capacitor) | tt, ss_cold, ff_hot | only under the faults check | seconds | the faults run below |
 
-The closed-loop, trim and open-loop benches were not run on this branch, so their times are not given here. The earlier table on main gave 8.8 to 10.3 min a closed-loop run, 7.3 min for trim and about 8 min for open loop at ss_cold. With those, and about 37 CPU-minutes for the 24 accuracy runs in place of about 150, the sign-off comes to roughly 90 CPU-minutes on the schematic. That estimate was not run. The accuracy deck is still the largest single item. Most of its 5 us goes to the gear walk-down (1.8 us, fixed by the controller's six-decision step) and a 2 us window that spans two to three of the loop's slow cycles.
+The closed-loop, trim and open-loop benches were not run on this branch, so their times are not given here. The earlier table on main gave 8.8 to 10.3 min a closed-loop run, 7.3 min for trim and about 8 min for open loop at ss_cold. With those, and about 37 CPU-minutes for the 24 accuracy runs in place of about 150, the sign-off comes to roughly 90 CPU-minutes on the schematic. That estimate was not run. The accuracy deck is still the largest single item. Most of its 5 us goes to the gear walk-down (1.8 us, fixed by the controller's six-decision step) and a 2 us window. On the extraction that window spans about one of the loop's gear cycles (1.5 to 2.7 us), not two or three (section "Windows of the near-regulation runs").
 
 ## Planted fault
 
@@ -246,3 +246,80 @@ With wider fingers the pump gives a little less (VD of the open-loop deck's seco
 | parked | parked, schematic pump | 3 | 18.6 min |
 
 That is about 420 CPU-minutes, against the 150 that a 2-core machine could finish inside CI's 120 minutes. The whole circuit's open-loop run started only after 36 minutes, once the 24 accuracy samples had taken their cores, and it then set the end of the run. The accuracy samples at ss_cold read 9.736 to 9.823 V, 0.04 to 0.08 V lower than under the earlier gear law (9.814 to 9.927 V). The window at ss_cold still holds the recovery from the hold (section "Accuracy deck at ss_cold"), and the later first boost probably makes that recovery slower. The waveforms were not saved, so this was not checked.
+
+## Where the time goes
+
+A 3 us copy of the accuracy deck at tt, from its start levels, was run on the schematic pump, on the sign-off's extraction and on our own, with `rusage all` after `run`:
+
+    signoff sim signoff/cicada_lift.toml accuracy --corner tt --samples 0 -j 1 --out OUT
+    signoff sim signoff/cicada_lift.toml accuracy --corner tt --samples 0 -j 1 --schematic --out OUT
+
+The first line ran once with the configuration of commit b8d59e1 (the sign-off's extraction) and once with our extraction named in it. The MOS counts come from a count of the netlists' hierarchy. The runs were scratch runs and were not kept.
+
+| pump view | MOS instances, whole circuit (pump) | MOS fingers (pump) | circuit equations | time points, accepted and rejected | Newton iterations | analysis | device evaluation | matrix factoring | CPU a simulated us |
+|---|---|---|---|---|---|---|---|---|---|
+| schematic | 581 (294) | 1132 (784) | 3591 | 6300, 2043 | 37,298 | 92.2 s | 64.5 s | 15.8 s | 30.7 s |
+| sign-off's extraction | 1071 (784) | 1132 (784) | 6048 | 6371, 2111 | 37,563 | 259.3 s | 175.3 s | 56.0 s | 86.4 s |
+| our extraction, fingers merged | 581 (294) | 1132 (784) | 3598 | 6351, 2099 | 37,317 | 110.7 s | 76.1 s | 20.5 s | 36.9 s |
+
+The pump has about 252 nets in either extraction. The extra 2450 equations of the sign-off's extraction are five internal nodes of the kit's BSIM4 model for each of its 490 extra instances, and the device evaluation grows with the instance count, not with the fingers. A merged instance of m fingers costs the same as one finger. All three runs take the same steps and iterations within 1 %, so the merged extraction costs 2.3 times less only because it has fewer instances.
+
+The earlier merged extraction took 7 times more iterations because Magic writes a pd2nw diode's area in square picometres and its perimeter in picometres, and the kit's diode model reads them in square micrometres and micrometres. The 105 clamp diodes were a million times too large. `layout/extracted.py` converts them, and merges the MOS fingers that share model, size, gate, body and diffusions into one instance with `m` (and `mult`, so that the kit sizes the mismatch for the whole device), with the fingers' junction areas and perimeters summed and shared out. It also keeps the probe labels on the slices' inner nets, so the decks' `.ic` lines and probes find the same names. `make layout` builds it, and both configurations name it (`extracted`).
+
+Magic writes the parasitic capacitors in an order that changes from one extraction of the same layout to the next, and four builds of one commit gave four different netlists. The order sets ngspice's matrix, and its rounding moves the closed loop's burst pattern: the 10 uA efficiency run gave 7.55, 8.30 and 8.58 % and the open-loop drift -19.6 and -20.5 mV/us (no figure) on such builds. `layout/extracted.py` now sorts the devices and capacitors and numbers them in that order, so every build writes the same netlist (checked on two builds and on a third worktree's Magic output, and by `tests/test_extracted.py`). The figures still carry that spread, because it is the loop's, and a figure within a few percent of its bound can pass on one netlist order and fail on another.
+
+### Our extraction against the sign-off's
+
+Both extractions of the same layout, on the same decks, before the netlist was sorted. The sign-off's figures are from the CI run of commit 24c1b3d. Ours are from `signoff sim signoff/pump.toml openloop --corner ss_cold -j 1` (previous session, run not kept) and `signoff sim signoff/cicada_lift.toml closedloop --corner tt -j 2` on commit 63c320c (`/work/runs/p2/closedloop_own`).
+
+| figure | sign-off's extraction | our extraction |
+|---|---|---|
+| open loop at ss_cold: added voltage, VOUT, VD, drift | 2.0513 V, 12.218 V, 10.167 V, -19.6 mV/us | 2.0526 V, 12.218 V, 10.165 V, -19.6 mV/us |
+| closed loop at tt: output | 9.9728 V | 9.9787 V |
+| ripple | 103.96 mV | 103.85 mV |
+| start-up | 3.77 us | 3.66 us |
+| electrode recovery | 0.63 us | 1.48 us |
+| largest MIM voltage | 4.545 V | 4.534 V |
+| largest gate voltage | 4.18 to 4.44 V over the corners | 4.313 V |
+| 10 uA run: output, ripple, efficiency | not in the README (efficiency 8.567 %) | 9.9716 V, 196.5 mV, 7.55 % |
+
+The open-loop figures agree to 2 mV. In the closed loop the output, ripple, start-up and MIM stress agree within their last digit or two. The electrode recovery depends on where in a burst the electrode lands and which gears the boost then takes, and it has moved by as much between two runs of one netlist with different tolerances (section "Simulator settings"). The 10 uA efficiency is averaged over 2 us, which holds only a few of the loop's bursts at that load, so it moves with the phase of the burst pattern: a run of the same bench on our extraction in the previous session (not kept) gave 8.30 %.
+
+### Solver settings
+
+On the same 3 us deck with our extraction, KLU took 100 s, a 5 ns step limit 105.6 s with 8255 time points, and `.option bypass=1` 75.4 s with the same iterations. None is used (doc/failures.md, "Solver levers on the whole circuit that did not hold" and "Device bypass").
+
+## Windows of the near-regulation runs
+
+The accuracy deck, the 10 uA efficiency run and the trim search all start near regulation, with the output held at 10.1 V until 1.8 us while the gear walks down to 1. The loop does not settle to a level. It regulates in a slow cycle of the gear: gear 1 while the output sags, a boost to gear 3 after 16 lows, then back down. The first cycle after the release is the recovery from the hold. The records below are scratch copies of the decks that ran longer and saved the output and the gear, on our extraction as the sign-off runs it.
+
+| run | corner | what the record shows |
+|---|---|---|
+| accuracy, samples 1 and 2, to 8 us (and sample 1 to 15 us at ss_cold) | tt | cycle of 1.5 to 1.9 us, gear 3 entered at 3.00, 4.70 and 6.20 us (sample 1); the boost after the release holds 10.08 V from 3.25 to 3.75 us |
+| | ss_cold | gear 1 until 2.95 us, then 3, 5, 2 and 1: the recovery cycle averages 9.864 V, the three cycles after it 9.915, 9.914 and 9.925 V (sample 1), with a period of 2.7 us |
+| | ff_hot | gear 1 throughout, no boost; 1 us averages settled by about 3.5 us |
+| efficiency, 10 uA, to 10 us | tt | the output falls to 9.70 V by 3 us, the boost at 2.9 us recovers it, and the normal cycle runs from 3.75 us |
+| trim, code 4 held, to 8 us | tt | 9.986 V from 4 to 8 us; 1 us windows read 9.978 to 10.003 V |
+
+The efficiency window is now 4 to 6 us and the trim search's first window 4 to 5 us. Each one-code step of the search settles within 0.5 us of the 0.7 us it gets, and the step from code 0 to 5 now gets 2.1 us. Codes 6 and 7 are read while the boost after their step still lifts the output, about 45 and 100 mV above their later level, as in the cold-start search. Both lie more than 2 % from the target, so the pick does not change.
+
+| run, tt, our extraction | cold start | near regulation |
+|---|---|---|
+| efficiency at 10 uA (`signoff sim signoff/cicada_lift.toml closedloop --corner tt --at iload=10u`) | 8.58 % (8 to 10 us; 2 us windows after 5 us read 7.0 to 8.6 %, 5 to 10 us 7.77 %), 899 s | 7.30 % (4 to 6 us, 9.974 V, 1.367 mW; 2 us windows after 4 us read 6.5 to 8.7 %, 4 to 10 us 7.41 %), 531 s |
+| trim (`signoff sim signoff/cicada_lift.toml trim --corner tt`) | code 4, untrimmed -0.177 % (CI 24c1b3d, sign-off's extraction), 1716 s | code 4, untrimmed -0.222 %, 1305 s |
+
+At 10 uA the power over half a microsecond ranges from 0.7 to 1.9 mW, so a 2 us window moves the efficiency by about 0.8 points with either start. Over the long windows the two starts differ by 0.36 points, which we did not trace. The row is a stretch row (at least 25 %), missed threefold either way. The untrimmed error moved by 4.5 mV, inside the 25 mV spread of 1 us windows at code 4.
+
+In the accuracy deck the 3 to 5 us window holds the recovery at ss_cold and the boost's overshoot at tt. Its figures on this build were 9.783 and 9.810 V at ss_cold, 10.000 and 10.029 V at tt and 10.003 and 10.030 V at ff_hot (samples 1 and 2). A deck that averages from the second to the fourth entry into gear 3 after the release, two whole settled cycles, and prints no figure when their halves differ by more than 25 mV, read 9.915 V at ss_cold (sample 1) and 10.010 and 10.042 V at ff_hot. The recovery cycle failed that guard by 45 to 51 mV, and settled cycles agreed within 14 mV. That deck runs about 6.5 us at ff_hot, 8.5 to 9 us at tt and 12.5 us at ss_cold, about 138 CPU-minutes for the 24 samples against 74 for the 5 us deck, so the budget cannot hold it and the 5 us deck stays (`signoff/pending`, `accuracy_window`). Its figures at ss_cold read about 0.1 V lower than the settled output, which is the safe side of the row's lower limit but not the regulated output that the row names. The guarded deck's final form was checked on recorded waveforms only, not run through the sign-off on every sample.
+
+## Closed loop at the fourth corner
+
+`signoff sim signoff/cicada_lift.toml closedloop --corner ff_cold -j 1` on commit 63c320c (our extraction before the netlist was sorted, `/work/runs/lead/cl_ff_cold`) gave 9.951 V, ripple 122.0 mV, start-up 5.23 us, electrode recovery 2.18 us (missed against 2.0), ripple 123.4 mV at no load and 355.2 mV at 10 uA, gate 4.57 V and MIM 4.13 V, in 1814 s of analysis on a loaded machine. A review run of the same bench on the sign-off's extraction gave 160 mV of ripple. The ripple and the recovery at this corner both depend on the burst pattern, and the loop's law over the whole range is the work of issue 14.
+
+## Schematic closed loop at ff_hot
+
+A review run of `signoff sim signoff/cicada_lift.toml closedloop --corner ff_hot --schematic` on commit 14a9648 finished in 569 s of analysis with 157.9 mV of ripple, so the model check that once stopped it ("Schematic closed loop at ff_hot stops at a model check" in doc/failures.md) no longer does. The ripple misses the row on the schematic there, as issue 14 records.
+
+## Open-loop deck from start levels (not kept)
+
+A copy of the open-loop deck started both pumps near their final state by `.ic` (Dickson levels from the stage gain, midpoints at half their pair, wells on their higher terminal, idle slices on VDD) and ran 8 us with the windows 4 to 6 and 6 to 8 us. It gave 2.108 V with a drift of -19.4 mV/us in 537 s, 54 mV above the cold start, and a 6 us copy 2.147 V. Both starts are still falling when they are read, since VD creeps up and VOUT down by 10 to 30 mV/us for many microseconds, and the start that put VD at its cold-start level dipped 0.14 V in the first microsecond and then failed the guard. The 16 us cold start stays.
