@@ -34,26 +34,26 @@ The pump is seven identical unit slices grouped by weight 1, 2 and 4, each with 
 
 ## Results
 
-The figures below are the `spec/table.md` of `signoff run signoff/cicada_lift.toml` in the CI run of commit 24c1b3d (`.ci/run` on a clean clone, empty HOME, 8 cores). Every bench simulates the extracted pump, with the comparator, divider, clock generator and regulator as schematic, so "met on the schematic" in the last column refers to those blocks. The stacking stage's row is judged by the pump's open-loop deck alone.
+The figures below are the `spec/table.md` of `signoff run signoff/cicada_lift.toml` in the CI run of commit 121b039 (`.ci/run` on a clean clone, empty HOME, two cores, doc/runs.md, "CI run on two cores"). Every bench simulates our extraction of the drawn pump, with the comparator, divider, clock generator and regulator as schematic, so "met on the schematic" in the last column refers to those blocks. The stacking stage's row is judged by the pump's open-loop deck alone. That run ended SIGNOFF FAIL on the ripple row at ss_cold (150.08 mV against 150), which is now in `signoff/pending`. Each figure that moved from the previous CI run by more than its last digit is explained in doc/runs.md, in the table at the end of that section. The accuracy figures at ss_cold come from a window that still holds the recovery from the hold, so they read about 0.1 V below the settled output (`signoff/pending`, `accuracy_window`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 9.9728 | V | tt | 9.9728 | 9.9728 | met on the schematic |
-| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 9.9728 | V | tt | 9.9728 | 10.001 | met on the schematic |
-| cycle-averaged output with the held trim code, every mismatch sample | at least 9.7, at most 10.3 | 9.7356 | V | ss_cold sample 8 | 9.7356 | 10.054 | met on the schematic |
-| output error at the reset trim code, printed and not bound | no limit | -0.17741 | % | tt | -0.17741 | -0.17741 | measured on the schematic (stretch) |
-| peak-to-peak output ripple in regulation | at most 150 | 148.87 | mV | ss_cold | 103.96 | 148.87 | met on the schematic |
-| supply power while regulating | at most 1.3 | 0.96162 | mW | tt | 0.96162 | 0.96162 | met on the schematic |
-| load power over supply power at a 10 uA load | at least 25 | 8.567 | % | tt iload=10u | 8.567 | 8.567 | missed on the schematic (stretch) |
-| from enable to within 2% of the final output | at most 6 | 5.7757 | us | ss_cold | 2.5903 | 5.7757 | met on the schematic |
-| from enable to within 2% of the final output | at most 4 | 5.7757 | us | ss_cold | 2.5903 | 5.7757 | missed on the schematic (stretch) |
-| back within 2% after a discharged 2 pF electrode is switched onto the output | at most 2 | 1.6282 | us | ss_cold | 0.62949 | 1.6282 | met on the schematic |
-| stacking stage output above the Dickson output at the same load, open loop | at least 2.2 | 2.0513 | V | ss_cold | 2.0513 | 2.0513 | missed |
-| largest \|Vgs\|, \|Vgd\| or \|Vgb\| of any MOS | at most 5.5 | 4.4405 | V | ff_hot | 4.1756 | 4.4405 | met on the schematic |
-| largest \|Vds\| of any MOS | at most 10.5 | 4.4405 | V | ff_hot | 4.1756 | 4.4405 | met on the schematic |
-| largest \|Vbs\| or \|Vbd\| of any MOS | at most 10.5 | 4.4405 | V | ff_hot | 4.1756 | 4.4405 | met on the schematic |
-| largest voltage across any MIM capacitor | at most 5 | 4.545 | V | tt | 4.3089 | 4.545 | met on the schematic |
-| phase margin of the driver-rail regulator loop, worst load | at least 45 | 55.891 | deg | ff_hot | 55.891 | 65.587 | met on the schematic |
+| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 9.9744 | V | tt | 9.9744 | 9.9744 | met on the schematic |
+| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 9.953 | V | ff_cold | 9.953 | 10.002 | met on the schematic |
+| cycle-averaged output with the held trim code, every mismatch sample | at least 9.7, at most 10.3 | 9.7243 | V | ss_cold sample 4 | 9.7243 | 10.037 | met on the schematic |
+| output error at the reset trim code, printed and not bound | no limit | -0.24466 | % | tt | -0.24466 | -0.24466 | measured on the schematic (stretch) |
+| peak-to-peak output ripple in regulation | at most 150 | 150.08 | mV | ss_cold | 101.21 | 150.08 | missed on the schematic |
+| supply power while regulating | at most 1.3 | 0.96555 | mW | tt | 0.96555 | 0.96555 | met on the schematic |
+| load power over supply power at a 10 uA load | at least 25 | 7.2662 | % | tt iload=10u | 7.2662 | 7.2662 | missed on the schematic (stretch) |
+| from enable to within 2% of the final output | at most 6 | 5.7979 | us | ss_cold | 2.6335 | 5.7979 | met on the schematic |
+| from enable to within 2% of the final output | at most 4 | 5.7979 | us | ss_cold | 2.6335 | 5.7979 | missed on the schematic (stretch) |
+| back within 2% after a discharged 2 pF electrode is switched onto the output | at most 2 | 2.1701 | us | ff_cold | 1.4291 | 2.1701 | missed on the schematic |
+| stacking stage output above the Dickson output at the same load, open loop | at least 2.2 |  | V |  |  |  | not measured |
+| largest \|Vgs\|, \|Vgd\| or \|Vgb\| of any MOS | at most 5.5 | 4.4471 | V | ff_cold | 4.1822 | 4.4471 | met on the schematic |
+| largest \|Vds\| of any MOS | at most 10.5 | 4.4471 | V | ff_cold | 4.1822 | 4.4471 | met on the schematic |
+| largest \|Vbs\| or \|Vbd\| of any MOS | at most 10.5 | 4.4993 | V | ff_hot | 4.1821 | 4.4993 | met on the schematic |
+| largest voltage across any MIM capacitor | at most 5 | 4.5153 | V | tt | 4.0758 | 4.5153 | met on the schematic |
+| phase margin of the driver-rail regulator loop, worst load | at least 45 | 48.064 | deg | ff_cold | 48.064 | 65.587 | met on the schematic |
 | start-up time of the real-number model against the transistors | at most 15 |  | % |  |  |  | not measured |
 | failed checks of the controller bench | at most 0 |  |  |  |  |  | not measured |
 | controller outputs still unknown after reset | at most 0 |  |  |  |  |  | not measured |
@@ -65,7 +65,7 @@ The figures below are the `spec/table.md` of `signoff run signoff/cicada_lift.to
 | trim code that the search at tt finds | no limit | 4 |  | tt | 4 | 4 | measured on the schematic (stretch) |
 | trim code that every bench holds | no limit | 4 |  | tt | 4 | 4 | measured on the schematic (stretch) |
 
-The same CI run gave SIGNOFF OPEN for `signoff/pump.toml` (DRC, LVS, pex and the planted fault passed, and the added voltage of 2.05 V is the open row) and SIGNOFF PASS for `signoff/parked.toml` (schematic pump, electrode recovery 1.52 to 1.96 us and MIM 3.22 to 3.77 V from parked groups). On the schematic pump the stacking stage adds 3.85 V at ss_cold in the same open-loop deck (run `ol0_sch`, `doc/stage_count.md`). On the extraction the parasitic capacitance of the Dickson nodes above N3 and T1A's gate drive cost most of the difference (`doc/stage_count.md`). Every row that is not met is in `signoff/pending` with its best figure.
+The same CI run gave SIGNOFF OPEN for `signoff/pump.toml` (DRC, LVS, pex and the planted fault passed, and the added voltage is the open row: 2.048 V with a drift of -27.1 mV/us, so no figure was printed) and SIGNOFF PASS for `signoff/parked.toml` (schematic pump, electrode recovery 1.52 to 1.96 us and MIM 3.22 to 3.76 V from parked groups). The sign-off took 155.9 minutes and 307 CPU-minutes on two cores, against 100 minutes and 120 CPU-minutes (`signoff/pending`, `ci_time`). On the schematic pump the stacking stage adds 3.85 V at ss_cold in the same open-loop deck (run `ol0_sch`, `doc/stage_count.md`). On the extraction the parasitic capacitance of the Dickson nodes above N3 and T1A's gate drive cost most of the difference (`doc/stage_count.md`). Every row that is not met is in `signoff/pending` with its best figure.
 
 ## Layout
 
