@@ -210,3 +210,6 @@ A deck that averages two whole settled gear cycles after the recovery, with a gu
 
 ## Open-loop deck from start levels (not kept)
 Started near its final state by `.ic`, the drawn pump's open-loop deck met its drift guard at 8 us, but it read 2.108 V against 2.05 V from the cold start, because both runs are still falling when they are read and the guard's 20 mV/us leaves tens of millivolts to come. A figure that moves by 54 mV with the start is not worth the 8 minutes it saves, so the 16 us cold start stays.
+
+## Charge tolerance (not kept)
+A 3 us copy of the accuracy deck at tt with `.option chgtol=1e-13` ran in 61.6 s against 98.2 s, with half the time points, but its output moved by 16 mV (26 mV at most) from the default's (doc/runs.md, "Solver settings"). The error of a looser charge tolerance falls on the smallest nodes, which here are the comparator's latch, and the comparator already decides 2 mV wrongly at ff_cold with the default ("Comparator at ff_cold (open)"). The tighter reference runs that would say which answer is right were lost with a restart of the machine before they were read. Even if it held, 37 % would leave the sign-off near 190 CPU-minutes against 120, so it was not pursued further. The next step would be the comparator bench at 2 mV overdrive at every corner with the looser tolerance, and the closed loop at one corner beside the default.

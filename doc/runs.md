@@ -289,6 +289,19 @@ The open-loop figures agree to 2 mV. In the closed loop the output, ripple, star
 
 On the same 3 us deck with our extraction, KLU took 100 s, a 5 ns step limit 105.6 s with 8255 time points, and `.option bypass=1` 75.4 s with the same iterations. None is used (doc/failures.md, "Solver levers on the whole circuit that did not hold" and "Device bypass").
 
+A later set of copies of the same 3 us deck at tt on the sorted extraction took 98.2 s for the reference (8437 time points, 37,176 Newton iterations). The runs and their folders were lost with a restart of the machine, so only the figures noted at the time remain.
+
+| option added | analysis | time points | output, 2 to 3 us average |
+|---|---|---|---|
+| none (reference) | 98.2 s | 8437 | 9.9160 V |
+| `.option rshunt=1e12` | 106.8 s | 8452 | not compared |
+| `.option itl4=30` | 109 s | not noted | not compared |
+| `.option abstol=1e-9` | 106.6 s | not noted | moved by 5 mV |
+| `.option vntol=1e-4` | 104.3 s | not noted | not compared |
+| `.option chgtol=1e-13` | 61.6 s | 4140 | 9.9001 V (16 mV lower, 26 mV at most), same gear sequence |
+
+Only the charge tolerance cuts the time, by 37 %, because the default of 1e-14 C sets the step on the small nodes of the comparator's latch. Runs with 3e-14 and 1e-12 C and two tighter references (1e-15 C, and a truncation tolerance of 1) were started but not read before the restart, so whether the default or the looser run is nearer the settled answer is not known. It is not used (doc/failures.md, "Charge tolerance (not kept)").
+
 ## Windows of the near-regulation runs
 
 The accuracy deck, the 10 uA efficiency run and the trim search all start near regulation, with the output held at 10.1 V until 1.8 us while the gear walks down to 1. The loop does not settle to a level. It regulates in a slow cycle of the gear: gear 1 while the output sags, a boost to gear 3 after 16 lows, then back down. The first cycle after the release is the recovery from the hold. The records below are scratch copies of the decks that ran longer and saved the output and the gear, on our extraction as the sign-off runs it.
