@@ -51,3 +51,8 @@ crossings: netlists rtl layout
 park-levels: deps netlists rtl layout
 	signoff sim benches/parked_drift.toml drift --corner tt,ss_cold,ff_hot -j 3 --out build/park_levels
 	python3 -m cicada_lift.park_levels benches/parked_drift.toml build/park_levels benches/parked_levels.toml
+
+# Output noise estimate of the datasheet: divider and comparator preamplifier at tt, outside CI
+.PHONY: noise
+noise: netlists
+	cd benches && ngspice -b noise.sp | grep -E '^(divider_preamp_gain|preamp_|vout_noise)'

@@ -26,3 +26,31 @@ def closedloop(vectors, path, window, corner):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+
+def startup_corners(runs, path):
+    """Start-up from enable at each corner, one trace each, from the closed-loop bench's raw files."""
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for corner, raw_path in runs:
+        vectors = raw.read(raw_path)
+        time = vectors["time"] * 1e6
+        inside = time <= 10.0
+        axes.plot(time[inside], raw.voltage(vectors, "vout")[inside], linewidth=0.8, label=corner)
+    axes.axhspan(9.8, 10.2, color="grey", alpha=0.15, label="10 V +- 2%")
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("VOUT (V)")
+    axes.set_title("start-up from enable at 0.2 us, 20 pF and 5 uA")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+if __name__ == "__main__":
+    import sys
+
+    # python3 -m cicada_lift.plot startup OUT.png CORNER=RAW ...
+    if len(sys.argv) < 4 or sys.argv[1] != "startup":
+        sys.exit("usage: python3 -m cicada_lift.plot startup OUT.png CORNER=RAW ...")
+    startup_corners([argument.split("=", 1) for argument in sys.argv[3:]], sys.argv[2])
