@@ -40,6 +40,11 @@ closedloop: deps netlists rtl layout
 	cp build/signoff/cicada_lift.sim.closedloop/spec/closedloop/tt/closedloop.png build/closedloop_tt.png
 	@echo "plot: build/closedloop_tt.png"
 
+# controller through the stock ORFS flow on sky130hd, with the KLayout DRC of its GDS
+.PHONY: flow
+flow:
+	flow/run.sh build/flow finish drc
+
 # Each block's shortest bench once at the crossing corners, outside CI
 .PHONY: crossings
 crossings: netlists rtl layout

@@ -86,6 +86,8 @@ Two commands do all of the set-up on a fresh machine:
 
 CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
+`make flow` takes the controller through the stock OpenROAD flow (ORFS) into `build/flow`, which gives its 1.8 V core view on sky130hd (`doc/flow.md`).
+
 Two longer targets run outside CI: `make crossings` (each block's shortest bench at the crossing corners, doc/runs.md) and `make park-levels` (the parked drift bench at each corner, which writes the start levels of the parked bench after a change to the pump).
 
 ## Layout of the repository
@@ -95,9 +97,10 @@ Two longer targets run outside CI: `make crossings` (each block's shortest bench
 | `xschem/` | leaf cells as xschem schematics and symbols, the sources of every cell |
 | `spice/` | hand-written levels above them: `cicada_lift.spice` (top), `pump.spice`, `slice.spice`, `ctrl_cosim.spice`, wire-load estimates, the start levels in regulation that the accuracy and parked decks, the 10 uA efficiency run and the trim search share (`regulation_start.spice`, `regulation_slices.spice`), and the held trim code and load of the decks (`regulation_held.spice`) |
 | `rtl/` | controller RTL |
+| `flow/` | the controller's ORFS set-up on sky130hd (`config.mk`, `constraint.sdc`), the script that runs it (`run.sh`) and the timing script of the `flow` bench (`timing.tcl`) |
 | `layout/` | the Magic script that draws the pump (`pump.tcl`), our extraction of it (`extract.tcl`, `extracted.py`) and the plot of its layout |
 | `benches/` | plain ngspice decks (`pump_openloop.sp`, `drvreg.sp`, `accuracy.sp`, `parked.sp`, `parked_drift.sp`, `comparator.sp`), the crossing corners (`crossings.toml`), the parked drift's corners (`parked_drift.toml`) and the start levels of the parked bench that `make park-levels` writes from it (`parked_levels.toml`, generated), and the controller testbench |
-| `cicada_lift/` | Python measurements and the command benches (`closedloop`, `trim`) |
+| `cicada_lift/` | Python measurements and the command benches (`closedloop`, `trim`, `flow`) |
 | `tests/` | unit tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations of the whole circuit (`cicada_lift.toml`) and of the drawn pump (`pump.toml`), their locked limits and the pending list |
 | `doc/` | datasheet, design review, stage count, failures, run times |
