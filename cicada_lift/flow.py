@@ -118,6 +118,7 @@ def main():
         sys.exit(1)
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     work = folder / "orfs"
+    folder.mkdir(parents=True, exist_ok=True)
     try:
         # always from the RTL, never from an earlier build
         shutil.rmtree(work, ignore_errors=True)

@@ -210,3 +210,6 @@ A deck that averages two whole settled gear cycles after the recovery, with a gu
 
 ## Open-loop deck from start levels (not kept)
 Started near its final state by `.ic`, the drawn pump's open-loop deck met its drift guard at 8 us, but it read 2.108 V against 2.05 V from the cold start, because both runs are still falling when they are read and the guard's 20 mV/us leaves tens of millivolts to come. A figure that moves by 54 mV with the start is not worth the 8 minutes it saves, so the 16 us cold start stays.
+
+## Antenna count of a clean route
+The first run of the `flow` bench stopped with "drt_antennas.log gives no antenna count". `check_antennas` writes only the violations to its report file, so after a clean route the file is empty and the counts are only in the routing log. The bench now reads the counts from `5_2_route.log` and requires the report to be empty exactly when no net violates (doc/flow.md).
