@@ -213,3 +213,6 @@ Started near its final state by `.ic`, the drawn pump's open-loop deck met its d
 
 ## Charge tolerance (not kept)
 A 3 us copy of the accuracy deck at tt with `.option chgtol=1e-13` ran in 61.6 s against 98.2 s, with half the time points, but its output moved by 16 mV (26 mV at most) from the default's (doc/runs.md, "Solver settings"). The error of a looser charge tolerance falls on the smallest nodes, which here are the comparator's latch, and the comparator already decides 2 mV wrongly at ff_cold with the default ("Comparator at ff_cold (open)"). The tighter reference runs that would say which answer is right were lost with a restart of the machine before they were read. Even if it held, 37 % would leave the sign-off near 190 CPU-minutes against 120, so it was not pursued further. The next step would be the comparator bench at 2 mV overdrive at every corner with the looser tolerance, and the closed loop at one corner beside the default.
+
+## Antenna count of a clean route
+The first run of the `flow` bench stopped with "drt_antennas.log gives no antenna count". `check_antennas` writes only the violations to its report file, so after a clean route the file is empty and the counts are only in the routing log. The bench now reads the counts from `5_2_route.log` and requires the report to be empty exactly when no net violates (doc/flow.md).
