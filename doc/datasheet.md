@@ -1,6 +1,6 @@
 # cicada-lift datasheet
 
-cicada-lift makes a regulated 10.0 V bias for an electrostatic MEMS mirror from a 3.0 to 3.6 V rail, on SKY130 with 5 V devices only. It drives a 20 pF output capacitor and a 5 uA DC load, and it reaches regulation a few microseconds after enable. The output comes from seven unit slices of a hybrid Dickson-plus-stacking charge pump, switched by a pulse-skipping loop.
+cicada-lift makes a regulated 10.0 V bias for an electrostatic MEMS mirror from a 3.0 to 3.6 V rail, on SKY130 with 5 V devices only (`g5v0d10v5` MOS, `cap_mim_m3_1` capacitors, `res_high_po` resistors). It drives a 20 pF output capacitor and a 5 uA DC load and reaches regulation within 6 us of enable. The output comes from seven unit slices of a hybrid Dickson-plus-stacking charge pump, after "Design of a CMOS on-chip high voltage generator" (Zhang, Llaser, Esclafer de la Rode), regulated by a clocked comparator that skips whole pumping cycles and a small controller that chooses how many slices run.
 
 ## Operating conditions
 
@@ -11,7 +11,7 @@ cicada-lift makes a regulated 10.0 V bias for an electrostatic MEMS mirror from 
 | clock CLK | 20 MHz, 50% duty, from the system |
 | reference VREF | 1.2 V, from the system |
 | output capacitor | 20 pF |
-| DC load | 5 uA (10 uA for the efficiency figure) |
+| DC load | 0 to 10 uA (5 uA nominal) |
 
 ## Pins
 
@@ -19,7 +19,7 @@ cicada-lift makes a regulated 10.0 V bias for an electrostatic MEMS mirror from 
 |---|---|---|
 | VDD, VSS | supply | rail and ground |
 | CLK | in | 20 MHz clock |
-| EN | in | enable; low parks both phases and turns the bias of the comparator and the driver regulator off |
+| EN | in | enable, asynchronous; low parks both phases and turns off the bias of the comparator and the driver regulator |
 | VREF | in | 1.2 V reference for the comparator and the driver regulator |
 | TRIM0, TRIM1, TRIM2 | in | divider tap, code 4 at reset; each code moves VOUT by about 1.2% |
 | VOUT | out | regulated output |
@@ -28,53 +28,52 @@ cicada-lift makes a regulated 10.0 V bias for an electrostatic MEMS mirror from 
 
 ## How it works
 
-Each unit slice is a Dickson chain of six clocked nodes and seven three-PMOS macro-diodes from VDD into an unclocked output capacitor C_D that returns to VDD. A stacking stage sits on top. In phase 1 it charges Ce from C_D while T2 holds Ce's bottom plate at a reference tapped from the fourth Dickson node. In phase 2 T1 moves that bottom plate up to C_D, and D_S3 passes the stacked voltage to VOUT. The stage count is worked in `doc/stage_count.md`.
+Each unit slice is a Dickson chain of six clocked nodes and seven three-PMOS macro-diodes from VDD into an unclocked output capacitor C_D returned to VDD, with one stacking stage on top. In phase 1 the stage charges Ce from C_D while T2 holds Ce's bottom plate at a reference tapped from the third Dickson node. In phase 2 T1 lifts that bottom plate to C_D and D_S3 passes the stacked voltage to VOUT. The drivers run from VDRV = min(VDD, 2.6 x VREF), made by a small regulator (`drvreg`), so the phase swing is about 3.1 V at every supply and no macro-diode gate sees more than about 4.6 V.
 
-Every driver runs from VDRV = min(VDD, 2.6 x VREF), which a small regulator (`drvreg`) makes. The phase swing is then about 3.1 V at every supply, so no macro-diode gate sees more than about 4.6 V.
+The divider compares VOUT / 8.33 with VREF in a StrongARM comparator behind a PMOS preamplifier, clocked about 10 ns into phase 1. The controller registers each decision at the next rising edge of CLK and fires or skips the pumping cycle after it. A 3-bit gear picks the slice groups of weight 1, 2 and 4 that run: it steps down after long runs of skipped cycles, is boosted by two on long runs of "low" decisions, and every 128 cycles a parked group runs one refresh packet. The gear law is in `doc/control.md`, the stage count in `doc/stage_count.md`.
 
-The divider compares VOUT / 8.33 with VREF in a StrongARM comparator behind a PMOS preamplifier, clocked about 10 ns into phase 1. The controller samples the decision at the next rising edge of CLK and fires or skips the pumping cycle after that (a loop delay of two cycles). After enable it waits four parked cycles and starts at gear 7 on the first "low" decision. It then steps the gear down after 8 skipped cycles in a row and again every 4 more, except that the first of these steps is skipped after a burst of 12 or more "low" decisions. The 18th "low" decision of a run raises the gear by two, and every 32nd after it by two again, up to 7. The first skipped cycle after such a boost leaves the gear one above where the run started. Every 128 cycles a parked slice group gets one refresh packet. The gear law is worked out in `doc/control.md`.
+The controller is the RTL `rtl/cicada_ctrl.sv`. On the chip it is mapped by Yosys onto the project's own 5 V gates (`inv`, `nand2`, `nor2`, `dffr`); its 1.8 V core view on the kit's sky130hd cells, through the stock OpenROAD flow, is a routed 74.8 x 74.8 um block with 39 flip-flops (`doc/flow.md`).
 
-## Performance
+RESULTS
 
-The figures of this version, with the pump extracted from its layout and the other blocks as schematic, are in the README's results table, from its CI run. The table below is an earlier version's `signoff run signoff/cicada_lift.toml` (its `spec/table.md`) on the schematic, with the first stacking stage and the estimated wire loads of `spice/wireload.spice`, kept for comparison. The controller runs as RTL through `d_cosim`.
+## Area
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 10.024 | V | tt | 10.024 | 10.024 | met on the schematic |
-| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 10.047 | V | ff_hot | 10.019 | 10.047 | met on the schematic |
-| cycle-averaged output with the held trim code, every mismatch sample | at least 9.7, at most 10.3 | 10.109 | V | ff_hot sample 6 | 9.9817 | 10.109 | met on the schematic |
-| output error at the reset trim code, printed and not bound | no limit | 0.67363 | % | tt | 0.67363 | 0.67363 | measured on the schematic (stretch) |
-| peak-to-peak output ripple in regulation | at most 150 | 185.62 | mV | ff_hot | 164.24 | 185.62 | missed on the schematic |
-| supply power while regulating | at most 1.3 | 0.8794 | mW | tt | 0.8794 | 0.8794 | met on the schematic |
-| load power over supply power at a 10 uA load | at least 25 | 7.3912 | % | tt iload=10u | 7.3912 | 7.3912 | missed on the schematic (stretch) |
-| from enable to within 2% of the final output | at most 6 | 5.0293 | us | ss_cold | 2.3801 | 5.0293 | met on the schematic |
-| from enable to within 2% of the final output | at most 4 | 5.0293 | us | ss_cold | 2.3801 | 5.0293 | missed on the schematic (stretch) |
-| back within 2% after a discharged 2 pF electrode is switched onto the output | at most 2 | 1.3278 | us | ff_hot | 0.67958 | 1.3278 | met on the schematic |
-| stacking stage output above the Dickson output at the same load, open loop | at least 2.2 | 0.3922 | V | ss_cold | 0.3922 | 0.3922 | missed on the schematic |
-| largest \|Vgs\|, \|Vgd\| or \|Vgb\| of any MOS | at most 5.5 | 4.5415 | V | ff_hot | 4.3231 | 4.5415 | met on the schematic |
-| largest \|Vds\| of any MOS | at most 10.5 | 4.5415 | V | ff_hot | 4.3231 | 4.5415 | met on the schematic |
-| largest \|Vbs\| or \|Vbd\| of any MOS | at most 10.5 | 4.5413 | V | ff_hot | 4.323 | 4.5413 | met on the schematic |
-| largest voltage across any MIM capacitor | at most 5 | 5.0367 | V | ff_hot | 4.7875 | 5.0367 | missed on the schematic |
-| phase margin of the driver-rail regulator loop, worst load | at least 45 | 55.891 | deg | ff_hot | 55.891 | 65.587 | met on the schematic |
-| start-up time of the real-number model against the transistors | at most 15 |  | % |  |  |  | not measured |
-| failed checks of the controller bench | at most 0 |  |  |  |  |  | not measured |
-| controller outputs still unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| routing and design-rule violations of the hardened controller | at most 0 |  |  |  |  |  | not measured |
-| setup slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
-| hold slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
-| setup slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
-| hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
-| trim code that the search at tt finds | no limit | 4 |  | tt | 4 | 4 | measured on the schematic (stretch) |
-| trim code that every bench holds | no limit | 4 |  | tt | 4 | 4 | measured on the schematic (stretch) |
+The pump is drawn (`layout/pump.tcl`): 601.75 x 932.5 um, 0.561 mm2, of which 174,750 um2 is MIM in 119 capacitors. The other blocks are not drawn yet. Their capacitors and resistors, summed from the schematics, are dominated by drvreg's 300 pF output capacitor (148,600 um2 of MIM); the divider holds 2,100 um2 of MIM and 1,100 um2 of resistor, and the comparator and clock generator under 400 um2 each. With wiring the whole IP is estimated at about 0.75 mm2.
 
-![start-up and ripple at tt](plots/closedloop_tt.png)
+![pump layout](plots/pump_layout.png)
+
+## Power by block
+
+Supply power at tt (3.3 V, 27 C) with 5 uA on VOUT, averaged from 5 to 8 us of a run started near regulation (a copy of the accuracy deck, `signoff sim signoff/cicada_lift.toml accuracy --corner tt --samples 0`, with a 0 V meter in each block's VDD, extracted pump, the other blocks as schematic; doc/runs.md, "Power by block"):
+
+| block | power |
+|---|---|
+| drvreg, including the drivers and phases that it feeds | 639 uW |
+| clock generator | 138 uW |
+| comparator | 76 uW |
+| pump, straight from VDD (first diodes and C_D returns) | 43 uW |
+| divider, from VDD (trim inverters) | under 1 uW |
+| controller | not simulated (RTL through `d_cosim`) |
+| all, from VDD | 896 uW |
+
+The output delivers 50 uW (10 V x 5 uA). The divider's ladder draws its current from VOUT and is counted in the load. The share through drvreg, which feeds the fourteen drivers, is most of it.
+
+## Output noise
+
+The loop holds VOUT where VFB crosses VREF, so the random part of the output is the noise at the comparator's decision referred back through the divider. `make noise` (`benches/noise.sp`, a `.noise` run of the divider and the comparator's preamplifier at tt, schematic) gives 0.87 mV rms at the preamplifier's differential output over its 9.1 MHz bandwidth, with a gain of 0.884 from VOUT, so about 1.0 mV rms referred to VOUT. This is an estimate: it leaves out the latch, the reference's own noise and the sampling, and the kit's fully-on 5 V NMOS can show negative thermal noise, which makes a `.noise` figure read low. The output's deterministic ripple (100 to 150 mV peak to peak) is two orders larger.
 
 ## Changes from the published design
 
+The published generator runs from 5 V at 10 MHz in a 0.8 um process and reaches 41 V with seven Dickson stages under a poly capacitor's breakdown.
+
 | change | reason |
 |---|---|
-| The voltage limit is now the terminal ratings of the MOS devices (5.5 V gate, 10.5 V drain and junction) and of the MIM capacitors (5.0 V), not the breakdown of a poly capacitor. MIM capacitors that can see more than 4.5 V are series pairs. | The kit offers no high-voltage poly capacitor, and every device here is a 5 V device. |
-| A lower supply (3.0 V at the slow corner instead of 5 V) sets a new stage count of six clocked nodes. | V_D = (N + 1)(S - Vth) at ss, 3.0 V and 0 C with the load as a resistance, see `doc/stage_count.md`. |
-| A faster clock (20 MHz) gives the wake-up time. | The output must be within 2% in 6 us from enable with 20 pF. |
-| A regulation loop is added: divider, clocked comparator, pulse skipping and a gear of 1, 2 or 4 slices. | The mirror needs 10.0 V within 3% at every corner, not an open-loop level. |
+| The voltage limit is the terminal ratings of the MOS devices (5.5 V gate, 10.5 V drain and junction) and of the MIM capacitors (5.0 V), not the breakdown of a poly capacitor. MIM capacitors that can see more than 4.5 V are series stacks. | The kit offers no high-voltage poly capacitor, and every device here is a 5 V device. |
+| Six clocked Dickson nodes instead of seven. | From V_D = (N + 1)(S - Vth) at ss, 3.0 V and 0 C: the swing S is 0.92 x 2.95 V = 2.71 V and Vth 1.15 V, 1.56 V a stage, so N = 6 gives 10.9 V unloaded and 10.2 V with the load as a resistance, enough for the stacking stage to reach 12.5 V open loop. Seven nodes put a MIM over 5.0 V at ff_hot (`doc/stage_count.md`). |
+| A 20 MHz clock instead of 10 MHz. | The output must be within 2% of 10 V within 6 us of enable into 20 pF, and twice the clock halves the chain's output resistance for the same capacitors. |
+| A regulation loop: divider, clocked comparator, pulse skipping and a gear of 1 to 7 unit slices. | The mirror needs 10.0 V within 3% at every corner, not an open-loop level. |
 | C_D is unclocked and returned to VDD, and the drivers run from a regulated 3.12 V. | Gate stress of a reverse-biased macro-diode, and the stacking switch window at the slow corner. |
+
+## Later work
+
+Bipolar mirror drive needs a negative bias as well. The same slice can make it with the diodes turned over (a negative Dickson chain into a capacitor returned to VSS), but below VSS the macro-diodes' n-wells would forward-bias to the substrate, so the chain needs NMOS diodes in isolated p-wells over deep n-wells, and the wells' ratings to the substrate set how far below VSS one chain can go. The comparator would compare a divider from VOUT_NEG to VREF against ground, and the controller needs a second gear. This is not designed yet.

@@ -370,3 +370,22 @@ Figures that moved from the CI run of commit 24c1b3d by more than their last dig
 | largest MIM voltage | 4.545 V at tt | 4.515 V at tt | burst pattern |
 | largest gate voltage | 4.4405 V at ff_hot | 4.447 V at ff_cold | the new corner |
 | added voltage, open loop at ss_cold | 2.0513 V (drift -19.6 mV/us) | no figure: 2.048 V with a drift of -27.1 mV/us in both configurations | the drift sits near its bound and moves with the netlist's order |
+
+## Power by block
+
+A copy of the accuracy deck at tt (`signoff sim signoff/cicada_lift.toml accuracy --corner tt --samples 0 -j 1`, nominal, our extraction of the pump, the other blocks as schematic) with a 0 V source in the VDD of each block, run to 8 us and averaged from 5 to 8 us (scratch run `/work/runs/s5/power`, not kept). The output averaged 9.982 V with 107 mV of ripple in that window. The same copy averaged from 3 to 5 us, which still holds the recovery from the hold, gave 1163 uW in all.
+
+| block | power from VDD |
+|---|---|
+| drvreg (the drivers' rail) | 639 uW |
+| clock generator | 138 uW |
+| comparator | 76 uW |
+| pump, straight from VDD | 43 uW |
+| divider | under 1 uW |
+| all | 896 uW |
+
+The closed-loop bench at tt reads 0.966 mW from 8 to 10 us (CI of commit 121b039), a different window with the electrode and load steps still ahead. The meter sources change ngspice's matrix, so the burst pattern and the nominal accuracy run's output (9.9985 V unmetered, same commit) differ a little.
+
+## Output noise estimate
+
+`make noise` (`benches/noise.sp`, tt, schematic, plain ngspice) gave a gain of 0.884 from VOUT to the comparator preamplifier's differential output, a bandwidth of 9.08 MHz, 865 uV rms of output noise and so 0.98 mV rms referred to VOUT. It took under 10 s.
