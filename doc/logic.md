@@ -24,30 +24,30 @@ Regulation is judged on the average of VOUT read just before every clock edge, a
 | check | result |
 |---|---|
 | EN low from power-up gives PUMP 0, GEAR 7, READY 0, none unknown | pass |
-| READY rises after enable | pass, 3.18 us |
-| VOUT stays within 2% of 10 V from at most 6 us after enable | pass, 4.22 us |
-| VOUT has reached 9.8 V when READY rises | pass, 10.158 V |
-| 5 uA, average over 6 to 8 us | pass, 10.025 V |
-| 0 uA, average over 9 to 11 us | pass, 10.016 V |
+| READY rises after enable | pass, 3.27 us |
+| VOUT stays within 2% of 10 V from at most 6 us after enable | pass, 4.27 us |
+| VOUT has reached 9.8 V when READY rises | pass, 10.210 V |
+| 5 uA, average over 6 to 8 us | pass, 10.013 V |
+| 0 uA, average over 9 to 11 us | pass, 10.013 V |
 | 10 uA, average over 12 to 14 us | pass, 10.004 V |
-| electrode: back within 2% in at most 2 us | pass, 1.32 us (VOUT 9.143 V after the charge is shared) |
+| electrode: back within 2% in at most 2 us | pass, 1.32 us (VOUT 9.104 V after the charge is shared) |
 | electrode: average over 18.5 to 20.5 us | pass, 9.992 V |
 | CLK held: PUMP and GEAR do not move | pass |
-| CLK held: no packet lands (VOUT does not rise) | pass, 9.991 V before and after |
-| after the held clock, average over 21 to 22 us | pass, 9.993 V |
+| CLK held: no packet lands (VOUT does not rise) | pass, 10.022 V before and after |
+| after the held clock, average over 21 to 22 us | pass, 9.995 V |
 | EN low parks the outputs at once, without a clock edge | pass |
 | EN low for 1 us: no packet, outputs parked on every read | pass, 20 clock edges |
 | restart: no packet in the six edges of synchroniser and park window | pass |
 | restart: READY rises again | pass, 0.57 us after EN |
-| restart: VOUT within 2% in at most 2 us | pass, 1.76 us (from 9.633 V) |
-| restart: no cycle average above 10.3 V | pass, highest 10.293 V |
-| restart: average over the last 2 us | pass, 10.007 V |
+| restart: VOUT within 2% in at most 2 us | pass, 1.76 us (from 9.619 V) |
+| restart: no cycle average above 10.3 V | pass, highest 10.260 V |
+| restart: average over the last 2 us | pass, 10.008 V |
 | the gear stays within 1..7 at every rising edge once READY is up | pass |
 | outputs parked on every read while EN is low | pass |
 
-The run printed `failures = 0` and `unknown_outputs = 0` (23 checks, `signoff sim signoff/cicada_lift.toml logic` on commit a0f86b4 with the model of branch i7-model at bd4f374, run `/work/runs/s5/logic/logic2`, 1.5 CPU-seconds). The peak-to-peak ripple of the model is printed and not judged (171, 85 and 216 mV at 5, 0 and 10 uA), because the model's packets are coarser than the transistors' and the ripple row belongs to the closed-loop bench.
+The run printed `failures = 0` and `unknown_outputs = 0` (23 checks, `signoff sim signoff/cicada_lift.toml logic` on commit a0f86b4 with the model of branch i7-model at fa364fc, run `/work/runs/s5/logic/logic3`, 1.5 CPU-seconds). The peak-to-peak ripple of the model is printed and not judged (173, 74 and 276 mV at 5, 0 and 10 uA), because the model's packets are coarser than the transistors' and the ripple row belongs to the closed-loop bench.
 
-Note that the restart overshoot leaves only 7 mV to the 10.3 V limit in the model. The output has fallen to 9.63 V in the microsecond with EN low, and the first packets after the park window come at gear 7.
+Note that the restart overshoot leaves only 40 mV to the 10.3 V limit in the model (7 mV with the model at bd4f374, run `/work/runs/s5/logic/logic2`). The output has fallen to 9.62 V in the microsecond with EN low, and the first packets after the park window come at gear 7.
 
 ### Reset test
 
@@ -55,7 +55,7 @@ The same bench counts, after every clock edge and every change of EN from the fi
 
 ### Planted fault
 
-`tests/faults/ctrl_gear_below_one.patch` drops the `gear_held != 3'd1` term of the step-down rule, so a long skip run steps gear 1 down to 0 and no slice group pumps. Applied to a copy of the tree, the bench printed `failures = 1`: at 0 uA the gear reached 0 in 8 cycles (first at 8.476 us), and the gear-range check failed (run `/work/runs/s5/logic/fdir`). The fault is entered in `signoff/cicada_lift.toml` with `fails = "spec:logic_bench"` and `build = "make rtl"`.
+`tests/faults/ctrl_gear_below_one.patch` drops the `gear_held != 3'd1` term of the step-down rule, so a long skip run steps gear 1 down to 0 and no slice group pumps. Applied to a copy of the tree, the bench printed `failures = 1`: at 0 uA the gear reached 0 in 23 cycles (first at 8.476 us), and the gear-range check failed (run `/work/runs/s5/logic/fdir2`, model at fa364fc). The fault is entered in `signoff/cicada_lift.toml` with `fails = "spec:logic_bench"` and `build = "make rtl"`.
 
 ## Gate mapping
 
