@@ -51,3 +51,11 @@ crossings: netlists rtl layout
 park-levels: deps netlists rtl layout
 	signoff sim benches/parked_drift.toml drift --corner tt,ss_cold,ff_hot -j 3 --out build/park_levels
 	python3 -m cicada_lift.park_levels benches/parked_drift.toml build/park_levels benches/parked_levels.toml
+
+# Records of the real-number model at each corner, from the fits in model/corners, outside CI
+.PHONY: model-loadreg model-ripple
+model-loadreg: deps
+	python3 -m cicada_lift.model_records loadreg --out build/model
+
+model-ripple: deps
+	python3 -m cicada_lift.model_records ripple --out build/model

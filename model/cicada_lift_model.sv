@@ -11,19 +11,21 @@ module cicada_lift_model #(
     // driver and chain (Dickson stage count, "Inputs")
     parameter real V_SWING = 3.10,
     parameter real ALPHA = 0.92,
-    parameter real C_PUMP = 1.30e-12,
     parameter real C_D = 1.60e-12,
     parameter real V_DIODE = 1.00,
-    parameter real R_CHAIN = 300e3,
+    parameter real C_NODE = 1.41e-12,
     // stacking stage (Dickson stage count, "Stacking stage levels")
     parameter real C_E = 1.35e-12,
     parameter real C_VP = 21e-15,
     parameter real V_DIODE_STACK = 1.00,
     parameter real R_STACK = 100e3,
+    parameter real LAST_PACKET = 1.0,
     // output, divider and comparator
     parameter real C_OUT = 20e-12,
     parameter real C_ELECTRODE = 2e-12,
-    parameter real R_DIVIDER = 3.0e6,
+    parameter real R_DIVIDER = 3.2e6,
+    parameter real DIVIDER_KICK = 0.0,
+    parameter real TAU_DIVIDER = 0.7e-6,
     parameter real VREF = 1.2,
     parameter real CMP_OFFSET = 0.0,
     parameter real T_SAMPLE = 2e-9,
@@ -43,21 +45,23 @@ module cicada_lift_model #(
 
     localparam int STAGES = 6;
 
-    // divider string in units of the resistor length: 28 x 100 above, seven trim steps, 4 x 92.55 below
-    localparam real DIVIDER_TOP = 2800.0;
-    localparam real DIVIDER_STEP = 3.69;
-    localparam real DIVIDER_BOTTOM = 370.2;
+    // Divider string in um of resistor, each segment with about 1 um more for its heads
+    // (spice/regulation_start.spice): 28 segments above, seven trim steps, four below.
+    localparam real DIVIDER_TOP = 28 * 100.97;
+    localparam real DIVIDER_STEP = 4.66;
+    localparam real DIVIDER_BOTTOM = 4 * 93.52;
 
     // state of one slice of each group (weight 1, 2 and 4); a group's slices run in step
     real node [0:2][1:STAGES];
     real vd [0:2];
     real vce [0:2];
     real c_load;
-    real vfb;
+    real vfb, lag, vout_seen, seen_at;
 
     // derived constants
-    real c_node, swing, eta_chain, eta_stack;
-    logic [2:0] running;
+    real c_node, swing, eta_stack;
+    real packet [0:2];
+    logic [2:0] running, ran;
 
     cicada_ctrl controller (
         .clk  (clk),
@@ -83,17 +87,15 @@ module cicada_lift_model #(
     endfunction
 
     initial begin
-        // The node capacitance holds the pump capacitor and its parasitic, so a phase edge moves
-        // the node by ALPHA of the driver's swing.
-        c_node = C_PUMP / ALPHA;
+        // The chain passes each packet to completion in its half period. Its node capacitance is
+        // fitted to the slice's output resistance and comes out above the drawn 1.3 pF
+        // (doc/model.md). A phase edge moves a node by ALPHA of the driver's swing.
+        c_node = C_NODE;
         swing  = ALPHA * V_SWING;
 
-        // Transfer efficiencies from the fitted output resistances. With odd diodes conducting in
-        // phase 1 and even ones in phase 2, the chain's resistance is
-        // (2N / (eta Cn) + 1 / (eta C_D) - N / Cn) / f and the stage's is (2 / eta - 1) / (f C_E).
-        eta_chain = (2.0 * STAGES / c_node + 1.0 / C_D) / (R_CHAIN / PERIOD + STAGES / c_node);
+        // The stage's two half periods each pass eta of the charge that would level its diode,
+        // and its output resistance is (2 / eta - 1) / (f C_E).
         eta_stack = 2.0 / (R_STACK * C_E / PERIOD + 1.0);
-        if (eta_chain > 1.0) eta_chain = 1.0;
         if (eta_stack > 1.0) eta_stack = 1.0;
 
         // cold start: N1 sits a diode below VDD, C_D follows VDD up, Ce and the output are empty
@@ -102,8 +104,12 @@ module cicada_lift_model #(
                 node[g][k] = positive(VDD - k * V_DIODE);
             vd[g]  = VDD;
             vce[g] = 0.0;
+            packet[g] = 0.0;
         end
         vout    = 0.0;
+        lag     = 0.0;
+        vout_seen = 0.0;
+        seen_at = 0.0;
         low     = 1'b0;
         c_load  = C_OUT;
         running = 3'b000;
@@ -115,14 +121,15 @@ module cicada_lift_model #(
     endtask
 
     // Phase 1: odd diodes (VDD to N1, N2 to N3, N4 to N5, N6 to VD) and the charging phase of the
-    // stacking stage, with VP on Vref (N3's low level) and D_S2 charging Ce from VD.
+    // stacking stage. D_S2 charges Ce from VD while T2 and T3 take VP down to Vref, which sits on
+    // N3's low level, so the bottom plate's charge goes back into N3 and up the chain again.
     task automatic phase1(input int g);
         real q [1:STAGES + 1];
         real q_charge, vref_stack;
-        q[1] = eta_chain * c_node * positive(VDD - V_DIODE - node[g][1]);
+        q[1] = c_node * positive(VDD - V_DIODE - node[g][1]);
         for (int k = 3; k <= STAGES; k += 2)
-            q[k] = eta_chain * c_node / 2.0 * positive(node[g][k - 1] + swing - V_DIODE - node[g][k]);
-        q[STAGES + 1] = eta_chain * (c_node * C_D / (c_node + C_D))
+            q[k] = c_node / 2.0 * positive(node[g][k - 1] + swing - V_DIODE - node[g][k]);
+        q[STAGES + 1] = (c_node * C_D / (c_node + C_D))
                       * positive(node[g][STAGES] + swing - V_DIODE - vd[g]);
         vref_stack = node[g][3];
         q_charge = eta_stack * C_E * positive(vd[g] - V_DIODE_STACK - vref_stack - vce[g]);
@@ -133,6 +140,7 @@ module cicada_lift_model #(
             node[g][k]     += q[k] / c_node;
         end
         node[g][STAGES] -= q[STAGES + 1] / c_node;
+        node[g][3] += (q_charge + C_VP * positive(vd[g] - vref_stack)) / c_node;
         vd[g]  += (q[STAGES + 1] - q_charge) / C_D;
         vce[g] += q_charge / C_E;
     endtask
@@ -143,7 +151,7 @@ module cicada_lift_model #(
         real q [1:STAGES];
         real q_stack, vref_stack;
         for (int k = 2; k <= STAGES; k += 2)
-            q[k] = eta_chain * c_node / 2.0 * positive(node[g][k - 1] + swing - V_DIODE - node[g][k]);
+            q[k] = c_node / 2.0 * positive(node[g][k - 1] + swing - V_DIODE - node[g][k]);
         vref_stack = node[g][3];
         q_stack = eta_stack * C_E * positive(vd[g] + vce[g] - V_DIODE_STACK - vout);
 
@@ -154,28 +162,58 @@ module cicada_lift_model #(
         vd[g]  -= (q_stack + C_VP * positive(vd[g] - vref_stack)) / C_D;
         vce[g] -= q_stack / C_E;
         vout   += weight(g) * q_stack / c_load;
+        packet[g] = q_stack;
+    endtask
+
+    // A group that parks leaves PH1 low, so T1 stays fully on and VP rises the rest of the way to
+    // VD. The packet that follows is LAST_PACKET times the group's last one (doc/control.md,
+    // "Packets measured in the closed loop": the last packet of a burst is about twice a steady one).
+    task automatic park(input int g);
+        real q_last;
+        q_last = LAST_PACKET * packet[g];
+        if (q_last > C_E * positive(vd[g] + vce[g] - V_DIODE_STACK - vout))
+            q_last = C_E * positive(vd[g] + vce[g] - V_DIODE_STACK - vout);
+        vd[g]  -= q_last / C_D;
+        vce[g] -= q_last / C_E;
+        vout   += weight(g) * q_last / c_load;
     endtask
 
     // Pipeline of doc/control.md, "Pulse-skipping loop": the decision is registered at a rising
     // edge, the clock generator gates the phases from the edge after, and the packet lands in that
     // cycle's phase 2.
     always @(posedge clk) begin
+        ran     = running;
         running = pump ? gear : 3'b000;
         discharge();
         for (int g = 0; g < 3; g++)
             if (running[g]) phase1(g);
+            else if (ran[g]) park(g);
+        divide();
     end
 
     always @(negedge clk) begin
         discharge();
         for (int g = 0; g < 3; g++)
             if (running[g]) phase2(g);
+        divide();
     end
+
+    // The compensation capacitors pass a step of the output to the tap DIVIDER_KICK off the
+    // resistive ratio, and the error decays with the ladder's time constant.
+    task automatic divide();
+        real elapsed;
+        elapsed = ($realtime - seen_at) * 1e-9;
+        lag = TAU_DIVIDER > 0.0 ? lag * $exp(-elapsed / TAU_DIVIDER) : 0.0;
+        lag += DIVIDER_KICK * tap(trim) * (vout - vout_seen);
+        vout_seen = vout;
+        seen_at = $realtime;
+        vfb = vout * tap(trim) + lag;
+    endtask
 
     // comparator: samples VFB at CMPCLK in phase 1 and resolves after its decision time
     always @(posedge clk) begin
         #(T_SAMPLE * 1e9);
-        vfb = vout * tap(trim);
+        divide();
         low <= #(T_DECISION * 1e9) en && (vfb < VREF + CMP_OFFSET);
     end
 
@@ -185,6 +223,7 @@ module cicada_lift_model #(
     always @(posedge electrode) begin
         vout   = vout * c_load / (c_load + C_ELECTRODE);
         c_load = c_load + C_ELECTRODE;
+        divide();
     end
 
 endmodule
