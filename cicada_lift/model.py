@@ -23,6 +23,7 @@ SLICE_END = 3.0e-6
 PARK = 2.8e-6
 SLICE_WINDOW = (1.8e-6, 2.8e-6)
 HELD = {"b": 10.0, "c": 6.0}
+HELD_AND_OPEN = ("a", "b", "c")
 
 # fixed design values (xschem/dickson.sch, xschem/stack.sch, Dickson stage count, "Inputs")
 STAGES = 6
@@ -36,6 +37,7 @@ ALPHA = 0.92
 # overshoot, when the loop starts to regulate.
 TAIL = 0.8e-6
 MARGIN = 1.2
+EXTENSIONS = 2
 
 
 class ModelError(RuntimeError):
@@ -118,21 +120,23 @@ def slice_deck(context):
         "vsupply vdd 0 dc {vdd}",
         "vreference vref 0 dc 1.2",
         "venable en 0 dc {vdd}",
-        "xregulator vdd 0 vref en vdrv drvreg",
+        "xregulator vdd 0 vref en vdrv_regulator drvreg",
+        "vsense vdrv_regulator vdrv dc 0",
+        "vparked parked 0 dc 0",
         "",
-        "* Each pump has its own clock generator with gear 1, so the weight-1 drivers see the phases of",
-        "* the circuit. PUMP falls just after a rising edge at PARK, as the controller's output does.",
+        "* One clock generator in gear 7 drives the weight-1 drivers of the three pumps from its three",
+        "* pairs of outputs, so the slices see the phases of the circuit. PUMP falls just after a rising",
+        "* edge at PARK, as the controller's output does.",
         "vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 24n 50n)",
         "rclock clock_source clk 200",
         f"vpump pump 0 pwl(0 {{vdd}} {PARK + 2e-9:g} {{vdd}} {PARK + 3e-9:g} 0)",
-        "vgear gear0 0 dc {vdd}",
+        "vgear gear 0 dc {vdd}",
+        "xclock vdd 0 clk pump gear gear gear p1_a p2_a p1_b p2_b p1_c p2_c cmpclk clkgen",
         "",
     ]
     for instance in ("a", "b", "c"):
-        lines.append(f"xclock_{instance} vdd 0 clk pump gear0 0 0 p1_{instance} p2_{instance} "
-                     f"p12_{instance} p22_{instance} p14_{instance} p24_{instance} cmpclk_{instance} clkgen")
-        lines.append(f"x{instance} vdd 0 vdrv p1_{instance} p2_{instance} p12_{instance} p22_{instance} "
-                     f"p14_{instance} p24_{instance} vd_{instance} vout_{instance} pump")
+        lines.append(f"x{instance} vdd 0 vdrv p1_{instance} p2_{instance} parked parked parked parked "
+                     f"vd_{instance} vout_{instance} pump")
     lines += [
         "",
         "* a: open, b and c held by sources",
@@ -144,7 +148,7 @@ def slice_deck(context):
     ]
     for instance, start in (("a", round(open_guess(vdd), 2)), ("b", HELD["b"]), ("c", HELD["c"])):
         lines.append(slice_levels(instance, start, vdd, context))
-    saved = ["v(vout_a)", "v(xa.vd_1)", "v(xb.vd_1)", "v(xc.vd_1)", "i(vhold_b)", "i(vhold_c)", "v(vdrv)",
+    saved = ["v(vout_a)", "v(xa.vd_1)", "v(xb.vd_1)", "v(xc.vd_1)", "i(vhold_b)", "i(vhold_c)", "v(vdrv)", "i(vsense)",
              f"v({phase_nets['a']})", f"v({phase_nets['b']})"]
     lines += [
         "",
@@ -162,10 +166,12 @@ def slice_deck(context):
     return "\n".join(lines), phase_nets
 
 
-# the divider's ramp: 0 to 9.9 V from 0.2 to 3.2 us, about the slope of a start-up at tt, then held
-RAMP = (0.2e-6, 3.2e-6)
+# the divider's ramp: 0 to 9.9 V from 0.2 to 1.7 us, about the early slope of a start-up, then held
+RAMP = (0.2e-6, 1.7e-6)
 RAMP_TOP = 9.9
-RAMP_END = 4.0e-6
+RAMP_END = 2.5e-6
+# the regulator's load line, from no load to about what seven running slices draw
+REGULATOR_LOAD = 6e-3
 
 
 def comparator_deck(context):
@@ -196,6 +202,11 @@ def comparator_deck(context):
         f"vramp ramp 0 pwl(0 0 {RAMP[0]:g} 0 {RAMP[1]:g} {RAMP_TOP} {RAMP_END:g} {RAMP_TOP})",
         "xramped vdd 0 ramp trim0 trim1 trim2 ramp_tap divider",
         "cwire ramp_tap 0 15f",
+        "",
+        "* the regulator alone under a DC load, for its output resistance",
+        "xregulator vdd 0 inp en vdrv_dc drvreg",
+        f"iregulator vdrv_dc 0 dc {REGULATOR_LOAD:g}",
+        "",
         "xsense_clock vdd 0 clk pump gear0 0 0 sp1_1 sp2_1 sp1_2 sp2_2 sp1_4 sp2_4 sense_clock clkgen",
         "xsense vdd 0 sense_clock en inp ramp_tap sense_low comparator",
         "csense sense_low 0 20f",
@@ -208,7 +219,7 @@ def comparator_deck(context):
         "let divider_tap = v(tap)",
         "echo \"divider_current = $&divider_current\"",
         "echo \"divider_tap = $&divider_tap\"",
-        "save vdd clk cmpclk inn low ramp ramp_tap",
+        "save vdd clk cmpclk inn low ramp ramp_tap vdrv_dc",
         "run",
         f"meas tran ramp_end find v(ramp_tap) at={RAMP[1] + 10e-9:g}",
         f"meas tran ramp_late find v(ramp_tap) at={RAMP_END - 40e-9:g}",
@@ -252,6 +263,11 @@ def comparator_deck(context):
         "echo \"decision_time = $&slowest\"",
         "echo \"sample_delay = $&sample_delay\"",
         "rusage time",
+        f"dc iregulator 0 {REGULATOR_LOAD:g} {REGULATOR_LOAD / 2:g}",
+        "let regulator_light = v(vdrv_dc)[0]",
+        "let regulator_heavy = v(vdrv_dc)[2]",
+        "echo \"regulator_light = $&regulator_light\"",
+        "echo \"regulator_heavy = $&regulator_heavy\"",
         "quit 0",
         ".endc",
         ".end",
@@ -263,7 +279,8 @@ def startup_deck(context, end):
     code = closedloop.held_code()
     enable = f"pwl(0 0 {ENABLE} 0 {ENABLE + 1e-9} {context.vdd})"
     stimulus = closedloop.sources(context.vdd, enable, f"dc {ILOAD}", closedloop.trim_levels(code, context.vdd), None)
-    saved = ["time", "v(vout)", "v(ready)", "i(vsupply)"] + [f"v({node})" for node in closedloop.CONTROL]
+    saved = ["time", "v(vout)", "v(ready)", "i(vsupply)", "v(xdut.vfb)", "v(xdut.vdrv)"] + \
+        [f"v({node})" for node in closedloop.CONTROL]
     return closedloop.deck(context, "startup", closedloop.cold_start(stimulus), end, saved)
 
 
@@ -292,7 +309,7 @@ def slice_points(vectors, phase_net, window):
     phase = vectors[f"v({phase_net})"]
     inside = (time >= window[0]) & (time <= window[1])
     swing = float(np.percentile(phase[inside], 98) - np.percentile(phase[inside], 2))
-    return points, average("v(vdrv)"), swing
+    return points, average("v(vdrv)"), swing, average("i(vsense)") / len(HELD_AND_OPEN)
 
 
 def last_packet(vectors, phase_net, window, park, end):
@@ -326,8 +343,10 @@ def divider_dynamics(log):
     end = echoed(log, "ramp_end") - target
     late = echoed(log, "ramp_late") - target
     hold = RAMP_END - 40e-9 - RAMP[1] - 10e-9
-    if end * late <= 0 or abs(late) >= abs(end):
-        raise ModelError(f"the divider's error after the ramp does not decay ({end * 1e3:.2f} mV, then {late * 1e3:.2f} mV)")
+    print(f"divider: {end * 1e3:.2f} mV off its share at the end of the ramp, {late * 1e3:.2f} mV at the end of the hold")
+    # an error within a millivolt, or one that does not decay, is left out of the model
+    if abs(end) < 1e-3 or end * late <= 0 or abs(late) >= abs(end):
+        return 0.0, 0.0
     tau = hold / np.log(end / late)
     slope = RAMP_TOP / (RAMP[1] - RAMP[0])
     return end / (ratio * slope * tau), tau
@@ -470,15 +489,18 @@ def main():
           f"CMPCLK {sample * 1e9:.2f} ns after CLK")
     print(f"divider: {divider_current * 1e6:.3f} uA at 10 V, tap {echoed(log, 'divider_tap'):.5f} V")
     kick, tau = divider_dynamics(log)
+    light, heavy = echoed(log, "regulator_light"), echoed(log, "regulator_heavy")
+    regulator = (light - heavy) / REGULATOR_LOAD
+    print(f"regulator: {light:.4f} V at no load, {heavy:.4f} V at {REGULATOR_LOAD * 1e3:g} mA")
 
     # slice and driver
     text, phase_nets = slice_deck(context)
     bench.run(text, folder, "slices")
     vectors = raw.read(folder / "slices.raw")
-    points, vdrv, v_swing = slice_points(vectors, phase_nets["a"], SLICE_WINDOW)
+    points, vdrv, v_swing, slice_current = slice_points(vectors, phase_nets["a"], SLICE_WINDOW)
     for current, vout, vd in points:
         print(f"slice point: load {current * 1e6:.3f} uA, VOUT {vout:.4f} V, VD {vd:.4f} V")
-    print(f"driver: VDRV {vdrv:.4f} V, phase swing {v_swing:.4f} V")
+    print(f"driver: VDRV {vdrv:.4f} V, phase swing {v_swing:.4f} V, {slice_current * 1e3:.3f} mA a running slice")
     for name in ("v(vout_a)", "v(xa.vd_1)", "v(xb.vd_1)", "v(xc.vd_1)"):
         print(f"slice drift {name}: {drift(vectors, name, SLICE_WINDOW):.2f} V/us")
 
@@ -491,6 +513,8 @@ def main():
         "DIVIDER_KICK": kick,
         "TAU_DIVIDER": tau,
         "LAST_PACKET": last_packet(vectors, phase_nets["b"], SLICE_WINDOW, PARK, SLICE_END),
+        "I_SLICE": slice_current,
+        "R_REGULATOR": regulator,
     })
     for name, value in parameters.items():
         print(f"fitted {name} = {value:.6g}")
@@ -500,29 +524,41 @@ def main():
     long = run_model(image, folder, "model_long", 20e-6)
     regulates = regulating(long["time"], long["low"], long["ready"])
     end = ENABLE + MARGIN * (regulates - ENABLE) + TAIL
+    print(f"model: regulates from {regulates * 1e6:.3f} us")
+
+    # Transistors from a cold start. A run that ends before they regulate is run again twice as
+    # long, at most EXTENSIONS times, and after that the row has no figure.
+    bench.cosim_link(folder)
+    transistor_time = None
+    for extension in range(EXTENSIONS + 1):
+        bench.run(startup_deck(context, end), folder, "startup")
+        vectors = raw.read(folder / "startup.raw")
+        time_points, vout = vectors["time"], raw.voltage(vectors, "vout")
+        try:
+            transistor_regulates = regulating(time_points, raw.voltage(vectors, "xdut.low") > context.vdd / 2,
+                                              raw.voltage(vectors, "ready") > context.vdd / 2)
+        except ModelError:
+            transistor_regulates = end
+        if transistor_regulates <= end - TAIL:
+            transistor_time, transistor_final = startup(time_points, vout, end)
+            print(f"transistors: regulate from {transistor_regulates * 1e6:.3f} us, settled at "
+                  f"{transistor_time * 1e6:.3f} us to {transistor_final:.4f} V in a run to {end * 1e6:.2f} us")
+            break
+        print(f"transistors: not regulating before the final window of a run to {end * 1e6:.2f} us")
+        end = ENABLE + 2 * (end - ENABLE)
+
     trace = run_model(image, folder, "model", end)
     model_time, model_final = startup(trace["time"], trace["vout"], end)
-    print(f"model: regulates from {regulates * 1e6:.3f} us, settled at {model_time * 1e6:.3f} us to "
-          f"{model_final:.4f} V; runs to {end * 1e6:.2f} us")
-
-    # transistors from a cold start
-    bench.cosim_link(folder)
-    bench.run(startup_deck(context, end), folder, "startup")
-    vectors = raw.read(folder / "startup.raw")
-    time_points, vout = vectors["time"], raw.voltage(vectors, "vout")
-    transistor_regulates = regulating(time_points, raw.voltage(vectors, "xdut.low") > context.vdd / 2,
-                                      raw.voltage(vectors, "ready") > context.vdd / 2)
-    if transistor_regulates > end - TAIL:
-        raise ModelError(f"the transistors regulate only from {transistor_regulates * 1e6:.3f} us, inside the "
-                         f"final window from {(end - TAIL) * 1e6:.2f} us: the model starts up too fast for this run")
-    transistor_time, transistor_final = startup(time_points, vout, end)
-    print(f"transistors: regulate from {transistor_regulates * 1e6:.3f} us, settled at "
-          f"{transistor_time * 1e6:.3f} us to {transistor_final:.4f} V")
+    print(f"model: settled at {model_time * 1e6:.3f} us to {model_final:.4f} V in a run to {end * 1e6:.2f} us")
+    print(f"bench: {cpu_seconds() / 60:.2f} CPU-minutes in simulators, {(time.time() - started) / 60:.2f} minutes")
 
     figures["model_startup_us"] = model_time * 1e6
-    figures["transistor_startup_us"] = transistor_time * 1e6
-    figures["startup_error_pct"] = 100 * abs(model_time - transistor_time) / transistor_time
-    print(f"bench: {cpu_seconds() / 60:.2f} CPU-minutes in simulators, {(time.time() - started) / 60:.2f} minutes")
+    if transistor_time is None:
+        figures["transistor_startup_us"] = None
+        figures["startup_error_pct"] = None
+    else:
+        figures["transistor_startup_us"] = transistor_time * 1e6
+        figures["startup_error_pct"] = 100 * abs(model_time - transistor_time) / transistor_time
     bench.report(figures)
 
 

@@ -10,6 +10,8 @@ module cicada_lift_model #(
     parameter real PERIOD = 50e-9,
     // driver and chain (Dickson stage count, "Inputs")
     parameter real V_SWING = 3.10,
+    parameter real I_SLICE = 1.0e-3,
+    parameter real R_REGULATOR = 10.0,
     parameter real ALPHA = 0.92,
     parameter real C_D = 1.60e-12,
     parameter real V_DIODE = 1.00,
@@ -44,6 +46,8 @@ module cicada_lift_model #(
 );
 
     localparam int STAGES = 6;
+    // slices that ran in the slice runs whose phase swing V_SWING is
+    localparam int SLICES_MEASURED = 3;
 
     // Divider string in um of resistor, each segment with about 1 um more for its heads
     // (spice/regulation_start.spice): 28 segments above, seven trim steps, four below.
@@ -84,6 +88,13 @@ module cicada_lift_model #(
 
     function automatic int weight(input int group);
         return 1 << group;
+    endfunction
+
+    function automatic int slices(input logic [2:0] groups);
+        int count = 0;
+        for (int g = 0; g < 3; g++)
+            if (groups[g]) count += weight(g);
+        return count;
     endfunction
 
     initial begin
@@ -165,6 +176,15 @@ module cicada_lift_model #(
         packet[g] = q_stack;
     endtask
 
+    // D_S2 and D_S3 in series pass VD straight to a low output in either phase, running or not,
+    // which is how the output leaves 0 V at power-up and starts the ramp.
+    task automatic through(input int g);
+        real q_through;
+        q_through = eta_stack * C_E / 2.0 * positive(vd[g] - 2.0 * V_DIODE_STACK - vout);
+        vd[g] -= q_through / C_D;
+        vout  += weight(g) * q_through / c_load;
+    endtask
+
     // A group that parks leaves PH1 low, so T1 stays fully on and VP rises the rest of the way to
     // VD. The packet that follows is LAST_PACKET times the group's last one (doc/control.md,
     // "Packets measured in the closed loop": the last packet of a burst is about twice a steady one).
@@ -184,17 +204,23 @@ module cicada_lift_model #(
     always @(posedge clk) begin
         ran     = running;
         running = pump ? gear : 3'b000;
+        // the regulator's output falls with the number of slices whose drivers it feeds
+        swing = ALPHA * (V_SWING - R_REGULATOR * I_SLICE * (slices(running) - SLICES_MEASURED));
         discharge();
-        for (int g = 0; g < 3; g++)
+        for (int g = 0; g < 3; g++) begin
             if (running[g]) phase1(g);
             else if (ran[g]) park(g);
+            through(g);
+        end
         divide();
     end
 
     always @(negedge clk) begin
         discharge();
-        for (int g = 0; g < 3; g++)
+        for (int g = 0; g < 3; g++) begin
             if (running[g]) phase2(g);
+            through(g);
+        end
         divide();
     end
 

@@ -33,7 +33,7 @@ module tb_model;
         void'($value$plusargs("trace=%s", trace_file));
         trim = code[2:0];
         trace = $fopen(trace_file, "w");
-        $fdisplay(trace, "time vout low pump gear ready");
+        $fdisplay(trace, "time vout low pump gear ready vd1 vd2 vd4");
         fork
             begin #(enable_ns) en = 1'b1; end
             if (electrode_ns >= 0) begin #(electrode_ns) electrode = 1'b1; end
@@ -46,6 +46,7 @@ module tb_model;
     // sampled just before each clock edge, after the phase's charge has moved
     always @(clk) begin
         #24.9;
-        $fdisplay(trace, "%.4e %.6f %0d %0d %0d %0d", $realtime * 1e-9, vout, low, pump, gear, ready);
+        $fdisplay(trace, "%.4e %.6f %0d %0d %0d %0d %.4f %.4f %.4f", $realtime * 1e-9, vout, low, pump, gear, ready,
+                  dut.vd[0], dut.vd[1], dut.vd[2]);
     end
 endmodule

@@ -1,0 +1,51 @@
+# Real-number model
+
+`model/cicada_lift_model.sv` is a SystemVerilog model of cicada-lift with `real` nodes that steps once per clock phase (25 ns) and moves charge, not current. The controller inside it is the RTL of `rtl/cicada_ctrl.sv`, instantiated as it is, so the model runs the same gear law and pulse skipping as the silicon. It serves the controller's logic bench and quick studies of the loop (load regulation, ripple over a millisecond), and the `model` bench of `signoff/cicada_lift.toml` checks its start-up time against the transistors at every corner.
+
+## Ports
+
+| port | direction | type | function |
+|---|---|---|---|
+| clk | in | logic | 20 MHz clock, 50% duty |
+| en | in | logic | enable; low resets the controller and parks the pump |
+| trim | in | logic [2:0] | trim code of the divider |
+| electrode | in | logic | a rising edge switches a discharged 2 pF electrode onto VOUT, where it stays |
+| iload | in | real | DC load current on VOUT in A |
+| vout | out | real | output voltage |
+| low | out | logic | comparator decision (1 asks for a packet) |
+| pump, gear, ready | out | logic | the controller's outputs |
+
+The testbench `model/tb_model.sv` wraps it with plusargs for the run length, enable time, load, trim code and electrode time, and writes VOUT and the controller's outputs once a phase to a trace file. Its parameter overrides come from `model_parameters.svh` on the include path, so a run at a corner needs only that file. The ones fitted by the bench are kept per corner in `model/corners/`.
+
+## Equations
+
+Each of the three slice groups (weight 1, 2 and 4) is one slice whose charges are multiplied by the weight where they reach VOUT. A slice keeps seven states: the low levels of its six Dickson nodes, its output VD and the voltage on Ce. The groups that run in a cycle are those that the controller's PUMP and GEAR registered one clock edge earlier, because the clock generator registers them once more. That gives the timing of doc/control.md ("Pulse-skipping loop and gear law"): a decision about 18 ns into phase 1 (CMPCLK plus the comparator's decision time, both from the comparator run), registered at the next rising edge, and a packet in phase 2 of the cycle after.
+
+Chain. A phase edge lifts a node by S = ALPHA x V_SWING (Dickson stage count, "Inputs"). In phase 1 the odd diodes conduct (VDD into N1, N2 into N3, N4 into N5, N6 into VD), in phase 2 the even ones, and each transfer runs to completion between the two capacitances:
+
+    q = Cs x max(0, V_high(k-1) - Vd - V_low(k))
+
+with Cs the series capacitance of the two nodes (C_NODE / 2 inside the chain, C_NODE from VDD, C_NODE and C_D in series into VD). In steady state this gives the Dickson output VD = VDD - Vd + N (S - Vd) less the charges of diodes 1 to 6 over C_NODE and that of diode 7 over C_D.
+
+Stacking stage (Dickson stage count, "Stacking stage levels"). In phase 1 D_S2 charges Ce from VD towards VD - Vd_s - Vref, with Vref on N3's low level, and the bottom plate's charge (the packet plus VP's parasitic C_VP x (VD - Vref)) goes back into N3. In phase 2 T1 lifts VP to VD and D_S3 passes VS = VD + Vce to the output:
+
+    q_charge = eta x C_E x max(0, VD - Vd_s - Vref - Vce)
+    q_out    = eta x C_E x max(0, VD + Vce - Vd_s - VOUT)
+
+with eta = 2 / (R_STACK x C_E x f + 1), so that the steady stage gives VOUT = 2 VD - 2 Vd_s - Vref - R_STACK x I. VD pays q_out and VP's parasitic in phase 2. A group that parks leaves PH1 low and T1 on, and gives one more packet of LAST_PACKET times its last one (doc/control.md, "Packets measured in the closed loop").
+
+Output. VOUT holds C_OUT (20 pF) and, after the electrode's edge, 2 pF more, which first share its charge. Every phase it loses (iload + VOUT / R_DIVIDER) x 25 ns.
+
+Divider and comparator. VFB is VOUT times the resistive share of the trim code's tap (the string of `xschem/divider.sch`, with the heads of spice/regulation_start.spice), plus an error e that follows de/dt = -e / TAU_DIVIDER + DIVIDER_KICK x tap x dVOUT/dt. The comparator samples VFB at T_SAMPLE after the rising edge and sets LOW after T_DECISION.
+
+## Parameters and their fit
+
+The `model` bench (`python3 -m cicada_lift.model`) fits the parameters at each corner from three runs of the blocks, on the sign-off's netlists (our extraction of the pump, the other blocks as schematic):
+
+| run | what it simulates | what it gives |
+|---|---|---|
+| comparator | the comparator behind the clock generator at 2 mV overdrive (as benches/comparator.sp), the divider at 10 V, and a second divider with a comparator as its load ramped from 0 to 9.9 V in 1.5 us and held | T_SAMPLE, T_DECISION, R_DIVIDER, DIVIDER_KICK and TAU_DIVIDER |
+| slices | three extracted pumps, each with its weight-1 slice run by one clock generator in gear 7 and its drivers on drvreg, started near their levels by `.ic`; VOUT open, held at 10 V and held at 6 V; the pump stops at 2.8 us | V_SWING (the phase's swing), V_DIODE and C_NODE (from VD at the three points), V_DIODE_STACK and R_STACK (from VOUT), LAST_PACKET (the charge into the 10 V source after the stop) |
+| start-up | the closed-loop circuit of cicada_lift/closedloop.py from a cold start, enable at 0.2 us, 5 uA, held trim code, no electrode | the transistors' start-up time |
+
+C_D (1.6 pF), C_E (1.35 pF), C_VP (21 fF, doc/stage_count.md), ALPHA (0.92) and C_OUT are fixed. The fit solves the steady state of the model's own equations, so the model reproduces the three slice points, and `tests/test_model.py` checks that it recovers parameters from points made by those equations.
