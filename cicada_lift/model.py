@@ -174,11 +174,51 @@ RAMP_END = 2.5e-6
 REGULATOR_LOAD = 6e-3
 
 
+OVERDRIVES = {"fine": 2e-3, "coarse": 10e-3}
+
+
+def decisions(name):
+    """Control lines that count wrong decisions and find the slowest one of a comparator, as benches/comparator.sp."""
+    clock, feedback, output = f"cmpclk_{name}", f"inn_{name}", f"low_{name}"
+    return [
+        f"let wrong_{name} = 0",
+        f"let slowest_{name} = 0",
+        "let edge = 16",
+        "while edge < 24",
+        "  let edge_time = -1",
+        f"  meas tran edge_time when v({clock})=$&half rise=$&edge",
+        "  if edge_time < 0",
+        "    echo \"error: no comparator clock edge $&edge\"",
+        "    quit 1",
+        "  end",
+        "  let sample_time = edge_time + 20n",
+        f"  meas tran feedback find v({feedback}) at=$&edge_time",
+        f"  meas tran output find v({output}) at=$&sample_time",
+        "  if (1.2 - feedback) * (output - half) < 0",
+        f"    let wrong_{name} = wrong_{name} + 1",
+        "  else",
+        "    let decision = -1",
+        f"    meas tran decision trig v({clock}) val=$&half rise=$&edge targ v({output}) val=$&half cross=1 td=$&edge_time",
+        "    if decision < 0",
+        "      echo \"error: no decision time at edge $&edge\"",
+        "      quit 1",
+        "    end",
+        f"    if decision > slowest_{name}",
+        f"      let slowest_{name} = decision",
+        "    end",
+        "  end",
+        "  let edge = edge + 1",
+        "end",
+        f"echo \"wrong_{name} = $&wrong_{name}\"",
+        f"echo \"decision_{name} = $&slowest_{name}\"",
+    ]
+
+
 def comparator_deck(context):
-    """Decision time at 2 mV overdrive (as benches/comparator.sp) and the divider at 10 V."""
+    """Decision times at 2 and 10 mV overdrive, the divider's current, tap and lag, and the regulator's load line."""
     vdd = context.vdd
     code = closedloop.held_code()
-    return "\n".join([
+    lines = [
         header(context, "comparator"),
         f".param vdd = {vdd}",
         "vdd vdd 0 {vdd}",
@@ -188,28 +228,35 @@ def comparator_deck(context):
         "vref inp 0 1.2",
         "vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 24n 50n)",
         "rclock clock_source clk 200",
-        "xclock vdd 0 clk pump gear0 0 0 p1_1 p2_1 p1_2 p2_2 p1_4 p2_4 cmpclk clkgen",
-        ".param overdrive = 2m",
-        "vfb inn 0 pulse({1.2 - overdrive} {1.2 + overdrive} 25n 0.1n 0.1n 49.9n 100n)",
-        "xdut vdd 0 cmpclk en inp inn low comparator",
-        "cload low 0 20f",
+        "",
+        "* Each comparator has its own clock generator. Its VFB alternates below and above the",
+        "* reference, so the latch must flip on every decision.",
+    ]
+    for name, overdrive in OVERDRIVES.items():
+        lines += [
+            f"xclock_{name} vdd 0 clk pump gear0 0 0 p1_{name} p2_{name} p3_{name} p4_{name} p5_{name} p6_{name} "
+            f"cmpclk_{name} clkgen",
+            f"vfb_{name} inn_{name} 0 pulse({1.2 - overdrive:g} {1.2 + overdrive:g} 25n 0.1n 0.1n 49.9n 100n)",
+            f"x{name} vdd 0 cmpclk_{name} en inp inn_{name} low_{name} comparator",
+            f"cload_{name} low_{name} 0 20f",
+        ]
+    lines += [
         "",
         "* Divider with the held trim code: one at 10 V for its current and tap, and one loaded as in",
-        "* the circuit by the wire and a second comparator, ramped as in a start-up and then held",
+        "* the circuit by the wire and a comparator, ramped as in a start-up and then held",
         "vtop top 0 dc 10",
         *[f"vtrim{bit} trim{bit} 0 dc {vdd * ((code >> bit) & 1)}" for bit in range(3)],
         "xdivider vdd 0 top trim0 trim1 trim2 tap divider",
         f"vramp ramp 0 pwl(0 0 {RAMP[0]:g} 0 {RAMP[1]:g} {RAMP_TOP} {RAMP_END:g} {RAMP_TOP})",
         "xramped vdd 0 ramp trim0 trim1 trim2 ramp_tap divider",
         "cwire ramp_tap 0 15f",
+        "xsense_clock vdd 0 clk pump gear0 0 0 sp1_1 sp2_1 sp1_2 sp2_2 sp1_4 sp2_4 sense_clock clkgen",
+        "xsense vdd 0 sense_clock en inp ramp_tap sense_low comparator",
+        "csense sense_low 0 20f",
         "",
         "* the regulator alone under a DC load, for its output resistance",
         "xregulator vdd 0 inp en vdrv_dc drvreg",
         f"iregulator vdrv_dc 0 dc {REGULATOR_LOAD:g}",
-        "",
-        "xsense_clock vdd 0 clk pump gear0 0 0 sp1_1 sp2_1 sp1_2 sp2_2 sp1_4 sp2_4 sense_clock clkgen",
-        "xsense vdd 0 sense_clock en inp ramp_tap sense_low comparator",
-        "csense sense_low 0 20f",
         "",
         f".tran 0.2n {RAMP_END:g} 0 2n",
         ".control",
@@ -219,48 +266,20 @@ def comparator_deck(context):
         "let divider_tap = v(tap)",
         "echo \"divider_current = $&divider_current\"",
         "echo \"divider_tap = $&divider_tap\"",
-        "save vdd clk cmpclk inn low ramp ramp_tap vdrv_dc",
+        "save vdd clk " + " ".join(f"cmpclk_{name} inn_{name} low_{name}" for name in OVERDRIVES) + " ramp ramp_tap vdrv_dc",
         "run",
         f"meas tran ramp_end find v(ramp_tap) at={RAMP[1] + 10e-9:g}",
         f"meas tran ramp_late find v(ramp_tap) at={RAMP_END - 40e-9:g}",
         "echo \"ramp_end = $&ramp_end\"",
         "echo \"ramp_late = $&ramp_late\"",
         "let half = v(vdd)[0] / 2",
-        "let wrong = 0",
-        "let slowest = 0",
-        "let sample = 0",
-        "let edge = 16",
-        "while edge < 24",
-        "  let edge_time = -1",
-        "  meas tran edge_time when v(cmpclk)=$&half rise=$&edge",
-        "  meas tran clock_time when v(clk)=$&half rise=$&edge td=0",
-        "  if edge_time < 0",
-        "    echo \"error: no comparator clock edge $&edge\"",
-        "    quit 1",
-        "  end",
-        "  let sample_time = edge_time + 20n",
-        "  meas tran feedback find v(inn) at=$&edge_time",
-        "  meas tran output find v(low) at=$&sample_time",
-        "  if (1.2 - feedback) * (output - half) < 0",
-        "    let wrong = wrong + 1",
-        "  else",
-        "    let decision = -1",
-        "    meas tran decision trig v(cmpclk) val=$&half rise=$&edge targ v(low) val=$&half cross=1 td=$&edge_time",
-        "    if decision < 0",
-        "      echo \"error: no decision time at edge $&edge\"",
-        "      quit 1",
-        "    end",
-        "    if decision > slowest",
-        "      let slowest = decision",
-        "    end",
-        "  end",
-        "  let edge = edge + 1",
-        "end",
+    ]
+    for name in OVERDRIVES:
+        lines += decisions(name)
+    lines += [
         "meas tran clock_edge when v(clk)=$&half rise=16",
-        "meas tran compare_edge when v(cmpclk)=$&half rise=16",
+        "meas tran compare_edge when v(cmpclk_coarse)=$&half rise=16",
         "let sample_delay = compare_edge - clock_edge",
-        "echo \"wrong_decisions = $&wrong\"",
-        "echo \"decision_time = $&slowest\"",
         "echo \"sample_delay = $&sample_delay\"",
         "rusage time",
         f"dc iregulator 0 {REGULATOR_LOAD:g} {REGULATOR_LOAD / 2:g}",
@@ -271,7 +290,8 @@ def comparator_deck(context):
         "quit 0",
         ".endc",
         ".end",
-    ])
+    ]
+    return "\n".join(lines)
 
 
 def startup_deck(context, end):
@@ -481,12 +501,14 @@ def main():
 
     # comparator and divider
     log = bench.run(comparator_deck(context), folder, "comparator")
-    wrong = echoed(log, "wrong_decisions")
-    decision = echoed(log, "decision_time")
+    for name, overdrive in OVERDRIVES.items():
+        print(f"comparator: {echoed(log, f'wrong_{name}'):g} wrong decisions of 8 at {overdrive * 1e3:g} mV, "
+              f"slowest right one {echoed(log, f'decision_{name}') * 1e9:.2f} ns")
+    # A start-up steps VFB by about 10 mV a cycle, so the model takes the decision time at 10 mV.
+    decision = echoed(log, "decision_coarse")
     sample = echoed(log, "sample_delay")
     divider_current = echoed(log, "divider_current")
-    print(f"comparator: {wrong:g} wrong decisions at 2 mV, decision {decision * 1e9:.2f} ns, "
-          f"CMPCLK {sample * 1e9:.2f} ns after CLK")
+    print(f"comparator: CMPCLK {sample * 1e9:.2f} ns after CLK")
     print(f"divider: {divider_current * 1e6:.3f} uA at 10 V, tap {echoed(log, 'divider_tap'):.5f} V")
     kick, tau = divider_dynamics(log)
     light, heavy = echoed(log, "regulator_light"), echoed(log, "regulator_heavy")
