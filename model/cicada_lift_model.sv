@@ -186,13 +186,15 @@ module cicada_lift_model #(
     endtask
 
     // A group that parks leaves PH1 low, so T1 stays fully on and VP rises the rest of the way to
-    // VD. The packet that follows is LAST_PACKET times the group's last one (doc/control.md,
-    // "Packets measured in the closed loop": the last packet of a burst is about twice a steady one).
+    // VD. The packet that follows is LAST_PACKET times the group's last one, as the slice run
+    // measures it (doc/control.md, "Packets measured in the closed loop", has it about twice a
+    // steady one in regulation). It is not capped by the diode's overdrive, which in the slice run
+    // it exceeds, only by the charge on Ce.
     task automatic park(input int g);
         real q_last;
         q_last = LAST_PACKET * packet[g];
-        if (q_last > C_E * positive(vd[g] + vce[g] - V_DIODE_STACK - vout))
-            q_last = C_E * positive(vd[g] + vce[g] - V_DIODE_STACK - vout);
+        if (q_last > C_E * positive(vce[g]))
+            q_last = C_E * positive(vce[g]);
         vd[g]  -= q_last / C_D;
         vce[g] -= q_last / C_E;
         vout   += weight(g) * q_last / c_load;
