@@ -294,6 +294,59 @@ def comparator_deck(context):
     return "\n".join(lines)
 
 
+# the divider from power-up: VDD ramps in 50 ns with the output at 0 V, as in the cold start
+POWER_UP = (0.2e-6, 0.6e-6)
+
+
+def divider_start_deck(context):
+    """The divider and its comparator from a cold start, for the error that the supply ramp leaves on VFB."""
+    vdd = context.vdd
+    code = closedloop.held_code()
+    lines = [
+        header(context, "divider from power-up"),
+        f".param vdd = {vdd}",
+        "vsupply supply 0 pwl(0 0 50n {vdd})",
+        "rsupply supply vdd 0.5",
+        "vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 24n 50n)",
+        "rclock clock_source clk 200",
+        "vreference reference_source 0 dc 1.2",
+        "rreference reference_source vref 1k",
+        "venable en 0 dc 0",
+        "vpump pump 0 dc 0",
+        *closedloop.trim_sources(closedloop.trim_levels(code, vdd)),
+        "xdivider vdd 0 0 trim0 trim1 trim2 vfb divider",
+        "cwire vfb 0 15f",
+        "xclock vdd 0 clk pump 0 0 0 p1_1 p2_1 p1_2 p2_2 p1_4 p2_4 cmpclk clkgen",
+        "xcomparator vdd 0 cmpclk en vref vfb low comparator",
+        "",
+        f".tran 0.2n {POWER_UP[1] + 50e-9:g} 0 2n uic",
+        ".control",
+        "set num_threads=1",
+        "save vfb",
+        "run",
+        f"meas tran start_early find v(vfb) at={POWER_UP[0]:g}",
+        f"meas tran start_late find v(vfb) at={POWER_UP[1]:g}",
+        "echo \"start_early = $&start_early\"",
+        "echo \"start_late = $&start_late\"",
+        "rusage time",
+        "quit 0",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines)
+
+
+def divider_start(log):
+    """VFB's error at POWER_UP[0] after a cold start, in volts of output, and its time constant."""
+    ratio = echoed(log, "divider_tap") / 10.0
+    early, late = echoed(log, "start_early"), echoed(log, "start_late")
+    print(f"divider: VFB {early * 1e3:.1f} mV at {POWER_UP[0] * 1e6:g} us and {late * 1e3:.1f} mV at "
+          f"{POWER_UP[1] * 1e6:g} us after a cold start with the output at 0 V")
+    if abs(early) < 1e-3 or early * late <= 0 or abs(late) >= abs(early):
+        return 0.0, 0.0
+    return early / ratio, (POWER_UP[1] - POWER_UP[0]) / np.log(early / late)
+
+
 def startup_deck(context, end):
     """The closed-loop circuit from a cold start, enabled at ENABLE, 5 uA, held trim code, no electrode."""
     code = closedloop.held_code()
@@ -511,6 +564,8 @@ def main():
     print(f"comparator: CMPCLK {sample * 1e9:.2f} ns after CLK")
     print(f"divider: {divider_current * 1e6:.3f} uA at 10 V, tap {echoed(log, 'divider_tap'):.5f} V")
     kick, tau = divider_dynamics(log)
+    log += bench.run(divider_start_deck(context), folder, "divider_start")
+    start_error, start_tau = divider_start(log)
     light, heavy = echoed(log, "regulator_light"), echoed(log, "regulator_heavy")
     regulator = (light - heavy) / REGULATOR_LOAD
     print(f"regulator: {light:.4f} V at no load, {heavy:.4f} V at {REGULATOR_LOAD * 1e3:g} mA")
@@ -534,6 +589,8 @@ def main():
         "T_DECISION": decision,
         "DIVIDER_KICK": kick,
         "TAU_DIVIDER": tau,
+        "DIVIDER_START": start_error,
+        "TAU_START": start_tau,
         "LAST_PACKET": last_packet(vectors, phase_nets["b"], SLICE_WINDOW, PARK, SLICE_END),
         "I_SLICE": slice_current,
         "R_REGULATOR": regulator,

@@ -28,6 +28,8 @@ module cicada_lift_model #(
     parameter real R_DIVIDER = 3.2e6,
     parameter real DIVIDER_KICK = 0.0,
     parameter real TAU_DIVIDER = 0.7e-6,
+    parameter real DIVIDER_START = 0.0,
+    parameter real TAU_START = 1.0e-6,
     parameter real VREF = 1.2,
     parameter real CMP_OFFSET = 0.0,
     parameter real T_SAMPLE = 2e-9,
@@ -235,8 +237,16 @@ module cicada_lift_model #(
         lag += DIVIDER_KICK * tap(trim) * (vout - vout_seen);
         vout_seen = vout;
         seen_at = $realtime;
-        vfb = vout * tap(trim) + lag;
+        vfb = vout * tap(trim) + lag + start_error();
     endtask
+
+    // The supply ramp at power-up leaves VFB DIVIDER_START (in volts of output) off its share at
+    // 0.2 us, and that error decays with TAU_START.
+    function automatic real start_error();
+        real since;
+        since = $realtime * 1e-9 - 0.2e-6;
+        return TAU_START > 0.0 ? DIVIDER_START * tap(trim) * $exp(-since / TAU_START) : 0.0;
+    endfunction
 
     // comparator: samples VFB at CMPCLK in phase 1 and resolves after its decision time
     always @(posedge clk) begin

@@ -32,7 +32,9 @@ Stacking stage (Dickson stage count, "Stacking stage levels"). In phase 1 D_S2 c
     q_charge = eta x C_E x max(0, VD - Vd_s - Vref - Vce)
     q_out    = eta x C_E x max(0, VD + Vce - Vd_s - VOUT)
 
-with eta = 2 / (R_STACK x C_E x f + 1), so that the steady stage gives VOUT = 2 VD - 2 Vd_s - Vref - R_STACK x I. VD pays q_out and VP's parasitic in phase 2. A group that parks leaves PH1 low and T1 on, and gives one more packet of LAST_PACKET times its last one (doc/control.md, "Packets measured in the closed loop").
+with eta = 2 / (R_STACK x C_E x f + 1), so that the steady stage gives VOUT = 2 VD - 2 Vd_s - Vref - R_STACK x I. VD pays q_out and VP's parasitic in phase 2. A group that parks leaves PH1 low and T1 on, and gives one more packet of LAST_PACKET times its last one (doc/control.md, "Packets measured in the closed loop"), limited only by the charge on Ce. While VD stands more than two stage drops above VOUT, D_S2 and D_S3 pass charge straight through in either phase, which is how VOUT leaves 0 V at power-up.
+
+Driver rail. The phases swing to VDRV, and drvreg's output falls with the load of the drivers. The swing of a cycle is V_SWING - R_REGULATOR x I_SLICE x (n - 3), with n the slices that run in it and 3 the slices of the slice run that measured V_SWING.
 
 Output. VOUT holds C_OUT (20 pF) and, after the electrode's edge, 2 pF more, which first share its charge. Every phase it loses (iload + VOUT / R_DIVIDER) x 25 ns.
 
@@ -44,8 +46,8 @@ The `model` bench (`python3 -m cicada_lift.model`) fits the parameters at each c
 
 | run | what it simulates | what it gives |
 |---|---|---|
-| comparator | the comparator behind the clock generator at 2 mV overdrive (as benches/comparator.sp), the divider at 10 V, and a second divider with a comparator as its load ramped from 0 to 9.9 V in 1.5 us and held | T_SAMPLE, T_DECISION, R_DIVIDER, DIVIDER_KICK and TAU_DIVIDER |
-| slices | three extracted pumps, each with its weight-1 slice run by one clock generator in gear 7 and its drivers on drvreg, started near their levels by `.ic`; VOUT open, held at 10 V and held at 6 V; the pump stops at 2.8 us | V_SWING (the phase's swing), V_DIODE and C_NODE (from VD at the three points), V_DIODE_STACK and R_STACK (from VOUT), LAST_PACKET (the charge into the 10 V source after the stop) |
+| comparator | two comparators, each behind its own clock generator, deciding at 2 and 10 mV of overdrive as in benches/comparator.sp; the divider at 10 V; a second divider with a comparator as its load, ramped from 0 to 9.9 V in 1.5 us and held; drvreg alone at no load and 6 mA | T_SAMPLE (CMPCLK after CLK), T_DECISION (the slowest right decision at 10 mV, since a start-up steps VFB by about that much a cycle), R_DIVIDER, DIVIDER_KICK and TAU_DIVIDER, R_REGULATOR |
+| slices | three extracted pumps whose weight-1 slices run from the three pairs of outputs of one clock generator in gear 7, drivers on drvreg, started near their levels by `.ic`; VOUT open, held at 10 V and held at 6 V, averaged from 1.8 to 2.8 us; PUMP falls at 2.8 us | V_SWING (the phase's swing), I_SLICE (drvreg's current a slice), V_DIODE and C_NODE (from VD at the three points), V_DIODE_STACK and R_STACK (from VOUT), LAST_PACKET (what the slice held at 10 V gives after the stop, over a steady packet) |
 | start-up | the closed-loop circuit of cicada_lift/closedloop.py from a cold start, enable at 0.2 us, 5 uA, held trim code, no electrode | the transistors' start-up time |
 
 C_D (1.6 pF), C_E (1.35 pF), C_VP (21 fF, doc/stage_count.md), ALPHA (0.92) and C_OUT are fixed. The fit solves the steady state of the model's own equations, so the model reproduces the three slice points, and `tests/test_model.py` checks that it recovers parameters from points made by those equations.
