@@ -295,7 +295,7 @@ def comparator_deck(context):
 
 
 # the divider from power-up: VDD ramps in 50 ns with the output at 0 V, as in the cold start
-POWER_UP = (0.2e-6, 0.6e-6)
+POWER_UP = (0.2e-6, 1.6e-6)
 
 
 def divider_start_deck(context):
@@ -567,8 +567,8 @@ def main():
     log += bench.run(divider_start_deck(context), folder, "divider_start")
     start_error, start_tau = divider_start(log)
     light, heavy = echoed(log, "regulator_light"), echoed(log, "regulator_heavy")
-    regulator = (light - heavy) / REGULATOR_LOAD
-    print(f"regulator: {light:.4f} V at no load, {heavy:.4f} V at {REGULATOR_LOAD * 1e3:g} mA")
+    print(f"regulator: {light:.4f} V at no load, {heavy:.4f} V at {REGULATOR_LOAD * 1e3:g} mA DC "
+          f"({(light - heavy) / REGULATOR_LOAD:.1f} Ohm)")
 
     # slice and driver
     text, phase_nets = slice_deck(context)
@@ -580,6 +580,11 @@ def main():
     print(f"driver: VDRV {vdrv:.4f} V, phase swing {v_swing:.4f} V, {slice_current * 1e3:.3f} mA a running slice")
     for name in ("v(vout_a)", "v(xa.vd_1)", "v(xb.vd_1)", "v(xc.vd_1)"):
         print(f"slice drift {name}: {drift(vectors, name, SLICE_WINDOW):.2f} V/us")
+
+    # The drivers draw their current in pulses, under which drvreg sits well below its DC load
+    # line, so its resistance is the chord from no load to the slice run's three slices.
+    regulator = (light - vdrv) / (len(HELD_AND_OPEN) * slice_current)
+    print(f"regulator: {regulator:.1f} Ohm from no load to the slice run's {len(HELD_AND_OPEN)} slices")
 
     parameters = {"VDD": context.vdd}
     parameters.update(fit(points, context.vdd, v_swing))

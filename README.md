@@ -86,7 +86,7 @@ Two commands do all of the set-up on a fresh machine:
 
 CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
-Two longer targets run outside CI: `make crossings` (each block's shortest bench at the crossing corners, doc/runs.md) and `make park-levels` (the parked drift bench at each corner, which writes the start levels of the parked bench after a change to the pump).
+Two longer targets run outside CI: `make crossings` (each block's shortest bench at the crossing corners, doc/runs.md) and `make park-levels` (the parked drift bench at each corner, which writes the start levels of the parked bench after a change to the pump). `make model-loadreg` and `make model-ripple` run the real-number model at each corner with the parameters in `model/corners/` (doc/model.md).
 
 ## Layout of the repository
 
@@ -95,6 +95,7 @@ Two longer targets run outside CI: `make crossings` (each block's shortest bench
 | `xschem/` | leaf cells as xschem schematics and symbols, the sources of every cell |
 | `spice/` | hand-written levels above them: `cicada_lift.spice` (top), `pump.spice`, `slice.spice`, `ctrl_cosim.spice`, wire-load estimates, the start levels in regulation that the accuracy and parked decks, the 10 uA efficiency run and the trim search share (`regulation_start.spice`, `regulation_slices.spice`), and the held trim code and load of the decks (`regulation_held.spice`) |
 | `rtl/` | controller RTL |
+| `model/` | the real-number SystemVerilog model of the circuit around the controller RTL, its testbench and its fitted parameters per corner (doc/model.md) |
 | `layout/` | the Magic script that draws the pump (`pump.tcl`), our extraction of it (`extract.tcl`, `extracted.py`) and the plot of its layout |
 | `benches/` | plain ngspice decks (`pump_openloop.sp`, `drvreg.sp`, `accuracy.sp`, `parked.sp`, `parked_drift.sp`, `comparator.sp`), the crossing corners (`crossings.toml`), the parked drift's corners (`parked_drift.toml`) and the start levels of the parked bench that `make park-levels` writes from it (`parked_levels.toml`, generated), and the controller testbench |
 | `cicada_lift/` | Python measurements and the command benches (`closedloop`, `trim`) |
