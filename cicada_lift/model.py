@@ -124,19 +124,19 @@ def slice_deck(context):
         "vsense vdrv_regulator vdrv dc 0",
         "vparked parked 0 dc 0",
         "",
-        "* One clock generator in gear 7 drives the weight-1 drivers of the three pumps from its three",
-        "* pairs of outputs, so the slices see the phases of the circuit. PUMP falls just after a rising",
-        "* edge at PARK, as the controller's output does.",
+        "* One clock generator in gear 1 drives the weight-1 drivers of the three pumps from its weight-1",
+        "* outputs, so the slices see the phases of the circuit. Its other outputs are left unused, so",
+        "* a fault in them shows in the start-up alone. PUMP falls just after a rising edge at PARK, as",
+        "* the controller's output does.",
         "vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 24n 50n)",
         "rclock clock_source clk 200",
         f"vpump pump 0 pwl(0 {{vdd}} {PARK + 2e-9:g} {{vdd}} {PARK + 3e-9:g} 0)",
         "vgear gear 0 dc {vdd}",
-        "xclock vdd 0 clk pump gear gear gear p1_a p2_a p1_b p2_b p1_c p2_c cmpclk clkgen",
+        "xclock vdd 0 clk pump gear parked parked p1 p2 p1_2 p2_2 p1_4 p2_4 cmpclk clkgen",
         "",
     ]
     for instance in ("a", "b", "c"):
-        lines.append(f"x{instance} vdd 0 vdrv p1_{instance} p2_{instance} parked parked parked parked "
-                     f"vd_{instance} vout_{instance} pump")
+        lines.append(f"x{instance} vdd 0 vdrv p1 p2 parked parked parked parked vd_{instance} vout_{instance} pump")
     lines += [
         "",
         "* a: open, b and c held by sources",

@@ -34,11 +34,11 @@ Stacking stage (Dickson stage count, "Stacking stage levels"). In phase 1 D_S2 c
 
 with eta = 2 / (R_STACK x C_E x f + 1), so that the steady stage gives VOUT = 2 VD - 2 Vd_s - Vref - R_STACK x I. VD pays q_out and VP's parasitic in phase 2. A group that parks leaves PH1 low and T1 on, and gives one more packet of LAST_PACKET times its last one (doc/control.md, "Packets measured in the closed loop"), limited only by the charge on Ce. While VD stands more than two stage drops above VOUT, D_S2 and D_S3 pass charge straight through in either phase, which is how VOUT leaves 0 V at power-up.
 
-Driver rail. The phases swing to VDRV, and drvreg's output falls with the load of the drivers. The swing of a cycle is V_SWING - R_REGULATOR x I_SLICE x (n - 3), with n the slices that run in it and 3 the slices of the slice run that measured V_SWING.
+Driver rail. The phases swing to VDRV, and drvreg's output falls with the load of the drivers. The swing of a cycle is V_SWING - R_REGULATOR x I_SLICE x (n - 3), with n the slices that run in it and 3 the slices of the slice run that measured V_SWING. Under the drivers' pulses drvreg sits well below its DC load line (at tt 3.084 V with three slices running against 3.143 V for the same average current from the DC sweep), so R_REGULATOR is the chord from drvreg at no load to the slice run's point.
 
 Output. VOUT holds C_OUT (20 pF) and, after the electrode's edge, 2 pF more, which first share its charge. Every phase it loses (iload + VOUT / R_DIVIDER) x 25 ns.
 
-Divider and comparator. VFB is VOUT times the resistive share of the trim code's tap (the string of `xschem/divider.sch`, with the heads of spice/regulation_start.spice), plus an error e that follows de/dt = -e / TAU_DIVIDER + DIVIDER_KICK x tap x dVOUT/dt. The comparator samples VFB at T_SAMPLE after the rising edge and sets LOW after T_DECISION.
+Divider and comparator. VFB is VOUT times the resistive share of the trim code's tap (the string of `xschem/divider.sch`, with the heads of spice/regulation_start.spice), plus two errors. The first follows de/dt = -e / TAU_DIVIDER + DIVIDER_KICK x tap x dVOUT/dt, the ladder's lag or lead behind a moving output. The second is what the supply ramp at power-up leaves on the ladder, DIVIDER_START (in volts of output) at 0.2 us, decaying with TAU_START. It matters more than one would expect: in the transistors' start-up at ff_hot VFB still reads 0.22 V of output high at 2.6 us, when the output crosses 10 V, so the loop stops pumping early. The comparator samples VFB at T_SAMPLE after the rising edge and sets LOW after T_DECISION.
 
 ## Parameters and their fit
 
@@ -46,8 +46,25 @@ The `model` bench (`python3 -m cicada_lift.model`) fits the parameters at each c
 
 | run | what it simulates | what it gives |
 |---|---|---|
+| divider from power-up | the divider and a comparator from a cold start with the output at 0 V, VDD ramped in 50 ns and the trim pins behind 10 kOhm, as in the closed-loop deck | DIVIDER_START and TAU_START, from VFB at 0.2 and 1.6 us |
 | comparator | two comparators, each behind its own clock generator, deciding at 2 and 10 mV of overdrive as in benches/comparator.sp; the divider at 10 V; a second divider with a comparator as its load, ramped from 0 to 9.9 V in 1.5 us and held; drvreg alone at no load and 6 mA | T_SAMPLE (CMPCLK after CLK), T_DECISION (the slowest right decision at 10 mV, since a start-up steps VFB by about that much a cycle), R_DIVIDER, DIVIDER_KICK and TAU_DIVIDER, R_REGULATOR |
-| slices | three extracted pumps whose weight-1 slices run from the three pairs of outputs of one clock generator in gear 7, drivers on drvreg, started near their levels by `.ic`; VOUT open, held at 10 V and held at 6 V, averaged from 1.8 to 2.8 us; PUMP falls at 2.8 us | V_SWING (the phase's swing), I_SLICE (drvreg's current a slice), V_DIODE and C_NODE (from VD at the three points), V_DIODE_STACK and R_STACK (from VOUT), LAST_PACKET (what the slice held at 10 V gives after the stop, over a steady packet) |
+| slices | three extracted pumps whose weight-1 slices run from the weight-1 outputs of one clock generator in gear 1 (its other outputs unused), drivers on drvreg, started near their levels by `.ic`; VOUT open, held at 10 V and held at 6 V, averaged from 1.8 to 2.8 us; PUMP falls at 2.8 us | V_SWING (the phase's swing), I_SLICE (drvreg's current a slice), V_DIODE and C_NODE (from VD at the three points), V_DIODE_STACK and R_STACK (from VOUT), LAST_PACKET (what the slice held at 10 V gives after the stop, over a steady packet) |
 | start-up | the closed-loop circuit of cicada_lift/closedloop.py from a cold start, enable at 0.2 us, 5 uA, held trim code, no electrode | the transistors' start-up time |
 
 C_D (1.6 pF), C_E (1.35 pF), C_VP (21 fF, doc/stage_count.md), ALPHA (0.92) and C_OUT are fixed. The fit solves the steady state of the model's own equations, so the model reproduces the three slice points, and `tests/test_model.py` checks that it recovers parameters from points made by those equations.
+
+## What was tried
+
+The first cut fitted a lumped chain (open-circuit VD and one output resistance) and took the model's loop timing and divider as ideal. Each step below was checked against the transistors' start-up on the extraction, read from the runs under `/work/runs/s5/model`.
+
+| change | why | effect on the start-up |
+|---|---|---|
+| six chain nodes and VD as states, the chain's node capacitance fitted | the chain's charge storage sets the early ramp; the fitted C_NODE (2.7 to 4.1 pF) is two to three times the drawn 1.3 pF, which we have not explained | ramp shape right, level within 0.5 V |
+| the stage's bottom-plate charge back into N3 | Vref sits on N3's low level through T3 | the chain's fit needs it to close |
+| clock generator in the slice runs | with ideal phases the last packet was 5% above a steady one, with the clock generator 140% at tt | overshoot at tt from 10.15 to 10.33 V against 10.29 V |
+| last packet capped by the stage diode's overdrive, then only by Ce's charge | the cap held the bonus to about 0.6 of a packet where the transistors give about 3.7 at ss_cold | ss_cold from 14.8 to about 7% off line, ff_hot from 4 to 27% off line |
+| divider lag from a ramp run, then the power-up error from a cold-start run | in the circuit VFB leads VOUT by 1.1 V of output at 0.2 us and still by 0.22 V at the crossing at ff_hot | ff_hot back to about 2% off line |
+| drvreg droop with the running slices, from the DC load line and then from the chord to the slice run | VDRV under seven slices is 60 to 70 mV below the slice run's | DC line: ramp still ahead; chord: ramp behind at tt |
+| decision time at 10 mV in place of 2 mV | at ff_cold the comparator takes up to 255 ns and decides wrongly at 2 mV, but a start-up steps VFB by about 10 mV a cycle | ff_cold decision 4 ns |
+
+"Off line" means the model rerun on a bench run's recorded transistor start-up with changed parameters, not a bench figure.
