@@ -68,3 +68,25 @@ The first cut fitted a lumped chain (open-circuit VD and one output resistance) 
 | decision time at 10 mV in place of 2 mV | at ff_cold the comparator takes up to 255 ns and decides wrongly at 2 mV, but a start-up steps VFB by about 10 mV a cycle | ff_cold decision 4 ns |
 
 "Off line" means the model rerun on a bench run's recorded transistor start-up with changed parameters, not a bench figure.
+
+## Results of the model bench
+
+Each corner was run once with `signoff sim signoff/cicada_lift.toml model --corner CORNER -j 1 --out /work/runs/s5/model/g_CORNER` on commit FINAL_COMMIT, our extraction of the pump with the other blocks as schematic, at most two corners side by side. Start-up times are from enable (0.2 us) into the 2% band around the average of the last 0.8 us of the run, for the model and for the transistors alike. CPU time is that of ngspice, iverilog and vvp as the bench prints it, on a machine shared with other runs.
+
+RESULTS_TABLE
+
+The fitted parameters of these runs are below and in `model/corners/`.
+
+PARAMETER_TABLE
+
+The row is missed at tt. There the model's ramp runs 0.2 to 0.3 V behind the transistors' from 1 to 3.5 us (drvreg's chord overstates its droop under seven slices), its overshoot comes 0.25 us later, its gear is still 5 when the first burst after the overshoot comes, and that burst peaks at 10.235 V against a band top of 10.217 V. The transistors' first burst, on gear 3, stays inside. doc/failures.md ("Model start-up against the transistors") gives why the figure jumps and what would fix it.
+
+## Planted fault
+
+`tests/faults/clkgen_weight4_one_phase.patch` gates the weight-4 group's second phase from PH1 in `xschem/clkgen.sch`. The bench's block runs use only the clock generator's weight-1 outputs and CMPCLK, so the fit is almost unchanged (V_DIODE 1.317 against 1.314 V, LAST_PACKET 1.30 against 1.28, the model regulating from 4.45 against 4.40 us), while the transistors' start-up slows from 3.78 to 5.58 us. The bench run on a patched copy at tt (`/work/runs/s5/model/fault2_tt`, 15.4 CPU-minutes, because the transistors had not regulated by 6.1 us and the run was repeated to 12 us) printed 15.13%, so the row catches it there, but only just: without the fault the model is 22% slow at tt, and the fault turns that into 15% fast. At a corner where the row holds the margin should be wider. This was not run.
+
+## Records
+
+`make model-loadreg` runs the model at each corner for 40 us at loads from 0 to 20 uA in steps of 2 uA and averages VOUT from 20 to 40 us. `make model-ripple` runs it for 1 ms at 5 uA and takes the peak-to-peak ripple from 20 us to 1 ms. Both use `model/corners/` and write their plots to `build/model/`. They are model figures, not transistor figures.
+
+RECORDS
