@@ -103,7 +103,7 @@ def main():
     parser.add_argument("record", choices=["loadreg", "ripple"])
     parser.add_argument("--out", type=Path, default=bench.ROOT / "build" / "model")
     arguments = parser.parse_args()
-    out = arguments.out / arguments.record
+    out = arguments.out.resolve() / arguments.record
     out.mkdir(parents=True, exist_ok=True)
     (loadreg if arguments.record == "loadreg" else ripple)(out)
     print(f"plot: {out / f'model_{arguments.record}.png'}")

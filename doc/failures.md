@@ -212,4 +212,4 @@ A deck that averages two whole settled gear cycles after the recovery, with a gu
 Started near its final state by `.ic`, the drawn pump's open-loop deck met its drift guard at 8 us, but it read 2.108 V against 2.05 V from the cold start, because both runs are still falling when they are read and the guard's 20 mV/us leaves tens of millivolts to come. A figure that moves by 54 mV with the start is not worth the 8 minutes it saves, so the 16 us cold start stays.
 
 ## Model start-up against the transistors (open)
-The `model` bench compares the time from enable until VOUT last enters the 2% band around its final output, with the final output averaged over the last 0.8 us of each run. That time is decided by whether the start-up overshoot, or the first gear burst after it, still pokes above the band, so a model whose trajectory is within about 0.2 V everywhere can still land 20% off. In the runs `/work/runs/s5/model/f_tt` and `f_ss_cold` (extraction), moving the start of the final window by 0.2 us moved the figure at tt between -8 and +25% and at ss_cold between -6 and -14%, because the model's regulated level sits 50 to 70 mV above the transistors' at tt and its first gear-5 burst peaks at 10.27 V against 10.14 V. The model's ramp is also 0.2 to 0.4 V ahead of the transistors' in the middle of the start-up with drvreg's DC load line, and 0.3 V behind at tt with the chord to the slice run's pulsed load, because drvreg's output under all seven slices (3.01 V at tt, 3.04 V at ff_cold in the transistor start-up) lies between the two. What was tried is listed in doc/model.md. The fix is a drvreg model with its pulsed load and start-up transient, a last packet that depends on the gear rather than one ratio from the slice run at 10 V, and a final output averaged over whole gear cycles.
+The model's start-up time is 22.3, 10.4, 16.0 and 15.7% off the transistors' at tt, ss_cold, ff_hot and ff_cold (runs `/work/runs/s5/model/g_*`, doc/model.md), so the row model_startup is met at ss_cold alone. The `model` bench compares the time from enable until VOUT last enters the 2% band around its final output, with the final output averaged over the last 0.8 us of each run. That time is decided by whether the start-up overshoot, or the first gear burst after it, still pokes above the band, so a model whose trajectory is within about 0.2 V everywhere can still land 20% off. In the runs `/work/runs/s5/model/f_tt` and `f_ss_cold` (extraction), moving the start of the final window by 0.2 us moved the figure at tt between -8 and +25% and at ss_cold between -6 and -14%, because the model's regulated level sits 50 to 70 mV above the transistors' at tt and its first gear-5 burst peaks at 10.27 V against 10.14 V. The model's ramp is also 0.2 to 0.4 V ahead of the transistors' in the middle of the start-up with drvreg's DC load line, and 0.3 V behind at tt with the chord to the slice run's pulsed load, because drvreg's output under all seven slices (3.01 V at tt, 3.04 V at ff_cold in the transistor start-up) lies between the two. What was tried is listed in doc/model.md. The fix is a drvreg model with its pulsed load and start-up transient, a last packet that depends on the gear rather than one ratio from the slice run at 10 V, and a final output averaged over whole gear cycles.
