@@ -5,35 +5,36 @@
 // every pumping cycle moves the charge that the diode drops, the transfer efficiencies and the
 // parasitic ratio allow. The comparator samples the divided output early in phase 1, and the
 // controller is the RTL itself, so the loop has the pipeline of doc/control.md.
+// Defaults are the fit of the model bench at tt (model/corners/tt.svh).
 module cicada_lift_model #(
     parameter real VDD = 3.3,
     parameter real PERIOD = 50e-9,
     // driver and chain (Dickson stage count, "Inputs")
-    parameter real V_SWING = 3.10,
-    parameter real I_SLICE = 1.0e-3,
-    parameter real R_REGULATOR = 10.0,
+    parameter real V_SWING = 3.11261,
+    parameter real I_SLICE = 0.000232689,
+    parameter real R_REGULATOR = 121.039,
     parameter real ALPHA = 0.92,
     parameter real C_D = 1.60e-12,
-    parameter real V_DIODE = 1.00,
-    parameter real C_NODE = 1.41e-12,
+    parameter real V_DIODE = 1.31367,
+    parameter real C_NODE = 3.20598e-12,
     // stacking stage (Dickson stage count, "Stacking stage levels")
     parameter real C_E = 1.35e-12,
     parameter real C_VP = 21e-15,
-    parameter real V_DIODE_STACK = 1.00,
-    parameter real R_STACK = 100e3,
-    parameter real LAST_PACKET = 1.0,
+    parameter real V_DIODE_STACK = 1.42212,
+    parameter real R_STACK = 122282,
+    parameter real LAST_PACKET = 1.27629,
     // output, divider and comparator
     parameter real C_OUT = 20e-12,
     parameter real C_ELECTRODE = 2e-12,
-    parameter real R_DIVIDER = 3.2e6,
-    parameter real DIVIDER_KICK = 0.0,
-    parameter real TAU_DIVIDER = 0.7e-6,
-    parameter real DIVIDER_START = 0.0,
-    parameter real TAU_START = 1.0e-6,
+    parameter real R_DIVIDER = 3.21743e+06,
+    parameter real DIVIDER_KICK = 0.0194452,
+    parameter real TAU_DIVIDER = 6.7179e-07,
+    parameter real DIVIDER_START = 1.08694,
+    parameter real TAU_START = 6.98576e-07,
     parameter real VREF = 1.2,
     parameter real CMP_OFFSET = 0.0,
-    parameter real T_SAMPLE = 2e-9,
-    parameter real T_DECISION = 8e-9
+    parameter real T_SAMPLE = 1.28185e-08,
+    parameter real T_DECISION = 4.99501e-09
 ) (
     input  logic       clk,
     input  logic       en,
