@@ -61,3 +61,11 @@ park-levels: deps netlists rtl layout
 .PHONY: noise
 noise: netlists
 	cd benches && ngspice -b noise.sp | grep -E '^(divider_preamp_gain|preamp_|vout_noise)'
+
+# Records of the real-number model at each corner, from the fits in model/corners, outside CI
+.PHONY: model-loadreg model-ripple
+model-loadreg: deps
+	python3 -m cicada_lift.model_records loadreg --out build/model
+
+model-ripple: deps
+	python3 -m cicada_lift.model_records ripple --out build/model

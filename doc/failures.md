@@ -216,3 +216,6 @@ A 3 us copy of the accuracy deck at tt with `.option chgtol=1e-13` ran in 61.6 s
 
 ## Antenna count of a clean route
 The first run of the `flow` bench stopped with "drt_antennas.log gives no antenna count". `check_antennas` writes only the violations to its report file, so after a clean route the file is empty and the counts are only in the routing log. The bench now reads the counts from `5_2_route.log` and requires the report to be empty exactly when no net violates (doc/flow.md).
+
+## Model start-up against the transistors (open)
+The model's start-up time is 22.3, 10.4, 16.0 and 15.7% off the transistors' at tt, ss_cold, ff_hot and ff_cold (runs `/work/runs/s5/model/g_*`, doc/model.md), so the row model_startup is met at ss_cold alone. The `model` bench compares the time from enable until VOUT last enters the 2% band around its final output, with the final output averaged over the last 0.8 us of each run. That time is decided by whether the start-up overshoot, or the first gear burst after it, still pokes above the band, so a model whose trajectory is within about 0.2 V everywhere can still land 20% off. In the runs `/work/runs/s5/model/f_tt` and `f_ss_cold` (extraction), moving the start of the final window by 0.2 us moved the figure at tt between -8 and +25% and at ss_cold between -6 and -14%, because the model's regulated level sits 50 to 70 mV above the transistors' at tt and its first gear-5 burst peaks at 10.27 V against 10.14 V. The model's ramp is also 0.2 to 0.4 V ahead of the transistors' in the middle of the start-up with drvreg's DC load line, and 0.3 V behind at tt with the chord to the slice run's pulsed load, because drvreg's output under all seven slices (3.01 V at tt, 3.04 V at ff_cold in the transistor start-up) lies between the two. What was tried is listed in doc/model.md. The fix is a drvreg model with its pulsed load and start-up transient, a last packet that depends on the gear rather than one ratio from the slice run at 10 V, and a final output averaged over whole gear cycles.
