@@ -34,7 +34,7 @@ The pump is seven identical unit slices grouped by weight 1, 2 and 4, each with 
 
 ## Results
 
-The figures below are the `spec/table.md` of `signoff run signoff/cicada_lift.toml` in the CI run of commit 121b039 (`.ci/run` on a clean clone, empty HOME, two cores, doc/runs.md, "CI run on two cores"). Every bench simulates our extraction of the drawn pump, with the comparator, divider, clock generator and regulator as schematic, so "met on the schematic" in the last column refers to those blocks. The stacking stage's row is judged by the pump's open-loop deck alone. That run ended SIGNOFF FAIL on the ripple row at ss_cold (150.08 mV against 150), which is now in `signoff/pending`. Each figure that moved from the previous CI run by more than its last digit is explained in doc/runs.md, in the table at the end of that section. The accuracy figures at ss_cold come from a window that still holds the recovery from the hold, so they read about 0.1 V below the settled output (`signoff/pending`, `accuracy_window`).
+The figures below are the `spec/table.md` of `signoff run signoff/cicada_lift.toml` in the CI run of commit cd861cf (`.ci/run` on a clean clone, empty HOME, eight cores, doc/runs.md, "CI run of commit cd861cf"). Every bench simulates our extraction of the drawn pump, with the comparator, divider, clock generator and regulator as schematic, so "met on the schematic" in the last column refers to those blocks. The model, logic and flow rows are new; every other figure is the same to its last digit as in the CI run of commit 121b039, because no circuit, deck or netlist changed. The stacking stage's row is judged by the pump's open-loop deck alone. The accuracy figures at ss_cold come from a window that still holds the recovery from the hold, so they read about 0.1 V below the settled output (`signoff/pending`, `accuracy_window`). The run ended SIGNOFF FAIL only on the planted logic fault, which cannot be judged while the logic row misses without it; that item is now in `signoff/pending`, and every other miss was already listed there with its best figure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -54,18 +54,19 @@ The figures below are the `spec/table.md` of `signoff run signoff/cicada_lift.to
 | largest \|Vbs\| or \|Vbd\| of any MOS | at most 10.5 | 4.4993 | V | ff_hot | 4.1821 | 4.4993 | met on the schematic |
 | largest voltage across any MIM capacitor | at most 5 | 4.5153 | V | tt | 4.0758 | 4.5153 | met on the schematic |
 | phase margin of the driver-rail regulator loop, worst load | at least 45 | 48.064 | deg | ff_cold | 48.064 | 65.587 | met on the schematic |
-| start-up time of the real-number model against the transistors | at most 15 |  | % |  |  |  | not measured |
-| failed checks of the controller bench | at most 0 |  |  |  |  |  | not measured |
-| controller outputs still unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| routing and design-rule violations of the hardened controller | at most 0 |  |  |  |  |  | not measured |
-| setup slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
-| hold slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
-| setup slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
-| hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
+| start-up time of the real-number model against the transistors | at most 15 | 22.27 | % | tt | 10.358 | 22.27 | missed on the schematic |
+| failed checks of the controller bench | at most 0 | 1 |  | tt | 1 | 1 | missed |
+| controller outputs still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing and design-rule violations of the hardened controller | at most 0 | 0 |  | tt | 0 | 0 | met |
+| setup slack at the slow corner | at least 0 | 10.017 | ns | tt | 10.017 | 10.017 | met |
+| hold slack at the slow corner | at least 0 | 0.2991 | ns | tt | 0.2991 | 0.2991 | met |
+| setup slack at the fast corner | at least 0 | 9.9739 | ns | tt | 9.9739 | 9.9739 | met |
+| hold slack at the fast corner | at least 0 | 0.088 | ns | tt | 0.088 | 0.088 | met |
 | trim code that the search at tt finds | no limit | 4 |  | tt | 4 | 4 | measured on the schematic (stretch) |
 | trim code that every bench holds | no limit | 4 |  | tt | 4 | 4 | measured on the schematic (stretch) |
+| cycles in which the controller on our 5 V gates differs from its RTL | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-The same CI run gave SIGNOFF OPEN for `signoff/pump.toml` (DRC, LVS, pex and the planted fault passed, and the added voltage is the open row: 2.048 V with a drift of -27.1 mV/us, so no figure was printed) and SIGNOFF PASS for `signoff/parked.toml` (schematic pump, electrode recovery 1.52 to 1.96 us and MIM 3.22 to 3.76 V from parked groups). The sign-off took 155.9 minutes and 307 CPU-minutes on two cores, against 100 minutes and 120 CPU-minutes (`signoff/pending`, `ci_time`). On the schematic pump the stacking stage adds 3.85 V at ss_cold in the same open-loop deck (run `ol0_sch`, `doc/stage_count.md`). On the extraction the parasitic capacitance of the Dickson nodes above N3 and T1A's gate drive cost most of the difference (`doc/stage_count.md`). Every row that is not met is in `signoff/pending` with its best figure.
+The same CI run gave SIGNOFF OPEN for `signoff/pump.toml` (DRC, LVS, pex and the planted fault passed, and the added voltage is the open row: 2.048 V with a drift of -27.1 mV/us, so no figure was printed) and SIGNOFF PASS for `signoff/parked.toml`. The whole of `.ci/run` took 26.1 minutes and 182 CPU-minutes on this machine, of which the sign-off's simulations were about 172 (`signoff/pending`, `ci_time`). On the schematic pump the stacking stage adds 3.85 V at ss_cold in the same open-loop deck (run `ol0_sch`, `doc/stage_count.md`). On the extraction the parasitic capacitance of the Dickson nodes above N3 and T1A's gate drive cost most of the difference (`doc/stage_count.md`). The real-number model (`doc/model.md`) is met against the transistors' start-up at ss_cold only, and the logic bench misses one restart check on the model (`doc/logic.md`). Every row that is not met is in `signoff/pending` with its best figure.
 
 ## Layout
 
