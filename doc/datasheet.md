@@ -34,7 +34,67 @@ The divider compares VOUT / 8.33 with VREF in a StrongARM comparator behind a PM
 
 The controller is the RTL `rtl/cicada_ctrl.sv`. On the chip it is mapped by Yosys onto the project's own 5 V gates (`inv`, `nand2`, `nor2`, `dffr`); its 1.8 V core view on the kit's sky130hd cells, through the stock OpenROAD flow, is a routed 74.8 x 74.8 um block with 39 flip-flops (`doc/flow.md`).
 
-RESULTS
+## Performance
+
+The table is the `spec/table.md` of `signoff run signoff/cicada_lift.toml` in the CI run of commit cd861cf (doc/runs.md, "CI run of commit cd861cf"). Every transistor-level row simulates our extraction of the drawn pump with the comparator, divider, clock generator and regulator as schematic, so "met on the schematic" refers to those blocks. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C, low R and C), ff_hot (ff, 3.6 V, 85 C, high R and C) and ff_cold (ff, 3.6 V, 0 C, high R and C); the accuracy row adds 8 mismatch samples at each of the first three. The model row compares the real-number model's start-up with the transistors', the logic rows run the controller RTL around the model in Icarus, and the flow rows time the controller's 1.8 V core view.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 9.9744 | V | tt | 9.9744 | 9.9744 | met on the schematic |
+| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 9.953 | V | ff_cold | 9.953 | 10.002 | met on the schematic |
+| cycle-averaged output with the held trim code, every mismatch sample | at least 9.7, at most 10.3 | 9.7243 | V | ss_cold sample 4 | 9.7243 | 10.037 | met on the schematic |
+| output error at the reset trim code, printed and not bound | no limit | -0.24466 | % | tt | -0.24466 | -0.24466 | measured on the schematic (stretch) |
+| peak-to-peak output ripple in regulation | at most 150 | 150.08 | mV | ss_cold | 101.21 | 150.08 | missed on the schematic |
+| supply power while regulating | at most 1.3 | 0.96555 | mW | tt | 0.96555 | 0.96555 | met on the schematic |
+| load power over supply power at a 10 uA load | at least 25 | 7.2662 | % | tt iload=10u | 7.2662 | 7.2662 | missed on the schematic (stretch) |
+| from enable to within 2% of the final output | at most 6 | 5.7979 | us | ss_cold | 2.6335 | 5.7979 | met on the schematic |
+| from enable to within 2% of the final output | at most 4 | 5.7979 | us | ss_cold | 2.6335 | 5.7979 | missed on the schematic (stretch) |
+| back within 2% after a discharged 2 pF electrode is switched onto the output | at most 2 | 2.1701 | us | ff_cold | 1.4291 | 2.1701 | missed on the schematic |
+| stacking stage output above the Dickson output at the same load, open loop | at least 2.2 |  | V |  |  |  | not measured |
+| largest \|Vgs\|, \|Vgd\| or \|Vgb\| of any MOS | at most 5.5 | 4.4471 | V | ff_cold | 4.1822 | 4.4471 | met on the schematic |
+| largest \|Vds\| of any MOS | at most 10.5 | 4.4471 | V | ff_cold | 4.1822 | 4.4471 | met on the schematic |
+| largest \|Vbs\| or \|Vbd\| of any MOS | at most 10.5 | 4.4993 | V | ff_hot | 4.1821 | 4.4993 | met on the schematic |
+| largest voltage across any MIM capacitor | at most 5 | 4.5153 | V | tt | 4.0758 | 4.5153 | met on the schematic |
+| phase margin of the driver-rail regulator loop, worst load | at least 45 | 48.064 | deg | ff_cold | 48.064 | 65.587 | met on the schematic |
+| start-up time of the real-number model against the transistors | at most 15 | 22.27 | % | tt | 10.358 | 22.27 | missed on the schematic |
+| failed checks of the controller bench | at most 0 | 1 |  | tt | 1 | 1 | missed |
+| controller outputs still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing and design-rule violations of the hardened controller | at most 0 | 0 |  | tt | 0 | 0 | met |
+| setup slack at the slow corner | at least 0 | 10.017 | ns | tt | 10.017 | 10.017 | met |
+| hold slack at the slow corner | at least 0 | 0.2991 | ns | tt | 0.2991 | 0.2991 | met |
+| setup slack at the fast corner | at least 0 | 9.9739 | ns | tt | 9.9739 | 9.9739 | met |
+| hold slack at the fast corner | at least 0 | 0.088 | ns | tt | 0.088 | 0.088 | met |
+| trim code that the search at tt finds | no limit | 4 |  | tt | 4 | 4 | measured on the schematic (stretch) |
+| trim code that every bench holds | no limit | 4 |  | tt | 4 | 4 | measured on the schematic (stretch) |
+| cycles in which the controller on our 5 V gates differs from its RTL | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+
+Rows not met, with their best figures (all are in `signoff/pending` with the attempts made):
+
+| row | best figure | limit |
+|---|---|---|
+| ripple | 150.08 mV at ss_cold (148.9 mV in an earlier run on another netlist order); 101 to 110 mV at the other corners | at most 150 mV |
+| electrode recovery | 2.17 us at ff_cold; 1.43 to 1.63 us elsewhere | at most 2 us |
+| stacking stage added voltage, open loop at ss_cold | 2.05 V on the extraction (3.85 V on the schematic) | at least 2.2 V |
+| model start-up error | 22.3 % at tt, 16.0 % at ff_hot, 15.7 % at ff_cold, 10.4 % at ss_cold | at most 15 % |
+| controller bench | 1 failed check of 23 (restart overshoot on the model, 10.34 V against 10.3 V) | none failed |
+
+The stretch rows (start-up within 4 us, 25 % efficiency at 10 uA) are printed and not bound.
+
+![start-up at each corner](plots/startup_corners.png)
+
+Start-up at the four corners, from the closed-loop bench of the same CI run (extracted pump). The plot is made by `python3 -m cicada_lift.plot startup` from the bench's raw files.
+
+![start-up and ripple at tt](plots/closedloop_tt.png)
+
+Start-up, electrode, load steps and re-enable at tt, with the ripple in regulation (closed-loop bench, `make closedloop`).
+
+![load regulation of the model](plots/model_loadreg.png)
+
+Load regulation from 0 to 20 uA at each corner, from the real-number model (`make model-loadreg`, doc/model.md). The output stays between 9.94 and 10.06 V.
+
+![one millisecond of ripple from the model](plots/model_ripple.png)
+
+One millisecond at 5 uA at each corner, from the model (`make model-ripple`). The model's packets are coarser than the transistors', so its ripple (218 to 493 mV with boosts and refreshes) reads higher than the closed-loop bench's and does not judge the ripple row.
 
 ## Area
 
