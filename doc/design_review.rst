@@ -378,8 +378,10 @@ time. Each figure names its run in ``doc/control.md``, ``doc/runs.md``, ``doc/st
        now converts them, merges parallel fingers (581 instances) and is written in a fixed order.
        A 3 us run costs 36.9 CPU-seconds a simulated microsecond against 86.4, with the same steps
        and iterations, and the figures agree with the sign-off's extraction. Efficiency and trim
-       start near regulation. The sign-off still takes more than twice its budget on 2 cores
-       (``doc/runs.md``). Pending.
+       start near regulation. Solver options were tried and not kept (a looser charge tolerance
+       cut 37 % and moved the output by 16 mV). On the present machine the same sign-off takes
+       about 134 CPU-minutes against 120, and the whole of CI 182 against 150 with the model, gate
+       and flow benches (CI of commit cd861cf, 26.1 minutes on eight cores). Pending.
      - profile and side-by-side runs, ``doc/runs.md``, "Where the time goes"
    * - P2
      - The accuracy window (3 to 5 us) holds the recovery from the hold at ss_cold.
@@ -389,3 +391,46 @@ time. Each figure names its run in ``doc/control.md``, ``doc/runs.md``, ``doc/st
        boost's overshoot. A deck on two settled cycles with a guard needs up to 12.5 us a sample,
        which the budget cannot hold, so the 5 us deck stays and reads low at ss_cold. Pending.
      - accuracy records, ``doc/runs.md``, "Windows of the near-regulation runs"
+
+Records of the model, logic and flow benches
+--------------------------------------------
+
+These rows come with the benches of the controller and the model. Each figure is from the CI run of
+commit cd861cf unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Finding
+     - Risk
+     - Fix
+     - Run
+   * - M1
+     - The model's start-up lands 22.3 % after the transistors' at tt and 15.7 to 16.0 % at ff_hot
+       and ff_cold, and 10.4 % before at ss_cold. The time is where VOUT last enters the 2% band,
+       so whether the overshoot or the first gear burst after it still pokes out decides it.
+     - model_startup
+     - Not met. drvreg's droop under seven slices and the last packet of a parking group are the
+       model's weak parts (``doc/model.md``). Pending.
+     - CI ``model`` bench at four corners
+   * - M2
+     - After EN has been low for 1 us the controller restarts at gear 7 with VOUT near 9.6 V, and
+       the model overshoots to 10.34 V.
+     - logic_bench, and a restart overshoot in silicon if the model is right
+     - Not fixed: the restart gear belongs to the loop's law over the whole range. Pending, with
+       the planted gear fault, which cannot be judged while this row misses.
+     - CI ``logic`` bench, ``doc/logic.md``
+   * - M3
+     - The controller's core on sky130hd meets timing at both corners with a 5% derate, with
+       0.088 ns of hold margin at the fast corner on the reset tree.
+     - flow rows
+     - Met; the bench fails on any unread report (``doc/flow.md``).
+     - CI ``flow`` bench
+   * - M4
+     - The controller on our 5 V gates (2004 MOS) matches its RTL in 59 cycles at tt, which end
+       before the first refresh of a parked group.
+     - ctrl_gates
+     - Met; the refresh is checked on the RTL by ``make ctrl-test``. The cycle count is set by
+       about 2 CPU-seconds a cycle.
+     - CI ``ctrl_gates`` bench, ``doc/logic.md``
