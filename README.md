@@ -66,7 +66,7 @@ The figures below are the `spec/table.md` of `signoff run signoff/cicada_lift.to
 | trim code that every bench holds | no limit | 4 |  | tt | 4 | 4 | measured on the schematic (stretch) |
 | cycles in which the controller on our 5 V gates differs from its RTL | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-The same CI run gave SIGNOFF OPEN for `signoff/pump.toml` (DRC, LVS, pex and the planted fault passed, and the added voltage is the open row: 2.048 V with a drift of -27.1 mV/us, so no figure was printed) and SIGNOFF PASS for `signoff/parked.toml`. The whole of `.ci/run` took 26.1 minutes and 182 CPU-minutes on this machine, of which the sign-off's simulations were about 172 (`signoff/pending`, `ci_time`). On the schematic pump the stacking stage adds 3.85 V at ss_cold in the same open-loop deck (run `ol0_sch`, `doc/stage_count.md`). On the extraction the parasitic capacitance of the Dickson nodes above N3 and T1A's gate drive cost most of the difference (`doc/stage_count.md`). The real-number model (`doc/model.md`) is met against the transistors' start-up at ss_cold only, and the logic bench misses one restart check on the model (`doc/logic.md`). Every row that is not met is in `signoff/pending` with its best figure.
+The same CI run gave SIGNOFF OPEN for `signoff/pump.toml` (DRC, LVS, pex and the planted fault passed, and the added voltage is the open row: 2.048 V with a drift of -27.1 mV/us, so no figure was printed) and SIGNOFF PASS for `signoff/parked.toml`. The whole of `.ci/run` took 26.1 minutes and 182 CPU-minutes on eight cores, and 88.4 minutes and 174 CPU-minutes on two (`taskset -c 0,1`, commit 798978c, the same table, green), against 150 CPU-minutes (`signoff/pending`, `ci_time`). On the schematic pump the stacking stage adds 3.85 V at ss_cold in the same open-loop deck (run `ol0_sch`, `doc/stage_count.md`). On the extraction the parasitic capacitance of the Dickson nodes above N3 and T1A's gate drive cost most of the difference (`doc/stage_count.md`). The real-number model (`doc/model.md`) is met against the transistors' start-up at ss_cold only, and the logic bench misses one restart check on the model (`doc/logic.md`). Every row that is not met is in `signoff/pending` with its best figure.
 
 ## Layout
 

@@ -413,3 +413,23 @@ The CPU time of each simulation is the process's own, sampled every 15 s from `/
 | all | `/usr/bin/time` over the whole of `.ci/run` | | 182 |
 
 The same benches took about half the CPU time of the 2-core run of commit 121b039 (closed loop 10.0 against 22.8 CPU-minutes at tt, an accuracy sample 2.0 to 2.9 against 4.1 to 6.2, pump DRC 2.0 against about 21), although the netlists and decks are the same and every figure agrees. That run was made before a restart of the machine, and its processor was not recorded, so the difference is the machine's and not the design's. On this machine the sign-off of the rows that issue 12 counts is about 134 CPU-minutes against 120, and with the model, gate and flow benches about 173, so the whole of CI is 182 CPU-minutes against 150.
+
+## CI run on two cores of commit 798978c
+
+`.ci/run` on a clean clone of commit 798978c (the commit after cd861cf, which adds one pending row), with an empty HOME, under `taskset -c 0,1` on the same machine with nothing else simulating, took 88.4 minutes (1:28:24 by `/usr/bin/time`) and 174 CPU-minutes (10,358 s user and 74 s system), and exited 0. `signoff/cicada_lift.toml` and `signoff/pump.toml` gave SIGNOFF OPEN with only pending items open, and `signoff/parked.toml` SIGNOFF PASS. The results table is the same as in the run of cd861cf, figure for figure.
+
+| configuration | bench | CPU-minutes |
+|---|---|---|
+| cicada_lift | accuracy, 24 samples | 49.9 |
+| cicada_lift | closedloop at four corners and the 10 uA run | 46.5 |
+| cicada_lift | model at four corners | 31.1 |
+| cicada_lift | trim | 7.3 |
+| cicada_lift | openloop | 5.4 |
+| cicada_lift | ctrl_gates | 3.3 |
+| cicada_lift | flow | about 2 |
+| pump | openloop, DRC, LVS, pex, fault | 10.7 |
+| parked | three corners | 9.3 |
+| all | `/usr/bin/time` over `.ci/run` | 174 |
+
+The figures are sampled from `/proc` every 15 s, as in the run of cd861cf. The wall time is within the 100 minutes that issue 12 asks for, and the sign-off of its rows, about 129 CPU-minutes, is still over its 120.
+
