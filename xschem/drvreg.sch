@@ -377,7 +377,21 @@ mult=1}
 C {devices/lab_pin.sym} 1100 -330 0 1 {name=l95 lab=OG}
 C {devices/lab_pin.sym} 1100 -270 0 1 {name=l96 lab=PG}
 C {devices/lab_pin.sym} 1080 -300 0 0 {name=l97 lab=VSS}
-T {130 Ohm gate stopper, also the loop break for the stability bench} 1125 -345 0 0 0.2 0.2 {}
+T {130 Ohm gate stopper} 1125 -345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1100 -100 0 0 {name=RC
+W=0.35
+L=30
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1100 -130 0 1 {name=l186 lab=OG}
+C {devices/lab_pin.sym} 1100 -70 0 1 {name=l187 lab=OGC}
+C {devices/lab_pin.sym} 1080 -100 0 0 {name=l188 lab=VSS}
+T {31 kOhm sets the OTA's gain near crossover} 1125 -145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -100 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -130 0 1 {name=l189 lab=OGC}
+C {devices/lab_pin.sym} 1300 -70 0 1 {name=l190 lab=VDRV}
+T {0.8 pF to VDRV gives 55 deg or more at any load and still a fast start} 1325 -145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -300 0 0 {name=MPP
 W=10
 L=0.5

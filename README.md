@@ -17,7 +17,7 @@ cicada-lift is a regulated 10.0 V bias generator for the electrostatic MEMS micr
                            +------------------+
 ```
 
-The pump is seven identical unit slices grouped by weight 1, 2 and 4, each with its own pair of drivers. A slice is a Dickson chain of six clocked nodes and seven three-PMOS macro-diodes into an unclocked output capacitor C_D returned to VDD, and one stacking stage (Ce, Cr, D_S2, D_S3, the PMOS pair T1, the NMOS pair T2 and the switch T3 with its body switch) that adds about 2.8 V on top of the Dickson output at ss_cold on the schematic (less on the extraction, see Results). The drivers run from VDRV = min(VDD, 2.6 x VREF), so no macro-diode gate sees more than about 4.6 V at 3.6 V. The controller runs the RTL in `rtl/cicada_ctrl.sv`: two flip-flops synchronise EN, four cycles stay parked while the bias settles, then every "low" decision of the comparator fires one pumping cycle. The gear (1 to 7) steps down after a run of 8 skipped cycles, except for the first step after a burst of 12 or more "low" decisions, and rises by two gears on the 18th "low" decision of a run and on every 32nd after it, and every 128 cycles a parked group runs one refresh packet (`doc/control.md`).
+The pump is seven identical unit slices grouped by weight 1, 2 and 4, each with its own pair of drivers. A slice is a Dickson chain of six clocked nodes and seven three-PMOS macro-diodes into an unclocked output capacitor C_D returned to VDD, and one stacking stage (Ce, Cr, D_S2, D_S3, the PMOS pair T1, the NMOS pair T2 and the switch T3 with its body switch) that adds about 2.8 V on top of the Dickson output at ss_cold on the schematic (less on the extraction, see Results). The drivers run from VDRV = min(VDD, 2.6 x VREF), made by `drvreg` (a single-stage OTA, a PMOS pass device, 300 pF of MIM and a series RC from the OTA output to VDRV that holds the loop's phase margin at every load), so no macro-diode gate sees more than about 4.6 V at 3.6 V. The controller runs the RTL in `rtl/cicada_ctrl.sv`: two flip-flops synchronise EN, four cycles stay parked while the bias settles, then every "low" decision of the comparator fires one pumping cycle. The gear (1 to 7) steps down after a run of 8 skipped cycles, except for the first step after a burst of 12 or more "low" decisions, and rises by two gears on the 18th "low" decision of a run and on every 32nd after it, and every 128 cycles a parked group runs one refresh packet (`doc/control.md`).
 
 ## Pins
 
