@@ -29,7 +29,7 @@ the ``signoff run`` of this version, whose table is in the README.
        the drivers on VDD.
      - blocks stress_gate
      - Drivers run from VDRV = min(VDD, 2.6 x VREF), made by ``drvreg``.
-     - closed loop ``mos_gate_v`` at ff_hot: 4.54 V, met; ``drvreg`` phase margin 55.9 degrees at worst (ff_hot), met
+     - closed loop ``mos_gate_v`` at ff_hot: 4.54 V, met; ``drvreg`` phase margin 55.1 degrees at worst (ff_cold, CI of d4e8c89), met
    * - R3
      - With C_D clocked, Ce is starved or D_S2 sees 6.2 to 6.6 V, and no Dickson node can gate T2
        within 5.5 V.
@@ -434,3 +434,20 @@ commit cd861cf unless the row names another run.
      - Met; the refresh is checked on the RTL by ``make ctrl-test``. The cycle count is set by
        about 2 CPU-seconds a cycle.
      - CI ``ctrl_gates`` bench, ``doc/logic.md``
+
+Driver regulator
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Finding
+     - Risk
+     - Fix
+     - Run
+   * - D1
+     - Under load drvreg had 16 to 33 deg of phase margin, hidden by the old deck's replica break.
+     - drvreg_stability
+     - 31 kOhm and 0.8 pF in series from the OTA output to VDRV.
+     - ``drvreg`` bench, 55.1 deg at worst

@@ -34,27 +34,27 @@ The pump is seven identical unit slices grouped by weight 1, 2 and 4, each with 
 
 ## Results
 
-The figures below are the `spec/table.md` of `signoff run signoff/cicada_lift.toml` in the CI run of commit cd861cf (`.ci/run` on a clean clone, empty HOME, eight cores, doc/runs.md, "CI run of commit cd861cf"). Every bench simulates our extraction of the drawn pump, with the comparator, divider, clock generator and regulator as schematic, so "met on the schematic" in the last column refers to those blocks. The model, logic and flow rows are new; every other figure is the same to its last digit as in the CI run of commit 121b039, because no circuit, deck or netlist changed. The stacking stage's row is judged by the pump's open-loop deck alone. The accuracy figures at ss_cold come from a window that still holds the recovery from the hold, so they read about 0.1 V below the settled output (`signoff/pending`, `accuracy_window`). The run ended SIGNOFF FAIL only on the planted logic fault, which cannot be judged while the logic row misses without it; that item is now in `signoff/pending`, and every other miss was already listed there with its best figure.
+The figures below are the `spec/table.md` of `signoff run signoff/cicada_lift.toml` in the CI run of commit d4e8c89 (`.ci/run` on a clean clone, empty HOME, eight cores, doc/runs.md, "CI run of commit d4e8c89"). Every bench simulates our extraction of the drawn pump, with the comparator, divider, clock generator and regulator as schematic, so "met on the schematic" in the last column refers to those blocks. That commit compensates drvreg with a series RC from its OTA output to VDRV and measures the regulator's phase margin by voltage and current injection at its error amplifier's input (doc/failures.md, "Regulator phase margin under load"), so every figure of a bench that simulates the regulator moved, while the open-loop, logic, flow and gate rows are the same as in the CI run of commit cd861cf. The stacking stage's row is judged by the pump's open-loop deck alone. The accuracy figures at ss_cold come from a window that still holds the recovery from the hold, so they read below the settled output (`signoff/pending`, `accuracy_window`). That run ended SIGNOFF FAIL on the ripple row at ss_cold (152.3 mV), whose pending row had been taken out after a run of the same circuit with its netlist in another order gave 148.8 mV. The row is back in `signoff/pending`, and every other miss is listed there with its best figure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 9.9744 | V | tt | 9.9744 | 9.9744 | met on the schematic |
-| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 9.953 | V | ff_cold | 9.953 | 10.002 | met on the schematic |
-| cycle-averaged output with the held trim code, every mismatch sample | at least 9.7, at most 10.3 | 9.7243 | V | ss_cold sample 4 | 9.7243 | 10.037 | met on the schematic |
-| output error at the reset trim code, printed and not bound | no limit | -0.24466 | % | tt | -0.24466 | -0.24466 | measured on the schematic (stretch) |
-| peak-to-peak output ripple in regulation | at most 150 | 150.08 | mV | ss_cold | 101.21 | 150.08 | missed on the schematic |
-| supply power while regulating | at most 1.3 | 0.96555 | mW | tt | 0.96555 | 0.96555 | met on the schematic |
-| load power over supply power at a 10 uA load | at least 25 | 7.2662 | % | tt iload=10u | 7.2662 | 7.2662 | missed on the schematic (stretch) |
-| from enable to within 2% of the final output | at most 6 | 5.7979 | us | ss_cold | 2.6335 | 5.7979 | met on the schematic |
-| from enable to within 2% of the final output | at most 4 | 5.7979 | us | ss_cold | 2.6335 | 5.7979 | missed on the schematic (stretch) |
-| back within 2% after a discharged 2 pF electrode is switched onto the output | at most 2 | 2.1701 | us | ff_cold | 1.4291 | 2.1701 | missed on the schematic |
+| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 9.9806 | V | tt | 9.9806 | 9.9806 | met on the schematic |
+| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 9.9627 | V | ff_cold | 9.9627 | 10.004 | met on the schematic |
+| cycle-averaged output with the held trim code, every mismatch sample | at least 9.7, at most 10.3 | 9.749 | V | ss_cold sample 7 | 9.749 | 10.048 | met on the schematic |
+| output error at the reset trim code, printed and not bound | no limit | -0.14942 | % | tt | -0.14942 | -0.14942 | measured on the schematic (stretch) |
+| peak-to-peak output ripple in regulation | at most 150 | 152.3 | mV | ss_cold | 103.31 | 152.3 | missed on the schematic |
+| supply power while regulating | at most 1.3 | 0.94363 | mW | tt | 0.94363 | 0.94363 | met on the schematic |
+| load power over supply power at a 10 uA load | at least 25 | 7.1162 | % | tt iload=10u | 7.1162 | 7.1162 | missed on the schematic (stretch) |
+| from enable to within 2% of the final output | at most 6 | 5.8788 | us | ss_cold | 2.6758 | 5.8788 | met on the schematic |
+| from enable to within 2% of the final output | at most 4 | 5.8788 | us | ss_cold | 2.6758 | 5.8788 | missed on the schematic (stretch) |
+| back within 2% after a discharged 2 pF electrode is switched onto the output | at most 2 | 2.237 | us | ff_cold | 1.3792 | 2.237 | missed on the schematic |
 | stacking stage output above the Dickson output at the same load, open loop | at least 2.2 |  | V |  |  |  | not measured |
-| largest \|Vgs\|, \|Vgd\| or \|Vgb\| of any MOS | at most 5.5 | 4.4471 | V | ff_cold | 4.1822 | 4.4471 | met on the schematic |
-| largest \|Vds\| of any MOS | at most 10.5 | 4.4471 | V | ff_cold | 4.1822 | 4.4471 | met on the schematic |
-| largest \|Vbs\| or \|Vbd\| of any MOS | at most 10.5 | 4.4993 | V | ff_hot | 4.1821 | 4.4993 | met on the schematic |
-| largest voltage across any MIM capacitor | at most 5 | 4.5153 | V | tt | 4.0758 | 4.5153 | met on the schematic |
-| phase margin of the driver-rail regulator loop, worst load | at least 45 | 48.064 | deg | ff_cold | 48.064 | 65.587 | met on the schematic |
-| start-up time of the real-number model against the transistors | at most 15 | 22.27 | % | tt | 10.358 | 22.27 | missed on the schematic |
+| largest \|Vgs\|, \|Vgd\| or \|Vgb\| of any MOS | at most 5.5 | 4.5827 | V | ff_cold | 4.1792 | 4.5827 | met on the schematic |
+| largest \|Vds\| of any MOS | at most 10.5 | 4.5827 | V | ff_cold | 4.1792 | 4.5827 | met on the schematic |
+| largest \|Vbs\| or \|Vbd\| of any MOS | at most 10.5 | 4.6333 | V | ff_hot | 4.1791 | 4.6333 | met on the schematic |
+| largest voltage across any MIM capacitor | at most 5 | 4.5059 | V | tt | 4.0291 | 4.5059 | met on the schematic |
+| phase margin of the driver-rail regulator loop, worst load | at least 45 | 55.101 | deg | ff_cold | 55.101 | 57.402 | met on the schematic |
+| start-up time of the real-number model against the transistors | at most 15 | 16.002 | % | ff_hot | 9.8283 | 16.002 | missed on the schematic |
 | failed checks of the controller bench | at most 0 | 1 |  | tt | 1 | 1 | missed |
 | controller outputs still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and design-rule violations of the hardened controller | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -66,7 +66,7 @@ The figures below are the `spec/table.md` of `signoff run signoff/cicada_lift.to
 | trim code that every bench holds | no limit | 4 |  | tt | 4 | 4 | measured on the schematic (stretch) |
 | cycles in which the controller on our 5 V gates differs from its RTL | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-The same CI run gave SIGNOFF OPEN for `signoff/pump.toml` (DRC, LVS, pex and the planted fault passed, and the added voltage is the open row: 2.048 V with a drift of -27.1 mV/us, so no figure was printed) and SIGNOFF PASS for `signoff/parked.toml`. The whole of `.ci/run` took 26.1 minutes and 182 CPU-minutes on eight cores, and 88.4 minutes and 174 CPU-minutes on two (`taskset -c 0,1`, commit 798978c, the same table, green), against 150 CPU-minutes (`signoff/pending`, `ci_time`). On the schematic pump the stacking stage adds 3.85 V at ss_cold in the same open-loop deck (run `ol0_sch`, `doc/stage_count.md`). On the extraction the parasitic capacitance of the Dickson nodes above N3 and T1A's gate drive cost most of the difference (`doc/stage_count.md`). The real-number model (`doc/model.md`) is met against the transistors' start-up at ss_cold only, and the logic bench misses one restart check on the model (`doc/logic.md`). Every row that is not met is in `signoff/pending` with its best figure.
+The same CI run gave SIGNOFF OPEN for `signoff/pump.toml` (DRC, LVS, pex and the planted fault passed, and the added voltage is the open row: 2.048 V with a drift of -27.1 mV/us, so no figure was printed) and SIGNOFF PASS for `signoff/parked.toml`. The whole of `.ci/run` took 54.5 minutes and 390 CPU-minutes on that machine, an 8-core Intel Xeon at 2.0 GHz that runs every bench, the regulator's or not, about twice as slowly as the machine of the CI run of commit cd861cf (26.1 minutes and 182 CPU-minutes on eight cores, and 88.4 minutes and 174 CPU-minutes on two with `taskset -c 0,1` for commit 798978c), against 150 CPU-minutes (`signoff/pending`, `ci_time`). On the schematic pump the stacking stage adds 3.85 V at ss_cold in the same open-loop deck (run `ol0_sch`, `doc/stage_count.md`). On the extraction the parasitic capacitance of the Dickson nodes above N3 and T1A's gate drive cost most of the difference (`doc/stage_count.md`). The real-number model (`doc/model.md`) is met against the transistors' start-up at tt, ss_cold and ff_cold and misses at ff_hot (16.0 %), and the logic bench misses one restart check on the model (`doc/logic.md`). Every row that is not met is in `signoff/pending` with its best figure.
 
 ## Layout
 

@@ -36,27 +36,27 @@ The controller is the RTL `rtl/cicada_ctrl.sv`. On the chip it is mapped by Yosy
 
 ## Performance
 
-The table is the `spec/table.md` of `signoff run signoff/cicada_lift.toml` in the CI run of commit cd861cf (doc/runs.md, "CI run of commit cd861cf"). Every transistor-level row simulates our extraction of the drawn pump with the comparator, divider, clock generator and regulator as schematic, so "met on the schematic" refers to those blocks. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C, low R and C), ff_hot (ff, 3.6 V, 85 C, high R and C) and ff_cold (ff, 3.6 V, 0 C, high R and C); the accuracy row adds 8 mismatch samples at each of the first three. The model row compares the real-number model's start-up with the transistors', the logic rows run the controller RTL around the model in Icarus, and the flow rows time the controller's 1.8 V core view.
+The table is the `spec/table.md` of `signoff run signoff/cicada_lift.toml` in the CI run of commit d4e8c89 (doc/runs.md, "CI run of commit d4e8c89"). Every transistor-level row simulates our extraction of the drawn pump with the comparator, divider, clock generator and regulator as schematic, so "met on the schematic" refers to those blocks. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C, low R and C), ff_hot (ff, 3.6 V, 85 C, high R and C) and ff_cold (ff, 3.6 V, 0 C, high R and C); the accuracy row adds 8 mismatch samples at each of the first three. The model row compares the real-number model's start-up with the transistors', the logic rows run the controller RTL around the model in Icarus, and the flow rows time the controller's 1.8 V core view.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 9.9744 | V | tt | 9.9744 | 9.9744 | met on the schematic |
-| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 9.953 | V | ff_cold | 9.953 | 10.002 | met on the schematic |
-| cycle-averaged output with the held trim code, every mismatch sample | at least 9.7, at most 10.3 | 9.7243 | V | ss_cold sample 4 | 9.7243 | 10.037 | met on the schematic |
-| output error at the reset trim code, printed and not bound | no limit | -0.24466 | % | tt | -0.24466 | -0.24466 | measured on the schematic (stretch) |
-| peak-to-peak output ripple in regulation | at most 150 | 150.08 | mV | ss_cold | 101.21 | 150.08 | missed on the schematic |
-| supply power while regulating | at most 1.3 | 0.96555 | mW | tt | 0.96555 | 0.96555 | met on the schematic |
-| load power over supply power at a 10 uA load | at least 25 | 7.2662 | % | tt iload=10u | 7.2662 | 7.2662 | missed on the schematic (stretch) |
-| from enable to within 2% of the final output | at most 6 | 5.7979 | us | ss_cold | 2.6335 | 5.7979 | met on the schematic |
-| from enable to within 2% of the final output | at most 4 | 5.7979 | us | ss_cold | 2.6335 | 5.7979 | missed on the schematic (stretch) |
-| back within 2% after a discharged 2 pF electrode is switched onto the output | at most 2 | 2.1701 | us | ff_cold | 1.4291 | 2.1701 | missed on the schematic |
+| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 9.9806 | V | tt | 9.9806 | 9.9806 | met on the schematic |
+| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 9.9627 | V | ff_cold | 9.9627 | 10.004 | met on the schematic |
+| cycle-averaged output with the held trim code, every mismatch sample | at least 9.7, at most 10.3 | 9.749 | V | ss_cold sample 7 | 9.749 | 10.048 | met on the schematic |
+| output error at the reset trim code, printed and not bound | no limit | -0.14942 | % | tt | -0.14942 | -0.14942 | measured on the schematic (stretch) |
+| peak-to-peak output ripple in regulation | at most 150 | 152.3 | mV | ss_cold | 103.31 | 152.3 | missed on the schematic |
+| supply power while regulating | at most 1.3 | 0.94363 | mW | tt | 0.94363 | 0.94363 | met on the schematic |
+| load power over supply power at a 10 uA load | at least 25 | 7.1162 | % | tt iload=10u | 7.1162 | 7.1162 | missed on the schematic (stretch) |
+| from enable to within 2% of the final output | at most 6 | 5.8788 | us | ss_cold | 2.6758 | 5.8788 | met on the schematic |
+| from enable to within 2% of the final output | at most 4 | 5.8788 | us | ss_cold | 2.6758 | 5.8788 | missed on the schematic (stretch) |
+| back within 2% after a discharged 2 pF electrode is switched onto the output | at most 2 | 2.237 | us | ff_cold | 1.3792 | 2.237 | missed on the schematic |
 | stacking stage output above the Dickson output at the same load, open loop | at least 2.2 |  | V |  |  |  | not measured |
-| largest \|Vgs\|, \|Vgd\| or \|Vgb\| of any MOS | at most 5.5 | 4.4471 | V | ff_cold | 4.1822 | 4.4471 | met on the schematic |
-| largest \|Vds\| of any MOS | at most 10.5 | 4.4471 | V | ff_cold | 4.1822 | 4.4471 | met on the schematic |
-| largest \|Vbs\| or \|Vbd\| of any MOS | at most 10.5 | 4.4993 | V | ff_hot | 4.1821 | 4.4993 | met on the schematic |
-| largest voltage across any MIM capacitor | at most 5 | 4.5153 | V | tt | 4.0758 | 4.5153 | met on the schematic |
-| phase margin of the driver-rail regulator loop, worst load | at least 45 | 48.064 | deg | ff_cold | 48.064 | 65.587 | met on the schematic |
-| start-up time of the real-number model against the transistors | at most 15 | 22.27 | % | tt | 10.358 | 22.27 | missed on the schematic |
+| largest \|Vgs\|, \|Vgd\| or \|Vgb\| of any MOS | at most 5.5 | 4.5827 | V | ff_cold | 4.1792 | 4.5827 | met on the schematic |
+| largest \|Vds\| of any MOS | at most 10.5 | 4.5827 | V | ff_cold | 4.1792 | 4.5827 | met on the schematic |
+| largest \|Vbs\| or \|Vbd\| of any MOS | at most 10.5 | 4.6333 | V | ff_hot | 4.1791 | 4.6333 | met on the schematic |
+| largest voltage across any MIM capacitor | at most 5 | 4.5059 | V | tt | 4.0291 | 4.5059 | met on the schematic |
+| phase margin of the driver-rail regulator loop, worst load | at least 45 | 55.101 | deg | ff_cold | 55.101 | 57.402 | met on the schematic |
+| start-up time of the real-number model against the transistors | at most 15 | 16.002 | % | ff_hot | 9.8283 | 16.002 | missed on the schematic |
 | failed checks of the controller bench | at most 0 | 1 |  | tt | 1 | 1 | missed |
 | controller outputs still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and design-rule violations of the hardened controller | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -72,10 +72,10 @@ Rows not met, with their best figures (all are in `signoff/pending` with the att
 
 | row | best figure | limit |
 |---|---|---|
-| ripple | 150.08 mV at ss_cold (148.9 mV in an earlier run on another netlist order); 101 to 110 mV at the other corners | at most 150 mV |
-| electrode recovery | 2.17 us at ff_cold; 1.43 to 1.63 us elsewhere | at most 2 us |
+| ripple | 152.3 mV at ss_cold (148.8 mV in a run of the same circuit on another netlist order); 103 to 134 mV at the other corners | at most 150 mV |
+| electrode recovery | 2.24 us at ff_cold; 1.38 to 1.68 us elsewhere | at most 2 us |
 | stacking stage added voltage, open loop at ss_cold | 2.05 V on the extraction (3.85 V on the schematic) | at least 2.2 V |
-| model start-up error | 22.3 % at tt, 16.0 % at ff_hot, 15.7 % at ff_cold, 10.4 % at ss_cold | at most 15 % |
+| model start-up error | 16.0 % at ff_hot (9.8 % at tt, 11.0 % at ss_cold, 13.8 % at ff_cold) | at most 15 % |
 | controller bench | 1 failed check of 23 (restart overshoot on the model, 10.34 V against 10.3 V) | none failed |
 
 The stretch rows (start-up within 4 us, 25 % efficiency at 10 uA) are printed and not bound.

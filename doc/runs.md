@@ -47,13 +47,13 @@ The two agree within 5 mV. The old command was not run at ss_cold.
 | accuracy | tt | 8 samples | 88 to 96 s, 12.4 min in all | `acc_tt` above |
 | accuracy | ss_cold | 8 samples | 91 to 101 s, 12.9 min in all | `acc_ss` above |
 | accuracy | ff_hot | 8 samples | not run | |
-| drvreg (planted fault, no output capacitor) | tt, ss_cold, ff_hot | only under the faults check | seconds | the faults run below |
+| drvreg (planted fault) | tt, ss_cold, ff_hot | only under the faults check | seconds | the faults run below |
 
 The closed-loop, trim and open-loop benches were not run on this branch, so their times are not given here. The earlier table on main gave 8.8 to 10.3 min a closed-loop run, 7.3 min for trim and about 8 min for open loop at ss_cold. With those, and about 37 CPU-minutes for the 24 accuracy runs in place of about 150, the sign-off comes to roughly 90 CPU-minutes on the schematic. That estimate was not run. The accuracy deck is still the largest single item. Most of its 5 us goes to the gear walk-down (1.8 us, fixed by the controller's six-decision step) and a 2 us window. On the extraction that window spans about one of the loop's gear cycles (1.5 to 2.7 us), not two or three (section "Windows of the near-regulation runs").
 
 ## Planted fault
 
-`signoff run signoff/cicada_lift.toml --only faults -j 2` applied `tests/faults/drvreg_no_compensation.patch` in a copy, rebuilt the netlists, and ran the drvreg_stability row alone. The row failed at all three corners, from -112.2 to -81.3 degrees of phase margin against at least 45, so the fault is caught. The check then started the whole specification on a clean copy as its baseline, all closed-loop benches included. That part was stopped after 40 minutes to free the cores, so the faults check has no verdict from this branch.
+`tests/faults/drvreg_no_compensation.patch` leaves out drvreg's compensation capacitor CC. `signoff sim signoff/cicada_lift.toml drvreg` on a patched copy gave 25.9, 33.2, 21.8 and 16.4 deg of phase margin at tt, ss_cold, ff_hot and ff_cold against at least 45 (run `/work/runs/s16/dr_fault2`, schematic), so the row fails at every corner. The patch first left out the 300 pF output capacitor, which the old deck caught (-112.2 to -81.3 deg); with CC in place the loop is stable without it (68 to 88 deg, run `/work/runs/s16/dr_fault`), so that slip is no longer a stability fault.
 
 ## Crossings
 
@@ -433,3 +433,52 @@ The same benches took about half the CPU time of the 2-core run of commit 121b03
 
 The figures are sampled from `/proc` every 15 s, as in the run of cd861cf. The wall time is within the 100 minutes that issue 12 asks for, and the sign-off of its rows, about 129 CPU-minutes, is still over its 120.
 
+
+## Driver regulator compensation
+
+The `drvreg` deck injects a voltage and a current at FB, between the divider leg RF15 and the error amplifier's input gate, and combines the two ratios into the loop gain. Every figure below is from `signoff sim signoff/cicada_lift.toml drvreg` at the four corners, on the schematic, in a few CPU-seconds (runs `/work/runs/s16/dr_old` and `dr_new`). Phase margin in degrees:
+
+| load | tt before | tt | ss_cold before | ss_cold | ff_hot before | ff_hot | ff_cold before | ff_cold |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 87.0 | 82.8 | 87.5 | 83.7 | 88.1 | 84.8 | 86.1 | 81.3 |
+| 50 uA | 67.0 | 60.2 | 68.7 | 62.6 | 69.6 | 62.1 | 64.4 | 58.1 |
+| 100 uA | 57.2 | 56.5 | 59.6 | 58.6 | 59.6 | 58.2 | 53.3 | 55.4 |
+| 200 uA | 46.2 | 55.5 | 49.8 | 57.4 | 47.7 | 57.2 | 41.2 | 55.1 |
+| 500 uA | 33.8 | 57.7 | 38.9 | 59.8 | 33.5 | 59.4 | 27.7 | 57.0 |
+| 1 mA | 27.9 | 60.9 | 34.1 | 64.1 | 25.8 | 62.1 | 20.3 | 58.3 |
+| 1.7 mA | 25.9 | 64.4 | 33.2 | 68.9 | 21.8 | 64.1 | 16.4 | 58.7 |
+
+"Before" is the regulator without RC and CC. In the closed loop on the extracted pump the compensation moved the figures below. "Before" is `signoff sim signoff/cicada_lift.toml closedloop` one corner at a time on commit 7900d0b (runs `/work/runs/s16/cl_base_*`, which repeat the CI figures of commit cd861cf), "after" the CI run of commit d4e8c89.
+
+| figure | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|---|---|
+| start-up, us | 3.76 | 4.00 | 5.80 | 5.88 | 2.63 | 2.68 | 3.59 | 3.85 |
+| ripple, mV | 104.0 | 103.3 | 150.1 | 152.3 | 109.5 | 122.3 | 101.2 | 133.6 |
+| electrode, us | 1.43 | 1.38 | 1.58 | 1.68 | 1.63 | 1.60 | 2.17 | 2.24 |
+| output, V | 9.974 | 9.981 | 9.991 | 9.992 | 10.002 | 10.004 | 9.953 | 9.963 |
+| largest gate voltage, V | 4.32 | 4.33 | 4.18 | 4.18 | 4.44 | 4.44 | 4.45 | 4.58 |
+| largest MIM voltage, V | 4.52 | 4.51 | 4.20 | 4.33 | 4.26 | 4.30 | 4.08 | 4.03 |
+
+Every row holds where it held before, and the ripple at ss_cold and the electrode recovery at ff_cold still miss. The start-up is 0.05 to 0.26 us later, because VDRV rises more slowly at enable (doc/failures.md, "Regulator start-up"). The ripple in the 8 to 10 us window moves with the gear pattern that falls in it. A run of the compensated circuit at ss_cold whose netlist held RC and CC in another order (`/work/runs/s16/cl_cz_ss`) gave 148.8 mV and 5.90 us. Without the compensation the closed loop at ss_cold took 1575 CPU-seconds, and with it 1441, in two runs side by side on the same machine.
+
+## CI run of commit d4e8c89
+
+`.ci/run` on a clean clone of commit d4e8c89 beside `shared/`, with an empty HOME and a bare environment (`env -i` with PATH and PDK_ROOT), on an 8-core Intel Xeon at 2.0 GHz with nothing else running, took 54.5 minutes (54:29 by `/usr/bin/time`) and 390 CPU-minutes (23,267 s user and 122 s system). make test passed (89 unit tests and 71 controller checks). `signoff/parked.toml` gave SIGNOFF PASS and `signoff/pump.toml` SIGNOFF OPEN with only the pending added voltage open. `signoff/cicada_lift.toml` gave SIGNOFF FAIL on the ripple row at ss_cold (152.3 mV), whose pending row had been taken out in that commit, and `.ci/run` exited 1. The row is back in `signoff/pending`. The results table is in the README.
+
+The CPU time of each simulation is the process's own, sampled every 15 s from `/proc`.
+
+| configuration | bench | runs | CPU-minutes |
+|---|---|---|---|
+| cicada_lift | accuracy, 5 us, 8 samples at tt, ss_cold and ff_hot | 24 | 130.3 (43.8, 42.0, 44.5) |
+| cicada_lift | closedloop at tt, ss_cold, ff_hot and ff_cold, 21 us each | 4 | 94.1 (22.3, 23.0, 48.8 for the two fast corners) |
+| cicada_lift | model: block runs, fit, model and transistor start-up | 4 | 74.9 (17.8, 20.1, 37.0 for the two fast corners) |
+| cicada_lift | trim at tt | 1 | 16.6 |
+| cicada_lift | openloop at ss_cold | 1 | 13.7 |
+| cicada_lift | ctrl_gates at tt | 1 | 6.2 |
+| cicada_lift | closedloop at 10 uA | 1 | 5.8 |
+| cicada_lift | drvreg at four corners | 4 | under 0.1 |
+| pump | openloop at ss_cold | 1 | 14.3 |
+| parked | parked at tt, ss_cold, ff_hot | 3 | 17.2 |
+| all | `/usr/bin/time` over the whole of `.ci/run` | | 390 |
+
+The open-loop deck and the gate comparison, which do not simulate the regulator, took 1.9 and 1.8 times their CPU time in the CI run of commit cd861cf, and the closed loop and accuracy 2.1 and 2.3 times, so the machine accounts for most of the difference. The closed loop itself is no slower with the compensation (previous section).
