@@ -482,3 +482,7 @@ The CPU time of each simulation is the process's own, sampled every 15 s from `/
 | all | `/usr/bin/time` over the whole of `.ci/run` | | 390 |
 
 The open-loop deck and the gate comparison, which do not simulate the regulator, took 1.9 and 1.8 times their CPU time in the CI run of commit cd861cf, and the closed loop and accuracy 2.1 and 2.3 times, so the machine accounts for most of the difference. The closed loop itself is no slower with the compensation (previous section).
+
+## CI run of commit 7fe6240
+
+`.ci/run` on a clean clone of commit 7fe6240 (the ripple row back in `signoff/pending`, and the documents of the run above), set up as for d4e8c89 on the same machine, took 63.3 minutes (1:03:20 by `/usr/bin/time`) and 449 CPU-minutes (26,821 s user and 134 s system), and exited 0. `signoff/cicada_lift.toml` and `signoff/pump.toml` gave SIGNOFF OPEN with only pending items open, and `signoff/parked.toml` SIGNOFF PASS. Its `spec/table.md` and `spec/values.csv` equal those of the run of d4e8c89, figure for figure. The per-bench CPU time was not sampled in this run.
