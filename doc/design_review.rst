@@ -438,6 +438,9 @@ commit cd861cf unless the row names another run.
 Driver regulator
 ----------------
 
+Figures are on the schematic: before the fix from ``signoff sim`` of commit 7900d0b, after it from the CI
+run of commit d4e8c89.
+
 .. list-table::
    :header-rows: 1
 
@@ -447,7 +450,7 @@ Driver regulator
      - Fix
      - Run
    * - D1
-     - Under load drvreg had 16 to 33 deg of phase margin, hidden by the old deck's replica break.
+     - Under load drvreg had 16 to 33 deg of margin, hidden by the old deck's replica break.
      - drvreg_stability
      - 31 kOhm and 0.8 pF in series from the OTA output to VDRV.
      - ``drvreg`` bench, 55.1 deg at worst

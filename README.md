@@ -34,7 +34,7 @@ The pump is seven identical unit slices grouped by weight 1, 2 and 4, each with 
 
 ## Results
 
-The figures below are the `spec/table.md` of `signoff run signoff/cicada_lift.toml` in the CI run of commit d4e8c89 (`.ci/run` on a clean clone, empty HOME, eight cores, doc/runs.md, "CI run of commit d4e8c89"). Every bench simulates our extraction of the drawn pump, with the comparator, divider, clock generator and regulator as schematic, so "met on the schematic" in the last column refers to those blocks. That commit compensates drvreg with a series RC from its OTA output to VDRV and measures the regulator's phase margin by voltage and current injection at its error amplifier's input (doc/failures.md, "Regulator phase margin under load"), so every figure of a bench that simulates the regulator moved, while the open-loop, logic, flow and gate rows are the same as in the CI run of commit cd861cf. The stacking stage's row is judged by the pump's open-loop deck alone. The accuracy figures at ss_cold come from a window that still holds the recovery from the hold, so they read below the settled output (`signoff/pending`, `accuracy_window`). That run ended SIGNOFF FAIL on the ripple row at ss_cold (152.3 mV), whose pending row had been taken out after a run of the same circuit with its netlist in another order gave 148.8 mV. The row is back in `signoff/pending`, and every other miss is listed there with its best figure. The CI run of commit 7fe6240, with that row back, gave the same table figure for figure and exited 0 with SIGNOFF OPEN (doc/runs.md).
+The figures below are the `spec/table.md` of `signoff run signoff/cicada_lift.toml` in the CI run of commit d4e8c89 (`.ci/run` on a clean clone, empty HOME, eight cores, doc/runs.md, "CI run of commit d4e8c89"). Every bench simulates our extraction of the drawn pump, with the comparator, divider, clock generator and regulator as schematic, so "met on the schematic" in the last column refers to those blocks. That commit compensates drvreg with a series RC from its OTA output to VDRV and measures the regulator's phase margin by voltage and current injection at its error amplifier's input (doc/failures.md, "Regulator phase margin under load"), so every figure of a bench that simulates the regulator moved, while the open-loop, logic, flow and gate rows are the same as in the CI run of commit cd861cf. The stacking stage's row is judged by the pump's open-loop deck alone. The accuracy figures at ss_cold come from a window that still holds the recovery from the hold, so they read below the settled output (`signoff/pending`, `accuracy_window`). That run ended SIGNOFF FAIL on the ripple row at ss_cold (152.3 mV), whose pending row had been taken out after a `signoff sim` run of the same circuit with its netlist in another order gave 148.8 mV (`/work/runs/s16/cl_cz_ss`, extracted pump). The row is back in `signoff/pending`, and every other miss is listed there with its best figure. The CI run of commit 7fe6240, with that row back, gave the same table figure for figure and exited 0 with SIGNOFF OPEN (doc/runs.md).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

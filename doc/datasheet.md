@@ -28,7 +28,7 @@ cicada-lift makes a regulated 10.0 V bias for an electrostatic MEMS mirror from 
 
 ## How it works
 
-Each unit slice is a Dickson chain of six clocked nodes and seven three-PMOS macro-diodes from VDD into an unclocked output capacitor C_D returned to VDD, with one stacking stage on top. In phase 1 the stage charges Ce from C_D while T2 holds Ce's bottom plate at a reference tapped from the third Dickson node. In phase 2 T1 lifts that bottom plate to C_D and D_S3 passes the stacked voltage to VOUT. The drivers run from VDRV = min(VDD, 2.6 x VREF), made by a small regulator (`drvreg`), so the phase swing is about 3.1 V at every supply and no macro-diode gate sees more than about 4.6 V. The regulator's single-stage OTA drives a 500 um PMOS pass device into 300 pF, and a series 31 kOhm and 0.8 pF from the OTA output to VDRV hold its phase margin at 55 deg or more from no load to the drivers' full 1.7 mA (the `drvreg` bench, voltage and current injected at the error amplifier's input).
+Each unit slice is a Dickson chain of six clocked nodes and seven three-PMOS macro-diodes from VDD into an unclocked output capacitor C_D returned to VDD, with one stacking stage on top. In phase 1 the stage charges Ce from C_D while T2 holds Ce's bottom plate at a reference tapped from the third Dickson node. In phase 2 T1 lifts that bottom plate to C_D and D_S3 passes the stacked voltage to VOUT. The drivers run from VDRV = min(VDD, 2.6 x VREF), made by a small regulator (`drvreg`), so the phase swing is about 3.1 V at every supply and no macro-diode gate sees more than about 4.6 V. The regulator's single-stage OTA drives a 500 um PMOS pass device into 300 pF, and a series 31 kOhm and 0.8 pF from the OTA output to VDRV hold its phase margin at 55 deg or more from no load to the drivers' full 1.7 mA (the `drvreg` bench, voltage and current injected at the error amplifier's input, on the schematic, CI run of commit d4e8c89).
 
 The divider compares VOUT / 8.33 with VREF in a StrongARM comparator behind a PMOS preamplifier, clocked about 10 ns into phase 1. The controller registers each decision at the next rising edge of CLK and fires or skips the pumping cycle after it. A 3-bit gear picks the slice groups of weight 1, 2 and 4 that run: it steps down after long runs of skipped cycles, is boosted by two on long runs of "low" decisions, and every 128 cycles a parked group runs one refresh packet. The gear law is in `doc/control.md`, the stage count in `doc/stage_count.md`.
 
@@ -72,7 +72,7 @@ Rows not met, with their best figures (all are in `signoff/pending` with the att
 
 | row | best figure | limit |
 |---|---|---|
-| ripple | 152.3 mV at ss_cold (148.8 mV in a run of the same circuit on another netlist order); 103 to 134 mV at the other corners | at most 150 mV |
+| ripple | 152.3 mV at ss_cold (148.8 mV in `signoff sim` run `/work/runs/s16/cl_cz_ss` of the same circuit on another netlist order, extracted pump); 103 to 134 mV at the other corners | at most 150 mV |
 | electrode recovery | 2.24 us at ff_cold; 1.38 to 1.68 us elsewhere | at most 2 us |
 | stacking stage added voltage, open loop at ss_cold | 2.05 V on the extraction (3.85 V on the schematic) | at least 2.2 V |
 | model start-up error | 16.0 % at ff_hot (9.8 % at tt, 11.0 % at ss_cold, 13.8 % at ff_cold) | at most 15 % |

@@ -27,7 +27,7 @@ Offset sigma was 2.75 mV over 8 seeds with a W = 40 um, L = 2 um input pair, bec
 The first replica OTA of drvreg (60 kOhm, 1/40 replica) had too little swing. It saturated at no load (VDRV 3.42 V at ff_hot) and gave 86 mV of dropout. A 1/16 replica with 200 kOhm, a 500 um pass device and a 24 uA tail fixed it.
 
 ## Regulator start-up (open)
-The OTA tail current into the pass gate capacitance sets the slew rate, and start-up overshot to 3.29 V at tt and 3.52 V at ff_hot. An RC soft start on VREF removed the overshoot (3.19 V worst) but lengthened the rise to 325 to 378 ns against the 200 ns of the four parked cycles. The pump then starts on a low VDRV for its first few cycles. The compensation added for the phase margin ("Regulator phase margin under load") slows the rise further: with an ideal 1.2 V reference VDRV reaches 98% of its level 0.52 us after enable at ss_cold, 0.60 us at tt and 0.78 to 0.85 us at ff_cold and ff_hot, against 0.34 to 0.42 us without it (`/work/runs/s16/exp`, transient deck of drvreg alone).
+The OTA tail current into the pass gate capacitance sets the slew rate, and start-up overshot to 3.29 V at tt and 3.52 V at ff_hot. An RC soft start on VREF removed the overshoot (3.19 V worst) but lengthened the rise to 325 to 378 ns against the 200 ns of the four parked cycles. The pump then starts on a low VDRV for its first few cycles. The compensation added for the phase margin ("Regulator phase margin under load") slows the rise further: with an ideal 1.2 V reference VDRV reaches 98% of its level 0.52 us after enable at ss_cold, 0.60 us at tt and 0.78 to 0.85 us at ff_cold and ff_hot, against 0.34 to 0.42 us without it (`/work/runs/s16/exp`, transient deck of drvreg alone, schematic).
 
 ## No operating point for the pump
 Seven slices give a chain of nodes held only by leakage, and gmin stepping, source stepping and rshunt all failed. ngspice then fell back to a transient start that had not finished 1 us after 10 minutes. Every pump deck now starts from zero with `uic` and ramped supplies, which also splits each MIM pair equally.
@@ -221,4 +221,4 @@ The first run of the `flow` bench stopped with "drt_antennas.log gives no antenn
 The model's start-up time is 22.3, 10.4, 16.0 and 15.7% off the transistors' at tt, ss_cold, ff_hot and ff_cold (runs `/work/runs/s5/model/g_*`, doc/model.md), so the row model_startup is met at ss_cold alone. The `model` bench compares the time from enable until VOUT last enters the 2% band around its final output, with the final output averaged over the last 0.8 us of each run. That time is decided by whether the start-up overshoot, or the first gear burst after it, still pokes above the band, so a model whose trajectory is within about 0.2 V everywhere can still land 20% off. In the runs `/work/runs/s5/model/f_tt` and `f_ss_cold` (extraction), moving the start of the final window by 0.2 us moved the figure at tt between -8 and +25% and at ss_cold between -6 and -14%, because the model's regulated level sits 50 to 70 mV above the transistors' at tt and its first gear-5 burst peaks at 10.27 V against 10.14 V. The model's ramp is also 0.2 to 0.4 V ahead of the transistors' in the middle of the start-up with drvreg's DC load line, and 0.3 V behind at tt with the chord to the slice run's pulsed load, because drvreg's output under all seven slices (3.01 V at tt, 3.04 V at ff_cold in the transistor start-up) lies between the two. What was tried is listed in doc/model.md. The fix is a drvreg model with its pulsed load and start-up transient, a last packet that depends on the gear rather than one ratio from the slice run at 10 V, and a final output averaged over whole gear cycles.
 
 ## Regulator phase margin under load
-The first stability deck broke drvreg's loop between the OTA output and the pass gate and loaded the OTA with a replica of the pass device whose drain sat at AC ground. It left out the current that the real pass gate returns from VDRV through its gate-drain capacitance and printed 48 deg. Measured at the error amplifier's input by voltage and current injection (`benches/drvreg.sp`), the loop had 16 to 33 deg at 1.7 mA and rang after load steps. With current in the pass device the output pole moves up, and the crossover (6 to 7 MHz) fell beyond the pole of the OTA output, which is 200 kOhm against the gate of the 500 um pass device. A series 31 kOhm and 0.8 pF from the OTA output to VDRV now lowers the OTA's gain near crossover, and the deck gives 55.1 deg or more from 0 to 1.7 mA at every corner. Lowering the OTA's 200 kOhm instead cost the DC gain (VDRV at no load up to 3.30 V at ff_hot with 50 kOhm), and a plain RC from the OTA output to VDD slewed so slowly at enable that VDRV took 0.9 us to rise (runs in `/work/runs/s16/exp`). The cost is a slower VDRV at enable, which delays the whole circuit's start-up by 0.05 to 0.26 us (5.88 us at ss_cold against 5.80, CI of d4e8c89, doc/runs.md, "Driver regulator compensation").
+The first stability deck broke drvreg's loop between the OTA output and the pass gate and loaded the OTA with a replica of the pass device whose drain sat at AC ground. It left out the current that the real pass gate returns from VDRV through its gate-drain capacitance and printed 48 deg (CI of cd861cf, schematic). Measured at the error amplifier's input by voltage and current injection (`benches/drvreg.sp`), the loop had 16 to 33 deg at 1.7 mA and rang after load steps (signoff sim of commit 7900d0b, `/work/runs/s16/dr_old`, schematic). With current in the pass device the output pole moves up, and the crossover (6 to 7 MHz) fell beyond the pole of the OTA output, which is 200 kOhm against the gate of the 500 um pass device. A series 31 kOhm and 0.8 pF from the OTA output to VDRV now lowers the OTA's gain near crossover, and the deck gives 55.1 deg or more from 0 to 1.7 mA at every corner (CI of d4e8c89, schematic). Lowering the OTA's 200 kOhm instead cost the DC gain (VDRV at no load up to 3.30 V at ff_hot with 50 kOhm), and a plain RC from the OTA output to VDD slewed so slowly at enable that VDRV took 0.9 us to rise (runs in `/work/runs/s16/exp`, drvreg alone, schematic). The cost is a slower VDRV at enable, which delays the whole circuit's start-up by 0.05 to 0.26 us (5.88 us at ss_cold against 5.80, CI of d4e8c89 against signoff sim of 7900d0b, extracted pump with the other blocks as schematic, doc/runs.md, "Driver regulator compensation").
