@@ -486,3 +486,24 @@ The open-loop deck and the gate comparison, which do not simulate the regulator,
 ## CI run of commit 7fe6240
 
 `.ci/run` on a clean clone of commit 7fe6240 (the ripple row back in `signoff/pending`, and the documents of the run above), set up as for d4e8c89 on the same machine, took 63.3 minutes (1:03:20 by `/usr/bin/time`) and 449 CPU-minutes (26,821 s user and 134 s system), and exited 0. `signoff/cicada_lift.toml` and `signoff/pump.toml` gave SIGNOFF OPEN with only pending items open, and `signoff/parked.toml` SIGNOFF PASS. Its `spec/table.md` and `spec/values.csv` equal those of the run of d4e8c89, figure for figure. The per-bench CPU time was not sampled in this run.
+
+## CI run of commit 5467e43
+
+`.ci/run` on a fresh clone of commit 5467e43 beside `shared/`, with an empty HOME and a bare environment (`env -i` with PATH and PDK_ROOT), on the same 8-core Intel Xeon at 2.0 GHz with nothing else simulating, took 59.5 minutes (59:32 by `/usr/bin/time`) and 423 CPU-minutes (25,272 s user and 125 s system), and exited 0. make test passed (89 unit tests and 71 controller checks). `signoff/cicada_lift.toml` and `signoff/pump.toml` gave SIGNOFF OPEN with only pending items open, `signoff/parked.toml` SIGNOFF PASS, and the results table equals that of the run of d4e8c89, figure for figure.
+
+The CPU time of each bench is ngspice's own "Total analysis time", summed over the logs under `build/signoff`. The open-loop and drvreg decks end from `.control` without printing it, so theirs is the process's own, sampled every 15 s from `/proc`.
+
+| configuration | bench | runs | CPU-minutes | source |
+|---|---|---|---|---|
+| cicada_lift | accuracy, 8 samples at tt, ss_cold and ff_hot | 24 | 165.4 | analysis time |
+| cicada_lift | closedloop at four corners and the 10 uA run | 5 | 135.8 | analysis time |
+| cicada_lift | model: block runs and transistor start-up at four corners | 16 | 78.8 | analysis time |
+| cicada_lift | trim at tt | 1 | 17.0 | analysis time |
+| cicada_lift | openloop at ss_cold | 1 | 14.4 | `/proc` |
+| cicada_lift | ctrl_gates at tt | 1 | 6.1 | analysis time |
+| cicada_lift | drvreg at four corners | 4 | under 0.1 | `/proc` |
+| pump | openloop at ss_cold | 1 | 16.5 | `/proc` |
+| parked | parked at tt, ss_cold and ff_hot | 3 | 24.7 | analysis time |
+| all benches | | | 459 | |
+
+The benches take 459 CPU-minutes against the 150 that a 2-core machine needs to finish CI inside 120 minutes, so the sign-off budget is missed by three times on this machine. The same benches took 182 CPU-minutes for the whole of CI on the machine of the run of commit cd861cf, also over 150. The row `ci_time` stays in `signoff/pending`.
