@@ -30,7 +30,7 @@ build/deps.stamp: requirements.txt
 	python3 -m pip install -q -r requirements.txt
 	@touch $@
 
-test: deps netlists rtl
+test: deps netlists rtl layout
 	python3 -m pytest -q tests
 	$(MAKE) ctrl-test
 

@@ -124,6 +124,20 @@ def convert(magic_text, schematic_text, cell="pump"):
     return ports, devices, capacitors
 
 
+def unconnected(magic_text, cell="pump"):
+    """Nets of Magic's flat netlist that reach no device terminal, only parasitic capacitors."""
+    _, body = subcircuit(magic_text, f"{cell}_flat")
+    terminals, plates = set(), set()
+    for line in body:
+        words = line.split()
+        kind = words[0][0].upper()
+        if kind == "X":
+            terminals.update(split(words)[0])
+        elif kind == "C":
+            plates.update(words[1:3])
+    return sorted(plates - terminals)
+
+
 def ordered(devices, capacitors):
     """Devices and capacitors sorted by what they are, and numbered in that order.
 
