@@ -83,7 +83,7 @@ Two commands do all of the set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make closedloop` | installs the Python packages, netlists the schematics, draws the pump, builds the controller for `d_cosim`, runs the closed-loop bench at the typical corner and writes `build/closedloop_tt.png` (start-up and ripple) |
-| `make test` | installs the Python packages, builds, and runs the unit tests of the measurements and the controller testbench |
+| `make test` | installs the Python packages, builds, draws the pump, and runs the unit tests of the measurements, a test that every net of our extraction of the pump reaches a device terminal, and the controller testbench |
 
 CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
