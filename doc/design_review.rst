@@ -454,3 +454,21 @@ run of commit d4e8c89.
      - drvreg_stability
      - 31 kOhm and 0.8 pF in series from the OTA output to VDRV.
      - ``drvreg`` bench, 55.1 deg at worst
+
+Pump layout
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Finding
+     - Risk
+     - Fix
+     - Run
+   * - L1
+     - T3's deep n-well and ring reached no device in any slice, because a met3 strap stopped
+       0.9 um short.
+     - a floating-base PNP under the stacking switch
+     - Strap extended. A test fails on any extracted net with no device.
+     - ``tests/test_layout.py``
