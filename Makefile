@@ -31,7 +31,7 @@ build/deps.stamp: requirements.txt
 	@touch $@
 
 test: deps netlists rtl layout
-	python3 -m pytest -q tests
+	python3 -m pytest -q -rx tests
 	$(MAKE) ctrl-test
 
 # main job: closed loop at the typical corner, with its plot

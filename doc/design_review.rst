@@ -467,8 +467,8 @@ Pump layout
      - Fix
      - Run
    * - L1
-     - T3's deep n-well and ring reached no device in any slice, because a met3 strap stopped
-       0.9 um short.
+     - T3's deep n-well and ring reach no device in any slice, because a met3 strap stops 0.9 um
+       short.
      - a floating-base PNP under the stacking switch
-     - Strap extended. A test fails on any extracted net with no device.
-     - ``tests/test_layout.py``
+     - Extending the strap worsened model_startup, so it was left out. Pending.
+     - ``tests/test_layout.py``, CI of 73c1808

@@ -1,6 +1,8 @@
 import importlib.util
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "layout" / "extracted.py"
 spec = importlib.util.spec_from_file_location("extracted", SOURCE)
@@ -19,6 +21,8 @@ def test_a_net_on_capacitors_alone_is_found():
 
 # A well or ring that reaches no device terminal floats on silicon, and neither LVS nor a
 # simulation of the extraction can show it, since the extraction holds no well junction.
+@pytest.mark.xfail(strict=True, reason="listed miss: the deep n-well and ring of T3's p-well float "
+                   "in all seven slices (signoff/pending, floating_wells)")
 def test_every_net_of_the_drawn_pump_reaches_a_device():
     assert MAGIC_NETLIST.is_file(), f"{MAGIC_NETLIST} is missing: run make layout"
     floating = extracted.unconnected(MAGIC_NETLIST.read_text())

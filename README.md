@@ -70,7 +70,7 @@ The same CI run gave SIGNOFF OPEN for `signoff/pump.toml` (DRC, LVS, pex and the
 
 ## Layout
 
-The pump is drawn by one Magic script, `layout/pump.tcl`, which `make layout` runs. It draws the 14 drivers and one slice cell placed seven times, with guard rings around every high-voltage n-well and each NMOS whose body is not VSS in an isolated p-well over a deep n-well. Ce's bottom plate is on VP, which T1 and T2 drive hard, so its parasitic costs drive charge and not stacked voltage. The pump is 601.75 x 932.5 um (561,132 um2), of which 174,750 um2 is MIM capacitor in 119 capacitors. The lower members of Dickson nodes 2 to 5 are turned over, so that their met3 bottom plates sit on the floating midpoints, and node 6 has three members in series (doc/stage_count.md). `signoff/pump.toml` checks its DRC and LVS and judges the added voltage on its extraction, and every bench of `signoff/cicada_lift.toml` simulates the extracted pump with the other blocks as schematic. Both configurations simulate our own extraction of the layout (`layout/extract.tcl` and `layout/extracted.py`, built by `make layout`): Magic's flat netlist with the parallel fingers of each device merged into one instance, which costs 2.3 times less CPU time than one device a finger and gives the same figures (doc/runs.md, "Where the time goes"). The six slices of weight 2 and 4 carry probe labels on their inner nets in the pump's top cell, named as the schematic names them, because the extraction can only give schematic names to nets that it matches uniquely and these slices are interchangeable. The labels let the accuracy deck start the extracted pump near regulation by `.ic`.
+The pump is drawn by one Magic script, `layout/pump.tcl`, which `make layout` runs. It draws the 14 drivers and one slice cell placed seven times, with guard rings around every high-voltage n-well and each NMOS whose body is not VSS in an isolated p-well over a deep n-well. The deep n-well and ring of T2's p-well are on VD, while those of T3's p-well float in every slice (`signoff/pending`, `floating_wells`). Ce's bottom plate is on VP, which T1 and T2 drive hard, so its parasitic costs drive charge and not stacked voltage. The pump is 601.75 x 932.5 um (561,132 um2), of which 174,750 um2 is MIM capacitor in 119 capacitors. The lower members of Dickson nodes 2 to 5 are turned over, so that their met3 bottom plates sit on the floating midpoints, and node 6 has three members in series (doc/stage_count.md). `signoff/pump.toml` checks its DRC and LVS and judges the added voltage on its extraction, and every bench of `signoff/cicada_lift.toml` simulates the extracted pump with the other blocks as schematic. Both configurations simulate our own extraction of the layout (`layout/extract.tcl` and `layout/extracted.py`, built by `make layout`): Magic's flat netlist with the parallel fingers of each device merged into one instance, which costs 2.3 times less CPU time than one device a finger and gives the same figures (doc/runs.md, "Where the time goes"). The six slices of weight 2 and 4 carry probe labels on their inner nets in the pump's top cell, named as the schematic names them, because the extraction can only give schematic names to nets that it matches uniquely and these slices are interchangeable. The labels let the accuracy deck start the extracted pump near regulation by `.ic`.
 
 ![pump layout](doc/plots/pump_layout.png)
 
@@ -83,7 +83,7 @@ Two commands do all of the set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make closedloop` | installs the Python packages, netlists the schematics, draws the pump, builds the controller for `d_cosim`, runs the closed-loop bench at the typical corner and writes `build/closedloop_tt.png` (start-up and ripple) |
-| `make test` | installs the Python packages, builds, draws the pump, and runs the unit tests of the measurements, a test that every net of our extraction of the pump reaches a device terminal, and the controller testbench |
+| `make test` | installs the Python packages, builds, draws the pump, and runs the unit tests of the measurements, a test that every net of our extraction of the pump reaches a device terminal (an expected failure, `floating_wells`), and the controller testbench |
 
 CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration in `signoff/`.
 

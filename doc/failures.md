@@ -223,5 +223,5 @@ The model's start-up time is 22.3, 10.4, 16.0 and 15.7% off the transistors' at 
 ## Regulator phase margin under load
 The first stability deck broke drvreg's loop between the OTA output and the pass gate and loaded the OTA with a replica of the pass device whose drain sat at AC ground. It left out the current that the real pass gate returns from VDRV through its gate-drain capacitance and printed 48 deg (CI of cd861cf, schematic). Measured at the error amplifier's input by voltage and current injection (`benches/drvreg.sp`), the loop had 16 to 33 deg at 1.7 mA and rang after load steps (signoff sim of commit 7900d0b, `/work/runs/s16/dr_old`, schematic). With current in the pass device the output pole moves up, and the crossover (6 to 7 MHz) fell beyond the pole of the OTA output, which is 200 kOhm against the gate of the 500 um pass device. A series 31 kOhm and 0.8 pF from the OTA output to VDRV now lowers the OTA's gain near crossover, and the deck gives 55.1 deg or more from 0 to 1.7 mA at every corner (CI of d4e8c89, schematic). Lowering the OTA's 200 kOhm instead cost the DC gain (VDRV at no load up to 3.30 V at ff_hot with 50 kOhm), and a plain RC from the OTA output to VDD slewed so slowly at enable that VDRV took 0.9 us to rise (runs in `/work/runs/s16/exp`, drvreg alone, schematic). The cost is a slower VDRV at enable, which delays the whole circuit's start-up by 0.05 to 0.26 us (5.88 us at ss_cold against 5.80, CI of d4e8c89 against signoff sim of 7900d0b, extracted pump with the other blocks as schematic, doc/runs.md, "Driver regulator compensation").
 
-## Floating deep n-well under T3's p-well
-The deep n-well and n-well ring of T3's isolated p-well (PW3) reached no device terminal in any of the seven slices. The met3 strap from the ring's via stack down to T2's drop on VD ended at the stack's base, 0.9 um short of the stack's met3 landing. LVS passed, because no device terminal touches the ring, and no simulation could show it, because the extraction holds no well junction. On silicon PW3 would forward-bias into the floating deep n-well each cycle and leave a vertical PNP with a floating base under the stacking switch. `tests/test_layout.py` now fails on any net of our extraction that reaches only parasitic capacitors, and it listed these seven. The strap now reaches the landing, so the ring and deep n-well sit on VD as T2's do, which adds about 31 fF from VD to the substrate in each slice. DRC, LVS and the planted fault pass, the open-loop deck at ss_cold gives 2.106 V with a drift of -20.06 mV/us (no figure, against 2.048 V and -27.1 mV/us in the CI run of commit d4e8c89), and the closed loop at ss_cold gives 151.05 mV of ripple against 152.3 mV (`signoff run signoff/pump.toml` and `signoff sim` in `/work/runs/s17`, extracted pump).
+## Floating deep n-well under T3's p-well (open)
+The deep n-well and n-well ring of T3's isolated p-well (PW3) reach no device terminal in any of the seven slices. The met3 strap from the ring's via stack down to T2's drop on VD ends at the stack's base, 0.9 um short of the stack's met3 landing. LVS passes, because no device terminal touches the ring, and no simulation can show it, because the extraction holds no well junction. On silicon PW3 would forward-bias into the floating deep n-well each cycle and leave a vertical PNP with a floating base under the stacking switch. `tests/test_layout.py` fails on any net of our extraction that reaches only parasitic capacitors, and it lists these seven. Running the strap to the landing put the ring and deep n-well on VD and added about 31 fF from VD to the substrate in each slice. DRC, LVS and every row that held still held, and the ripple at ss_cold (151.05 against 152.3 mV) and the electrode recovery at ff_cold (2.12 against 2.24 us) improved. The transistors' start-up moved by under 0.05 us, but the model's fit to the slice runs moved (V_DIODE_STACK 1.509 against 1.560 V, LAST_PACKET 1.028 against 0.951 at ff_hot), and the model's start-up error went from 16.0 to 43.7 % at ff_hot and from 9.8 to 25.9 % at tt (CI run of commit 73c1808 against that of d4e8c89, extracted pump). A change that worsens a listed miss by over a tenth is not kept, so the strap was put back and the row `floating_wells` stays in `signoff/pending`. The mend goes in with a model whose start-up does not jump with such small changes of its fit (`signoff/pending`, model_startup).

@@ -507,3 +507,21 @@ The CPU time of each bench is ngspice's own "Total analysis time", summed over t
 | all benches | | | 459 | |
 
 The benches take 459 CPU-minutes against the 150 that a 2-core machine needs to finish CI inside 120 minutes, so the sign-off budget is missed by three times on this machine. The same benches took 182 CPU-minutes for the whole of CI on the machine of the run of commit cd861cf, also over 150. The row `ci_time` stays in `signoff/pending`.
+
+## CI run of commit 73c1808
+
+`.ci/run` on a fresh clone of commit 73c1808 beside `shared/`, set up as for 5467e43 on the same machine, took 75.6 minutes and exited 0. That commit ran the met3 strap of T3's ring to its via stack, so the ring and deep n-well of T3's p-well were on VD (doc/failures.md, "Floating deep n-well under T3's p-well"). make test passed (91 unit tests, `tests/test_layout.py` among them, and 71 controller checks). `signoff/cicada_lift.toml` and `signoff/pump.toml` gave SIGNOFF OPEN and `signoff/parked.toml` SIGNOFF PASS. Against the run of d4e8c89 (extracted pump, other blocks as schematic):
+
+| row | corner | d4e8c89 | 73c1808 |
+|---|---|---|---|
+| ripple, mV | ss_cold | 152.3 | 151.05 |
+| electrode, us | ff_cold | 2.237 | 2.123 |
+| start-up, us | ss_cold | 5.879 | 5.887 |
+| added voltage, open loop | ss_cold | 2.048 V, -27.1 mV/us, no figure | 2.106 V, -20.06 mV/us, no figure |
+| model start-up error, % | tt | 9.83 | 25.86 |
+| model start-up error, % | ff_hot | 16.00 | 43.71 |
+| accuracy, lowest sample, V | ss_cold | 9.749 | 9.752 |
+
+The model row worsened far beyond a tenth and missed at tt, where it had held, so the strap was put back (`signoff/pending`, `floating_wells`). Every other row held where it held before.
+
+The benches took 597 CPU-minutes: accuracy 228.9, closedloop 185.6, model 86.8, parked 35.8, trim 19.5 and ctrl_gates 6.7 by ngspice's analysis time, and the open-loop decks 14.5 (cicada_lift) and 18.9 (pump) sampled from `/proc`. The same benches took 459 CPU-minutes in the run of 5467e43 on this machine, so the machine itself was slower during this run, since the accuracy and parked decks do not depend on T3's well capacitance enough to explain a third more time.
