@@ -524,4 +524,4 @@ The benches take 459 CPU-minutes against the 150 that a 2-core machine needs to 
 
 The model row worsened far beyond a tenth and missed at tt, where it had held, so the strap was put back (`signoff/pending`, `floating_wells`). Every other row held where it held before.
 
-The benches took 597 CPU-minutes: accuracy 228.9, closedloop 185.6, model 86.8, parked 35.8, trim 19.5 and ctrl_gates 6.7 by ngspice's analysis time, and the open-loop decks 14.5 (cicada_lift) and 18.9 (pump) sampled from `/proc`. The same benches took 459 CPU-minutes in the run of 5467e43 on this machine, so the machine itself was slower during this run, since the accuracy and parked decks do not depend on T3's well capacitance enough to explain a third more time.
+The benches took 597 CPU-minutes: accuracy 228.9, closedloop 185.6, model 86.8, parked 35.8, trim 19.5 and ctrl_gates 6.7 by ngspice's analysis time, and the open-loop decks 14.5 (cicada_lift) and 18.9 (pump) sampled from `/proc`. The same benches took 459 CPU-minutes in the run of 5467e43 on this machine, with the accuracy and parked decks 38 and 45 % faster. The cause of the difference was not looked into.
