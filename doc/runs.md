@@ -525,3 +525,21 @@ The benches take 459 CPU-minutes against the 150 that a 2-core machine needs to 
 The model row worsened far beyond a tenth and missed at tt, where it had held, so the strap was put back (`signoff/pending`, `floating_wells`). Every other row held where it held before.
 
 The benches took 597 CPU-minutes: accuracy 228.9, closedloop 185.6, model 86.8, parked 35.8, trim 19.5 and ctrl_gates 6.7 by ngspice's analysis time, and the open-loop decks 14.5 (cicada_lift) and 18.9 (pump) sampled from `/proc`. The same benches took 459 CPU-minutes in the run of 5467e43 on this machine, with the accuracy and parked decks 38 and 45 % faster. The cause of the difference was not looked into.
+
+## CI run of commit 9a2f7c0
+
+`.ci/run` on a fresh clone of commit 9a2f7c0 (T3's strap put back, the floating wells a listed miss) beside `shared/`, with an empty HOME and a bare environment, on the same machine, took 71.0 minutes and exited 0. make test passed 91 unit tests with the one expected failure of `tests/test_layout.py` listed (`floating_wells`), and 71 controller checks. `signoff/cicada_lift.toml` and `signoff/pump.toml` gave SIGNOFF OPEN with only pending items open, `signoff/parked.toml` SIGNOFF PASS, and the results table equals that of the run of d4e8c89, figure for figure.
+
+| configuration | bench | runs | CPU-minutes | source |
+|---|---|---|---|---|
+| cicada_lift | accuracy, 8 samples at tt, ss_cold and ff_hot | 24 | 205.2 | analysis time |
+| cicada_lift | closedloop at four corners and the 10 uA run | 5 | 150.9 | analysis time |
+| cicada_lift | model: block runs and transistor start-up at four corners | 16 | 96.7 | analysis time |
+| cicada_lift | trim at tt | 1 | 22.4 | analysis time |
+| cicada_lift | openloop at ss_cold | 1 | 18.9 | `/proc` |
+| cicada_lift | ctrl_gates at tt | 1 | 8.0 | analysis time |
+| pump | openloop at ss_cold | 1 | 18.2 | `/proc` |
+| parked | parked at tt, ss_cold and ff_hot | 3 | 26.1 | analysis time |
+| all benches | | | 547 | |
+
+The same circuit took 459 CPU-minutes in the run of 5467e43, so the time of one bench varies by up to a fifth from run to run on this machine. The budget of 150 is missed (`signoff/pending`, `ci_time`).
