@@ -542,4 +542,4 @@ The benches took 597 CPU-minutes: accuracy 228.9, closedloop 185.6, model 86.8, 
 | parked | parked at tt, ss_cold and ff_hot | 3 | 26.1 | analysis time |
 | all benches | | | 547 | |
 
-The same circuit took 459 CPU-minutes in the run of 5467e43, so the time of one bench varies by up to a fifth from run to run on this machine. The budget of 150 is missed (`signoff/pending`, `ci_time`).
+The same circuit took 459 CPU-minutes in the run of 5467e43 (accuracy 165.4 against 205.2), so on this machine the time of a bench varies by up to a quarter from run to run. The budget of 150 is missed (`signoff/pending`, `ci_time`).
