@@ -12,7 +12,8 @@ spec.loader.exec_module(extracted)
 MAGIC_NETLIST = ROOT / "build" / "layout" / "pump.magic.spice"
 
 # deep n-well and ring of T3's p-well in each of the seven slices (signoff/pending, floating_wells)
-LISTED = {f"dw_86339_{3369 + 26000 * slice}#" for slice in range(7)}
+LISTED = {"dw_86339_3369#", "dw_86339_29369#", "dw_86339_55369#", "dw_86339_81369#",
+          "dw_86339_107369#", "dw_86339_133369#", "dw_86339_159369#"}
 
 
 def floating_nets():
