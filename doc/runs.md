@@ -543,3 +543,21 @@ The benches took 597 CPU-minutes: accuracy 228.9, closedloop 185.6, model 86.8, 
 | all benches | | | 547 | |
 
 The same circuit took 459 CPU-minutes in the run of 5467e43 (accuracy 165.4 against 205.2), so on this machine the time of a bench varies by up to a quarter from run to run. The budget of 150 is missed (`signoff/pending`, `ci_time`).
+
+## CI run of commit f14c1f9
+
+`.ci/run` on a fresh clone of commit f14c1f9 (the seven listed nets of the layout test written out by name, nothing else changed since 9a2f7c0 but this file) beside `shared/`, with an empty HOME and a bare environment, on the same machine, took 58.7 minutes and exited 0. make test passed 91 unit tests with the expected failure of `tests/test_layout.py` listed, and 71 controller checks. `signoff/cicada_lift.toml` and `signoff/pump.toml` gave SIGNOFF OPEN with only pending items open, `signoff/parked.toml` SIGNOFF PASS, and the results table equals that of the run of d4e8c89, figure for figure.
+
+| configuration | bench | runs | CPU-minutes | source |
+|---|---|---|---|---|
+| cicada_lift | accuracy, 8 samples at tt, ss_cold and ff_hot | 24 | 157.0 | analysis time |
+| cicada_lift | closedloop at four corners and the 10 uA run | 5 | 124.8 | analysis time |
+| cicada_lift | model: block runs and transistor start-up at four corners | 16 | 83.4 | analysis time |
+| cicada_lift | trim at tt | 1 | 17.7 | analysis time |
+| cicada_lift | openloop at ss_cold | 1 | 14.2 | `/proc` |
+| cicada_lift | ctrl_gates at tt | 1 | 6.6 | analysis time |
+| pump | openloop at ss_cold | 1 | 14.9 | `/proc` |
+| parked | parked at tt, ss_cold and ff_hot | 3 | 24.1 | analysis time |
+| all benches | | | 443 | |
+
+The benches take 443 CPU-minutes against 150, so the budget is missed (`signoff/pending`, `ci_time`).
