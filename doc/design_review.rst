@@ -472,3 +472,21 @@ Pump layout
      - a floating-base PNP under the stacking switch
      - Extending the strap worsened model_startup, so it was left out. Pending.
      - ``tests/test_layout.py``, CI of 73c1808
+
+Statements in the documents
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Finding
+     - Risk
+     - Fix
+     - Run
+   * - P1
+     - Ripple figures came from one 2 us window that need not hold a boost, and EN's power-up
+       rule was unstated.
+     - ripple missed at tt; a pump that never starts
+     - Both stated in the pin tables, results notes and pending.
+     - documents only

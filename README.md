@@ -25,16 +25,16 @@ The pump is seven identical unit slices grouped by weight 1, 2 and 4, each with 
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V rail and ground |
 | CLK | in | 20 MHz clock, 50% duty |
-| EN | in | enable, asynchronous; low parks the pump and turns the bias off |
+| EN | in | enable, asynchronous; low parks the pump and turns the bias off. EN low is the controller's only reset, so EN must be low while VDD rises and until VDD is within 3.0 to 3.6 V with CLK running. With EN high during power-up the controller can stay parked with READY low, or raise READY on decisions taken before the comparator is biased |
 | VREF | in | 1.2 V reference |
 | TRIM0 to TRIM2 | in | trim code of the divider, reset code 4; the held code is in `spice/trim_code.spice` |
 | VOUT | out | regulated 10.0 V, for 20 pF and a 5 uA DC load |
 | VD | out | Dickson output of the weight-4 slices, for the open-loop bench |
-| READY | out | high from the first decision that the output is above target |
+| READY | out | after EN rises with VDD in range, high from the first decision that the output is above target until EN falls |
 
 ## Results
 
-The figures below are the `spec/table.md` of `signoff run signoff/cicada_lift.toml` in the CI run of commit d4e8c89 (`.ci/run` on a clean clone, empty HOME, eight cores, doc/runs.md, "CI run of commit d4e8c89"). Every bench simulates our extraction of the drawn pump, with the comparator, divider, clock generator and regulator as schematic, so "met on the schematic" in the last column refers to those blocks. That commit compensates drvreg with a series RC from its OTA output to VDRV and measures the regulator's phase margin by voltage and current injection at its error amplifier's input (doc/failures.md, "Regulator phase margin under load"), so every figure of a bench that simulates the regulator moved, while the open-loop, logic, flow and gate rows are the same as in the CI run of commit cd861cf. The stacking stage's row is judged by the pump's open-loop deck alone. The accuracy figures at ss_cold come from a window that still holds the recovery from the hold, so they read below the settled output (`signoff/pending`, `accuracy_window`). That run ended SIGNOFF FAIL on the ripple row at ss_cold (152.3 mV), whose pending row had been taken out after a `signoff sim` run of the same circuit with its netlist in another order gave 148.8 mV (`/work/runs/s16/cl_cz_ss`, extracted pump). The row is back in `signoff/pending`, and every other miss is listed there with its best figure. The CI run of commit 7fe6240, with that row back, gave the same table figure for figure and exited 0 with SIGNOFF OPEN (doc/runs.md).
+The figures below are the `spec/table.md` of `signoff run signoff/cicada_lift.toml` in the CI run of commit d4e8c89 (`.ci/run` on a clean clone, empty HOME, eight cores, doc/runs.md, "CI run of commit d4e8c89"). Every bench simulates our extraction of the drawn pump, with the comparator, divider, clock generator and regulator as schematic, so "met on the schematic" in the last column refers to those blocks. That commit compensates drvreg with a series RC from its OTA output to VDRV and measures the regulator's phase margin by voltage and current injection at its error amplifier's input (doc/failures.md, "Regulator phase margin under load"), so every figure of a bench that simulates the regulator moved, while the open-loop, logic, flow and gate rows are the same as in the CI run of commit cd861cf. The stacking stage's row is judged by the pump's open-loop deck alone. The accuracy figures at ss_cold come from a window that still holds the recovery from the hold, so they read below the settled output (`signoff/pending`, `accuracy_window`). The ripple row misses at tt and at ss_cold, because in regulation a boost of the gear law (two gears on the 18th low of a run) overshoots. The bench takes the ripple from one 2 us window, 8 to 10 us, that need not hold a boost or a refresh of a parked group, so its figures (103.3 mV at tt, 152.3 at ss_cold, 122.3 at ff_hot and 133.6 at ff_cold) understate the ripple, and the least figure in the table, 103.31 mV at tt, does not show the row met there. The row is in `signoff/pending`, with every other miss and its best figure. The CI runs of commits 7fe6240 and f14c1f9 gave the same table figure for figure and exited 0 with SIGNOFF OPEN (doc/runs.md).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

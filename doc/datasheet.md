@@ -12,6 +12,9 @@ cicada-lift makes a regulated 10.0 V bias for an electrostatic MEMS mirror from 
 | reference VREF | 1.2 V, from the system |
 | output capacitor | 20 pF |
 | DC load | 0 to 10 uA (5 uA nominal) |
+| EN at power-up | low while VDD rises and until VDD is within 3.0 to 3.6 V with CLK running |
+
+EN low is the controller's only reset: it has no power-on reset, and EN low clears the synchroniser, which clears the rest. With EN high during power-up every flip-flop keeps the state that it powers up in, and the controller can stay parked with READY low (with gear 0 and READY low, PUMP follows the comparator but no slice group runs, and the gear moves only once READY is up, so the output does not rise and READY never does), or raise READY on decisions taken before the comparator is biased. A pin tied to VDD is therefore not a valid enable. READY holds its row from a rising edge of EN with VDD in range.
 
 ## Pins
 
@@ -19,12 +22,12 @@ cicada-lift makes a regulated 10.0 V bias for an electrostatic MEMS mirror from 
 |---|---|---|
 | VDD, VSS | supply | rail and ground |
 | CLK | in | 20 MHz clock |
-| EN | in | enable, asynchronous; low parks both phases and turns off the bias of the comparator and the driver regulator |
+| EN | in | enable, asynchronous; low parks both phases and turns off the bias of the comparator and the driver regulator. EN low is the controller's only reset, so EN must be low while VDD rises and until VDD is within 3.0 to 3.6 V with CLK running; with EN high during power-up the controller can stay parked with READY low |
 | VREF | in | 1.2 V reference for the comparator and the driver regulator |
 | TRIM0, TRIM1, TRIM2 | in | divider tap, code 4 at reset; each code moves VOUT by about 1.2% |
 | VOUT | out | regulated output |
 | VD | out | Dickson output of the weight-4 slices, for the open-loop test |
-| READY | out | high from the first decision that VOUT is above its target until EN falls |
+| READY | out | after EN rises with VDD in range, high from the first decision that VOUT is above its target until EN falls |
 
 ## How it works
 
@@ -72,7 +75,7 @@ Rows not met, with their best figures (all are in `signoff/pending` with the att
 
 | row | best figure | limit |
 |---|---|---|
-| ripple | 152.3 mV at ss_cold (148.8 mV in `signoff sim` run `/work/runs/s16/cl_cz_ss` of the same circuit on another netlist order, extracted pump); 103 to 134 mV at the other corners | at most 150 mV |
+| ripple | missed at tt and at ss_cold, because in regulation a boost of the gear law overshoots; the bench's figures (152.3 mV at ss_cold, 103.3 at tt, 122.3 at ff_hot, 133.6 at ff_cold) come from one 2 us window, 8 to 10 us, that need not hold a boost or a refresh, and they understate the ripple | at most 150 mV |
 | electrode recovery | 2.24 us at ff_cold; 1.38 to 1.68 us elsewhere | at most 2 us |
 | stacking stage added voltage, open loop at ss_cold | 2.05 V on the extraction (3.85 V on the schematic) | at least 2.2 V |
 | model start-up error | 16.0 % at ff_hot (9.8 % at tt, 11.0 % at ss_cold, 13.8 % at ff_cold) | at most 15 % |
@@ -94,7 +97,7 @@ Load regulation from 0 to 20 uA at each corner, from the real-number model (`mak
 
 ![one millisecond of ripple from the model](plots/model_ripple.png)
 
-One millisecond at 5 uA at each corner, from the model (`make model-ripple`). The model's packets are coarser than the transistors', so its ripple (218 to 493 mV with boosts and refreshes) reads higher than the closed-loop bench's and does not judge the ripple row.
+One millisecond at 5 uA at each corner, from the model (`make model-ripple`). The model's packets are coarser than the transistors', and its millisecond holds every boost and refresh, which the closed-loop bench's 2 us window can miss, so its ripple (218 to 493 mV) reads higher than the bench's. It does not judge the ripple row.
 
 ## Area
 
@@ -120,7 +123,7 @@ The output delivers 50 uW (10 V x 5 uA). The divider's ladder draws its current 
 
 ## Output noise
 
-The loop holds VOUT where VFB crosses VREF, so the random part of the output is the noise at the comparator's decision referred back through the divider. `make noise` (`benches/noise.sp`, a `.noise` run of the divider and the comparator's preamplifier at tt, schematic) gives 0.87 mV rms at the preamplifier's differential output over its 9.1 MHz bandwidth, with a gain of 0.884 from VOUT, so about 1.0 mV rms referred to VOUT. This is an estimate: it leaves out the latch, the reference's own noise and the sampling, and the kit's fully-on 5 V NMOS can show negative thermal noise, which makes a `.noise` figure read low. The output's deterministic ripple (100 to 150 mV peak to peak) is two orders larger.
+The loop holds VOUT where VFB crosses VREF, so the random part of the output is the noise at the comparator's decision referred back through the divider. `make noise` (`benches/noise.sp`, a `.noise` run of the divider and the comparator's preamplifier at tt, schematic) gives 0.87 mV rms at the preamplifier's differential output over its 9.1 MHz bandwidth, with a gain of 0.884 from VOUT, so about 1.0 mV rms referred to VOUT. This is an estimate: it leaves out the latch, the reference's own noise and the sampling, and the kit's fully-on 5 V NMOS can show negative thermal noise, which makes a `.noise` figure read low. The output's deterministic ripple is two orders larger: the closed-loop bench reads 103 to 152 mV peak to peak over the four corners (CI run of commit d4e8c89, extracted pump) in a 2 us window that need not hold a boost or a refresh, and a boost of the gear law in regulation overshoots further, past 150 mV at tt and at ss_cold.
 
 ## Changes from the published design
 
