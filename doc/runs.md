@@ -561,3 +561,21 @@ The same circuit took 459 CPU-minutes in the run of 5467e43 (accuracy 165.4 agai
 | all benches | | | 443 | |
 
 The benches take 443 CPU-minutes against 150, so the budget is missed (`signoff/pending`, `ci_time`).
+
+## CI run of commit c0a7b75
+
+`.ci/run` on a fresh clone of commit c0a7b75 (documents only since f14c1f9: EN at power-up and the ripple window) beside `shared/`, with an empty HOME and a bare environment, on the same 8-core Intel Xeon at 2.0 GHz with no other simulator running, took 79.1 minutes (1:19:04 by `/usr/bin/time`, 34,241 s user and 149 s system) and exited 0. make test passed 91 unit tests with the expected failure of `tests/test_layout.py` listed, and 71 controller checks. `signoff/cicada_lift.toml` and `signoff/pump.toml` gave SIGNOFF OPEN with only pending items open, `signoff/parked.toml` SIGNOFF PASS, and each of the 27 rows of the results table equals that of the run of d4e8c89.
+
+| configuration | bench | runs | CPU-minutes | source |
+|---|---|---|---|---|
+| cicada_lift | accuracy, 8 samples at tt, ss_cold and ff_hot | 24 | 239.6 | analysis time |
+| cicada_lift | closedloop at four corners and the 10 uA run | 5 | 197.6 | analysis time |
+| cicada_lift | model: block runs and transistor start-up at four corners | 16 | 89.0 | analysis time |
+| cicada_lift | trim at tt | 1 | 20.1 | analysis time |
+| cicada_lift | openloop at ss_cold | 1 | 16.0 | `/proc` |
+| cicada_lift | ctrl_gates at tt | 1 | 7.6 | analysis time |
+| pump | openloop at ss_cold | 1 | 23.4 | `/proc` |
+| parked | parked at tt, ss_cold and ff_hot | 3 | 39.9 | analysis time |
+| all benches | | | 633 | |
+
+The benches take 633 CPU-minutes against 150, so the budget is missed (`signoff/pending`, `ci_time`). The circuit and decks are those of f14c1f9, whose run took 443, so every bench ran 7 to 66 % slower this time (model 7 %, parked 66 %); the `/proc` samples show no other simulator on the machine, and the cause was not looked into.
