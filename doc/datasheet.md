@@ -123,7 +123,7 @@ The output delivers 50 uW (10 V x 5 uA). The divider's ladder draws its current 
 
 ## Output noise
 
-The loop holds VOUT where VFB crosses VREF, so the random part of the output is the noise at the comparator's decision referred back through the divider. `make noise` (`benches/noise.sp`, a `.noise` run of the divider and the comparator's preamplifier at tt, schematic) gives 0.87 mV rms at the preamplifier's differential output over its 9.1 MHz bandwidth, with a gain of 0.884 from VOUT, so about 1.0 mV rms referred to VOUT. This is an estimate: it leaves out the latch, the reference's own noise and the sampling, and the kit's fully-on 5 V NMOS can show negative thermal noise, which makes a `.noise` figure read low. The output's deterministic ripple is two orders larger: the closed-loop bench reads 103 to 152 mV peak to peak over the four corners (CI run of commit d4e8c89, extracted pump) in a 2 us window that need not hold a boost or a refresh, and a boost of the gear law in regulation overshoots further, past 150 mV at tt and at ss_cold.
+The loop holds VOUT where VFB crosses VREF, so the random part of the output is the noise at the comparator's decision referred back through the divider. `make noise` (`benches/noise.sp`, a `.noise` run of the divider and the comparator's preamplifier at tt, schematic) gives 0.87 mV rms at the preamplifier's differential output over its 9.1 MHz bandwidth, with a gain of 0.884 from VOUT, so about 1.0 mV rms referred to VOUT. This is an estimate: it leaves out the latch, the reference's own noise and the sampling, and the kit's fully-on 5 V NMOS can show negative thermal noise, which makes a `.noise` figure read low. The output's deterministic ripple, over 100 mV peak to peak at every corner and past 150 mV at tt and at ss_cold (the ripple row under "Rows not met"), is two orders larger.
 
 ## Changes from the published design
 
