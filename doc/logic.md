@@ -85,4 +85,4 @@ A cycle of the gate netlist costs about 2 CPU-seconds, and ngspice takes about 5
 
 ## Result with the merged model
 
-With the model as merged (commit 3fe7b29 of its branch, fitted again at tt), `signoff sim signoff/cicada_lift.toml logic` on main (run `/work/runs/s5/logic_main`) printed `failures = 1` and `unknown_outputs = 0`. The miss is the restart check: after EN has been low for 1 us the output has fallen to about 9.6 V, the controller restarts at gear 7, and the model's cycle average reaches 10.340 V against the 10.3 V bound. Every other check passed (start-up 4.62 us, 9.926 to 10.029 V at 10, 5 and 0 uA, electrode recovery 0.82 us). The model's packets are coarser than the transistors' (its ripple is 150 to 250 mV against 101 to 150 mV), so the check may be stricter on the model than silicon is, but it is kept as it is and listed in `signoff/pending` until the restart gear is designed (a restart gear chosen from the output's level, with the loop's law over the whole range).
+With the model as merged (commit 3fe7b29 of its branch, fitted again at tt), `signoff sim signoff/cicada_lift.toml logic` on main (run `/work/runs/s5/logic_main`) printed `failures = 1` and `unknown_outputs = 0`. The miss is the restart check: after EN has been low for 1 us the output has fallen to about 9.6 V, the controller restarts at gear 7, and the model's cycle average reaches 10.340 V against the 10.3 V bound. Every other check passed (start-up 4.62 us, 9.926 to 10.029 V at 10, 5 and 0 uA, electrode recovery 0.82 us). The model's packets are coarser than the transistors' (its ripple is 150 to 250 mV between boosts, against 101 to 150 mV in the closed-loop bench's 2 us window, which need not hold a boost), so the check may be stricter on the model than silicon is, but it is kept as it is and listed in `signoff/pending` until the restart gear is designed (a restart gear chosen from the output's level, with the loop's law over the whole range).

@@ -579,3 +579,21 @@ The benches take 443 CPU-minutes against 150, so the budget is missed (`signoff/
 | all benches | | | 633 | |
 
 The benches take 633 CPU-minutes against 150, so the budget is missed (`signoff/pending`, `ci_time`). The circuit and decks are those of f14c1f9, whose run took 443, so every bench ran 7 to 66 % slower this time (model 7 %, parked 66 %); the `/proc` samples show no other simulator on the machine, and the cause was not looked into.
+
+## CI run of commit 8e07130
+
+`.ci/run` on a fresh clone of commit 8e07130 (documents only since c0a7b75) beside `shared/`, with an empty HOME and a bare environment, on an 8-core Intel Xeon at 2.6 GHz (a different machine from the earlier 2.0 GHz runs) with no other simulator running, took 37.8 minutes (37:45 by `/usr/bin/time`, 16,363 s user and 77 s system) and exited 0. make test passed 91 unit tests with the expected failure of `tests/test_layout.py` listed, and 71 controller checks. `signoff/cicada_lift.toml` and `signoff/pump.toml` gave SIGNOFF OPEN with only pending items open, `signoff/parked.toml` SIGNOFF PASS, and each of the 27 rows of the results table equals that of the run of d4e8c89.
+
+| configuration | bench | runs | CPU-minutes | source |
+|---|---|---|---|---|
+| cicada_lift | accuracy, 8 samples at tt, ss_cold and ff_hot | 24 | 105.7 | analysis time |
+| cicada_lift | closedloop at four corners and the 10 uA run | 5 | 84.7 | analysis time |
+| cicada_lift | model: block runs and transistor start-up at four corners | 16 | 51.4 | analysis time |
+| cicada_lift | trim at tt | 1 | 11.9 | analysis time |
+| cicada_lift | openloop at ss_cold | 1 | 10.9 | `/proc` |
+| cicada_lift | ctrl_gates at tt | 1 | 4.5 | analysis time |
+| pump | openloop at ss_cold | 1 | 11.9 | `/proc` |
+| parked | parked at tt, ss_cold and ff_hot | 3 | 15.4 | analysis time |
+| all benches | | | 296 | |
+
+The benches take 296 CPU-minutes against 150, so the budget is still missed (`signoff/pending`, `ci_time`). The circuit and decks are those of c0a7b75, whose run took 633 on the 2.0 GHz machine; this machine took 39 to 68 % of that CPU time for each bench (parked 39 %, cicada_lift open loop 68 %).
