@@ -34,7 +34,7 @@ The pump is seven identical unit slices grouped by weight 1, 2 and 4, each with 
 
 ## Results
 
-The figures below are the `spec/table.md` of `signoff run signoff/cicada_lift.toml` in the CI run of commit d4e8c89 (`.ci/run` on a clean clone, empty HOME, eight cores, doc/runs.md, "CI run of commit d4e8c89"). Every bench simulates our extraction of the drawn pump, with the comparator, divider, clock generator and regulator as schematic, so "met on the schematic" in the last column refers to those blocks. That commit compensates drvreg with a series RC from its OTA output to VDRV and measures the regulator's phase margin by voltage and current injection at its error amplifier's input (doc/failures.md, "Regulator phase margin under load"), so every figure of a bench that simulates the regulator moved, while the open-loop, logic, flow and gate rows are the same as in the CI run of commit cd861cf. The stacking stage's row is judged by the pump's open-loop deck alone. The accuracy figures at ss_cold come from a window that still holds the recovery from the hold, so they read below the settled output (`signoff/pending`, `accuracy_window`). The ripple row misses at tt and at ss_cold, because in regulation a boost of the gear law (two gears on the 18th low of a run) overshoots. The bench takes the ripple from one 2 us window, 8 to 10 us, that need not hold a boost or a refresh of a parked group, so the table's figures understate the ripple, and its least, 103.31 mV at tt, does not show the row met there. The row is in `signoff/pending`, with every other miss and its best figure. Every later CI run of the same circuit, the last of them on commit 8e07130, gave the same table figure for figure and exited 0 with SIGNOFF OPEN (doc/runs.md).
+The figures below are the `spec/table.md` of `signoff run signoff/cicada_lift.toml` in the CI run of commit d4e8c89 (`.ci/run` on a clean clone, empty HOME, eight cores, doc/runs.md, "CI run of commit d4e8c89"). Every bench simulates our extraction of the drawn pump, with the comparator, divider, clock generator and regulator as schematic, so "met on the schematic" in the last column refers to those blocks. That commit compensates drvreg with a series RC from its OTA output to VDRV and measures the regulator's phase margin by voltage and current injection at its error amplifier's input (doc/failures.md, "Regulator phase margin under load"), so every figure of a bench that simulates the regulator moved, while the open-loop, logic, flow and gate rows are the same as in the CI run of commit cd861cf. The stacking stage's row is judged by the pump's open-loop deck alone. The accuracy figures at ss_cold come from a window that still holds the recovery from the hold, so they read below the settled output (`signoff/pending`, `accuracy_window`). The ripple row misses at tt and at ss_cold, because in regulation a boost of the gear law (two gears on the 18th low of a run) overshoots. The bench takes the ripple from one 2 us window, 8 to 10 us, that need not hold a boost or a refresh of a parked group, so the table's figures understate the ripple, and its least, 103.31 mV at tt, does not show the row met there. The row is in `signoff/pending`, with every other miss and its best figure. Every later CI run of the same circuit, the last of them on commit 7cb7658, gave the same table figure for figure and exited 0 with SIGNOFF OPEN (doc/runs.md).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

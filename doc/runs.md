@@ -597,3 +597,21 @@ The benches take 633 CPU-minutes against 150, so the budget is missed (`signoff/
 | all benches | | | 296 | |
 
 The benches take 296 CPU-minutes against 150, so the budget is still missed (`signoff/pending`, `ci_time`). The circuit and decks are those of c0a7b75, whose run took 633 on the 2.0 GHz machine; this machine took 39 to 68 % of that CPU time for each bench (parked 39 %, cicada_lift open loop 68 %).
+
+## CI run of commit 7cb7658
+
+`.ci/run` on a fresh clone of commit 7cb7658 (documents only since 8e07130) beside `shared/`, with an empty HOME and a bare environment, on the 8-core Intel Xeon at 2.6 GHz of the run of 8e07130 with no other simulator running, took 36.1 minutes (36:05 by `/usr/bin/time`, 15,465 s user and 71 s system) and exited 0. make test passed 91 unit tests with the expected failure of `tests/test_layout.py` listed, and 71 controller checks. `signoff/cicada_lift.toml` and `signoff/pump.toml` gave SIGNOFF OPEN with only pending items open (ripple, electrode, stack_add, model_startup, logic_bench and the fault ctrl_gear_below_one; stack_add), `signoff/parked.toml` SIGNOFF PASS, and each of the 27 rows of the results table equals that of the run of d4e8c89.
+
+| configuration | bench | runs | CPU-minutes | source |
+|---|---|---|---|---|
+| cicada_lift | accuracy, 8 samples at tt, ss_cold and ff_hot | 24 | 98.3 | analysis time |
+| cicada_lift | closedloop at four corners and the 10 uA run | 5 | 80.4 | analysis time |
+| cicada_lift | model: block runs and transistor start-up at four corners | 16 | 49.6 | analysis time |
+| cicada_lift | trim at tt | 1 | 11.3 | analysis time |
+| cicada_lift | openloop at ss_cold | 1 | 10.9 | `/proc` |
+| cicada_lift | ctrl_gates at tt | 1 | 3.8 | analysis time |
+| pump | openloop at ss_cold | 1 | 10.6 | `/proc` |
+| parked | parked at tt, ss_cold and ff_hot | 3 | 13.8 | analysis time |
+| all benches | | | 279 | |
+
+The benches take 279 CPU-minutes against 150, so the budget is still missed (`signoff/pending`, `ci_time`): on two cores at this machine's speed the benches alone would need at least 140 minutes of wall time against CI's 120. The same circuit took 296 in the run of 8e07130 on this machine.
