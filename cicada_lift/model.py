@@ -32,11 +32,16 @@ C_E = 1.35e-12
 C_VP = 21e-15
 ALPHA = 0.92
 
-# The final output is the average of the last TAIL of a run. The transistor run ends TAIL after
+# The transistors' final output is the average of the last TAIL of their run, which ends TAIL after
 # MARGIN times the model's time from enable to its first "low" decision after the start-up
 # overshoot, when the loop starts to regulate.
 TAIL = 0.8e-6
 MARGIN = 1.2
+# The model's final output is its average over LONG_FINAL, whole gear cycles and refreshes. The
+# last TAIL of its run moved by 30 to 50 mV with where its bursts fell (0.1 % more I_SLICE at tt
+# took it from 10.056 to 10.026 V), and the 2% band with it, while the transistors' tail falls in
+# gear-1 regulation at every corner.
+LONG_FINAL = (10e-6, 40e-6)
 EXTENSIONS = 2
 
 
@@ -294,8 +299,9 @@ def comparator_deck(context):
     return "\n".join(lines)
 
 
-# the divider from power-up: VDD ramps in 50 ns with the output at 0 V, as in the cold start
-POWER_UP = (0.2e-6, 1.6e-6)
+# the divider from power-up: VDD ramps in 50 ns with the output at 0 V and EN rises at ENABLE, as
+# in the cold start; VFB is read once the enabled comparator has kicked it, and at 1.6 us
+POWER_UP = (0.3e-6, 1.6e-6)
 
 
 def divider_start_deck(context):
@@ -311,7 +317,8 @@ def divider_start_deck(context):
         "rclock clock_source clk 200",
         "vreference reference_source 0 dc 1.2",
         "rreference reference_source vref 1k",
-        "venable en 0 dc 0",
+        f"venable enable_source 0 pwl(0 0 {ENABLE:g} 0 {ENABLE + 1e-9:g} {{vdd}})",
+        "renable enable_source en 1k",
         "vpump pump 0 dc 0",
         *closedloop.trim_sources(closedloop.trim_levels(code, vdd)),
         "xdivider vdd 0 0 trim0 trim1 trim2 vfb divider",
@@ -336,15 +343,75 @@ def divider_start_deck(context):
     return "\n".join(lines)
 
 
+# drvreg from its enable edge under the load of the seven slices of a start-up, a resistor that
+# draws their current at the slice run's VDRV (a current sink would pull VDRV below ground
+# before it rises), with the supply ramped as in the cold start
+REGULATOR_START_END = 1.6e-6
+RAMP_POINTS = (0.1, 0.9)
+
+
+def regulator_start_deck(context, load):
+    """drvreg alone from a cold start, enabled at ENABLE behind 1 kOhm, with a load resistor."""
+    vdd = context.vdd
+    lines = [
+        header(context, "regulator from enable"),
+        f".param vdd = {vdd}",
+        "vsupply supply 0 pwl(0 0 50n {vdd})",
+        "rsupply supply vdd 0.5",
+        "vreference reference_source 0 dc 1.2",
+        "rreference reference_source vref 1k",
+        f"venable enable_source 0 pwl(0 0 {ENABLE:g} 0 {ENABLE + 1e-9:g} {{vdd}})",
+        "renable enable_source en 1k",
+        "xregulator vdd 0 vref en vdrv drvreg",
+        f"rload vdrv 0 {load:g}",
+        "",
+        f".tran 0.2n {REGULATOR_START_END:g} 0 2n uic",
+        ".control",
+        "set num_threads=1",
+        "save vdrv",
+        "run",
+        f"meas tran vdrv_final avg v(vdrv) from={REGULATOR_START_END - 0.2e-6:g} to={REGULATOR_START_END:g}",
+        "let low_level = vdrv_final * " + f"{RAMP_POINTS[0]}",
+        "let high_level = vdrv_final * " + f"{RAMP_POINTS[1]}",
+        "meas tran ramp_low when v(vdrv)=$&low_level rise=1",
+        "meas tran ramp_high when v(vdrv)=$&high_level rise=1",
+        "echo \"vdrv_final = $&vdrv_final\"",
+        "echo \"ramp_low = $&ramp_low\"",
+        "echo \"ramp_high = $&ramp_high\"",
+        "rusage time",
+        "quit 0",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines)
+
+
+def regulator_ramp(log):
+    """drvreg's delay after enable and its rise time, as a straight ramp through its 10 and 90% points."""
+    low, high = echoed(log, "ramp_low"), echoed(log, "ramp_high")
+    if not ENABLE < low < high:
+        raise ModelError(f"drvreg's output does not rise after enable ({low:g} s, {high:g} s)")
+    rise = (high - low) / (RAMP_POINTS[1] - RAMP_POINTS[0])
+    delay = low - RAMP_POINTS[0] * rise - ENABLE
+    print(f"regulator: {echoed(log, 'vdrv_final'):.4f} V loaded, 10% at {low * 1e6:.3f} us and 90% at {high * 1e6:.3f} us "
+          f"after a cold start with enable at {ENABLE * 1e6:g} us")
+    return max(delay, 0.0), rise
+
+
 def divider_start(log):
-    """VFB's error at POWER_UP[0] after a cold start, in volts of output, and its time constant."""
+    """VFB's error at ENABLE after a cold start, in volts of output, and its time constant.
+
+    The error is read after the comparator is enabled, which adds to it (at tt 0.46 V of output
+    at 1.0 us against 0.35 V with EN held low), and is taken back to ENABLE along its decay.
+    """
     ratio = echoed(log, "divider_tap") / 10.0
     early, late = echoed(log, "start_early"), echoed(log, "start_late")
     print(f"divider: VFB {early * 1e3:.1f} mV at {POWER_UP[0] * 1e6:g} us and {late * 1e3:.1f} mV at "
           f"{POWER_UP[1] * 1e6:g} us after a cold start with the output at 0 V")
     if abs(early) < 1e-3 or early * late <= 0 or abs(late) >= abs(early):
         return 0.0, 0.0
-    return early / ratio, (POWER_UP[1] - POWER_UP[0]) / np.log(early / late)
+    tau = (POWER_UP[1] - POWER_UP[0]) / np.log(early / late)
+    return early / ratio * np.exp((POWER_UP[0] - ENABLE) / tau), tau
 
 
 def startup_deck(context, end):
@@ -532,10 +599,11 @@ def regulating(time, low, ready):
     return float(time[after[0]])
 
 
-def startup(time, vout, end):
-    """Settling time from enable into the 2% band around the average of the last TAIL of the run."""
+def startup(time, vout, end, final=None):
+    """Settling time from enable into the 2% band around the final output, by default the average of the last TAIL of the run."""
     end = min(end, float(time[-1]))
-    final = measure.cycle_average(time, vout, end - TAIL, end, PERIOD)
+    if final is None:
+        final = measure.cycle_average(time, vout, end - TAIL, end, PERIOD)
     return measure.settling_time(time, vout, ENABLE, end, final, BAND), final
 
 
@@ -582,9 +650,14 @@ def main():
         print(f"slice drift {name}: {drift(vectors, name, SLICE_WINDOW):.2f} V/us")
 
     # The drivers draw their current in pulses, under which drvreg sits well below its DC load
-    # line, so its resistance is the chord from no load to the slice run's three slices.
-    regulator = (light - vdrv) / (len(HELD_AND_OPEN) * slice_current)
-    print(f"regulator: {regulator:.1f} Ohm from no load to the slice run's {len(HELD_AND_OPEN)} slices")
+    # line (the slice run's level holds that offset), but each slice more pulls it down by its
+    # DC resistance: under the seven slices of a start-up the transistors' VDRV sits 35 to 45 mV
+    # below the slice run's at tt and ff_hot, where the chord from no load through that run gave 110 to 145 mV.
+    regulator = (light - heavy) / REGULATOR_LOAD
+    print(f"regulator: {regulator:.1f} Ohm DC, {(light - vdrv) / (len(HELD_AND_OPEN) * slice_current):.1f} Ohm "
+          f"from no load to the slice run's {len(HELD_AND_OPEN)} slices")
+    log += bench.run(regulator_start_deck(context, vdrv / (7 * slice_current)), folder, "regulator_start")
+    drv_delay, drv_rise = regulator_ramp(log)
 
     parameters = {"VDD": context.vdd}
     parameters.update(fit(points, context.vdd, v_swing))
@@ -599,13 +672,16 @@ def main():
         "LAST_PACKET": last_packet(vectors, phase_nets["b"], SLICE_WINDOW, PARK, SLICE_END),
         "I_SLICE": slice_current,
         "R_REGULATOR": regulator,
+        "DRV_DELAY": drv_delay,
+        "DRV_RISE": drv_rise,
     })
     for name, value in parameters.items():
         print(f"fitted {name} = {value:.6g}")
 
     # model start-up, with a long run for the end of the transistor run
     image = compile_model(folder, parameters)
-    long = run_model(image, folder, "model_long", 20e-6)
+    long = run_model(image, folder, "model_long", LONG_FINAL[1])
+    model_final = measure.cycle_average(long["time"], long["vout"], *LONG_FINAL, PERIOD)
     regulates = regulating(long["time"], long["low"], long["ready"])
     end = ENABLE + MARGIN * (regulates - ENABLE) + TAIL
     print(f"model: regulates from {regulates * 1e6:.3f} us")
@@ -632,8 +708,11 @@ def main():
         end = ENABLE + 2 * (end - ENABLE)
 
     trace = run_model(image, folder, "model", end)
-    model_time, model_final = startup(trace["time"], trace["vout"], end)
-    print(f"model: settled at {model_time * 1e6:.3f} us to {model_final:.4f} V in a run to {end * 1e6:.2f} us")
+    model_time, model_final = startup(trace["time"], trace["vout"], end, model_final)
+    tail_time, tail_final = startup(trace["time"], trace["vout"], end)
+    print(f"model: settled at {model_time * 1e6:.3f} us to {model_final:.4f} V, its average from "
+          f"{LONG_FINAL[0] * 1e6:g} to {LONG_FINAL[1] * 1e6:g} us, in a run to {end * 1e6:.2f} us "
+          f"(printed, not judged: {tail_time * 1e6:.3f} us to {tail_final:.4f} V, the run's last {TAIL * 1e6:g} us)")
     print(f"bench: {cpu_seconds() / 60:.2f} CPU-minutes in simulators, {(time.time() - started) / 60:.2f} minutes")
 
     figures["model_startup_us"] = model_time * 1e6

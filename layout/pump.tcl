@@ -491,15 +491,14 @@ via1 87000 [expr {$yr + 36}]
 rect metal2 86970 [expr {$yr + 6}] 87030 2700
 rect metal2 74000 2500 87030 2700
 
-# T3 and its body switch in a second isolated p-well on PW3, above the first
+# T3 and its body switch in a second isolated p-well on PW3, above the first, its deep n-well and
+# n-well ring on VD through a met3 strap down to T2's drop, which holds PW3's junction reversed
 # T3 in the VREF well had its junction on N3 forward-biased in every non-overlap gap.
-# The met3 strap ends 0.9 um short of the stack's met3 landing, so this ring and its deep n-well
-# float (signoff/pending, floating_wells).
 set yt 4400
 isowell 86559 [expr {$yt - 811}] 88529 [expr {$yt + 811}]
 mcon 86399 $yt
 stack 86399 $yt 1 3
-rect metal3 86279 $yr 86519 $yt
+rect metal3 86279 $yr 86519 [expr {$yt + 420}]
 
 # T3 from N3 to VREF, gate on N2; MB1 from PW3 to N3, gate on VREF; MB2 from PW3 to VREF, gate on N3
 set xa 86921

@@ -3,34 +3,38 @@
 // Real-number model of cicada-lift, stepped once a clock phase in charge per phase. Each slice
 // group keeps the low levels of its six Dickson nodes, its output VD and the voltage on Ce, and
 // every pumping cycle moves the charge that the diode drops, the transfer efficiencies and the
-// parasitic ratio allow. The comparator samples the divided output early in phase 1, and the
-// controller is the RTL itself, so the loop has the pipeline of doc/control.md.
+// parasitic ratio allow. A parked group's stacking stage follows the output down, and the drivers'
+// swing rises with drvreg's output after enable. The comparator samples the divided output early
+// in phase 1, and the controller is the RTL itself, so the loop has the pipeline of doc/control.md.
 // Defaults are the fit of the model bench at tt (model/corners/tt.svh).
 module cicada_lift_model #(
     parameter real VDD = 3.3,
     parameter real PERIOD = 50e-9,
     // driver and chain (Dickson stage count, "Inputs")
-    parameter real V_SWING = 3.11261,
-    parameter real I_SLICE = 0.000232689,
-    parameter real R_REGULATOR = 121.039,
+    parameter real V_SWING = 3.11399,
+    parameter real I_SLICE = 0.000233332,
+    parameter real R_REGULATOR = 35.7367,
+    // drvreg's output after enable: flat for DRV_DELAY, then up to its level in DRV_RISE
+    parameter real DRV_DELAY = 3.13578e-07,
+    parameter real DRV_RISE = 2.46673e-07,
     parameter real ALPHA = 0.92,
     parameter real C_D = 1.60e-12,
-    parameter real V_DIODE = 1.31367,
-    parameter real C_NODE = 3.20598e-12,
+    parameter real V_DIODE = 1.32082,
+    parameter real C_NODE = 3.23e-12,
     // stacking stage (Dickson stage count, "Stacking stage levels")
     parameter real C_E = 1.35e-12,
     parameter real C_VP = 21e-15,
-    parameter real V_DIODE_STACK = 1.42212,
-    parameter real R_STACK = 122282,
-    parameter real LAST_PACKET = 1.27629,
+    parameter real V_DIODE_STACK = 1.41299,
+    parameter real R_STACK = 122978,
+    parameter real LAST_PACKET = 1.26302,
     // output, divider and comparator
     parameter real C_OUT = 20e-12,
     parameter real C_ELECTRODE = 2e-12,
     parameter real R_DIVIDER = 3.21743e+06,
     parameter real DIVIDER_KICK = 0.0194452,
     parameter real TAU_DIVIDER = 6.7179e-07,
-    parameter real DIVIDER_START = 1.08694,
-    parameter real TAU_START = 6.98576e-07,
+    parameter real DIVIDER_START = 1.32141,
+    parameter real TAU_START = 7.61744e-07,
     parameter real VREF = 1.2,
     parameter real CMP_OFFSET = 0.0,
     parameter real T_SAMPLE = 1.28185e-08,
@@ -61,12 +65,13 @@ module cicada_lift_model #(
     // state of one slice of each group (weight 1, 2 and 4); a group's slices run in step
     real node [0:2][1:STAGES];
     real vd [0:2];
+    real held [0:2];   // how far a parked group's D_S3 holds VS above the output
     real vce [0:2];
     real c_load;
     real vfb, lag, vout_seen, seen_at;
 
     // derived constants
-    real c_node, swing, eta_stack;
+    real c_node, swing, eta_stack, rail, enabled_at;
     real packet [0:2];
     logic [2:0] running, ran;
 
@@ -118,6 +123,7 @@ module cicada_lift_model #(
                 node[g][k] = positive(VDD - k * V_DIODE);
             vd[g]  = VDD;
             vce[g] = 0.0;
+            held[g] = VDD;
             packet[g] = 0.0;
         end
         vout    = 0.0;
@@ -127,6 +133,8 @@ module cicada_lift_model #(
         low     = 1'b0;
         c_load  = C_OUT;
         running = 3'b000;
+        rail    = 0.0;
+        enabled_at = 0.0;
     end
 
     // one phase of the output's load and divider current
@@ -201,6 +209,20 @@ module cicada_lift_model #(
         vd[g]  -= q_last / C_D;
         vce[g] -= q_last / C_E;
         vout   += weight(g) * q_last / c_load;
+        held[g] = vd[g] + vce[g] - vout;
+    endtask
+
+    // A parked group's Ce stays on VD through T1, and its D_S3, which the last packet left just
+    // conducting, keeps VS as far above the output while the output droops, so Ce and C_D in
+    // series add to the output's capacitance (the transistors' output droops about 25% slower
+    // than C_OUT alone would give in the skip run after the start-up overshoot).
+    task automatic follow(input int g);
+        real q_follow;
+        q_follow = positive(vd[g] + vce[g] - held[g] - vout)
+                 / (1.0 / C_E + 1.0 / C_D + weight(g) / c_load);
+        vd[g]  -= q_follow / C_D;
+        vce[g] -= q_follow / C_E;
+        vout   += weight(g) * q_follow / c_load;
     endtask
 
     // Pipeline of doc/control.md, "Pulse-skipping loop": the decision is registered at a rising
@@ -209,12 +231,17 @@ module cicada_lift_model #(
     always @(posedge clk) begin
         ran     = running;
         running = pump ? gear : 3'b000;
-        // the regulator's output falls with the number of slices whose drivers it feeds
-        swing = ALPHA * (V_SWING - R_REGULATOR * I_SLICE * (slices(running) - SLICES_MEASURED));
+        // The regulator's output falls from the slice run's level with the slices that it feeds
+        // beyond that run's, and after enable it rises in a ramp that starts DRV_DELAY late.
+        rail = DRV_RISE > 0.0 ? (($realtime - enabled_at) * 1e-9 - DRV_DELAY) / DRV_RISE : 1.0;
+        if (rail < 0.0) rail = 0.0;
+        if (rail > 1.0) rail = 1.0;
+        swing = rail * ALPHA * (V_SWING - R_REGULATOR * I_SLICE * (slices(running) - SLICES_MEASURED));
         discharge();
         for (int g = 0; g < 3; g++) begin
             if (running[g]) phase1(g);
             else if (ran[g]) park(g);
+            else follow(g);
             through(g);
         end
         divide();
@@ -224,6 +251,7 @@ module cicada_lift_model #(
         discharge();
         for (int g = 0; g < 3; g++) begin
             if (running[g]) phase2(g);
+            else follow(g);
             through(g);
         end
         divide();
@@ -257,6 +285,7 @@ module cicada_lift_model #(
     end
 
     always @(negedge en) low <= 1'b0;
+    always @(posedge en) enabled_at = $realtime;
 
     // a discharged electrode shares the output's charge and stays on it
     always @(posedge electrode) begin

@@ -11,11 +11,6 @@ spec.loader.exec_module(extracted)
 
 MAGIC_NETLIST = ROOT / "build" / "layout" / "pump.magic.spice"
 
-# deep n-well and ring of T3's p-well in each of the seven slices (signoff/pending, floating_wells)
-LISTED = {"dw_86339_3369#", "dw_86339_29369#", "dw_86339_55369#", "dw_86339_81369#",
-          "dw_86339_107369#", "dw_86339_133369#", "dw_86339_159369#"}
-
-
 def floating_nets():
     if not MAGIC_NETLIST.is_file():
         pytest.fail(f"{MAGIC_NETLIST} is missing: run make layout")
@@ -31,14 +26,6 @@ def test_a_net_on_capacitors_alone_is_found():
 
 # A well or ring that reaches no device terminal floats on silicon, and neither LVS nor a
 # simulation of the extraction can show it, since the extraction holds no well junction.
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: the deep n-well and ring of T3's p-well float "
-                   "in all seven slices (signoff/pending, floating_wells)")
 def test_every_net_of_the_drawn_pump_reaches_a_device():
     floating = floating_nets()
     assert not floating, f"{len(floating)} nets reach no device terminal: {', '.join(floating)}"
-
-
-def test_no_net_floats_but_the_listed_ones():
-    others = sorted(set(floating_nets()) - LISTED)
-    assert not others, f"{len(others)} more nets reach no device terminal: {', '.join(others)}"
