@@ -411,8 +411,7 @@ commit cd861cf unless the row names another run.
        and ff_cold, and 10.4 % before at ss_cold. The time is where VOUT last enters the 2% band,
        so whether the overshoot or the first gear burst after it still pokes out decides it.
      - model_startup
-     - Not met. drvreg's droop under seven slices and the last packet of a parking group are the
-       model's weak parts (``doc/model.md``). Pending.
+     - Not met then. Met since the model's mend of row L1 (``doc/model.md``).
      - CI ``model`` bench at four corners
    * - M2
      - After EN has been low for 1 us the controller restarts at gear 7 with VOUT near 9.6 V, and
@@ -467,11 +466,10 @@ Pump layout
      - Fix
      - Run
    * - L1
-     - T3's deep n-well and ring reach no device in any slice, because a met3 strap stops 0.9 um
-       short.
+     - T3's deep n-well and ring floated in every slice: a met3 strap stopped 0.9 um short.
      - a floating-base PNP under the stacking switch
-     - Extending the strap worsened model_startup, so it was left out. Pending.
-     - ``tests/test_layout.py``, CI of 73c1808
+     - Strap extended; model start-up mended to hold its row.
+     - ``tests/test_layout.py``, CI of 162e616
 
 Statements in the documents
 ---------------------------

@@ -34,27 +34,27 @@ The pump is seven identical unit slices grouped by weight 1, 2 and 4, each with 
 
 ## Results
 
-The figures below are the `spec/table.md` of `signoff run signoff/cicada_lift.toml` in the CI run of commit d4e8c89 (`.ci/run` on a clean clone, empty HOME, eight cores, doc/runs.md, "CI run of commit d4e8c89"). Every bench simulates our extraction of the drawn pump, with the comparator, divider, clock generator and regulator as schematic, so "met on the schematic" in the last column refers to those blocks. That commit compensates drvreg with a series RC from its OTA output to VDRV and measures the regulator's phase margin by voltage and current injection at its error amplifier's input (doc/failures.md, "Regulator phase margin under load"), so every figure of a bench that simulates the regulator moved, while the open-loop, logic, flow and gate rows are the same as in the CI run of commit cd861cf. The stacking stage's row is judged by the pump's open-loop deck alone. The accuracy figures at ss_cold come from a window that still holds the recovery from the hold, so they read below the settled output (`signoff/pending`, `accuracy_window`). The ripple row misses at tt and at ss_cold, because in regulation a boost of the gear law (two gears on the 18th low of a run) overshoots. The bench takes the ripple from one 2 us window, 8 to 10 us, that need not hold a boost or a refresh of a parked group, so the table's figures understate the ripple, and its least, 103.31 mV at tt, does not show the row met there. The row is in `signoff/pending`, with every other miss and its best figure. Every later CI run of the same circuit, the last of them on commit 7cb7658, gave the same table figure for figure and exited 0 with SIGNOFF OPEN (doc/runs.md).
+The figures below are the `spec/table.md` of `signoff run signoff/cicada_lift.toml` in the CI run of commit 162e616 (`.ci/run` on a clean clone, empty HOME, eight cores, doc/runs.md, "CI run of commit 162e616"). Every bench simulates our extraction of the drawn pump, with the comparator, divider, clock generator and regulator as schematic, so "met on the schematic" in the last column refers to those blocks. That commit puts the deep n-well and ring of T3's p-well on VD, which adds about 31 fF from VD to the substrate in each slice, so the figures of the benches that simulate the pump moved a little from those of the CI run of commit d4e8c89 (doc/failures.md, "Floating deep n-well under T3's p-well"), and it mends the real-number model's start-up (doc/model.md). The stacking stage's row is judged by the pump's open-loop deck alone. The accuracy figures at ss_cold come from a window that still holds the recovery from the hold, so they read below the settled output (`signoff/pending`, `accuracy_window`). The ripple row misses at tt and at ss_cold, because in regulation a boost of the gear law (two gears on the 18th low of a run) overshoots. The bench takes the ripple from one 2 us window, 8 to 10 us, that need not hold a boost or a refresh of a parked group, so the table's figures understate the ripple, and its figure at tt, 103.9 mV, does not show the row met there. The row is in `signoff/pending`, with every other miss and its best figure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 9.9806 | V | tt | 9.9806 | 9.9806 | met on the schematic |
-| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 9.9627 | V | ff_cold | 9.9627 | 10.004 | met on the schematic |
-| cycle-averaged output with the held trim code, every mismatch sample | at least 9.7, at most 10.3 | 9.749 | V | ss_cold sample 7 | 9.749 | 10.048 | met on the schematic |
-| output error at the reset trim code, printed and not bound | no limit | -0.14942 | % | tt | -0.14942 | -0.14942 | measured on the schematic (stretch) |
-| peak-to-peak output ripple in regulation | at most 150 | 152.3 | mV | ss_cold | 103.31 | 152.3 | missed on the schematic |
-| supply power while regulating | at most 1.3 | 0.94363 | mW | tt | 0.94363 | 0.94363 | met on the schematic |
-| load power over supply power at a 10 uA load | at least 25 | 7.1162 | % | tt iload=10u | 7.1162 | 7.1162 | missed on the schematic (stretch) |
-| from enable to within 2% of the final output | at most 6 | 5.8788 | us | ss_cold | 2.6758 | 5.8788 | met on the schematic |
-| from enable to within 2% of the final output | at most 4 | 5.8788 | us | ss_cold | 2.6758 | 5.8788 | missed on the schematic (stretch) |
-| back within 2% after a discharged 2 pF electrode is switched onto the output | at most 2 | 2.237 | us | ff_cold | 1.3792 | 2.237 | missed on the schematic |
+| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 9.9755 | V | tt | 9.9755 | 9.9755 | met on the schematic |
+| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 9.9608 | V | ff_cold | 9.9608 | 10.001 | met on the schematic |
+| cycle-averaged output with the held trim code, every mismatch sample | at least 9.7, at most 10.3 | 9.7521 | V | ss_cold sample 7 | 9.7521 | 10.044 | met on the schematic |
+| output error at the reset trim code, printed and not bound | no limit | -0.2343 | % | tt | -0.2343 | -0.2343 | measured on the schematic (stretch) |
+| peak-to-peak output ripple in regulation | at most 150 | 151.05 | mV | ss_cold | 97.418 | 151.05 | missed on the schematic |
+| supply power while regulating | at most 1.3 | 0.91814 | mW | tt | 0.91814 | 0.91814 | met on the schematic |
+| load power over supply power at a 10 uA load | at least 25 | 8.096 | % | tt iload=10u | 8.096 | 8.096 | missed on the schematic (stretch) |
+| from enable to within 2% of the final output | at most 6 | 5.8866 | us | ss_cold | 2.6579 | 5.8866 | met on the schematic |
+| from enable to within 2% of the final output | at most 4 | 5.8866 | us | ss_cold | 2.6579 | 5.8866 | missed on the schematic (stretch) |
+| back within 2% after a discharged 2 pF electrode is switched onto the output | at most 2 | 2.123 | us | ff_cold | 0.77899 | 2.123 | missed on the schematic |
 | stacking stage output above the Dickson output at the same load, open loop | at least 2.2 |  | V |  |  |  | not measured |
-| largest \|Vgs\|, \|Vgd\| or \|Vgb\| of any MOS | at most 5.5 | 4.5827 | V | ff_cold | 4.1792 | 4.5827 | met on the schematic |
-| largest \|Vds\| of any MOS | at most 10.5 | 4.5827 | V | ff_cold | 4.1792 | 4.5827 | met on the schematic |
-| largest \|Vbs\| or \|Vbd\| of any MOS | at most 10.5 | 4.6333 | V | ff_hot | 4.1791 | 4.6333 | met on the schematic |
-| largest voltage across any MIM capacitor | at most 5 | 4.5059 | V | tt | 4.0291 | 4.5059 | met on the schematic |
+| largest \|Vgs\|, \|Vgd\| or \|Vgb\| of any MOS | at most 5.5 | 4.6426 | V | ff_cold | 4.1837 | 4.6426 | met on the schematic |
+| largest \|Vds\| of any MOS | at most 10.5 | 4.6426 | V | ff_cold | 4.1837 | 4.6426 | met on the schematic |
+| largest \|Vbs\| or \|Vbd\| of any MOS | at most 10.5 | 4.5474 | V | ff_cold | 4.1837 | 4.5474 | met on the schematic |
+| largest voltage across any MIM capacitor | at most 5 | 4.5399 | V | tt | 4.0921 | 4.5399 | met on the schematic |
 | phase margin of the driver-rail regulator loop, worst load | at least 45 | 55.101 | deg | ff_cold | 55.101 | 57.402 | met on the schematic |
-| start-up time of the real-number model against the transistors | at most 15 | 16.002 | % | ff_hot | 9.8283 | 16.002 | missed on the schematic |
+| start-up time of the real-number model against the transistors | at most 15 | 4.8609 | % | tt | 0.89219 | 4.8609 | met on the schematic |
 | failed checks of the controller bench | at most 0 | 1 |  | tt | 1 | 1 | missed |
 | controller outputs still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and design-rule violations of the hardened controller | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -66,11 +66,11 @@ The figures below are the `spec/table.md` of `signoff run signoff/cicada_lift.to
 | trim code that every bench holds | no limit | 4 |  | tt | 4 | 4 | measured on the schematic (stretch) |
 | cycles in which the controller on our 5 V gates differs from its RTL | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-The same CI run gave SIGNOFF OPEN for `signoff/pump.toml` (DRC, LVS, pex and the planted fault passed, and the added voltage is the open row: 2.048 V with a drift of -27.1 mV/us, so no figure was printed) and SIGNOFF PASS for `signoff/parked.toml`. The whole of `.ci/run` took 54.5 minutes and 390 CPU-minutes on that machine, an 8-core Intel Xeon at 2.0 GHz that runs every bench, the regulator's or not, about twice as slowly as the machine of the CI run of commit cd861cf (26.1 minutes and 182 CPU-minutes on eight cores, and 88.4 minutes and 174 CPU-minutes on two with `taskset -c 0,1` for commit 798978c), against 150 CPU-minutes (`signoff/pending`, `ci_time`). On the schematic pump the stacking stage adds 3.85 V at ss_cold in the same open-loop deck (run `ol0_sch`, `doc/stage_count.md`). On the extraction the parasitic capacitance of the Dickson nodes above N3 and T1A's gate drive cost most of the difference (`doc/stage_count.md`). The real-number model (`doc/model.md`) is met against the transistors' start-up at tt, ss_cold and ff_cold and misses at ff_hot (16.0 %), and the logic bench misses one restart check on the model (`doc/logic.md`). Every row that is not met is in `signoff/pending` with its best figure.
+The same CI run gave SIGNOFF OPEN for `signoff/pump.toml` (DRC, LVS, pex and the planted fault passed, and the added voltage is the open row: 2.106 V with a drift of -20.06 mV/us, so no figure was printed) and SIGNOFF PASS for `signoff/parked.toml`. The whole of `.ci/run` took 28.7 minutes, and its benches 214 CPU-minutes, on that machine, an 8-core AMD EPYC at 2.6 GHz, against 150 CPU-minutes (`signoff/pending`, `ci_time`); on two cores the run of commit 798978c took 88.4 minutes and 174 CPU-minutes. On the schematic pump the stacking stage adds 3.85 V at ss_cold in the same open-loop deck (run `ol0_sch`, `doc/stage_count.md`). On the extraction the parasitic capacitance of the Dickson nodes above N3 and T1A's gate drive cost most of the difference (`doc/stage_count.md`). The real-number model (`doc/model.md`) is met against the transistors' start-up at every corner (0.9 to 4.9 % off), and the logic bench misses one restart check on the model (`doc/logic.md`). Every row that is not met is in `signoff/pending` with its best figure.
 
 ## Layout
 
-The pump is drawn by one Magic script, `layout/pump.tcl`, which `make layout` runs. It draws the 14 drivers and one slice cell placed seven times, with guard rings around every high-voltage n-well and each NMOS whose body is not VSS in an isolated p-well over a deep n-well. The deep n-well and ring of T2's p-well are on VD, while those of T3's p-well float in every slice (`signoff/pending`, `floating_wells`). Ce's bottom plate is on VP, which T1 and T2 drive hard, so its parasitic costs drive charge and not stacked voltage. The pump is 601.75 x 932.5 um (561,132 um2), of which 174,750 um2 is MIM capacitor in 119 capacitors. The lower members of Dickson nodes 2 to 5 are turned over, so that their met3 bottom plates sit on the floating midpoints, and node 6 has three members in series (doc/stage_count.md). `signoff/pump.toml` checks its DRC and LVS and judges the added voltage on its extraction, and every bench of `signoff/cicada_lift.toml` simulates the extracted pump with the other blocks as schematic. Both configurations simulate our own extraction of the layout (`layout/extract.tcl` and `layout/extracted.py`, built by `make layout`): Magic's flat netlist with the parallel fingers of each device merged into one instance, which costs 2.3 times less CPU time than one device a finger and gives the same figures (doc/runs.md, "Where the time goes"). The six slices of weight 2 and 4 carry probe labels on their inner nets in the pump's top cell, named as the schematic names them, because the extraction can only give schematic names to nets that it matches uniquely and these slices are interchangeable. The labels let the accuracy deck start the extracted pump near regulation by `.ic`.
+The pump is drawn by one Magic script, `layout/pump.tcl`, which `make layout` runs. It draws the 14 drivers and one slice cell placed seven times, with guard rings around every high-voltage n-well and each NMOS whose body is not VSS in an isolated p-well over a deep n-well. The deep n-wells and rings of T2's and T3's p-wells are on VD. Ce's bottom plate is on VP, which T1 and T2 drive hard, so its parasitic costs drive charge and not stacked voltage. The pump is 601.75 x 932.5 um (561,132 um2), of which 174,750 um2 is MIM capacitor in 119 capacitors. The lower members of Dickson nodes 2 to 5 are turned over, so that their met3 bottom plates sit on the floating midpoints, and node 6 has three members in series (doc/stage_count.md). `signoff/pump.toml` checks its DRC and LVS and judges the added voltage on its extraction, and every bench of `signoff/cicada_lift.toml` simulates the extracted pump with the other blocks as schematic. Both configurations simulate our own extraction of the layout (`layout/extract.tcl` and `layout/extracted.py`, built by `make layout`): Magic's flat netlist with the parallel fingers of each device merged into one instance, which costs 2.3 times less CPU time than one device a finger and gives the same figures (doc/runs.md, "Where the time goes"). The six slices of weight 2 and 4 carry probe labels on their inner nets in the pump's top cell, named as the schematic names them, because the extraction can only give schematic names to nets that it matches uniquely and these slices are interchangeable. The labels let the accuracy deck start the extracted pump near regulation by `.ic`.
 
 ![pump layout](doc/plots/pump_layout.png)
 
@@ -83,7 +83,7 @@ Two commands do all of the set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make closedloop` | installs the Python packages, netlists the schematics, draws the pump, builds the controller for `d_cosim`, runs the closed-loop bench at the typical corner and writes `build/closedloop_tt.png` (start-up and ripple) |
-| `make test` | installs the Python packages, builds, draws the pump, and runs the unit tests of the measurements, a test that every net of our extraction of the pump reaches a device terminal (an expected failure, `floating_wells`), and the controller testbench |
+| `make test` | installs the Python packages, builds, draws the pump, and runs the unit tests of the measurements, a test that every net of our extraction of the pump reaches a device terminal, and the controller testbench |
 
 CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration in `signoff/`.
 

@@ -39,27 +39,27 @@ The controller is the RTL `rtl/cicada_ctrl.sv`. On the chip it is mapped by Yosy
 
 ## Performance
 
-The table is the `spec/table.md` of `signoff run signoff/cicada_lift.toml` in the CI run of commit d4e8c89 (doc/runs.md, "CI run of commit d4e8c89"). Every transistor-level row simulates our extraction of the drawn pump with the comparator, divider, clock generator and regulator as schematic, so "met on the schematic" refers to those blocks. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C, low R and C), ff_hot (ff, 3.6 V, 85 C, high R and C) and ff_cold (ff, 3.6 V, 0 C, high R and C); the accuracy row adds 8 mismatch samples at each of the first three. The model row compares the real-number model's start-up with the transistors', the logic rows run the controller RTL around the model in Icarus, and the flow rows time the controller's 1.8 V core view.
+The table is the `spec/table.md` of `signoff run signoff/cicada_lift.toml` in the CI run of commit 162e616 (doc/runs.md, "CI run of commit 162e616"). Every transistor-level row simulates our extraction of the drawn pump with the comparator, divider, clock generator and regulator as schematic, so "met on the schematic" refers to those blocks. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C, low R and C), ff_hot (ff, 3.6 V, 85 C, high R and C) and ff_cold (ff, 3.6 V, 0 C, high R and C); the accuracy row adds 8 mismatch samples at each of the first three. The model row compares the real-number model's start-up with the transistors', the logic rows run the controller RTL around the model in Icarus, and the flow rows time the controller's 1.8 V core view.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 9.9806 | V | tt | 9.9806 | 9.9806 | met on the schematic |
-| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 9.9627 | V | ff_cold | 9.9627 | 10.004 | met on the schematic |
-| cycle-averaged output with the held trim code, every mismatch sample | at least 9.7, at most 10.3 | 9.749 | V | ss_cold sample 7 | 9.749 | 10.048 | met on the schematic |
-| output error at the reset trim code, printed and not bound | no limit | -0.14942 | % | tt | -0.14942 | -0.14942 | measured on the schematic (stretch) |
-| peak-to-peak output ripple in regulation | at most 150 | 152.3 | mV | ss_cold | 103.31 | 152.3 | missed on the schematic |
-| supply power while regulating | at most 1.3 | 0.94363 | mW | tt | 0.94363 | 0.94363 | met on the schematic |
-| load power over supply power at a 10 uA load | at least 25 | 7.1162 | % | tt iload=10u | 7.1162 | 7.1162 | missed on the schematic (stretch) |
-| from enable to within 2% of the final output | at most 6 | 5.8788 | us | ss_cold | 2.6758 | 5.8788 | met on the schematic |
-| from enable to within 2% of the final output | at most 4 | 5.8788 | us | ss_cold | 2.6758 | 5.8788 | missed on the schematic (stretch) |
-| back within 2% after a discharged 2 pF electrode is switched onto the output | at most 2 | 2.237 | us | ff_cold | 1.3792 | 2.237 | missed on the schematic |
+| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 9.9755 | V | tt | 9.9755 | 9.9755 | met on the schematic |
+| cycle-averaged output in regulation, 20 pF and 5 uA load, held trim code | at least 9.7, at most 10.3 | 9.9608 | V | ff_cold | 9.9608 | 10.001 | met on the schematic |
+| cycle-averaged output with the held trim code, every mismatch sample | at least 9.7, at most 10.3 | 9.7521 | V | ss_cold sample 7 | 9.7521 | 10.044 | met on the schematic |
+| output error at the reset trim code, printed and not bound | no limit | -0.2343 | % | tt | -0.2343 | -0.2343 | measured on the schematic (stretch) |
+| peak-to-peak output ripple in regulation | at most 150 | 151.05 | mV | ss_cold | 97.418 | 151.05 | missed on the schematic |
+| supply power while regulating | at most 1.3 | 0.91814 | mW | tt | 0.91814 | 0.91814 | met on the schematic |
+| load power over supply power at a 10 uA load | at least 25 | 8.096 | % | tt iload=10u | 8.096 | 8.096 | missed on the schematic (stretch) |
+| from enable to within 2% of the final output | at most 6 | 5.8866 | us | ss_cold | 2.6579 | 5.8866 | met on the schematic |
+| from enable to within 2% of the final output | at most 4 | 5.8866 | us | ss_cold | 2.6579 | 5.8866 | missed on the schematic (stretch) |
+| back within 2% after a discharged 2 pF electrode is switched onto the output | at most 2 | 2.123 | us | ff_cold | 0.77899 | 2.123 | missed on the schematic |
 | stacking stage output above the Dickson output at the same load, open loop | at least 2.2 |  | V |  |  |  | not measured |
-| largest \|Vgs\|, \|Vgd\| or \|Vgb\| of any MOS | at most 5.5 | 4.5827 | V | ff_cold | 4.1792 | 4.5827 | met on the schematic |
-| largest \|Vds\| of any MOS | at most 10.5 | 4.5827 | V | ff_cold | 4.1792 | 4.5827 | met on the schematic |
-| largest \|Vbs\| or \|Vbd\| of any MOS | at most 10.5 | 4.6333 | V | ff_hot | 4.1791 | 4.6333 | met on the schematic |
-| largest voltage across any MIM capacitor | at most 5 | 4.5059 | V | tt | 4.0291 | 4.5059 | met on the schematic |
+| largest \|Vgs\|, \|Vgd\| or \|Vgb\| of any MOS | at most 5.5 | 4.6426 | V | ff_cold | 4.1837 | 4.6426 | met on the schematic |
+| largest \|Vds\| of any MOS | at most 10.5 | 4.6426 | V | ff_cold | 4.1837 | 4.6426 | met on the schematic |
+| largest \|Vbs\| or \|Vbd\| of any MOS | at most 10.5 | 4.5474 | V | ff_cold | 4.1837 | 4.5474 | met on the schematic |
+| largest voltage across any MIM capacitor | at most 5 | 4.5399 | V | tt | 4.0921 | 4.5399 | met on the schematic |
 | phase margin of the driver-rail regulator loop, worst load | at least 45 | 55.101 | deg | ff_cold | 55.101 | 57.402 | met on the schematic |
-| start-up time of the real-number model against the transistors | at most 15 | 16.002 | % | ff_hot | 9.8283 | 16.002 | missed on the schematic |
+| start-up time of the real-number model against the transistors | at most 15 | 4.8609 | % | tt | 0.89219 | 4.8609 | met on the schematic |
 | failed checks of the controller bench | at most 0 | 1 |  | tt | 1 | 1 | missed |
 | controller outputs still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and design-rule violations of the hardened controller | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -75,11 +75,10 @@ Rows not met, with their best figures (all are in `signoff/pending` with the att
 
 | row | best figure | limit |
 |---|---|---|
-| ripple | missed at tt and at ss_cold, because in regulation a boost of the gear law overshoots; the bench's figures (152.3 mV at ss_cold, 103.3 at tt, 122.3 at ff_hot, 133.6 at ff_cold) come from one 2 us window, 8 to 10 us, that need not hold a boost or a refresh, and they understate the ripple | at most 150 mV |
-| electrode recovery | 2.24 us at ff_cold; 1.38 to 1.68 us elsewhere | at most 2 us |
+| ripple | missed at tt and at ss_cold, because in regulation a boost of the gear law overshoots; the bench's figures (151.05 mV at ss_cold, 103.9 at tt, 131.5 at ff_hot, 97.4 at ff_cold) come from one 2 us window, 8 to 10 us, that need not hold a boost or a refresh, and they understate the ripple | at most 150 mV |
+| electrode recovery | 2.12 us at ff_cold; 0.78 to 1.68 us elsewhere | at most 2 us |
 | stacking stage added voltage, open loop at ss_cold | 2.05 V on the extraction (3.85 V on the schematic) | at least 2.2 V |
-| model start-up error | 16.0 % at ff_hot (9.8 % at tt, 11.0 % at ss_cold, 13.8 % at ff_cold) | at most 15 % |
-| controller bench | 1 failed check of 23 (restart overshoot on the model, 10.34 V against 10.3 V) | none failed |
+| controller bench | 1 failed check of 23 (restart overshoot on the model, 10.363 V against 10.3 V) | none failed |
 
 The stretch rows (start-up within 4 us, 25 % efficiency at 10 uA) are printed and not bound.
 
@@ -93,11 +92,11 @@ Start-up, electrode, load steps and re-enable at tt, with the ripple in regulati
 
 ![load regulation of the model](plots/model_loadreg.png)
 
-Load regulation from 0 to 20 uA at each corner, from the real-number model (`make model-loadreg`, doc/model.md). The output stays between 9.94 and 10.06 V.
+Load regulation from 0 to 20 uA at each corner, from the real-number model (`make model-loadreg`, doc/model.md). The output stays between 9.93 and 10.06 V.
 
 ![one millisecond of ripple from the model](plots/model_ripple.png)
 
-One millisecond at 5 uA at each corner, from the model (`make model-ripple`). The model's packets are coarser than the transistors', and its millisecond holds every boost and refresh, which the closed-loop bench's 2 us window can miss, so its ripple (218 to 493 mV) reads higher than the bench's. It does not judge the ripple row.
+One millisecond at 5 uA at each corner, from the model (`make model-ripple`). The model's packets are coarser than the transistors', and its millisecond holds every boost and refresh, which the closed-loop bench's 2 us window can miss, so its ripple (242 to 442 mV) reads higher than the bench's. It does not judge the ripple row.
 
 ## Area
 
@@ -123,7 +122,7 @@ The output delivers 50 uW (10 V x 5 uA). The divider's ladder draws its current 
 
 ## Output noise
 
-The loop holds VOUT where VFB crosses VREF, so the random part of the output is the noise at the comparator's decision referred back through the divider. `make noise` (`benches/noise.sp`, a `.noise` run of the divider and the comparator's preamplifier at tt, schematic) gives 0.87 mV rms at the preamplifier's differential output over its 9.1 MHz bandwidth, with a gain of 0.884 from VOUT, so about 1.0 mV rms referred to VOUT. This is an estimate: it leaves out the latch, the reference's own noise and the sampling, and the kit's fully-on 5 V NMOS can show negative thermal noise, which makes a `.noise` figure read low. The output's deterministic ripple, over 100 mV peak to peak at every corner and past 150 mV at tt and at ss_cold (the ripple row under "Rows not met"), is two orders larger.
+The loop holds VOUT where VFB crosses VREF, so the random part of the output is the noise at the comparator's decision referred back through the divider. `make noise` (`benches/noise.sp`, a `.noise` run of the divider and the comparator's preamplifier at tt, schematic) gives 0.87 mV rms at the preamplifier's differential output over its 9.1 MHz bandwidth, with a gain of 0.884 from VOUT, so about 1.0 mV rms referred to VOUT. This is an estimate: it leaves out the latch, the reference's own noise and the sampling, and the kit's fully-on 5 V NMOS can show negative thermal noise, which makes a `.noise` figure read low. The output's deterministic ripple, about 100 mV peak to peak or more at every corner and past 150 mV at tt and at ss_cold (the ripple row under "Rows not met"), is two orders larger.
 
 ## Changes from the published design
 

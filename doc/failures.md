@@ -217,11 +217,11 @@ A 3 us copy of the accuracy deck at tt with `.option chgtol=1e-13` ran in 61.6 s
 ## Antenna count of a clean route
 The first run of the `flow` bench stopped with "drt_antennas.log gives no antenna count". `check_antennas` writes only the violations to its report file, so after a clean route the file is empty and the counts are only in the routing log. The bench now reads the counts from `5_2_route.log` and requires the report to be empty exactly when no net violates (doc/flow.md).
 
-## Model start-up against the transistors (open)
-The model's start-up time is 22.3, 10.4, 16.0 and 15.7% off the transistors' at tt, ss_cold, ff_hot and ff_cold (runs `/work/runs/s5/model/g_*`, doc/model.md), so the row model_startup is met at ss_cold alone. The `model` bench compares the time from enable until VOUT last enters the 2% band around its final output, with the final output averaged over the last 0.8 us of each run. That time is decided by whether the start-up overshoot, or the first gear burst after it, still pokes above the band, so a model whose trajectory is within about 0.2 V everywhere can still land 20% off. In the runs `/work/runs/s5/model/f_tt` and `f_ss_cold` (extraction), moving the start of the final window by 0.2 us moved the figure at tt between -8 and +25% and at ss_cold between -6 and -14%, because the model's regulated level sits 50 to 70 mV above the transistors' at tt and its first gear-5 burst peaks at 10.27 V against 10.14 V. The model's ramp is also 0.2 to 0.4 V ahead of the transistors' in the middle of the start-up with drvreg's DC load line, and 0.3 V behind at tt with the chord to the slice run's pulsed load, because drvreg's output under all seven slices (3.01 V at tt, 3.04 V at ff_cold in the transistor start-up) lies between the two. What was tried is listed in doc/model.md. The fix is a drvreg model with its pulsed load and start-up transient, a last packet that depends on the gear rather than one ratio from the slice run at 10 V, and a final output averaged over whole gear cycles.
+## Model start-up against the transistors
+The model's start-up time was 22.3, 10.4, 16.0 and 15.7% off the transistors' at tt, ss_cold, ff_hot and ff_cold (runs `/work/runs/s5/model/g_*`), and 9.8, 11.0, 16.0 and 13.8% in the CI run of commit d4e8c89. The bench compares the time from enable until VOUT last enters the 2% band around its final output, so the figure is decided by whether the start-up overshoot, or one gear burst after it, still pokes out of the band. Sweeps of the model alone on a fitted corner showed how little that takes: 0.1% more V_DIODE_STACK took ff_hot from 16.0 to 52.7%, and 0.05% more V_SWING took tt from 9.8 to 21.8% (`/work/runs/s26/sens`). Three faults of the model made its bursts land on the band's edge: its ramp lagged the transistors' by 0.1 to 0.2 us, because the chord from drvreg at no load through the slice run overstated the droop under seven slices and the model had no delay of VDRV after EN; its output drooped 0.41 V/us between bursts at tt against the transistors' 0.31 V/us, because parked groups gave nothing to the output; and its final output, the average of the last 0.8 us of a run that ends while the gear still walks down, moved by 30 to 50 mV with where its bursts fell. The model now takes drvreg's DC resistance beyond the slice run's slices, a ramp of VDRV after EN from a run of drvreg alone, the divider's power-up error with the comparator enabled, a parked group's Ce following the output down through D_S3, and its final output from its own run to 40 us (doc/model.md). The row holds at every corner: 4.86, 2.66, 0.89 and 3.04% at tt, ss_cold, ff_hot and ff_cold in the CI run of commit 162e616 (extracted pump, other blocks as schematic). It is still thin: single parameters moved by 1 to 3% on the fit at tt give 25 to 38%, and the same model on the layout without T3's strap gave 18.7% at ff_hot (doc/model.md, "Results of the model bench").
 
 ## Regulator phase margin under load
 The first stability deck broke drvreg's loop between the OTA output and the pass gate and loaded the OTA with a replica of the pass device whose drain sat at AC ground. It left out the current that the real pass gate returns from VDRV through its gate-drain capacitance and printed 48 deg (CI of cd861cf, schematic). Measured at the error amplifier's input by voltage and current injection (`benches/drvreg.sp`), the loop had 16 to 33 deg at 1.7 mA and rang after load steps (signoff sim of commit 7900d0b, `/work/runs/s16/dr_old`, schematic). With current in the pass device the output pole moves up, and the crossover (6 to 7 MHz) fell beyond the pole of the OTA output, which is 200 kOhm against the gate of the 500 um pass device. A series 31 kOhm and 0.8 pF from the OTA output to VDRV now lowers the OTA's gain near crossover, and the deck gives 55.1 deg or more from 0 to 1.7 mA at every corner (CI of d4e8c89, schematic). Lowering the OTA's 200 kOhm instead cost the DC gain (VDRV at no load up to 3.30 V at ff_hot with 50 kOhm), and a plain RC from the OTA output to VDD slewed so slowly at enable that VDRV took 0.9 us to rise (runs in `/work/runs/s16/exp`, drvreg alone, schematic). The cost is a slower VDRV at enable, which delays the whole circuit's start-up by 0.05 to 0.26 us (5.88 us at ss_cold against 5.80, CI of d4e8c89 against signoff sim of 7900d0b, extracted pump with the other blocks as schematic, doc/runs.md, "Driver regulator compensation").
 
-## Floating deep n-well under T3's p-well (open)
-The deep n-well and n-well ring of T3's isolated p-well (PW3) reach no device terminal in any of the seven slices. The met3 strap from the ring's via stack down to T2's drop on VD ends at the stack's base, 0.9 um short of the stack's met3 landing. LVS passes, because no device terminal touches the ring, and no simulation can show it, because the extraction holds no well junction. On silicon PW3 would forward-bias into the floating deep n-well each cycle and leave a vertical PNP with a floating base under the stacking switch. `tests/test_layout.py` fails on any net of our extraction that reaches only parasitic capacitors, and it lists these seven. Running the strap to the landing put the ring and deep n-well on VD and added about 31 fF from VD to the substrate in each slice. DRC, LVS and every row that held still held, and the ripple at ss_cold (151.05 against 152.3 mV) and the electrode recovery at ff_cold (2.12 against 2.24 us) improved. The transistors' start-up moved by under 0.05 us, but the model's fit to the slice runs moved (V_DIODE_STACK 1.509 against 1.560 V, LAST_PACKET 1.028 against 0.951 at ff_hot), and the model's start-up error went from 16.0 to 43.7 % at ff_hot and from 9.8 to 25.9 % at tt (CI run of commit 73c1808 against that of d4e8c89, extracted pump). A change that worsens a listed miss by over a tenth is not kept, so the strap was put back and the row `floating_wells` stays in `signoff/pending`. The mend goes in with a model whose start-up does not jump with such small changes of its fit (`signoff/pending`, model_startup).
+## Floating deep n-well under T3's p-well
+The deep n-well and n-well ring of T3's isolated p-well (PW3) reached no device terminal in any of the seven slices, because the met3 strap from the ring's via stack down to T2's drop on VD ended at the stack's base, 0.9 um short of its met3 landing. LVS passed, because no device terminal touches the ring, and no simulation could show it, because the extraction holds no well junction; on silicon PW3 would forward-bias into the floating deep n-well each cycle, under a vertical PNP with a floating base. `tests/test_layout.py` fails on any net of our extraction that reaches only parasitic capacitors. The strap now reaches the landing, so the ring and deep n-well sit on VD as T2's do, which adds about 31 fF from VD to the substrate in each slice. Attempt 1, the strap alone (CI run of commit 73c1808), kept every transistor row and bettered the ripple at ss_cold (151.05 against 152.3 mV) and the electrode recovery at ff_cold (2.12 against 2.24 us), but the model's start-up error went from 16.0 to 43.7% at ff_hot and from 9.8 to 25.9% at tt, so it was left out. The transistors' start-up had moved by under 0.05 us: the model's figure jumped with a fit that moved by 0.05 to 3% (previous note). Attempt 2 added drvreg's DC resistance and start-up ramp and the divider's power-up error with the comparator enabled to the model, and gave 25.4, 11.0, 42.7 and 4.9% at tt, ss_cold, ff_hot and ff_cold (`signoff sim` run `/work/runs/s26/a2b_model`). Attempt 3 added the parked groups' Ce following the output and the model's final output from its own long run, and gave 4.86, 2.66, 0.89 and 3.04% (`/work/runs/s26/a3b_model`), and the same in the CI run of commit 162e616, where every transistor row that held still holds, the ripple at ss_cold is 151.05 mV and the electrode recovery at ff_cold 2.12 us. The strap is kept.

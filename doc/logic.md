@@ -83,6 +83,6 @@ To show that the comparison can fail, a copy of the RTL with K_DN = 7 was mapped
 
 A cycle of the gate netlist costs about 2 CPU-seconds, and ngspice takes about 50 s to expand the netlist before the first time point. The expansion grows with the square of the number of devices (a chain of 250 inverters took 4 s, one of 1000 took 72 s, with most of the time in string compares), so it cannot be split away by hierarchy. A few hundred cycles would take about 10 CPU-minutes, so the stimulus is cut to the gear law's main moves and leaves out the refresh of parked groups, which first comes 128 cycles after READY. The refresh is checked on the RTL by `make ctrl-test`, and the logic bench runs through several refreshes without checking them one by one.
 
-## Result with the merged model
+## Result with the present model
 
-With the model as merged (commit 3fe7b29 of its branch, fitted again at tt), `signoff sim signoff/cicada_lift.toml logic` on main (run `/work/runs/s5/logic_main`) printed `failures = 1` and `unknown_outputs = 0`. The miss is the restart check: after EN has been low for 1 us the output has fallen to about 9.6 V, the controller restarts at gear 7, and the model's cycle average reaches 10.340 V against the 10.3 V bound. Every other check passed (start-up 4.62 us, 9.926 to 10.029 V at 10, 5 and 0 uA, electrode recovery 0.82 us). The model's packets are coarser than the transistors' (its ripple is 150 to 250 mV between boosts, against 101 to 150 mV in the closed-loop bench's 2 us window, which need not hold a boost), so the check may be stricter on the model than silicon is, but it is kept as it is and listed in `signoff/pending` until the restart gear is designed (a restart gear chosen from the output's level, with the loop's law over the whole range).
+With the model of issue 26 at its defaults, the model bench's fit at tt (doc/model.md), the logic bench printed `failures = 1` and `unknown_outputs = 0` (CI run of commit 162e616, and Icarus run by hand in `/work/runs/s26/lb/ok`). The miss is the restart check: after EN has been low for 1 us the output has fallen to about 9.6 V, the controller restarts at gear 7, and the model's cycle average reaches 10.363 V against the 10.3 V bound (10.340 V with the model of commit 3fe7b29). Every other check passed (start-up 3.82 us, 9.935 to 10.017 V at 10, 5 and 0 uA, electrode recovery 0.97 us). The model's packets are coarser than the transistors' (its ripple is 199 to 237 mV between boosts, against 97 to 151 mV in the closed-loop bench's 2 us window, which need not hold a boost), so the check may be stricter on the model than silicon is, but it is kept as it is and listed in `signoff/pending` until the restart gear is designed (a restart gear chosen from the output's level, with the loop's law over the whole range).

@@ -615,3 +615,37 @@ The benches take 296 CPU-minutes against 150, so the budget is still missed (`si
 | all benches | | | 279 | |
 
 The benches take 279 CPU-minutes against 150, so the budget is still missed (`signoff/pending`, `ci_time`): on two cores at this machine's speed the benches alone would need at least 140 minutes of wall time against CI's 120. The same circuit took 296 in the run of 8e07130 on this machine.
+
+## T3's deep n-well on VD: model bench runs (issue 26)
+
+Each row is `signoff sim signoff/cicada_lift.toml model --corner ...` with `-j 2` or `-j 4` on a clone of main in `/work/runs/s26`, our extraction of the pump with the other blocks as schematic, on an 8-core AMD EPYC at 2.6 GHz (a machine that the earlier runs did not use) with up to four simulators side by side. Figures are the start-up error in %; CPU-minutes are those the bench prints. With the strap the transistors' runs differ only in their length, which follows the model's time to regulate, so their start-up moved by about 0.05 us at most.
+
+| run | layout | model | tt | ss_cold | ff_hot | ff_cold | CPU-minutes |
+|---|---|---|---|---|---|---|---|
+| m_base | as main | as main | 9.83 | | 16.00 | | 20.7 |
+| m_strap, m_strap2 | strap to the landing (attempt 1) | as main | 25.87 | 10.46 | 43.71 | 8.70 | 40.5 |
+| a2_model | strap | drvreg's DC resistance and start-up ramp | 25.45 | 11.02 | 16.96 | 20.25 | 39.1 |
+| a2b_model | strap | and the divider's power-up error with the comparator enabled (attempt 2) | 25.45 | 11.02 | 42.66 | 4.86 | 34.3 |
+| a3_model | strap | and parked groups following the output | 32.77 | 10.30 | 4.21 | 2.22 | 35.0 |
+| a3b_model | strap | and the model's final output from its run to 40 us (attempt 3) | 4.86 | 2.66 | 0.89 | 3.04 | 48.7 |
+| b3_model | as main | that of a3b_model | 6.44 | 1.78 | 18.70 | 8.35 | 48.3 |
+
+m_base reproduces the CI run of d4e8c89 at tt and ff_hot figure for figure, and m_strap that of 73c1808. On the strap's layout `signoff run signoff/pump.toml` (`/work/runs/s26/strap`) passed DRC, LVS, pex and the planted Ce fault, and the open-loop deck gave 2.106 V with -20.06 mV/us of drift and no figure, as in the CI run of 73c1808.
+
+## CI run of commit 162e616
+
+`.ci/run` on a fresh clone of commit 162e616 (T3's deep n-well and ring on VD, and the model's mend of issue 26) beside `shared/`, with an empty HOME and a bare environment, on the 8-core AMD EPYC at 2.6 GHz of the section above, with no other simulator running after its first 5 seconds, took 28.7 minutes (28:44 by `/usr/bin/time`, 11,857 s user and 110 s system) and exited 0. make test passed 91 unit tests, `tests/test_layout.py` among them with no expected failure, and 71 controller checks. `signoff/cicada_lift.toml` gave SIGNOFF OPEN with only pending items open (ripple, electrode, stack_add, logic_bench and the fault ctrl_gear_below_one), `signoff/pump.toml` SIGNOFF OPEN (stack_add) and `signoff/parked.toml` SIGNOFF PASS. The model row is met at every corner (4.86, 2.66, 0.89 and 3.04 % at tt, ss_cold, ff_hot and ff_cold, as in the run `/work/runs/s26/a3b_model`). Against the run of d4e8c89 every row that held still holds; the ripple at ss_cold is 151.05 against 152.3 mV, the electrode recovery at ff_cold 2.123 against 2.237 us, the start-up at ss_cold 5.887 against 5.879 us, and the open-loop drift -20.06 against -27.1 mV/us, still past its bound.
+
+| configuration | bench | runs | CPU-minutes | source |
+|---|---|---|---|---|
+| cicada_lift | accuracy, 8 samples at tt, ss_cold and ff_hot | 24 | 73.6 | analysis time |
+| cicada_lift | closedloop at four corners and the 10 uA run | 5 | 61.6 | analysis time |
+| cicada_lift | model: block runs and transistor start-up at four corners | 20 | 41.4 | analysis time |
+| cicada_lift | trim at tt | 1 | 8.7 | analysis time |
+| cicada_lift | openloop at ss_cold | 1 | 6.9 | `/proc` |
+| cicada_lift | ctrl_gates at tt | 1 | 3.4 | analysis time |
+| pump | openloop at ss_cold | 1 | 7.7 | `/proc` |
+| parked | parked at tt, ss_cold and ff_hot | 3 | 10.4 | analysis time |
+| all benches | | | 214 | |
+
+The benches take 214 CPU-minutes against 150, so the budget is still missed (`signoff/pending`, `ci_time`). The model bench has one run more a corner (drvreg from enable, under a second each). The same benches took 279 CPU-minutes in the run of 7cb7658 on an 8-core Intel Xeon at 2.6 GHz; how much of the difference is the machine's was not looked into.
