@@ -649,3 +649,19 @@ m_base reproduces the CI run of d4e8c89 at tt and ff_hot figure for figure, and 
 | all benches | | | 214 | |
 
 The benches take 214 CPU-minutes against 150, so the budget is still missed (`signoff/pending`, `ci_time`). The model bench has one run more a corner (drvreg from enable, under a second each). The same benches took 279 CPU-minutes in the run of 7cb7658 on an 8-core Intel Xeon at 2.6 GHz; how much of the difference is the machine's was not looked into.
+
+## CI run of commit 9056f21
+
+`.ci/run` on a fresh clone of commit 9056f21 (documents and the text of `signoff/pending` only since 162e616) beside `shared/`, with an empty HOME and a bare environment, on the same AMD EPYC with no other simulator running, took 27.8 minutes (27:47 by `/usr/bin/time`, 11,817 s user and 113 s system) and exited 0. make test passed 91 unit tests and 71 controller checks; `signoff/cicada_lift.toml` and `signoff/pump.toml` gave SIGNOFF OPEN with the same open items as the run of 162e616, `signoff/parked.toml` SIGNOFF PASS, and each of the 27 rows of the results table equals that run's.
+
+| configuration | bench | runs | CPU-minutes | source |
+|---|---|---|---|---|
+| cicada_lift | accuracy, 8 samples at tt, ss_cold and ff_hot | 24 | 75.4 | analysis time |
+| cicada_lift | closedloop at four corners and the 10 uA run | 5 | 61.3 | analysis time |
+| cicada_lift | model: block runs and transistor start-up at four corners | 20 | 39.7 | analysis time |
+| cicada_lift | trim at tt | 1 | 8.1 | analysis time |
+| cicada_lift | openloop at ss_cold | 1 | 7.1 | `/proc` |
+| cicada_lift | ctrl_gates at tt | 1 | 3.4 | analysis time |
+| pump | openloop at ss_cold | 1 | 7.9 | `/proc` |
+| parked | parked at tt, ss_cold and ff_hot | 3 | 10.5 | analysis time |
+| all benches | | | 213 | |
