@@ -37,10 +37,9 @@ ALPHA = 0.92
 # overshoot, when the loop starts to regulate.
 TAIL = 0.8e-6
 MARGIN = 1.2
-# The model's final output is its average over LONG_FINAL, whole gear cycles and refreshes. The
-# last TAIL of its run moved by 30 to 50 mV with where its bursts fell (0.1 % more I_SLICE at tt
-# took it from 10.056 to 10.026 V), and the 2% band with it, while the transistors' tail falls in
-# gear-1 regulation at every corner.
+# The model's final output is its average over LONG_FINAL, whole gear cycles and refreshes: the
+# last TAIL of its run moves with where its bursts fall, and the 2% band with it, while the
+# transistors' tail falls in gear-1 regulation at every corner (doc/model.md).
 LONG_FINAL = (10e-6, 40e-6)
 EXTENSIONS = 2
 
@@ -304,6 +303,12 @@ def comparator_deck(context):
 POWER_UP = (0.3e-6, 1.6e-6)
 
 
+def enable_source():
+    """EN rising at ENABLE behind 1 kOhm, as in the closed-loop deck."""
+    return [f"venable enable_source 0 pwl(0 0 {ENABLE:g} 0 {ENABLE + 1e-9:g} {{vdd}})",
+            "renable enable_source en 1k"]
+
+
 def divider_start_deck(context):
     """The divider and its comparator from a cold start, for the error that the supply ramp leaves on VFB."""
     vdd = context.vdd
@@ -317,8 +322,7 @@ def divider_start_deck(context):
         "rclock clock_source clk 200",
         "vreference reference_source 0 dc 1.2",
         "rreference reference_source vref 1k",
-        f"venable enable_source 0 pwl(0 0 {ENABLE:g} 0 {ENABLE + 1e-9:g} {{vdd}})",
-        "renable enable_source en 1k",
+        *enable_source(),
         "vpump pump 0 dc 0",
         *closedloop.trim_sources(closedloop.trim_levels(code, vdd)),
         "xdivider vdd 0 0 trim0 trim1 trim2 vfb divider",
@@ -360,8 +364,7 @@ def regulator_start_deck(context, load):
         "rsupply supply vdd 0.5",
         "vreference reference_source 0 dc 1.2",
         "rreference reference_source vref 1k",
-        f"venable enable_source 0 pwl(0 0 {ENABLE:g} 0 {ENABLE + 1e-9:g} {{vdd}})",
-        "renable enable_source en 1k",
+        *enable_source(),
         "xregulator vdd 0 vref en vdrv drvreg",
         f"rload vdrv 0 {load:g}",
         "",
@@ -401,8 +404,8 @@ def regulator_ramp(log):
 def divider_start(log):
     """VFB's error at ENABLE after a cold start, in volts of output, and its time constant.
 
-    The error is read after the comparator is enabled, which adds to it (at tt 0.46 V of output
-    at 1.0 us against 0.35 V with EN held low), and is taken back to ENABLE along its decay.
+    The error is read after the comparator is enabled, which adds to it, and is taken back to
+    ENABLE along its decay.
     """
     ratio = echoed(log, "divider_tap") / 10.0
     early, late = echoed(log, "start_early"), echoed(log, "start_late")
@@ -651,8 +654,7 @@ def main():
 
     # The drivers draw their current in pulses, under which drvreg sits well below its DC load
     # line (the slice run's level holds that offset), but each slice more pulls it down by its
-    # DC resistance: under the seven slices of a start-up the transistors' VDRV sits 35 to 45 mV
-    # below the slice run's at tt and ff_hot, where the chord from no load through that run gave 110 to 145 mV.
+    # DC resistance, not by the chord from no load through the slice run (doc/model.md).
     regulator = (light - heavy) / REGULATOR_LOAD
     print(f"regulator: {regulator:.1f} Ohm DC, {(light - vdrv) / (len(HELD_AND_OPEN) * slice_current):.1f} Ohm "
           f"from no load to the slice run's {len(HELD_AND_OPEN)} slices")

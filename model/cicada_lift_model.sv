@@ -69,9 +69,10 @@ module cicada_lift_model #(
     real vce [0:2];
     real c_load;
     real vfb, lag, vout_seen, seen_at;
+    real rail, enabled_at;   // drvreg's share of its level, and the last rising edge of EN
 
     // derived constants
-    real c_node, swing, eta_stack, rail, enabled_at;
+    real c_node, swing, eta_stack;
     real packet [0:2];
     logic [2:0] running, ran;
 

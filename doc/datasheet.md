@@ -77,7 +77,7 @@ Rows not met, with their best figures (all are in `signoff/pending` with the att
 |---|---|---|
 | ripple | missed at tt and at ss_cold, because in regulation a boost of the gear law overshoots; the bench's figures (151.05 mV at ss_cold, 103.9 at tt, 131.5 at ff_hot, 97.4 at ff_cold) come from one 2 us window, 8 to 10 us, that need not hold a boost or a refresh, and they understate the ripple | at most 150 mV |
 | electrode recovery | 2.12 us at ff_cold; 0.78 to 1.68 us elsewhere | at most 2 us |
-| stacking stage added voltage, open loop at ss_cold | 2.05 V on the extraction (3.85 V on the schematic) | at least 2.2 V |
+| stacking stage added voltage, open loop at ss_cold | 2.05 V on the extraction (CI run of commit 24c1b3d; 3.85 V on the schematic, run `ol0_sch`) | at least 2.2 V |
 | controller bench | 1 failed check of 23 (restart overshoot on the model, 10.363 V against 10.3 V) | none failed |
 
 The stretch rows (start-up within 4 us, 25 % efficiency at 10 uA) are printed and not bound.
@@ -92,11 +92,11 @@ Start-up, electrode, load steps and re-enable at tt, with the ripple in regulati
 
 ![load regulation of the model](plots/model_loadreg.png)
 
-Load regulation from 0 to 20 uA at each corner, from the real-number model (`make model-loadreg`, doc/model.md). The output stays between 9.93 and 10.06 V.
+Load regulation from 0 to 20 uA at each corner, from the real-number model with the fits of the CI run of commit 162e616 (`make model-loadreg`, doc/model.md). The output stays between 9.93 and 10.06 V.
 
 ![one millisecond of ripple from the model](plots/model_ripple.png)
 
-One millisecond at 5 uA at each corner, from the model (`make model-ripple`). The model's packets are coarser than the transistors', and its millisecond holds every boost and refresh, which the closed-loop bench's 2 us window can miss, so its ripple (242 to 442 mV) reads higher than the bench's. It does not judge the ripple row.
+One millisecond at 5 uA at each corner, from the model with the same fits (`make model-ripple`). The model's packets are coarser than the transistors', and its millisecond holds every boost and refresh, which the closed-loop bench's 2 us window can miss, so its ripple (242 to 442 mV) reads higher than the bench's. It does not judge the ripple row.
 
 ## Area
 
@@ -122,7 +122,7 @@ The output delivers 50 uW (10 V x 5 uA). The divider's ladder draws its current 
 
 ## Output noise
 
-The loop holds VOUT where VFB crosses VREF, so the random part of the output is the noise at the comparator's decision referred back through the divider. `make noise` (`benches/noise.sp`, a `.noise` run of the divider and the comparator's preamplifier at tt, schematic) gives 0.87 mV rms at the preamplifier's differential output over its 9.1 MHz bandwidth, with a gain of 0.884 from VOUT, so about 1.0 mV rms referred to VOUT. This is an estimate: it leaves out the latch, the reference's own noise and the sampling, and the kit's fully-on 5 V NMOS can show negative thermal noise, which makes a `.noise` figure read low. The output's deterministic ripple, about 100 mV peak to peak or more at every corner and past 150 mV at tt and at ss_cold (the ripple row under "Rows not met"), is two orders larger.
+The loop holds VOUT where VFB crosses VREF, so the random part of the output is the noise at the comparator's decision referred back through the divider. `make noise` (`benches/noise.sp`, a `.noise` run of the divider and the comparator's preamplifier at tt, schematic) gives 0.87 mV rms at the preamplifier's differential output over its 9.1 MHz bandwidth, with a gain of 0.884 from VOUT, so about 1.0 mV rms referred to VOUT. This is an estimate: it leaves out the latch, the reference's own noise and the sampling, and the kit's fully-on 5 V NMOS can show negative thermal noise, which makes a `.noise` figure read low. The output's deterministic ripple, about 100 mV peak to peak or more at every corner and past 150 mV at tt and at ss_cold (the ripple row under "Rows not met", closed-loop bench of the CI run of commit 162e616, extracted pump), is two orders larger.
 
 ## Changes from the published design
 
