@@ -665,3 +665,21 @@ The benches take 214 CPU-minutes against 150, so the budget is still missed (`si
 | pump | openloop at ss_cold | 1 | 7.9 | `/proc` |
 | parked | parked at tt, ss_cold and ff_hot | 3 | 10.5 | analysis time |
 | all benches | | | 213 | |
+
+## CI run of commit 3a23bd6
+
+`.ci/run` on a fresh clone of commit 3a23bd6 (a mend after review with behaviour unchanged: the model bench's decks compared byte for byte and the model's trace and logic log identical) in `/work/runs/s26/ci3` beside `shared/`, with an empty HOME and a bare environment, on the same AMD EPYC with no other simulator running, took 28.8 minutes (28:45 by `/usr/bin/time`, 11,822 s user and 111 s system) and exited 0. make test passed 91 unit tests and 71 controller checks; `signoff/cicada_lift.toml` and `signoff/pump.toml` gave SIGNOFF OPEN with the same open items as the run of 162e616 (ripple, electrode, stack_add, logic_bench and the fault ctrl_gear_below_one; stack_add), `signoff/parked.toml` SIGNOFF PASS, and each of the 27 rows of the results table equals that run's.
+
+| configuration | bench | runs | CPU-minutes | source |
+|---|---|---|---|---|
+| cicada_lift | accuracy, 8 samples at tt, ss_cold and ff_hot | 24 | 73.0 | analysis time |
+| cicada_lift | closedloop at four corners and the 10 uA run | 5 | 58.5 | analysis time |
+| cicada_lift | model: block runs and transistor start-up at four corners | 20 | 44.9 | analysis time |
+| cicada_lift | trim at tt | 1 | 9.0 | analysis time |
+| cicada_lift | openloop at ss_cold | 1 | 7.7 | `/proc` |
+| cicada_lift | ctrl_gates at tt | 1 | 3.4 | analysis time |
+| pump | openloop at ss_cold | 1 | 7.8 | `/proc` |
+| parked | parked at tt, ss_cold and ff_hot | 3 | 10.6 | analysis time |
+| all benches | | | 215 | |
+
+By ngspice's analysis time alone the benches took 199.4 CPU-minutes; the two open-loop decks print none, so theirs is the process CPU from `/proc` samples every 5 s, and the drvreg stability deck's AC runs print none and are not counted. 215 CPU-minutes against 150: the budget is missed, and `ci_time` stays in `signoff/pending`.
